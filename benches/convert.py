@@ -1,0 +1,80 @@
+"""Figures of whole-converter runs: codes, error, wake-up, power and linearity."""
+
+import os
+import sys
+from pathlib import Path
+
+import measure
+
+SIGNALS = ["isupply", "en", "rst", "valid", "vtp", "vtn", "vcm", "irc_p", "irc_n"] + [f"code{b}" for b in range(16)]
+ERROR_LIMIT_PCT_FS = 0.2
+
+
+def read_run(path, vdd):
+    time, columns = measure.read_table(path, len(SIGNALS))
+    wave = dict(zip(SIGNALS, columns.T))
+    half = vdd / 2
+
+    enable = measure.first_crossing(time, wave["en"], half)
+    after = time > enable
+    release = measure.first_crossing(time[after], wave["rst"][after], half, rising=False)
+    valids = measure.crossings(time, wave["valid"], half)
+    if len(valids) == 0:
+        raise ValueError("no conversion ended within the run")
+    codes = [measure.code_at(time, columns[:, 9:25], valid + 50e-9, half) for valid in valids]
+
+    rc_p = (wave["vtp"][-1] - wave["vcm"][-1]) / wave["irc_p"][-1]
+    rc_n = (wave["vcm"][-1] - wave["vtn"][-1]) / -wave["irc_n"][-1]
+    rc = (rc_p + rc_n) / 2
+    if not 0.5e6 < rc < 5e6:
+        raise ValueError(f"coarse path resistance {rc:.4g} ohm is not plausible")
+
+    return {"time": time, "isupply": wave["isupply"], "enable": enable, "release": release,
+            "valids": valids, "codes": codes, "rc": rc}
+
+
+def conversion(path, cx, vdd):
+    run = read_run(path, vdd)
+    code, valid = run["codes"][0], run["valids"][0]
+    error = measure.error_pct_fs(code, cx, run["rc"])
+    start = valid - measure.CONVERSION_CYCLES * measure.TCLK
+    meets = error <= ERROR_LIMIT_PCT_FS
+    return {
+        "code": code,
+        "ideal_code": measure.ideal_code(cx, run["rc"]),
+        "rc_mohm": run["rc"] / 1e6,
+        "error_pct_fs": error,
+        "wakeup_us": measure.wakeup_us(run["enable"], run["release"], meets, run["time"][-1]),
+        "power_mw": measure.average_power_mw(run["time"], -run["isupply"], vdd, start, valid),
+    }
+
+
+def linearity(path, cxs, vdd):
+    run = read_run(path, vdd)
+    if len(run["codes"]) < len(cxs):
+        raise ValueError(f"{len(run['codes'])} conversions for {len(cxs)} capacitances")
+    codes = run["codes"][:len(cxs)]
+    figures = {"inl_pct_fs": measure.inl_pct_fs(cxs, codes, run["rc"]), "rc_mohm": run["rc"] / 1e6}
+    for cx, code in zip(cxs, codes):
+        label = f"{cx * 1e12:g}".replace(".", "p")
+        figures[f"code_{label}"] = code
+        figures[f"error_{label}_pct_fs"] = measure.error_pct_fs(code, cx, run["rc"])
+    return figures
+
+
+def main():
+    mode, capacitances = sys.argv[1], [float(value) * 1e-12 for value in sys.argv[2:]]
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    if mode == "convert":
+        figures = conversion(folder / "convert.txt", capacitances[0], vdd)
+    elif mode == "linearity":
+        figures = linearity(folder / "linearity.txt", capacitances, vdd)
+    else:
+        raise SystemExit(f"unknown mode {mode}")
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,72 @@
+* converter testbench: supply, references, clock, sensor, logic and the macro
+
+* supply and references, each through its pin's source impedance
+vsupply vdda_src 0 {vdd}
+rsupply vdda_src vdda 0.5
+cdecouple vdda 0 10n
+vref_cm vcm_src 0 0.6
+rref_cm vcm_src vcm 10
+cref_cm vcm 0 100n
+vref_dump vdump_src 0 0.6
+rref_dump vdump_src vdump 10
+cref_dump vdump 0 100n
+vref_tp vtp_src 0 1.05
+rref_tp vtp_src vtp 10
+cref_tp vtp 0 100n
+vref_tn vtn_src 0 0.15
+rref_tn vtn_src vtn 10
+cref_tn vtn 0 100n
+vref_exc vexc_src 0 0.9
+rref_exc vexc_src vexc 10
+cref_exc vexc 0 100n
+
+* 10 MHz clock, enable and logic reset with 1 ns edges
+vclock clk_src 0 pulse(0 {vdd} 50n 1n 1n 49n 100n)
+rclock clk_src clk 50
+vreset rstn_src 0 pwl(0 0 200n 0 201n {vdd})
+rreset rstn_src rst_n 1k
+crest rst_n 0 20f
+venable en_src 0 pwl(0 0 {t_enable} 0 {t_enable + 1n} {vdd})
+renable en_src en 1k
+cenable en 0 20f
+
+* sensor with its cable
+cx exc sense {cx}
+ccable_exc exc 0 20p
+ccable_sense sense 0 20p
+
+* sequencer and counter under icarus
+.model tutis_cosim d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/tutis_logic.vvp"]
+.model to_logic adc_bridge in_low={0.5 * vdd} in_high={0.5 * vdd} rise_delay=100p fall_delay=100p
+.model to_analog dac_bridge out_low=0 out_high={vdd} out_undef={vdd / 2} input_load=1f t_rise=1n t_fall=1n
+ain [clk rst_n en cmp] [clk_d rst_n_d en_d cmp_d] to_logic
+alogic [clk_d rst_n_d en_d cmp_d]
++ [pd_n_d rst_d exc_hi_d cp_d cn_d fp_d fn_d
++  code15_d code14_d code13_d code12_d code11_d code10_d code9_d code8_d
++  code7_d code6_d code5_d code4_d code3_d code2_d code1_d code0_d
++  valid_d ovr_d] tutis_cosim
+aout [pd_n_d rst_d exc_hi_d cp_d cn_d fp_d fn_d valid_d ovr_d]
++ [pd_n_o rst_o exc_hi_o cp_o cn_o fp_o fn_o valid ovr] to_analog
+acode [code15_d code14_d code13_d code12_d code11_d code10_d code9_d code8_d
++  code7_d code6_d code5_d code4_d code3_d code2_d code1_d code0_d]
++ [code15 code14 code13 code12 code11 code10 code9 code8
++  code7 code6 code5 code4 code3 code2 code1 code0] to_analog
+
+* logic outputs reach the macro through the output resistance of their cells
+rpd pd_n_o pd_n 500
+rrst rst_o rst 500
+rexc exc_hi_o exc_hi 500
+rcp cp_o cp 500
+rcn cn_o cn 500
+rfp fp_o fp 500
+rfn fn_o fn 500
+
+xtutis vdda 0 vcm vdump vtp vtn vexc exc sense pd_n clk rst exc_hi cp cn fp fn cmp tutis_analog
+
+* coarse paths with their switches on, for rc at this corner
+xrc_p vtp rcp_end 0 tutis_coarse_path
+xrc_ps vdda 0 rcp_end rcp_sum vdump vdda tutis_steer_switch
+vrc_p rcp_sum vcm 0
+xrc_n vtn rcn_end 0 tutis_coarse_path
+xrc_ns vdda 0 rcn_end rcn_sum vdump vdda tutis_steer_switch
+vrc_n rcn_sum vcm 0

@@ -1,0 +1,98 @@
+"""Figures of a whole-converter run, from the waveforms that the decks write."""
+
+import numpy as np
+
+VEXC = 0.9
+VTAP = 0.45
+TCLK = 100e-9
+FULL_SCALE = 4e-12
+CONVERSION_CYCLES = 500
+RESET_CYCLES = 10
+
+
+def ideal_code(cx, rc):
+    return 16 * cx * VEXC * rc / (VTAP * TCLK)
+
+
+def error_pct_fs(code, cx, rc):
+    full_scale = ideal_code(FULL_SCALE, rc)
+    return 100 * abs(code - ideal_code(cx, rc)) / full_scale
+
+
+def inl_pct_fs(cxs, codes, rc):
+    """Largest distance from the line through the end points."""
+    cxs = np.asarray(cxs, dtype=float)
+    codes = np.asarray(codes, dtype=float)
+    if len(cxs) < 3 or len(cxs) != len(codes) or not np.all(np.isfinite(codes)):
+        raise ValueError("inl needs three or more finite codes, one per capacitance")
+    order = np.argsort(cxs)
+    cxs, codes = cxs[order], codes[order]
+    slope = (codes[-1] - codes[0]) / (cxs[-1] - cxs[0])
+    line = codes[0] + slope * (cxs - cxs[0])
+    return 100 * np.max(np.abs(codes - line)) / ideal_code(FULL_SCALE, rc)
+
+
+def crossings(time, signal, level, rising=True):
+    above = signal > level
+    edges = np.flatnonzero(~above[:-1] & above[1:]) if rising else np.flatnonzero(above[:-1] & ~above[1:])
+    fraction = (level - signal[edges]) / (signal[edges + 1] - signal[edges])
+    return time[edges] + fraction * (time[edges + 1] - time[edges])
+
+
+def first_crossing(time, signal, level, rising=True):
+    found = crossings(time, signal, level, rising)
+    if len(found) == 0:
+        raise ValueError(f"signal never crosses {level} {'rising' if rising else 'falling'}")
+    return found[0]
+
+
+def code_at(time, bits, when, threshold):
+    """Two's-complement code with one fractional bit, sampled from analog bit levels.
+
+    bits holds one column per bit, least significant first.
+    """
+    index = np.searchsorted(time, when)
+    if index >= len(time):
+        raise ValueError("sample time beyond the waveform")
+    word = 0
+    for position, column in enumerate(np.asarray(bits).T):
+        if column[index] > threshold:
+            word |= 1 << position
+    width = np.asarray(bits).shape[1]
+    if word >= 1 << (width - 1):
+        word -= 1 << width
+    return word / 2
+
+
+def average_power_mw(time, current, vdd, start, stop):
+    if not start < stop or start < time[0] or stop > time[-1]:
+        raise ValueError("power window outside the waveform")
+    inside = (time >= start) & (time <= stop)
+    t = np.concatenate([[start], time[inside], [stop]])
+    i = np.interp(t, time, current)
+    charge = np.sum(0.5 * (i[1:] + i[:-1]) * np.diff(t))
+    return 1e3 * vdd * abs(charge) / (stop - start)
+
+
+def wakeup_us(enable_time, release_time, meets_error, run_end):
+    """Enable to the start of the first conversion that meets the error row.
+
+    A conversion starts ten cycles before its first reset release. With one
+    conversion simulated, a miss gives the run's end as a lower bound.
+    """
+    if not meets_error:
+        return 1e6 * (run_end - enable_time)
+    start = release_time - RESET_CYCLES * TCLK
+    if start < enable_time:
+        raise ValueError("conversion starts before enable")
+    return 1e6 * (start - enable_time)
+
+
+def read_table(path, columns):
+    """A wrdata file with the sweep repeated before every vector."""
+    data = np.loadtxt(path, ndmin=2)
+    if data.shape[1] != 2 * columns or data.shape[0] < 2:
+        raise ValueError(f"{path}: expected {2 * columns} columns, found {data.shape[1]}")
+    if not np.all(np.isfinite(data)):
+        raise ValueError(f"{path}: values that are not numbers")
+    return data[:, 0], data[:, 1::2]

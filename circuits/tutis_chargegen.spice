@@ -1,0 +1,90 @@
+* tutis charge generator
+
+* one 200 kohm unit, 0.35 um res_high_po
+.subckt tutis_resistor_octet a b vssa
+xr1 a n1 vssa sky130_fd_pr__res_high_po_0p35 l=200
+xr2 n1 n2 vssa sky130_fd_pr__res_high_po_0p35 l=200
+xr3 n2 n3 vssa sky130_fd_pr__res_high_po_0p35 l=200
+xr4 n3 n4 vssa sky130_fd_pr__res_high_po_0p35 l=200
+xr5 n4 n5 vssa sky130_fd_pr__res_high_po_0p35 l=200
+xr6 n5 n6 vssa sky130_fd_pr__res_high_po_0p35 l=200
+xr7 n6 n7 vssa sky130_fd_pr__res_high_po_0p35 l=200
+xr8 n7 b vssa sky130_fd_pr__res_high_po_0p35 l=200
+* unit to unit jumpers
+cw1 n1 vssa 0.3f
+cw2 n2 vssa 0.3f
+cw3 n3 vssa 0.3f
+cw4 n4 vssa 0.3f
+cw5 n5 vssa 0.3f
+cw6 n6 vssa 0.3f
+cw7 n7 vssa 0.3f
+.ends tutis_resistor_octet
+
+* 1.6 Mohm coarse path
+.subckt tutis_coarse_path a b vssa
+x1 a b vssa tutis_resistor_octet
+.ends tutis_coarse_path
+
+* 25.6 Mohm fine path, sixteen octets of the same unit
+.subckt tutis_fine_path a b vssa
+x1 a n1 vssa tutis_resistor_octet
+x2 n1 n2 vssa tutis_resistor_octet
+x3 n2 n3 vssa tutis_resistor_octet
+x4 n3 n4 vssa tutis_resistor_octet
+x5 n4 n5 vssa tutis_resistor_octet
+x6 n5 n6 vssa tutis_resistor_octet
+x7 n6 n7 vssa tutis_resistor_octet
+x8 n7 n8 vssa tutis_resistor_octet
+x9 n8 n9 vssa tutis_resistor_octet
+x10 n9 n10 vssa tutis_resistor_octet
+x11 n10 n11 vssa tutis_resistor_octet
+x12 n11 n12 vssa tutis_resistor_octet
+x13 n12 n13 vssa tutis_resistor_octet
+x14 n13 n14 vssa tutis_resistor_octet
+x15 n14 n15 vssa tutis_resistor_octet
+x16 n15 b vssa tutis_resistor_octet
+.ends tutis_fine_path
+
+* steering pair, the path end goes to sum when ctl is high, else to dump
+.subckt tutis_steer_switch vdda vssa path sum dump ctl
+* drivers
+xmdn1 ctlb ctl vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, drives four small gates
+xmdp1 ctlb ctl vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ twice n for equal edges
+xmdn2 ctld ctlb vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmdp2 ctld ctlb vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+
+* to the summing node
+xmsn path ctld sum vssa sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.35 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ carries the current at ss cold 1.62 V, under 0.5% of rc
+xmsp path ctlb sum vdda sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ matches the n charge injection
+
+* to the dump node
+xmdumpn path ctlb dump vssa sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.35 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ same as the summing pair, so the path end does not move
+xmdumpp path ctld dump vdda sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.244 as=0.244 pd=2.26 ps=2.26
+
+* wire loads
+cw1 ctlb vssa 1.5f
+cw2 ctld vssa 1.5f
+cw3 path vssa 2f
+.ends tutis_steer_switch
+
+.subckt tutis_chargegen vdda vssa vtp vtn vdump sum cp cn fp fn
+* coarse from each tap
+xrcp vtp ecp vssa tutis_coarse_path
+xrcn vtn ecn vssa tutis_coarse_path
+
+* fine from each tap
+xrfp vtp efp vssa tutis_fine_path
+xrfn vtn efn vssa tutis_fine_path
+
+* steering
+xscp vdda vssa ecp sum vdump cp tutis_steer_switch
+xscn vdda vssa ecn sum vdump cn tutis_steer_switch
+xsfp vdda vssa efp sum vdump fp tutis_steer_switch
+xsfn vdda vssa efn sum vdump fn tutis_steer_switch
+
+* wire loads, the summing and dump runs cross the resistor array
+cw1 sum vssa 20f
+cw2 vdump vssa 20f
+cw3 vtp vssa 30f
+cw4 vtn vssa 30f
+.ends tutis_chargegen

@@ -1,0 +1,59 @@
+* tutis excitation switches
+
+* two-input nor, minimum size
+.subckt tutis_nor2 vdda vssa a b y
+xmpa mid a vdda vdda sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1 $ stacked pair, three times n
+xmpb y b mid vdda sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1
+xmna y a vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum
+xmnb y b vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+cw1 mid vssa 0.5f
+.ends tutis_nor2
+
+.subckt tutis_inverter vdda vssa a y
+xmp y a vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ twice n for equal edges
+xmn y a vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum
+.ends tutis_inverter
+
+* gate buffer for the large switches
+.subckt tutis_buffer_x4 vdda vssa a y
+xmp y a vdda vdda sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.974 as=0.974 pd=7.4 ps=7.4 $ four times, 10 um switch gates in 1 ns
+xmn y a vssa vssa sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=4.0 ps=4.0
+.ends tutis_buffer_x4
+
+.subckt tutis_excitation vdda vssa vexc exc exc_hi
+* break-before-make phases
+xinv1 vdda vssa exc_hi exc_lo tutis_inverter
+xnorh vdda vssa exc_lo lo_fb hi_on tutis_nor2
+xnorl vdda vssa exc_hi hi_fb lo_on tutis_nor2
+xdh1 vdda vssa hi_on hi_d1 tutis_inverter
+xdh2 vdda vssa hi_d1 hi_fb tutis_inverter
+xdl1 vdda vssa lo_on lo_d1 tutis_inverter
+xdl2 vdda vssa lo_d1 lo_fb tutis_inverter
+
+* gate drive, the p switch is on when its gate is low
+xbufh vdda vssa hi_on pgate tutis_buffer_x4
+xbufl1 vdda vssa lo_on lo_d2 tutis_inverter
+xbufl vdda vssa lo_d2 ngate tutis_buffer_x4
+
+* switch to vexc in its own n-well at vexc
+xmph exc pgate vexc vexc sky130_fd_pr__pfet_01v8_lvt w=5 l=0.35 nf=2 ad=0.725 as=1.45 pd=5.58 ps=11.16 $ four of these, 2 kohm at ss cold with only 0.9 V of drive
+xmph2 exc pgate vexc vexc sky130_fd_pr__pfet_01v8_lvt w=5 l=0.35 nf=2 ad=0.725 as=1.45 pd=5.58 ps=11.16
+xmph3 exc pgate vexc vexc sky130_fd_pr__pfet_01v8_lvt w=5 l=0.35 nf=2 ad=0.725 as=1.45 pd=5.58 ps=11.16
+xmph4 exc pgate vexc vexc sky130_fd_pr__pfet_01v8_lvt w=5 l=0.35 nf=2 ad=0.725 as=1.45 pd=5.58 ps=11.16
+
+* switch to ground
+xmnl exc ngate vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ full gate drive, a few hundred ohms
+
+* wire loads
+cw1 hi_on vssa 1f
+cw2 lo_on vssa 1f
+cw3 hi_d1 vssa 1f
+cw4 lo_d1 vssa 1f
+cw5 hi_fb vssa 1f
+cw6 lo_fb vssa 1f
+cw7 lo_d2 vssa 1f
+cw8 exc_lo vssa 1f
+cw9 pgate vssa 5f
+cw10 ngate vssa 3f
+cw11 exc vssa 10f
+.ends tutis_excitation

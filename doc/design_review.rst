@@ -1,0 +1,118 @@
+Design review
+=============
+
+The plan was reviewed before any design work, by reading and hand calculation.
+Each finding below is a failing case against the plan, with its fix and the run
+that covers it. A run marked *not yet run* does not exist in the project yet
+and stands in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - At ss, -40 C and 1.62 V, standard 1.8 V switches passing 0.9 V sit below
+       threshold, so the reset, steering and excitation switches would need
+       hundreds of microns.
+     - serious
+     - vcm is 0.6 V. Switches near vcm are lvt transmission gates, and the
+       switch to vexc is an lvt PMOS in its own n-well at vexc.
+     - ``switches`` bench at ss_cold and ff_hot with the real drivers (rows
+       ``ron_steer`` and ``ron_exc``)
+   * - R2
+     - A 4 pF sensor overranges at ss_hot, where Rc rises 17% and a coarse
+       cycle moves 21.4 fC at Vtap = 0.4 V.
+     - serious
+     - Vtap is 0.45 V, giving 24.1 fC a cycle at ss_hot.
+     - model bench at 4 pF with worst offsets (*not yet run*), transistor
+       conversion at 4 pF at ss_hot (*not yet run*)
+   * - R3
+     - Coarse stopping two edges after the registered flip leaves 48 to 64
+       fine units, which fills the dwell.
+     - serious
+     - Coarse stops one edge after the edge that registers the flip.
+     - logic testbench, Cx swept across one coarse unit at 0.5, 2, 3.5 and
+       4 pF with the integrator's lag
+   * - R4
+     - The noise budget left out the sampling bandwidths. A follower in reset
+       freezes 65 uV on the summing node.
+     - serious
+     - 8 kohm in the reset path, 10 nV/rtHz input noise, bandwidth held to 12
+       to 16 MHz.
+     - ``.noise`` of the integrator in reset and integrating, printed by the
+       ``stability`` bench at every corner. The model's noise row is *not yet
+       run*.
+   * - R5
+     - A reset switch of a few hundred ohms to 2 kohm puts the cable behind a
+       lag network in the loop and leaves 40 to 42 degrees of margin.
+     - serious
+     - The reset path is 8 kohm or more at its lowest corner.
+     - ``stability`` bench, both configurations, Cx 0.5 and 4.4 pF, every
+       corner
+   * - R6
+     - The amplifier offset does not cancel through the taps and the fine
+       paths' capacitance (1.7 to 3.1 fF with 3 mV).
+     - moderate
+     - Amplifier offset budgeted at 1.5 mV, comparator at 3 mV, both carried
+       in the model.
+     - conversion at 2 pF with vdump moved 3 mV in both directions (*not yet
+       run*)
+   * - R7
+     - At the low capacitor corner 8.8 pF drawn is 7.8 pF, so 4.4 pF swings
+       the output 0.51 V.
+     - moderate
+     - The feedback capacitor is drawn as 9.9 pF.
+     - integrator transient at 4.4 pF, 1.62 V, cap low, -40 and 125 C (*not
+       yet run*)
+   * - R8
+     - A clocked latch draws about 1 uA in power-down, the comparator's whole
+       share of a budget summing to exactly 5 uA.
+     - moderate
+     - The comparator gates its clock with en. The budget is 3.5 uA.
+     - ``powerdown`` bench at ff_hot with the clock running, reference current
+       printed beside it
+   * - R9
+     - A 40-cycle wait lets the first conversion start before the bias
+       settles, and a miss pushes the wake-up to 54 us.
+     - moderate
+     - The sequencer waits 70 cycles. The start-up bench prints the time to
+       99.9%.
+     - ``convert`` bench from power-down at every corner, ``startup`` bench;
+       a second conversion at ss_cold is *not yet run*
+   * - R10
+     - The counter total is twice the ideal code, so a measurement written to
+       the formula reads 100% error.
+     - minor
+     - The output code is half the total, with one fractional bit.
+     - known-answer tests of the error measurement, in which the doubled code
+       fails
+   * - R11
+     - A plain reset switch leaks at 125 C into the summing node with the sign
+       of the signal.
+     - moderate
+     - The reset switch is a T switch whose middle node is held at vcm when
+       open.
+     - ``convert`` bench at ff_hot. The model's leakage term is *not yet run*.
+   * - R12
+     - A fault on the model would rerun a whole conversion at every corner.
+     - minor
+     - Agreement is its own bench, so model faults stay short.
+     - CI time printed by ``.ci/run`` (the model is *not yet run*)
+   * - S1
+     - A decision acts half a cycle after it is taken and the integrator lags
+       about another half, so the fine loop reacts one cycle late and can end
+       the dwell 1.8 units from balance in each half.
+     - serious
+     - See the result of the logic sweep below.
+     - logic testbench sweep, with and without the midpoint result
+   * - S2
+     - Near 0 pF both halves measure only the offsets, so the total can be
+       negative, and an unsigned reading of code turns -1 into 32767.
+     - moderate
+     - code is two's complement with one fractional bit.
+     - logic testbench, 0 pF case with a negative total
