@@ -1,0 +1,64 @@
+PYTHON   ?= python3
+IVERILOG ?= iverilog
+VVP      ?= vvp
+SIGNOFF  ?= signoff
+BUILD    ?= build
+CONFIG   := signoff/tutis.toml
+
+RTL := rtl/tutis_sequencer.sv rtl/tutis_counter.sv rtl/tutis_logic.sv
+LOGIC_BUILD := $(BUILD)/logic
+
+.PHONY: all rtl logic logic-plain test convert tables signoff clean
+.DELETE_ON_ERROR:
+
+all: rtl
+
+# ngspice loads the logic through d_cosim from this image
+rtl: $(BUILD)/rtl/tutis_logic.vvp
+
+$(BUILD)/rtl/tutis_logic.vvp: $(RTL)
+	@mkdir -p $(@D)
+	$(IVERILOG) -g2012 -Wall -s tutis_logic -o $@ $(RTL)
+
+$(LOGIC_BUILD)/tb_tutis.vvp: $(RTL) tests/logic/tb_tutis.sv
+	@mkdir -p $(@D)
+	$(IVERILOG) -g2012 -Wall -s tb_tutis -o $@ $^
+
+$(LOGIC_BUILD)/tb_tutis_plain.vvp: $(RTL) tests/logic/tb_tutis.sv
+	@mkdir -p $(@D)
+	$(IVERILOG) -g2012 -Wall -s tb_tutis -Ptb_tutis.MIDPOINT=0 -o $@ $^
+
+$(LOGIC_BUILD)/tb_reset.vvp: $(RTL) tests/logic/tb_reset.sv
+	@mkdir -p $(@D)
+	$(IVERILOG) -g2012 -Wall -s tb_reset -o $@ $^
+
+# a testbench that stops before its summary line has not run, so the target fails
+define run_bench
+	$(VVP) -n $(1) > $(2); status=$$?; grep -v '\$$finish called' $(2); \
+	test $$status -eq 0 && grep -Eq '^$(3) = [0-9]+$$' $(2)
+endef
+
+logic: $(LOGIC_BUILD)/tb_tutis.vvp $(LOGIC_BUILD)/tb_reset.vvp
+	@$(call run_bench,$(LOGIC_BUILD)/tb_tutis.vvp,$(LOGIC_BUILD)/tb_tutis.log,failures)
+	@$(call run_bench,$(LOGIC_BUILD)/tb_reset.vvp,$(LOGIC_BUILD)/tb_reset.log,unknowns)
+
+# the same sweep with the count at the end of the dwell as the result of a half
+logic-plain: $(LOGIC_BUILD)/tb_tutis_plain.vvp
+	@$(call run_bench,$(LOGIC_BUILD)/tb_tutis_plain.vvp,$(LOGIC_BUILD)/tb_tutis_plain.log,failures)
+
+test: rtl
+	$(PYTHON) -m pytest -q tests
+	$(MAKE) -s logic
+
+# one conversion of a 2 pF sensor at the typical corner
+convert: rtl
+	$(SIGNOFF) sim $(CONFIG) convert --corner tt
+
+tables:
+	$(PYTHON) design/gmid.py tt 27
+
+signoff: rtl
+	$(SIGNOFF) run $(CONFIG)
+
+clean:
+	rm -rf $(BUILD)

@@ -1,0 +1,67 @@
+`timescale 1ns/1ps
+
+module tutis_logic #(
+    parameter bit MIDPOINT = 1'b1
+) (
+    input  logic        clk,
+    input  logic        rst_n,
+    input  logic        en,
+    input  logic        cmp,
+    output logic        pd_n,
+    output logic        rst,
+    output logic        exc_hi,
+    output logic        cp,
+    output logic        cn,
+    output logic        fp,
+    output logic        fn,
+    output logic [15:0] code,
+    output logic        valid,
+    output logic        ovr
+);
+
+    logic active;
+    logic half;
+    logic tail;
+    logic half_last;
+    logic overrange;
+
+    tutis_sequencer sequencer (
+        .clk,
+        .rst_n,
+        .en,
+        .cmp,
+        .pd_n,
+        .rst,
+        .exc_hi,
+        .cp,
+        .cn,
+        .fp,
+        .fn,
+        .active,
+        .half,
+        .tail,
+        .half_last,
+        .overrange
+    );
+
+    tutis_counter #(
+        .MIDPOINT(MIDPOINT),
+        .WIDTH(16)
+    ) counter (
+        .clk,
+        .rst_n,
+        .active,
+        .half,
+        .cp,
+        .cn,
+        .fp,
+        .fn,
+        .tail,
+        .half_last,
+        .overrange,
+        .code,
+        .valid,
+        .ovr
+    );
+
+endmodule
