@@ -1,0 +1,97 @@
+#!/usr/bin/env python3
+"""Phase margin and unity-gain frequency of the integrator loop from the stability bench."""
+
+import math
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+CASES = ["int_0p5", "int_4p4", "rst_0p5", "rst_4p4"]
+
+
+def read_loop(path):
+    """Frequency and loop gain from a wrdata file of the injected and returned voltages.
+
+    The file holds frequency, re and im of v(inn), re and im of v(sum). The loop gain
+    is -v(sum)/v(inn), so it is positive and large at low frequency in a negative loop.
+    """
+    path = Path(path)
+    if not path.is_file():
+        raise FileNotFoundError(f"{path} is missing")
+    rows = []
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        fields = line.split()
+        if not fields:
+            continue
+        try:
+            values = [float(x) for x in fields]
+        except ValueError:
+            if number == 1:
+                continue
+            raise ValueError(f"{path}:{number}: not a number: {line.strip()}")
+        if len(values) != 5:
+            raise ValueError(f"{path}:{number}: expected 5 columns, got {len(values)}")
+        rows.append(values)
+    if len(rows) < 10:
+        raise ValueError(f"{path}: only {len(rows)} rows")
+    data = np.array(rows)
+    if not np.all(np.isfinite(data)):
+        raise ValueError(f"{path}: values that are not finite")
+    freq = data[:, 0]
+    if freq[0] <= 0 or np.any(np.diff(freq) <= 0):
+        raise ValueError(f"{path}: frequency is not positive and increasing")
+    injected = data[:, 1] + 1j * data[:, 2]
+    returned = data[:, 3] + 1j * data[:, 4]
+    if np.any(injected == 0):
+        raise ValueError(f"{path}: zero injection")
+    return freq, -returned / injected
+
+
+def margin(freq, loop):
+    """Phase margin in degrees and unity-gain frequency in Hz at the first crossing."""
+    magnitude = np.abs(loop)
+    phase = np.degrees(np.unwrap(np.angle(loop)))
+    if magnitude[0] <= 1:
+        raise ValueError("loop gain is below one at the lowest frequency")
+    if abs(phase[0]) > 45:
+        raise ValueError(f"loop phase at the lowest frequency is {phase[0]:.0f} degrees, not a negative loop")
+    below = np.nonzero(magnitude < 1)[0]
+    if len(below) == 0:
+        raise ValueError("loop gain never falls below one")
+    k = below[0]
+    # interpolate in log frequency and dB between the points around the crossing
+    x0, x1 = math.log10(freq[k - 1]), math.log10(freq[k])
+    y0, y1 = 20 * math.log10(magnitude[k - 1]), 20 * math.log10(magnitude[k])
+    share = y0 / (y0 - y1)
+    unity = 10 ** (x0 + share * (x1 - x0))
+    phase_unity = phase[k - 1] + share * (phase[k] - phase[k - 1])
+    return 180 + phase_unity, unity
+
+
+def worst(results):
+    """The case with the least phase margin."""
+    return min(results, key=lambda name: results[name][0])
+
+
+def main():
+    folder = Path(os.environ.get("SIGNOFF_DIR") or ".")
+    results = {}
+    for name in CASES:
+        freq, loop = read_loop(folder / f"loop_{name}.txt")
+        results[name] = margin(freq, loop)
+    name = worst(results)
+    lines = [f"pm_deg = {results[name][0]:.3f}", f"ugf_mhz = {results[name][1] / 1e6:.4f}"]
+    for case in CASES:
+        lines.append(f"pm_{case}_deg = {results[case][0]:.3f}")
+        lines.append(f"ugf_{case}_mhz = {results[case][1] / 1e6:.4f}")
+    print("\n".join(lines))
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (OSError, ValueError) as error:
+        print(f"loopgain: {error}", file=sys.stderr)
+        sys.exit(1)
