@@ -1,0 +1,93 @@
+tutis comparator decisions at 50 uV and supply currents
+
+* supplies, the comparator on its own
+vddc vddc 0 {vdd}
+vddb vddb 0 {vdd}
+
+* enable high from 0.1 us to 3.3 us, then power-down with the clock running
+ven endrv 0 pwl(0 0 100n 0 101n {vdd} 3300n {vdd} 3301n 0)
+ren endrv en 1k
+cen en 0 5f
+
+* 10 MHz clock, falling edges at 50 ns in every cycle
+vclk clkdrv 0 pulse(0 {vdd} 0 1n 1n 49n 100n)
+rclk clkdrv clk 200
+cclk clk 0 5f
+
+* vcm and the integrator output through their source resistances
+vcm vcmsrc 0 0.6
+rcm vcmsrc inn 100
+ccm inn 0 1p
+vin insrc 0 pwl(0 0.5972 2000n 0.5972000 2001n 0.6000500 2100n 0.6000500
++ 2101n 0.5999500 2200n 0.5999500 2201n 0.6000500 2300n 0.6000500
++ 2301n 0.5999500 2400n 0.5999500 2401n 0.6000500 2500n 0.6000500
++ 2501n 0.6028000 2600n 0.6028000 2601n 0.5999500 2700n 0.5999500
++ 2701n 0.5972000 2800n 0.5972000 2801n 0.6000500 2900n 0.6000500
++ 2901n 0.5999500 3000n 0.5999500 3001n 0.6000500 3100n 0.6000500
++ 3101n 0.5999500 3200n 0.5999500)
+rin insrc inp 1k
+
+* bias block feeds icmp
+xbias vddb 0 en iamp icmp tutis_bias
+xla amp amp vddb vddb sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+vma amp iamp 0
+
+xcmp vddc 0 inp inn clk en out icmp tutis_comparator
+cout out 0 10f
+
+.option method=gear
+
+.control
+set num_threads=1
+save v(out) v(clk) i(vddc) i(vddb)
+tran 0.2n 4.5u uic
+
+meas tran vsup find v(clk) at=49n
+compose expect values 1 0 1 0 1 1 0 0 1 0 1 0
+let correct = 0
+let worst = 0
+let previous = 0
+let cycle = 20
+let index = 0
+while index < 12
+  let want = expect[index]
+  let tdecide = cycle * 100e-9 + 75.5e-9
+  let tedge = cycle * 100e-9 + 50.5e-9
+  meas tran out_c$&cycle find v(out) at=$&tdecide
+  let miss = abs((out_c$&cycle > vsup / 2) - want)
+  if miss < 0.5
+    let correct = correct + 1
+  end
+  let change = abs(want - previous)
+  if change > 0.5
+    let level = 0.1 * vsup + 0.8 * vsup * want
+    let res_c$&cycle = 1e-6
+    if want > 0.5
+      meas tran res_c$&cycle trig at=$&tedge targ v(out) val=$&level td=$&tedge rise=1
+    else
+      meas tran res_c$&cycle trig at=$&tedge targ v(out) val=$&level td=$&tedge fall=1
+    end
+    if res_c$&cycle > worst
+      let worst = res_c$&cycle
+    end
+  end
+  let previous = want
+  let cycle = cycle + 1
+  let index = index + 1
+end
+let resolve_ns = worst * 1e9
+echo "decisions_ok = $&correct"
+echo "decisions = 12"
+echo "resolve_ns = $&resolve_ns"
+
+meas tran cmp_active avg i(vddc) from=2u to=3.2u
+meas tran cmp_down avg i(vddc) from=4u to=4.5u
+meas tran bias_down avg i(vddb) from=4u to=4.5u
+let icmp_active_ua = -cmp_active * 1e6
+let ipd_cmp_ua = -cmp_down * 1e6
+let ipd_bias_with_load_ua = -bias_down * 1e6
+echo "icmp_active_ua = $&icmp_active_ua"
+echo "ipd_cmp_ua = $&ipd_cmp_ua"
+echo "ipd_bias_with_load_ua = $&ipd_bias_with_load_ua"
+.endc
+.end
