@@ -182,7 +182,7 @@ module tb_tutis;
     real  bases [4] = '{500.0, 2000.0, 3500.0, 4000.0};
 
     initial begin
-        real worst_low, worst_high, worst_error;
+        real worst_low, worst_high, worst_error, sweep_error;
         logic [15:0] held;
 
         $display("half result: %s", MIDPOINT ? "midpoint of the last six dwell counts" : "count at the end of the dwell");
@@ -199,6 +199,7 @@ module tb_tutis;
         expect_code("first conversion", result, ideal_code());
 
         // fine sweep across one coarse unit
+        sweep_error = 0.0;
         for (int base = 0; base < 4; base++) begin
             worst_low = 1.0e9;
             worst_high = -1.0e9;
@@ -226,6 +227,8 @@ module tb_tutis;
                     failures++;
                 end
             end
+            if (worst_error > sweep_error)
+                sweep_error = worst_error;
             $display("sweep %0.1f pF: coarse residue %0.2f to %0.2f fine units, worst end error %0.3f code",
                      bases[base] / 1000.0, worst_low, worst_high, worst_error);
         end
@@ -304,6 +307,7 @@ module tb_tutis;
         finish_conversion(result, overflow, low, high);
         expect_code("continuous conversion", result, ideal_code());
 
+        $display("dwell_error_codes = %0.3f", sweep_error);
         $display("failures = %0d", failures);
         $finish;
     end
