@@ -1,18 +1,18 @@
 tutis_opamp open-loop gain with the integrator load
 
-.include $ROOT/circuits/tutis_opamp.spice
+.include $ROOT/circuits/tutis_integrator.spice
 
 vdd vdda 0 {vdd}
 ven en_src 0 {vdd}
 ren en_src en 1k
 
-* bias stand-in: 10 uA sinks with their own source resistance, to be replaced by tutis_bias
-ib1 ibias1 0 10u
-rb1 ibias1 0 20meg
-ib2 ibias2 0 10u
-rb2 ibias2 0 20meg
-ib3 ibias3 0 10u
-rb3 ibias3 0 20meg
+* one bias block per amplifier, comparator output on a diode like the comparator's own mirror
+xb1 vdda 0 en ibias1 icmp1 tutis_bias
+xl1 icmp1 icmp1 vdda vdda sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xb2 vdda 0 en ibias2 icmp2 tutis_bias
+xl2 icmp2 icmp2 vdda vdda sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xb3 vdda 0 en ibias3 icmp3 tutis_bias
+xl3 icmp3 icmp3 vdda vdda sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * output at vcm
 vp1 p1 0 dc 0.6 ac 1

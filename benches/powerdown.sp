@@ -8,7 +8,7 @@ TUTIS power-down current with the clock running
 .control
 set num_threads=1
 save i(vsupply) i(vref_tp) i(vref_tn) i(vrc_p) i(vrc_n)
-tran 1n 4u
+tran 5n 4u
 meas tran supply_pd avg i(vsupply) from=2u to=4u
 meas tran upper_tap_pd avg i(vref_tp) from=2u to=4u
 meas tran upper_replica_pd avg i(vrc_p) from=2u to=4u

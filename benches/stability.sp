@@ -1,32 +1,34 @@
 tutis_integrator loop gain and noise, integrating and in reset
 
+.include $ROOT/circuits/tutis_integrator.spice
+
 vdd vdda 0 {vdd}
 ven en_src 0 {vdd}
 ren en_src en 1k
 vcm vcm_src 0 0.6
 rcm vcm_src vcm 100
 
-* bias stand-in: 10 uA sinks with their own source resistance, to be replaced by tutis_bias
-ib1 bias1 0 10u
-rb1 bias1 0 20meg
-ib2 bias2 0 10u
-rb2 bias2 0 20meg
-ib3 bias3 0 10u
-rb3 bias3 0 20meg
-ib4 bias4 0 10u
-rb4 bias4 0 20meg
-ib5 bias5 0 10u
-rb5 bias5 0 20meg
-ib6 bias6 0 10u
-rb6 bias6 0 20meg
-ibd1 biasd1 0 10u
-rbd1 biasd1 0 20meg
-ibd2 biasd2 0 10u
-rbd2 biasd2 0 20meg
-ibd3 biasd3 0 10u
-rbd3 biasd3 0 20meg
-ibd4 biasd4 0 10u
-rbd4 biasd4 0 20meg
+* one bias block per amplifier, comparator output on a diode like the comparator's own mirror
+xb1 vdda 0 en bias1 icmp1 tutis_bias
+xl1 icmp1 icmp1 vdda vdda sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xb2 vdda 0 en bias2 icmp2 tutis_bias
+xl2 icmp2 icmp2 vdda vdda sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xb3 vdda 0 en bias3 icmp3 tutis_bias
+xl3 icmp3 icmp3 vdda vdda sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xb4 vdda 0 en bias4 icmp4 tutis_bias
+xl4 icmp4 icmp4 vdda vdda sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xb5 vdda 0 en bias5 icmp5 tutis_bias
+xl5 icmp5 icmp5 vdda vdda sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xb6 vdda 0 en bias6 icmp6 tutis_bias
+xl6 icmp6 icmp6 vdda vdda sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xbd1 vdda 0 en biasd1 icmpd1 tutis_bias
+xld1 icmpd1 icmpd1 vdda vdda sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xbd2 vdda 0 en biasd2 icmpd2 tutis_bias
+xld2 icmpd2 icmpd2 vdda vdda sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xbd3 vdda 0 en biasd3 icmpd3 tutis_bias
+xld3 icmpd3 icmpd3 vdda vdda sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xbd4 vdda 0 en biasd4 icmpd4 tutis_bias
+xld4 icmpd4 icmpd4 vdda vdda sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * integrating, cx 0.5 pf, loop broken at the amplifier input
 vr1 rs1 0 0

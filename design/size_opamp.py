@@ -30,8 +30,8 @@ CCOMP_LOAD = 30e-15
 # mismatch coefficients of the kit (avt in V um)
 AVT = {"pfet_01v8_lvt": 10.89e-3, "nfet_01v8": 3.356e-3, "nfet_01v8_lvt": 5.456e-3, "pfet_01v8": 5.856e-3}
 
-# typical sits near the top of the window because the hot corners lose a quarter of gm
-TARGET_GBW = 17e6
+# the bias current and the mim corner spread gbw by 1.35 from ss_hot to ff_hot
+TARGET_GBW = 14.5e6
 VDS_MARGIN = 0.3
 
 
@@ -56,13 +56,13 @@ def device(name, kind, length, gm_id, current, reason):
 def main():
     rows = []
 
-    pair = device("mp1/mp2", "pfet_01v8_lvt", 4.0, 12, ITAIL / 2, "gm/id 12, area for offset")
+    pair = device("mp1/mp2", "pfet_01v8_lvt", 4.0, 10, ITAIL / 2, "gm/id 10, narrows the gbw spread")
     tail = device("mpt", "pfet_01v8_lvt", 2.0, 10, ITAIL, "mirror of ibias diode, x6")
     diode = device("mpb", "pfet_01v8_lvt", 2.0, 10, IBIAS, "ibias diode")
-    sink = device("mn1/mn2", "nfet_01v8", 4.0, 6, ITAIL / 2 + IBRANCH, "gm/id 6 for offset and noise")
-    sink_bias = device("mnb", "nfet_01v8", 4.0, 6, IBIAS, "sink bias diode")
+    sink = device("mn1/mn2", "nfet_01v8", 4.0, 7, ITAIL / 2 + IBRANCH, "gm/id 7, saturated at ss_hot")
+    sink_bias = device("mnb", "nfet_01v8", 4.0, 7, IBIAS, "sink bias diode")
     ncasc = device("mn3/mn4", "nfet_01v8", 1.0, 14, IBRANCH, "folding cascode")
-    top = device("mp5/mp6", "pfet_01v8_lvt", 4.0, 7, IBRANCH, "top mirror, low gm for offset")
+    top = device("mp5/mp6", "pfet_01v8_lvt", 4.0, 9, IBRANCH, "top mirror, saturated at ss_hot")
     pcasc = device("mp7/mp8", "pfet_01v8_lvt", 1.0, 13, IBRANCH, "top cascode")
     float_n = device("mnf", "nfet_01v8_lvt", 0.5, 14, IBRANCH / 2, "floating class-ab control")
     float_p = device("mpf", "pfet_01v8_lvt", 0.5, 13, IBRANCH / 2, "floating class-ab control")

@@ -13,3 +13,24 @@ With the count at the end of the dwell taken as the result of a half, the logic 
 
 ## Rounding of the code subtracted
 The code was first rounded by adding a one-bit signed constant, which is -1 in SystemVerilog, so the rounding went the wrong way. It now adds an unsigned one.
+
+## Kit transistors ignore mult for current
+A beta multiplier drawn with `mult=4` on its wide PMOS sat at about 25 nA, because the kit's ngspice models use mult only to scale mismatch. An amplifier device with `w=10 mult=2` also carried half the current of `w=20`. Ratios are now set with the total width and nf, or with repeated instances.
+
+## Bias start-up handed off too early
+At ss_cold the first start-up circuit released the reference while its current was still a few nA, because the pull-up on the sense node was gated by the reference itself. A constant weak pull-up stack now works against a mirror of the reference current, so the start-up device is released only above 15% of the final current.
+
+## Start-up device across both diodes
+The first start-up device tied the PMOS gate line to the NMOS gate line, which put the two diode-connected devices in series across 1.62 V and held the reference off. It now pulls the PMOS gate line to vssa.
+
+## Ringing in the start-up current record
+At ff_hot the bias current never entered the 0.1% band in the start-up bench. The cause was trapezoidal ringing in the current of the 0 V ammeter, not drift, and the bench now integrates with Gear's method.
+
+## Amplifier sinks and mirror in triode
+The folding sinks sat at 0.276 V against a saturation voltage of 0.288 V, and the top mirror at 0.221 V against 0.259 V. This cut the gain with the output at vcm - 0.45 V to 59.7 dB at ss_hot and let common-mode bias noise turn into differential noise. Both were doubled in width, which raised the gain by about 7 dB and the low-swing gain to 64.8 dB.
+
+## Amplifier power-down leakage
+With the output PMOS gate pulled to vdda, DIBL leakage of the 170 um device left 1.56 uA at ff_hot against the amplifier's 1.5 uA share. A standard-threshold cut-off PMOS in its source, gated by en, leaves 0.69 uA.
+
+## Comparator decisions depended on the corner
+The first comparator resolved 50 uV at tt only. Its preamplifier gain was about 24 and its first stage slow, and the latch's reset kickback returned through the second stage and left a few hundred uV at the latch 50 ns later, so the outcome followed the previous decision.
