@@ -108,11 +108,16 @@ and stands in ``signoff/pending``.
        about another half, so the fine loop reacts one cycle late and can end
        the dwell 1.8 units from balance in each half.
      - serious
-     - See the result of the logic sweep below.
-     - logic testbench sweep, with and without the midpoint result
+     - Each half's result is the midpoint of the highest and lowest running
+       counts over the last six dwell cycles. The sweep leaves 0.427 code at
+       worst, against 1.902 codes with the count at the end of the dwell.
+     - logic testbench sweep (row ``dwell_error``, at most 0.5 code), and
+       ``make logic-plain`` for the record without the midpoint
    * - S2
      - Near 0 pF both halves measure only the offsets, so the total can be
        negative, and an unsigned reading of code turns -1 into 32767.
      - moderate
-     - code is two's complement with one fractional bit.
-     - logic testbench, 0 pF case with a negative total
+     - code is two's complement with one fractional bit, as stated in the
+       ports table.
+     - logic testbench, 0 pF case with feedthrough that makes the total
+       negative (row ``logic_bench``)
