@@ -15,16 +15,16 @@ rclk clkdrv clk 200
 cclk clk 0 5f
 
 * vcm and the integrator output through their source resistances
+* 50 uv decisions with alternating and repeated signs, then recovery from 100 mv of the other sign
 vcm vcmsrc 0 0.6
 rcm vcmsrc inn 100
 ccm inn 0 1p
-vin insrc 0 pwl(0 0.5972 2000n 0.5972000 2001n 0.6000500 2100n 0.6000500
-+ 2101n 0.5999500 2200n 0.5999500 2201n 0.6000500 2300n 0.6000500
-+ 2301n 0.5999500 2400n 0.5999500 2401n 0.6000500 2500n 0.6000500
-+ 2501n 0.6028000 2600n 0.6028000 2601n 0.5999500 2700n 0.5999500
-+ 2701n 0.5972000 2800n 0.5972000 2801n 0.6000500 2900n 0.6000500
-+ 2901n 0.5999500 3000n 0.5999500 3001n 0.6000500 3100n 0.6000500
-+ 3101n 0.5999500 3200n 0.5999500)
+vin insrc 0 pwl(0 0.5972 2000n 0.5972 2001n 0.60005 2100n 0.60005
++ 2101n 0.59995 2200n 0.59995 2201n 0.60005 2300n 0.60005 2301n 0.60005
++ 2400n 0.60005 2401n 0.59995 2500n 0.59995 2501n 0.59995 2600n 0.59995
++ 2601n 0.70000 2700n 0.70000 2701n 0.59995 2800n 0.59995 2801n 0.50000
++ 2900n 0.50000 2901n 0.60005 3000n 0.60005 3001n 0.60005 3100n 0.60005
++ 3101n 0.59995 3200n 0.59995)
 rin insrc inp 1k
 
 * bias block feeds icmp
@@ -40,24 +40,33 @@ cout out 0 10f
 .control
 set num_threads=1
 save v(out) v(clk) i(vddc) i(vddb)
-tran 0.2n 4.5u uic
 
+* the step is held to 50 ps, because a longer step across the regeneration can flip a decision of a few millivolts
+tran 0.2n 4.5u 0 0.05n uic
+
+* out is checked 25 ns after the falling edge and again at the rising edge, where the sequencer samples it
 meas tran vsup find v(clk) at=49n
-compose expect values 1 0 1 0 1 1 0 0 1 0 1 0
+compose expect values 1 0 1 1 0 0 1 0 0 1 1 0
+let total = length(expect)
 let correct = 0
 let worst = 0
 let previous = 0
 let cycle = 20
 let index = 0
-while index < 12
+while index < total
   let want = expect[index]
-  let tdecide = cycle * 100e-9 + 75.5e-9
   let tedge = cycle * 100e-9 + 50.5e-9
+  let tdecide = tedge + 25e-9
+  let tsample = cycle * 100e-9 + 100.5e-9
   meas tran out_c$&cycle find v(out) at=$&tdecide
+  meas tran held_c$&cycle find v(out) at=$&tsample
   let miss = abs((out_c$&cycle > vsup / 2) - want)
+  let miss = miss + abs((held_c$&cycle > vsup / 2) - want)
   if miss < 0.5
     let correct = correct + 1
   end
+
+  * a failed measurement leaves the fail-safe microsecond in place
   let change = abs(want - previous)
   if change > 0.5
     let level = 0.1 * vsup + 0.8 * vsup * want
@@ -77,7 +86,7 @@ while index < 12
 end
 let resolve_ns = worst * 1e9
 echo "decisions_ok = $&correct"
-echo "decisions = 12"
+echo "decisions_total = $&total"
 echo "resolve_ns = $&resolve_ns"
 
 meas tran cmp_active avg i(vddc) from=2u to=3.2u

@@ -2,7 +2,6 @@
 """Sizes of tutis_comparator from the gm/ID tables and an inverter delay table."""
 
 import math
-import os
 import subprocess
 import sys
 import tempfile
@@ -20,29 +19,38 @@ MISMATCH_V_UM = {"pfet_01v8_lvt": 10.89e-3, "pfet_01v8": 5.856e-3, "nfet_01v8": 
 OXIDE_F_PER_UM2 = 8.4e-15
 BOLTZMANN_T = 1.380649e-23 * 300
 
-BRANCH_CURRENT = 10e-6
-LOAD_OHMS = 35e3
+UNIT_CURRENT = 10e-6
+VOLTS_ON_LOAD = 0.4
 OHM_PER_UM = 995.0
 OHM_ENDS = 963.0
-FIRST_PAIR = (280.0, 1.0)
-SECOND_PAIR = (30.0, 1.0)
+MIM_F_PER_UM2 = 2e-15
+
+# stages: pair (w, l), tail current in units, load node capacitance besides the next gate
+STAGES = [
+    {"pair": (40.0, 0.5), "units": 2, "node_f": 25e-15},
+    {"pair": (10.0, 0.35), "units": 1, "node_f": 15e-15},
+    {"pair": (10.0, 0.35), "units": 1, "node_f": 15e-15},
+]
 LATCH_PAIR = (4.0, 0.35)
-FIRST_NODE_F = 450e-15
+LAST_NODE_CAP = (12.0, 12.0)
 LATCH_LOAD_F = 15e-15
+HALF_PERIOD_S = 50e-9
+DELAY_OHMS = 80e3
+DELAY_CAP = (10.0, 10.0)
 
 
 def pair_sigma(device, width, length):
     return math.sqrt(2) * MISMATCH_V_UM[device] / math.sqrt(width * length)
 
 
-def gm_at(device, width, length, current, corner="tt", temp=27):
-    """Transconductance of a device of given size and current, from the table at its density."""
+def small_signal(device, width, length, current, corner="tt", temp=27):
+    """Transconductance and output conductance of a device of given size and current, from the table at its density."""
     table = gmid.load(device, corner, temp)
     rows = table[np.isclose(table[:, 0], length)]
     density = rows[:, 2] / gmid.WIDTH
-    ratio = rows[:, 3] / np.maximum(rows[:, 2], 1e-30)
     rising = rows[:, 1] > rows[np.argmin(np.abs(density - 1e-9)), 1]
-    return current * float(np.interp(current / width, density[rising], ratio[rising]))
+    at = lambda column: float(np.interp(current / width, density[rising], column[rising] / np.maximum(rows[rising, 2], 1e-30)))
+    return current * at(rows[:, 3]), current * at(rows[:, 4])
 
 
 def inverter_delay_deck(width, load):
@@ -84,37 +92,68 @@ def delay_table(widths, load):
     return np.array(rows)
 
 
+def resistor_length(ohms):
+    return round((ohms - OHM_ENDS) / OHM_PER_UM, 1)
+
+
 def main():
     print("tutis_comparator sizing")
-    length = round((LOAD_OHMS - OHM_ENDS) / OHM_PER_UM, 1)
-    print(f"  loads res_high_po_0p35 l={length}  {LOAD_OHMS / 1e3:.0f} kohm, "
-          f"{LOAD_OHMS * BRANCH_CURRENT:.2f} V at {BRANCH_CURRENT * 1e6:.0f} uA")
 
-    # gains
-    gm1 = gm_at("pfet_01v8_lvt", FIRST_PAIR[0], FIRST_PAIR[1], BRANCH_CURRENT)
-    gm2 = gm_at("pfet_01v8_lvt", SECOND_PAIR[0], SECOND_PAIR[1], BRANCH_CURRENT)
-    gain1, gain2 = gm1 * LOAD_OHMS, gm2 * LOAD_OHMS
-    print(f"  first pair pfet_01v8_lvt w={FIRST_PAIR[0]:g} l={FIRST_PAIR[1]:g}  gm {gm1 * 1e6:.0f} uS, gain {gain1:.1f}")
-    print(f"  second pair pfet_01v8_lvt w={SECOND_PAIR[0]:g} l={SECOND_PAIR[1]:g}  gm {gm2 * 1e6:.0f} uS, gain {gain2:.1f}")
+    # loads and gains
+    gains, taus, loads = [], [], []
+    for index, stage in enumerate(STAGES):
+        branch = stage["units"] * UNIT_CURRENT / 2
+        load = VOLTS_ON_LOAD / branch
+        following = STAGES[index + 1]["pair"] if index + 1 < len(STAGES) else LATCH_PAIR
+        gate = OXIDE_F_PER_UM2 * following[0] * following[1] * 2 / 3
+        node = stage["node_f"] + gate
+        if index == len(STAGES) - 1:
+            node += MIM_F_PER_UM2 * LAST_NODE_CAP[0] * LAST_NODE_CAP[1]
+        gm, gds = small_signal("pfet_01v8_lvt", *stage["pair"], branch)
+        output = 1 / (1 / load + gds)
+        gains.append(gm * output)
+        taus.append(output * node)
+        loads.append((gm, load))
+        print(f"  stage {index + 1}: pair w={stage['pair'][0]:g} l={stage['pair'][1]:g} at {branch * 1e6:.0f} uA, "
+              f"load {load / 1e3:.0f} kohm (l={resistor_length(load)}), gm {gm * 1e6:.0f} uS, "
+              f"gain {gm * output:.1f}, tau {output * node * 1e9:.1f} ns")
+    total = math.prod(gains)
+    print(f"  preamp gain {total:.0f}, 50 uV gives {50e-6 * total * 1e3:.1f} mV at the latch")
 
-    # offset, input referred
-    first = pair_sigma("pfet_01v8_lvt", *FIRST_PAIR)
-    second = pair_sigma("pfet_01v8_lvt", *SECOND_PAIR) / gain1
-    latch = pair_sigma("pfet_01v8_lvt", *LATCH_PAIR) / (gain1 * gain2)
-    total = math.sqrt(first ** 2 + second ** 2 + latch ** 2)
-    print(f"  offset sigma: first {first * 1e3:.2f} mV, second {second * 1e3:.2f} mV, latch {latch * 1e3:.2f} mV, "
-          f"3 sigma {3 * total * 1e3:.2f} mV (target 3)")
+    # the equaliser holds the last node until the first two stages have settled, then it integrates
+    slowest = taus[-1]
+    release = math.log(2) * DELAY_OHMS * MIM_F_PER_UM2 * DELAY_CAP[0] * DELAY_CAP[1]
+    earlier = sum(taus[:-1])
+    fraction = 1 - math.exp(-(HALF_PERIOD_S - release) / slowest)
+    print(f"  equaliser released {release * 1e9:.0f} ns after the rising edge, "
+          f"{release / earlier:.0f} time constants of the first two stages")
+    print(f"  last node {fraction * 100:.0f}% settled at the falling edge, "
+          f"50 uV gives {50e-6 * total * fraction * 1e3:.1f} mV at the latch")
 
-    # input capacitance, about a third of the gate area in weak inversion, half of it bootstrapped
-    gate = OXIDE_F_PER_UM2 * FIRST_PAIR[0] * FIRST_PAIR[1]
-    print(f"  input capacitance about {gate / 3 * 1e15:.0f} fF (gate area {gate * 1e15:.0f} fF, target 30 fF)")
+    # offset, input referred, carried by the chopped conversion
+    sigma = pair_sigma("pfet_01v8_lvt", *STAGES[0]["pair"]) ** 2
+    gain = 1.0
+    for index in range(1, len(STAGES)):
+        gain *= gains[index - 1]
+        sigma += (pair_sigma("pfet_01v8_lvt", *STAGES[index]["pair"]) / gain) ** 2
+    sigma += (pair_sigma("pfet_01v8_lvt", *LATCH_PAIR) / total) ** 2
+    print(f"  offset sigma {math.sqrt(sigma) * 1e3:.2f} mV, 3 sigma {3 * math.sqrt(sigma) * 1e3:.1f} mV")
 
-    # bandwidth and noise, first stage thermal noise only
-    pole = 1 / (2 * math.pi * LOAD_OHMS * FIRST_NODE_F)
-    density = 2 * (2 * 1.3 * BOLTZMANN_T / gm1 + 4 * BOLTZMANN_T / (gm1 ** 2 * LOAD_OHMS))
-    noise = math.sqrt(density * math.pi / 2 * pole)
-    print(f"  first stage pole {pole / 1e6:.1f} MHz, tau {1 / (2 * math.pi * pole) * 1e9:.1f} ns, "
-          f"noise {math.sqrt(density) * 1e9:.1f} nV/rtHz, {noise * 1e6:.0f} uV rms (estimate, target 50)")
+    # input capacitance, gate area mostly bootstrapped by the tail, gate-drain overlap with miller gain
+    width, length = STAGES[0]["pair"]
+    gate = OXIDE_F_PER_UM2 * width * length
+    overlap = 0.3e-15 * width * (1 + gains[0])
+    print(f"  input capacitance about {(gate / 6 + overlap) * 1e15:.0f} fF (gate area {gate * 1e15:.0f} fF)")
+
+    # noise of the first two stages, filtered by the slowest pole
+    gm1, load1 = loads[0]
+    gm2, load2 = loads[1]
+    first = 2 * (4 * BOLTZMANN_T * 0.8 / gm1 + 4 * BOLTZMANN_T / (gm1 ** 2 * load1))
+    second = 2 * (4 * BOLTZMANN_T * 0.8 / gm2 + 4 * BOLTZMANN_T / (gm2 ** 2 * load2)) / gains[0] ** 2
+    density = first + second
+    noise = math.sqrt(density / (4 * slowest))
+    print(f"  noise {math.sqrt(density) * 1e9:.1f} nV/rtHz over {1 / (4 * slowest) / 1e6:.0f} MHz, "
+          f"{noise * 1e6:.0f} uV rms (target 50)")
 
     # latch clock driver from the delay table
     table = delay_table([0.42, 0.84, 1.26, 1.68, 2.52], LATCH_LOAD_F)
@@ -124,8 +163,9 @@ def main():
     pick = table[np.argmax(np.maximum(table[:, 1], table[:, 2]) < 70e-12)]
     print(f"  latch clock driver n w={pick[0]:.2f}, p w={2 * pick[0]:.2f}  first under 70 ps")
 
-    supply = BRANCH_CURRENT * 5
-    print(f"  supply current {supply * 1e6:.0f} uA static (diode 10, two tails of 20) plus the latch and logic")
+    units = 1 + sum(stage["units"] for stage in STAGES)
+    print(f"  supply current {units * UNIT_CURRENT * 1e6:.0f} uA static ({units} units of {UNIT_CURRENT * 1e6:.0f} uA, "
+          f"the diode included) plus the latch and logic")
 
 
 if __name__ == "__main__":
