@@ -5,25 +5,22 @@ TUTIS is a capacitance-to-digital converter hard macro on SKY130 for the displac
 It converts by multi-slope charge balancing with chopped excitation. Each conversion has two halves. In each half the integrator is reset, the excitation electrode steps by 0.9 V, and the sensor's charge lands on a 9.9 pF feedback capacitor. A coarse current of Vtap/Rc (0.45 V over 1.6 Mohm, 28 fC a cycle) removes it until the clocked comparator flips, and a fine current 16 times smaller balances the residue in a 64-cycle bang-bang dwell. The second half repeats with the step reversed, and the up/down counter subtracts it, so amplifier and comparator offsets, flicker noise, constant leakage and reset charge injection cancel. The output code is 16 Cx Vexc Rc / (Vtap Tclk), 1024 for 2 pF at the typical corner.
 
 ```
-             vtp vtn vdump                         vexc
-               |   |   |                            |
-        +------+---+---+------+              +------+------+
-  cp cn-| tutis_chargegen     |              | tutis_      |
-  fp fn-| 4 res_high_po paths |              | excitation  |---- exc ---+
-        | 8 steering gates    |              +------+------+            |
-        +----------+----------+                     |                  === Cx, 20 pF cable
-                   |                             exc_hi                 |
-  sense -----------+------------------------------------------------ sense
-                   |        9.9 pF   8 k T reset
-                   |     +--||--+--/\/\--o o--+    rst
-                   +-----+------|------------ +
-                   |     |  tutis_opamp       |         tutis_comparator
-            vcm ---|+    +------>-------------+--- out ---> preamp, latch --- cmp
-                   (tutis_integrator)                           clk, en
-        tutis_core = tutis_integrator + tutis_chargegen
-        tutis_bias: beta multiplier, start-up, power-down, feeds amplifier and comparator
+                                   tutis_analog
+  +-----------------------------------------------------------------------------+
+  |                    tutis_core                                               |
+  |  +---------------------------------------------------------+                |
+  |  | tutis_chargegen                 tutis_integrator        |                |
+  |  |  vtp,vtn -> Rc, Rf -> steering   9.9 pF, 8 k T reset    |  tutis_        |
+  |  |  cp cn fp fn  ---> sum or vdump  tutis_opamp    out ----+-> comparator --+--> cmp
+  |  +-----------------------------+---------------------------+   clk, en      |
+  |                                |                                            |
+  |  tutis_excitation              | sense                       tutis_bias     |
+  |  exc_hi -> vexc or vssa        |                             en -> iamp,icmp|
+  +-------+------------------------+--------------------------------------------+
+          | exc                    | sense
+          +------------ Cx --------+          (20 pF of cable on each electrode)
 
-  tutis_logic (SystemVerilog): clk rst_n en cmp -> pd_n rst exc_hi cp cn fp fn code[15:0] valid ovr
+  tutis_logic (rtl/): clk rst_n en cmp -> pd_n rst exc_hi cp cn fp fn code[15:0] valid ovr
 ```
 
 ## Ports
@@ -48,9 +45,29 @@ After en rises the sequencer waits 70 cycles for the bias and the amplifier, so 
 
 ## Results
 
-The figures below are from `signoff run signoff/tutis.toml` on the schematic (first-cut transistors with junction areas and estimated wire loads, no layout), except the logic rows, which come from Icarus.
+The figures below come from one `.ci/run` on a clean clone, that is `signoff run signoff/tutis.toml`, and are all schematic figures (first-cut transistors with junction areas and estimated wire loads, no layout), except the logic rows, which come from Icarus. Each names its bench.
 
-RESULTS_TABLE
+| figure | limit | result | corners | bench |
+|---|---|---|---|---|
+| conversion error at 2 pF | at most 0.2% FS | 0.035% FS at tt, 0.028 to 0.068% FS over the four corners | tt, ss_hot, ss_cold, ff_hot | convert |
+| code at 2 pF (ideal) | | 1026.5 (1025.8) at tt, 961.5 (960.2) at ff_hot, 1202 (1200.7) at ss_hot | every corner | convert |
+| wake-up, enable to the first good conversion | at most 10 us | 7.05 us | every corner | convert |
+| active power at 1.8 V | at most 0.75 mW | 0.46 mW | tt | convert |
+| integral nonlinearity over 0.5, 2 and 3.5 pF | at most 0.1% FS | 0.012% FS | tt | linearity |
+| power-down current, clock running | at most 5 uA | 1.83 uA, plus 0.32 uA between the reference taps | ff_hot | powerdown |
+| amplifier open-loop DC gain | at least 75 dB | 85.9 dB at ss_hot, 93.2 dB at ss_cold | ss_hot, ss_cold | gain |
+| integrator loop phase margin | at least 45 deg | 50.0 deg (ff_hot, in reset), at least 65.8 deg integrating | every corner | stability |
+| bias start-up to 95% | at most 5 us | 0.54 us, 99.9% by 0.93 us | every corner | startup |
+| steering switch on-resistance | at most 8 kohm | 4.6 kohm | ss_cold, ff_hot | switches |
+| excitation switch on-resistance | at most 2 kohm | 0.83 kohm | ss_cold, ff_hot | switches |
+| amplifier power-down current | at most 1.5 uA | 0.69 uA | ff_hot | supply |
+| comparator decisions at +-50 uV | 12 of 12 | 12 | every corner | comparator |
+| logic testbench failures, unknowns after reset | 0 | 0, 0 | Icarus | logic |
+| worst error left by the fine dwell | at most 0.5 code | 0.427 code | Icarus | logic |
+
+The stretch row of 0.05% FS is missed at ss_hot and ff_hot. The amplifier's integrated output noise from `.noise` is 295 uV rms at tt (stability bench), an estimate that is about 3.2 fF a sample, so the noise row of the model is expected to miss once the model is built. The noise, model, mismatch, flow and layout rows are not built yet and stand in `signoff/pending`.
+
+At tt, `make convert` takes 3 min 45 s on one thread of an otherwise idle 8-core machine (the conversion with its 7 us wake-up, 58.6 us of circuit time).
 
 ## Building and testing
 

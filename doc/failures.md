@@ -33,4 +33,13 @@ The folding sinks sat at 0.276 V against a saturation voltage of 0.288 V, and th
 With the output PMOS gate pulled to vdda, DIBL leakage of the 170 um device left 1.56 uA at ff_hot against the amplifier's 1.5 uA share. A standard-threshold cut-off PMOS in its source, gated by en, leaves 0.69 uA.
 
 ## Comparator decisions depended on the corner
-The first comparator resolved 50 uV at tt only. Its preamplifier gain was about 24 and its first stage slow, and the latch's reset kickback returned through the second stage and left a few hundred uV at the latch 50 ns later, so the outcome followed the previous decision.
+The first comparator resolved 50 uV at tt only (4 to 7 of 12 decisions elsewhere). Its preamplifier gain was about 24 and its first stage slow, and the latch's reset kickback returned through the second stage and left a few hundred uV at the latch 50 ns later, so the outcome followed the previous decision. The preamplifier now has three resistor-loaded stages with a gain of 49 to 75, a 290 fF capacitor on each latch input sets its dominant pole, and an equaliser shorts the last stage's outputs for 8 to 15 ns after each rising edge. The latch input is then the same for every history to within 1 uV, and all 12 decisions are right at every corner.
+
+## Comparator stages in triode at ff_hot
+With the lvt threshold near 0.12 V at ff, 125 C, the second and third pairs had only about 0.15 V across them and a repeated -50 uV decision came out wrong. Their wells are now tied to vdda, so body effect raises their gate voltage. Loads raised for more gain also pushed the first stage into triode there, and were set back to 0.4 V of drop.
+
+## Comparator power-down leakage
+Minimum-length standard PMOS devices leak about 0.2 uA per um at ff, 125 C, and the comparator drew 0.59 uA in power-down with the clock running. Every PMOS that is off in power-down is now 0.25 um long, and a standard-threshold PMOS gated by en sits in the latch tail, which leaves 8 nA.
+
+## Comparator decisions inverted by a coarse time step
+At ss_cold four small decisions came out inverted in the comparator testbench. A 200 ps step across the regeneration flipped the result, while a finer step resolved correctly. The testbench limits its step to 50 ps, and the larger latch signal of the present preamplifier decides correctly with either step.
