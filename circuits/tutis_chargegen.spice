@@ -54,7 +54,7 @@ xmdn2 ctld ctlb vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.12
 xmdp2 ctld ctlb vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 
 * to the summing node
-xmsn path ctld sum vssa sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.35 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ carries the current at ss cold 1.62 V, under 0.5% of rc
+xmsn path ctld sum vssa sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.35 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ 3.8 kohm um at ss cold, 4.6 kohm is 0.3% of rc
 xmsp path ctlb sum vdda sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ matches the n charge injection
 
 * to the dump node

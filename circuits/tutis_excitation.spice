@@ -36,7 +36,7 @@ xbufl1 vdda vssa lo_on lo_d2 tutis_inverter
 xbufl vdda vssa lo_d2 ngate tutis_buffer_x4
 
 * switch to vexc in its own n-well at vexc
-xmph exc pgate vexc vexc sky130_fd_pr__pfet_01v8_lvt w=5 l=0.35 nf=2 ad=0.725 as=1.45 pd=5.58 ps=11.16 $ four of these, 2 kohm at ss cold with only 0.9 V of drive
+xmph exc pgate vexc vexc sky130_fd_pr__pfet_01v8_lvt w=5 l=0.35 nf=2 ad=0.725 as=1.45 pd=5.58 ps=11.16 $ four of these, 17.7 kohm um at ss cold with 0.9 V of drive, 0.9 kohm
 xmph2 exc pgate vexc vexc sky130_fd_pr__pfet_01v8_lvt w=5 l=0.35 nf=2 ad=0.725 as=1.45 pd=5.58 ps=11.16
 xmph3 exc pgate vexc vexc sky130_fd_pr__pfet_01v8_lvt w=5 l=0.35 nf=2 ad=0.725 as=1.45 pd=5.58 ps=11.16
 xmph4 exc pgate vexc vexc sky130_fd_pr__pfet_01v8_lvt w=5 l=0.35 nf=2 ad=0.725 as=1.45 pd=5.58 ps=11.16
