@@ -1,12 +1,12 @@
 # Design failures
 
-Each entry is a failure met while designing TUTIS, with its cause and the fix.
+Each entry is a failure met while designing TUTIS, with its cause and the fix. Every figure is a schematic figure from the testbench named in the entry, run with `signoff sim` at the corner named, or from the logic testbench in Icarus.
 
 ## Excitation switch never closed
-The first excitation netlist left exc near 0.1 V in both states. The PMOS gate buffer took the delayed inverted phase, so the gate sat at vdda while the NMOS was also off. The buffer now takes the phase itself.
+In a transient of tutis_excitation on 24 pF the first netlist left exc near 0.1 V in both states. The PMOS gate buffer took the delayed inverted phase, so the gate sat at vdda while the NMOS was also off. The buffer now takes the phase itself.
 
 ## Excitation settled slowly at ss_cold
-With 10 um of lvt PMOS the electrode was still 53 uV short of vexc 490 ns after the step at ss, -40 C and 1.62 V, against 10 uV within 1 us. The switch has only 0.9 V of gate drive there. It was doubled to 20 um, which leaves 1 uV at the same point.
+In the same transient, with 10 um of lvt PMOS the electrode was still 53 uV short of vexc 490 ns after the step at ss, -40 C and 1.62 V, against 10 uV within 1 us. The switch has only 0.9 V of gate drive there. It was doubled to 20 um, which leaves 1 uV at the same point.
 
 ## Fine dwell ended up to 1.9 codes from balance
 With the count at the end of the dwell taken as the result of a half, the logic testbench's sweep left up to 1.902 codes of error at every capacitance, against a budget of one code. A decision acts half a cycle after it is taken and the integrator lags about another half, so the bang-bang loop settles into a limit cycle of about six cycles, and both halves end at the same phase of it, so their errors add. Each half now takes the midpoint of the highest and lowest running counts over its last six dwell cycles, which leaves at most 0.427 code in the same sweep (`make logic` against `make logic-plain`).
@@ -15,7 +15,7 @@ With the count at the end of the dwell taken as the result of a half, the logic 
 The code was first rounded by adding a one-bit signed constant, which is -1 in SystemVerilog, so the rounding went the wrong way. It now adds an unsigned one.
 
 ## Kit transistors ignore mult for current
-A beta multiplier drawn with `mult=4` on its wide PMOS sat at about 25 nA, because the kit's ngspice models use mult only to scale mismatch. An amplifier device with `w=10 mult=2` also carried half the current of `w=20`. Ratios are now set with the total width and nf, or with repeated instances.
+A beta multiplier drawn with `mult=4` on its wide PMOS sat at about 25 nA in the startup testbench, because the kit's ngspice models use mult only to scale mismatch. An amplifier device with `w=10 mult=2` also carried half the current of `w=20`. Ratios are now set with the total width and nf, or with repeated instances.
 
 ## Bias start-up handed off too early
 At ss_cold the first start-up circuit released the reference while its current was still a few nA, because the pull-up on the sense node was gated by the reference itself. A constant weak pull-up stack now works against a mirror of the reference current, so the start-up device is released only above 15% of the final current.
@@ -27,19 +27,19 @@ The first start-up device tied the PMOS gate line to the NMOS gate line, which p
 At ff_hot the bias current never entered the 0.1% band in the start-up bench. The cause was trapezoidal ringing in the current of the 0 V ammeter, not drift, and the bench now integrates with Gear's method.
 
 ## Amplifier sinks and mirror in triode
-The folding sinks sat at 0.276 V against a saturation voltage of 0.288 V, and the top mirror at 0.221 V against 0.259 V. This cut the gain with the output at vcm - 0.45 V to 59.7 dB at ss_hot and let common-mode bias noise turn into differential noise. Both were doubled in width, which raised the gain by about 7 dB and the low-swing gain to 64.8 dB.
+In the gain testbench the folding sinks sat at 0.276 V against a saturation voltage of 0.288 V, and the top mirror at 0.221 V against 0.259 V. This cut the gain with the output at vcm - 0.45 V to 59.7 dB at ss_hot and let common-mode bias noise turn into differential noise. Both were doubled in width, which raised the gain by about 7 dB and the low-swing gain to 64.8 dB.
 
 ## Amplifier power-down leakage
-With the output PMOS gate pulled to vdda, DIBL leakage of the 170 um device left 1.56 uA at ff_hot against the amplifier's 1.5 uA share. A standard-threshold cut-off PMOS in its source, gated by en, leaves 0.69 uA.
+With the output PMOS gate pulled to vdda, DIBL leakage of the 170 um device left 1.56 uA at ff_hot in the supply testbench, against the amplifier's 1.5 uA share. A standard-threshold cut-off PMOS in its source, gated by en, leaves 0.69 uA.
 
 ## Comparator decisions depended on the corner
-The first comparator resolved 50 uV at tt only (4 to 7 of 12 decisions elsewhere). Its preamplifier gain was about 24 and its first stage slow, and the latch's reset kickback returned through the second stage and left a few hundred uV at the latch 50 ns later, so the outcome followed the previous decision. The preamplifier now has three resistor-loaded stages with a gain of 49 to 75, a 290 fF capacitor on each latch input sets its dominant pole, and an equaliser shorts the last stage's outputs for 8 to 15 ns after each rising edge. The latch input is then the same for every history to within 1 uV, and all 12 decisions are right at every corner.
+The first comparator resolved 50 uV at tt only in the comparator testbench (4 to 7 of 12 decisions elsewhere). Its preamplifier gain was about 24 and its first stage slow, and the latch's reset kickback returned through the second stage and left a few hundred uV at the latch 50 ns later, so the outcome followed the previous decision. The preamplifier now has three resistor-loaded stages with a gain of 49 to 75, a 290 fF capacitor on each latch input sets its dominant pole, and an equaliser shorts the last stage's outputs for 8 to 15 ns after each rising edge. The latch input is then the same for every history to within 1 uV, and all 12 decisions are right at every corner.
 
 ## Comparator stages in triode at ff_hot
 With the lvt threshold near 0.12 V at ff, 125 C, the second and third pairs had only about 0.15 V across them and a repeated -50 uV decision came out wrong. Their wells are now tied to vdda, so body effect raises their gate voltage. Loads raised for more gain also pushed the first stage into triode there, and were set back to 0.4 V of drop.
 
 ## Comparator power-down leakage
-Minimum-length standard PMOS devices leak about 0.2 uA per um at ff, 125 C, and the comparator drew 0.59 uA in power-down with the clock running. Every PMOS that is off in power-down is now 0.25 um long, and a standard-threshold PMOS gated by en sits in the latch tail, which leaves 8 nA.
+Minimum-length standard PMOS devices leak about 0.2 uA per um at ff, 125 C, and the comparator drew 0.59 uA in power-down in the comparator testbench with the clock running. Every PMOS that is off in power-down is now 0.25 um long, and a standard-threshold PMOS gated by en sits in the latch tail, which leaves 8 nA.
 
 ## Comparator decisions inverted by a coarse time step
 At ss_cold four small decisions came out inverted in the comparator testbench. A 200 ps step across the regeneration flipped the result, while a finer step resolved correctly. The testbench limits its step to 50 ps, and the larger latch signal of the present preamplifier decides correctly with either step.
