@@ -10,7 +10,7 @@ set num_threads=1
 save i(vsupply) v(en) v(rst) v(valid) v(vtp) v(vtn) v(vcm) i(vrc_p) i(vrc_n)
 + v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7)
 + v(code8) v(code9) v(code10) v(code11) v(code12) v(code13) v(code14) v(code15)
-tran 5n 58.6u
+tran 10n 58.6u
 wrdata convert.txt i(vsupply) v(en) v(rst) v(valid) v(vtp) v(vtn) v(vcm) i(vrc_p) i(vrc_n)
 + v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7)
 + v(code8) v(code9) v(code10) v(code11) v(code12) v(code13) v(code14) v(code15)
