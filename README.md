@@ -49,11 +49,11 @@ The figures below come from one `.ci/run` on a clean clone, that is `signoff run
 
 | figure | limit | result | corners | bench |
 |---|---|---|---|---|
-| conversion error at 2 pF | at most 0.2% FS | 0.035% FS at tt, 0.028 to 0.068% FS over the four corners | tt, ss_hot, ss_cold, ff_hot | convert |
-| code at 2 pF (ideal) | | 1026.5 (1025.8) at tt, 961.5 (960.2) at ff_hot, 1202 (1200.7) at ss_hot | every corner | convert |
+| conversion error at 2 pF | at most 0.2% FS | 0.035% FS at tt, 0.028 to 0.074% FS over the four corners | tt, ss_hot, ss_cold, ff_hot | convert |
+| code at 2 pF (ideal) | | 1026.5 (1025.8) at tt, 1202.5 (1200.7) at ss_hot, 1099 (1098.4) at ss_cold, 961.5 (960.2) at ff_hot | every corner | convert |
 | wake-up, enable to the first good conversion | at most 10 us | 7.05 us | every corner | convert |
 | active power at 1.8 V | at most 0.75 mW | 0.46 mW | tt | convert |
-| integral nonlinearity over 0.5, 2 and 3.5 pF | at most 0.1% FS | 0.012% FS | tt | linearity |
+| integral nonlinearity over 0.5, 2 and 3.5 pF | at most 0.1% FS | 0.037% FS | tt | linearity |
 | power-down current, clock running | at most 5 uA | 1.83 uA, plus 0.32 uA between the reference taps | ff_hot | powerdown |
 | amplifier open-loop DC gain | at least 75 dB | 85.9 dB at ss_hot, 93.2 dB at ss_cold | ss_hot, ss_cold | gain |
 | integrator loop phase margin | at least 45 deg | 50.0 deg (ff_hot, in reset), at least 65.8 deg integrating | every corner | stability |
@@ -67,7 +67,7 @@ The figures below come from one `.ci/run` on a clean clone, that is `signoff run
 
 The stretch row of 0.05% FS is missed at ss_hot and ff_hot. The amplifier's integrated output noise from `.noise` is 295 uV rms at tt (stability bench), an estimate that is about 3.2 fF a sample, so the noise row of the model is expected to miss once the model is built. The noise, model, mismatch, flow and layout rows are not built yet and stand in `signoff/pending`.
 
-At tt, `make convert` takes 3 min 45 s on one thread of an otherwise idle 8-core machine (the conversion with its 7 us wake-up, 58.6 us of circuit time).
+At tt, `make convert` took 3 min 45 s, 4 min 5 s and 4 min 1 s in three runs on one thread of an otherwise idle 8-core machine (58.6 us of circuit time, the 7 us wake-up included), against a budget of 4 minutes, so the run time stays open in `signoff/pending`.
 
 ## Building and testing
 
