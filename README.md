@@ -67,7 +67,7 @@ The figures below come from one `.ci/run` on a clean clone, that is `signoff run
 
 The stretch row of 0.05% FS is missed at ss_hot and ff_hot. The amplifier's integrated output noise from `.noise` is 295 uV rms at tt (stability bench), an estimate that is about 3.2 fF a sample, so the noise row of the model is expected to miss once the model is built. The noise, model, mismatch, flow and layout rows are not built yet and stand in `signoff/pending`.
 
-At tt, `make convert` took 3 min 45 s, 4 min 5 s and 4 min 1 s in three runs on one thread of an otherwise idle 8-core machine (58.6 us of circuit time, the 7 us wake-up included), against a budget of 4 minutes, so the run time stays open in `signoff/pending`.
+At tt, `make convert` took 4 min 5 s and 4 min 1 s in two runs of the present deck on one thread of an otherwise idle 8-core machine (58.6 us of circuit time, the 7 us wake-up included), and 3 min 29 s to 3 min 45 s in earlier runs of the same circuit, against a budget of 4 minutes. The run time therefore stays open in `signoff/pending`.
 
 ## Building and testing
 
