@@ -46,3 +46,6 @@ At ss_cold four small decisions came out inverted in the comparator testbench. A
 
 ## Whole conversion at the edge of its 4-minute budget
 With the present comparator the convert bench at tt takes 3 min 29 s to 4 min 5 s on one thread of this machine, against 4 minutes. An `rusage` of the run shows 1839 equations, 62 thousand accepted and 22 thousand rejected time points and 365 thousand Newton iterations, with three quarters of the time in device evaluation. The first comparator took 243 thousand iterations for the same conversion, so its equaliser and three-stage preamplifier cost about half again. Larger print steps (1 ns, then 5 ns, then 10 ns) brought the run from 3 min 22 s with the first comparator to its present time without moving the code by more than half a code. Gear integration was slower, and a larger truncation tolerance changed nothing. A looser reltol (2e-3) and device bypass were faster (160 s) but moved the code by 0.5 and 3 codes, so neither is used. The item stays open in `signoff/pending`.
+
+## Gate capacitance missing from the gm/ID tables
+The first tables came from a DC sweep, in which ngspice computes no capacitances, so every cgg entry was zero and the amplifier's sizing script placed its summing-node and folding poles with no gate load. The tables are now made from one operating point a gate voltage. With the corrected tables the script asks for 3.29 pF of Miller capacitance where the netlist has 3.06 pF, which was set from the gain testbench's measured gain-bandwidth (14.6 MHz at tt, schematic).
