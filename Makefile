@@ -24,9 +24,12 @@ $(LOGIC_BUILD)/tb_tutis.vvp: $(RTL) tests/logic/tb_tutis.sv
 	@mkdir -p $(@D)
 	$(IVERILOG) -g2012 -Wall -s tb_tutis -o $@ $^
 
-$(LOGIC_BUILD)/tb_tutis_plain.vvp: $(RTL) tests/logic/tb_tutis.sv
-	@mkdir -p $(@D)
-	$(IVERILOG) -g2012 -Wall -s tb_tutis -Ptb_tutis.MIDPOINT=0 -o $@ $^
+# the first plan's result of a half, patched into a copy of the sources
+$(LOGIC_BUILD)/tb_tutis_plain.vvp: $(RTL) tests/logic/tb_tutis.sv tests/cases/end_of_dwell_result.patch
+	rm -rf $(LOGIC_BUILD)/plain && mkdir -p $(LOGIC_BUILD)/plain
+	cp -r rtl $(LOGIC_BUILD)/plain/
+	patch -s -p1 -d $(LOGIC_BUILD)/plain < tests/cases/end_of_dwell_result.patch
+	$(IVERILOG) -g2012 -Wall -s tb_tutis -o $@ $(addprefix $(LOGIC_BUILD)/plain/,$(RTL)) tests/logic/tb_tutis.sv
 
 $(LOGIC_BUILD)/tb_reset.vvp: $(RTL) tests/logic/tb_reset.sv
 	@mkdir -p $(@D)

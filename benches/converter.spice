@@ -25,7 +25,7 @@ vclock clk_src 0 pulse(0 {vdd} 50n 1n 1n 49n 100n)
 rclock clk_src clk 50
 vreset rstn_src 0 pwl(0 0 200n 0 201n {vdd})
 rreset rstn_src rst_n 1k
-crest rst_n 0 20f
+creset rst_n 0 20f
 venable en_src 0 pwl(0 0 {t_enable} 0 {t_enable + 1n} {vdd})
 renable en_src en 1k
 cenable en 0 20f

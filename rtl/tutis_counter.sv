@@ -1,8 +1,7 @@
 `timescale 1ns/1ps
 
 module tutis_counter #(
-    parameter bit MIDPOINT = 1'b1,
-    parameter int WIDTH    = 16
+    parameter int WIDTH = 16
 ) (
     input  logic              clk,
     input  logic              rst_n,
@@ -61,7 +60,7 @@ module tutis_counter #(
 
     // half results carry one bit below the fine unit
     always_comb begin
-        if (MIDPOINT && in_tail_next)
+        if (in_tail_next)
             half_result = (WIDTH+1)'(peak_next) + (WIDTH+1)'(trough_next);
         else
             half_result = (WIDTH+1)'(count_next) <<< 1;

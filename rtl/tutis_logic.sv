@@ -1,8 +1,6 @@
 `timescale 1ns/1ps
 
-module tutis_logic #(
-    parameter bit MIDPOINT = 1'b1
-) (
+module tutis_logic (
     input  logic        clk,
     input  logic        rst_n,
     input  logic        en,
@@ -45,7 +43,6 @@ module tutis_logic #(
     );
 
     tutis_counter #(
-        .MIDPOINT(MIDPOINT),
         .WIDTH(16)
     ) counter (
         .clk,

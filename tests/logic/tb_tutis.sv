@@ -2,8 +2,6 @@
 
 module tb_tutis;
 
-    parameter bit MIDPOINT = 1'b1;
-
     localparam real PERIOD    = 100.0;
     localparam real TAU       = 50.0;
     localparam real CF        = 9.9;
@@ -21,7 +19,7 @@ module tb_tutis;
     logic        pd_n, rst, exc_hi, cp, cn, fp, fn, valid, ovr;
     logic [15:0] code;
 
-    tutis_logic #(.MIDPOINT(MIDPOINT)) dut (.*);
+    tutis_logic dut (.*);
 
     always #(PERIOD / 2.0) clk = ~clk;
 
@@ -185,7 +183,6 @@ module tb_tutis;
         real worst_low, worst_high, worst_error, sweep_error;
         logic [15:0] held;
 
-        $display("half result: %s", MIDPOINT ? "midpoint of the last six dwell counts" : "count at the end of the dwell");
         #130;
         rst_n = 1'b1;
         repeat (3) @(posedge clk);
