@@ -24,7 +24,7 @@ $(LOGIC_BUILD)/tb_tutis.vvp: $(RTL) tests/logic/tb_tutis.sv
 	@mkdir -p $(@D)
 	$(IVERILOG) -g2012 -Wall -s tb_tutis -o $@ $^
 
-# the first plan's result of a half, patched into a copy of the sources
+# the count at the end of the dwell as the result of a half, patched into a copy
 $(LOGIC_BUILD)/tb_tutis_plain.vvp: $(RTL) tests/logic/tb_tutis.sv tests/cases/end_of_dwell_result.patch
 	rm -rf $(LOGIC_BUILD)/plain && mkdir -p $(LOGIC_BUILD)/plain
 	cp -r rtl $(LOGIC_BUILD)/plain/

@@ -108,11 +108,11 @@ and stands in ``signoff/pending``.
        about another half, so the fine loop reacts one cycle late and can end
        the dwell 1.8 units from balance in each half.
      - serious
-     - Each half's result is the midpoint of the highest and lowest running
-       counts over the last six dwell cycles. The sweep leaves 0.427 code at
-       worst, against 1.902 codes with the count at the end of the dwell.
+     - Each half's result is the mean of the running count over the last 12
+       dwell cycles. The sweep leaves 0.427 code at worst, against 1.902
+       codes with the count at the end of the dwell.
      - logic testbench sweep (row ``dwell_error``, at most 0.5 code), and
-       ``make logic-plain`` for the record without the midpoint
+       ``make logic-plain`` for the record with the count at the end
    * - S2
      - Near 0 pF both halves measure only the offsets, so the total can be
        negative, and an unsigned reading of code turns -1 into 32767.

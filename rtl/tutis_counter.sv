@@ -1,7 +1,8 @@
 `timescale 1ns/1ps
 
 module tutis_counter #(
-    parameter int WIDTH = 16
+    parameter int WIDTH       = 16,
+    parameter int TAIL_CYCLES = 12
 ) (
     input  logic              clk,
     input  logic              rst_n,
@@ -19,14 +20,16 @@ module tutis_counter #(
     output logic              ovr
 );
 
-    logic signed [WIDTH-1:0] count, count_next;
-    logic signed [WIDTH-1:0] peak, peak_next;
-    logic signed [WIDTH-1:0] trough, trough_next;
-    logic signed [WIDTH-1:0] step;
-    logic                    in_tail, in_tail_next;
-    logic signed [WIDTH:0]   half_result;
-    logic signed [WIDTH:0]   first_half;
-    logic signed [WIDTH+1:0] total;
+    localparam int SUM_WIDTH = WIDTH + $clog2(TAIL_CYCLES) + 1;
+
+    logic signed [WIDTH-1:0]     count, count_next;
+    logic signed [WIDTH-1:0]     step;
+    logic signed [SUM_WIDTH-1:0] tail_sum, tail_sum_next;
+    logic [4:0]                  tail_count, tail_count_next;
+    logic                        in_tail;
+    logic signed [SUM_WIDTH-1:0] half_result;
+    logic signed [SUM_WIDTH-1:0] first_half;
+    logic signed [SUM_WIDTH:0]   total, rounded;
 
     // a cn or fn cycle removes positive charge from the summing node
     always_comb begin
@@ -44,34 +47,36 @@ module tutis_counter #(
         count_next = count + step;
     end
 
-    // extremes of the limit cycle at the end of the dwell
+    // running count summed over the last dwell cycles
     always_comb begin
-        peak_next    = peak;
-        trough_next  = trough;
-        in_tail_next = in_tail;
+        tail_sum_next   = in_tail ? tail_sum : '0;
+        tail_count_next = in_tail ? tail_count : '0;
         if (tail) begin
-            in_tail_next = 1'b1;
-            if (!in_tail || count_next > peak)
-                peak_next = count_next;
-            if (!in_tail || count_next < trough)
-                trough_next = count_next;
+            tail_sum_next   = tail_sum_next + SUM_WIDTH'(count_next);
+            tail_count_next = tail_count_next + 5'd1;
         end
     end
 
-    // half results carry one bit below the fine unit
+    // a window cut short by the end of the half is filled with the last count
     always_comb begin
-        if (in_tail_next)
-            half_result = (WIDTH+1)'(peak_next) + (WIDTH+1)'(trough_next);
+        half_result = tail_sum_next
+                      + SUM_WIDTH'(count_next) * SUM_WIDTH'($signed({1'b0, 5'(TAIL_CYCLES) - tail_count_next}));
+        total = (SUM_WIDTH+1)'(first_half) + (SUM_WIDTH+1)'(half_result);
+    end
+
+    // code = total / TAIL_CYCLES with one fractional bit, rounded half up
+    always_comb begin
+        if (total >= 0)
+            rounded = (total + (SUM_WIDTH+1)'(TAIL_CYCLES / 2)) / (SUM_WIDTH+1)'(TAIL_CYCLES);
         else
-            half_result = (WIDTH+1)'(count_next) <<< 1;
-        total = (WIDTH+2)'(first_half) + (WIDTH+2)'(half_result);
+            rounded = -((-total + (SUM_WIDTH+1)'(TAIL_CYCLES / 2 - 1)) / (SUM_WIDTH+1)'(TAIL_CYCLES));
     end
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             count      <= '0;
-            peak       <= '0;
-            trough     <= '0;
+            tail_sum   <= '0;
+            tail_count <= '0;
             in_tail    <= 1'b0;
             first_half <= '0;
             code       <= '0;
@@ -88,15 +93,15 @@ module tutis_counter #(
                 if (!half) begin
                     first_half <= half_result;
                 end else begin
-                    code  <= WIDTH'((total + (WIDTH+2)'(1)) >>> 1);
+                    code  <= WIDTH'(rounded);
                     valid <= 1'b1;
                     ovr   <= overrange;
                 end
             end else begin
-                count   <= count_next;
-                peak    <= peak_next;
-                trough  <= trough_next;
-                in_tail <= in_tail_next;
+                count      <= count_next;
+                tail_sum   <= tail_sum_next;
+                tail_count <= tail_count_next;
+                in_tail    <= in_tail | tail;
             end
         end
     end

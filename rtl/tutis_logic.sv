@@ -17,13 +17,17 @@ module tutis_logic (
     output logic        ovr
 );
 
+    localparam int TAIL_CYCLES = 12;
+
     logic active;
     logic half;
     logic tail;
     logic half_last;
     logic overrange;
 
-    tutis_sequencer sequencer (
+    tutis_sequencer #(
+        .TAIL_CYCLES(TAIL_CYCLES)
+    ) sequencer (
         .clk,
         .rst_n,
         .en,
@@ -43,7 +47,8 @@ module tutis_logic (
     );
 
     tutis_counter #(
-        .WIDTH(16)
+        .WIDTH(16),
+        .TAIL_CYCLES(TAIL_CYCLES)
     ) counter (
         .clk,
         .rst_n,

@@ -8,7 +8,7 @@ module tutis_sequencer #(
     parameter int COARSE_START = 14,
     parameter int COARSE_LIMIT = 186,
     parameter int DWELL_CYCLES = 64,
-    parameter int TAIL_CYCLES  = 6
+    parameter int TAIL_CYCLES  = 12
 ) (
     input  logic clk,
     input  logic rst_n,
