@@ -11,11 +11,10 @@ import numpy as np
 CASES = ["int_0p5", "int_4p4", "rst_0p5", "rst_4p4"]
 
 
-def read_loop(path):
-    """Frequency and loop gain from a wrdata file of the injected and returned voltages.
+def read_nodes(path, nodes=2):
+    """Frequency and complex node voltages from a wrdata file of an ac run.
 
-    The file holds frequency, re and im of v(inn), re and im of v(sum). The loop gain
-    is -v(sum)/v(inn), so it is positive and large at low frequency in a negative loop.
+    The file holds frequency, then re and im of each node.
     """
     path = Path(path)
     if not path.is_file():
@@ -31,8 +30,8 @@ def read_loop(path):
             if number == 1:
                 continue
             raise ValueError(f"{path}:{number}: not a number: {line.strip()}")
-        if len(values) != 5:
-            raise ValueError(f"{path}:{number}: expected 5 columns, got {len(values)}")
+        if len(values) != 1 + 2 * nodes:
+            raise ValueError(f"{path}:{number}: expected {1 + 2 * nodes} columns, got {len(values)}")
         rows.append(values)
     if len(rows) < 10:
         raise ValueError(f"{path}: only {len(rows)} rows")
@@ -42,20 +41,29 @@ def read_loop(path):
     freq = data[:, 0]
     if freq[0] <= 0 or np.any(np.diff(freq) <= 0):
         raise ValueError(f"{path}: frequency is not positive and increasing")
-    injected = data[:, 1] + 1j * data[:, 2]
-    returned = data[:, 3] + 1j * data[:, 4]
+    return (freq,) + tuple(data[:, 1 + 2 * k] + 1j * data[:, 2 + 2 * k] for k in range(nodes))
+
+
+def read_loop(path):
+    """Loop gain -v(sum)/v(inn) from the injected and returned voltages, positive and large
+    at low frequency in a negative loop."""
+    freq, injected, returned = read_nodes(path)
     if np.any(injected == 0):
         raise ValueError(f"{path}: zero injection")
     return freq, -returned / injected
 
 
-def margin(freq, loop):
-    """Phase margin in degrees and unity-gain frequency in Hz at the first crossing."""
+def margin(freq, loop, lowest_phase=45):
+    """Phase margin in degrees and unity-gain frequency in Hz at the first crossing.
+
+    The loop phase at the lowest frequency must lie within lowest_phase degrees of zero,
+    which a positive loop never does.
+    """
     magnitude = np.abs(loop)
     phase = np.degrees(np.unwrap(np.angle(loop)))
     if magnitude[0] <= 1:
         raise ValueError("loop gain is below one at the lowest frequency")
-    if abs(phase[0]) > 45:
+    if abs(phase[0]) > lowest_phase:
         raise ValueError(f"loop phase at the lowest frequency is {phase[0]:.0f} degrees, not a negative loop")
     below = np.nonzero(magnitude < 1)[0]
     if len(below) == 0:
