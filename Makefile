@@ -8,7 +8,7 @@ CONFIG   := signoff/tutis.toml
 RTL := rtl/tutis_sequencer.sv rtl/tutis_counter.sv rtl/tutis_logic.sv
 LOGIC_BUILD := $(BUILD)/logic
 
-.PHONY: all rtl logic logic-plain test convert tables signoff clean
+.PHONY: all rtl logic logic-plain test convert tables signoff crossings overrange second-conversion vdump-offset clean
 .DELETE_ON_ERROR:
 
 all: rtl
@@ -56,6 +56,30 @@ test: rtl
 # one conversion of a 2 pF sensor at the typical corner
 convert: rtl
 	$(SIGNOFF) sim $(CONFIG) convert --corner tt
+
+# runs outside CI, each recorded in doc/
+SWEEPS := sweeps/sweeps.toml
+comma := ,
+empty :=
+space := $(empty) $(empty)
+CROSSING_CORNERS := ss_cold_plow ss_hot_plow ff_hot_1v62 ff_cold_1v62 ff_hot_phigh
+CROSSING_BENCHES := gain stability core_loop swing supply switches comparator startup
+
+# each block's shortest benches at the crossings of the specification's ranges
+crossings: rtl
+	$(SIGNOFF) sim $(SWEEPS) $(CROSSING_BENCHES) --corner $(subst $(space),$(comma),$(CROSSING_CORNERS)) -j 2 --out $(BUILD)/sweeps/crossings
+
+# a 4 pF sensor at the slow hot corner, where a coarse cycle moves the least charge
+overrange: rtl
+	$(SIGNOFF) sim $(SWEEPS) convert_4pF --corner ss_hot --at cx=4p --out $(BUILD)/sweeps/overrange
+
+# the second conversion after enable at the slow cold corner
+second-conversion: rtl
+	$(SIGNOFF) sim $(SWEEPS) convert_twice --corner ss_cold --out $(BUILD)/sweeps/second
+
+# vdump 3 mV from vcm in both directions
+vdump-offset: rtl
+	$(SIGNOFF) sim $(SWEEPS) convert --corner tt --at vdump_offset=-3m,3m -j 2 --out $(BUILD)/sweeps/vdump
 
 tables:
 	$(PYTHON) design/gmid.py tt 27

@@ -4,9 +4,11 @@ import os
 import sys
 from pathlib import Path
 
+import numpy as np
+
 import measure
 
-SIGNALS = ["isupply", "en", "rst", "valid", "vtp", "vtn", "vcm", "irc_p", "irc_n"] + [f"code{b}" for b in range(16)]
+SIGNALS = ["isupply", "en", "rst", "valid", "ovr", "vtp", "vtn", "vcm", "itap_p", "itap_n"] + [f"code{b}" for b in range(16)]
 ERROR_LIMIT_PCT_FS = 0.2
 
 
@@ -21,16 +23,21 @@ def read_run(path, vdd):
     valids = measure.crossings(time, wave["valid"], half)
     if len(valids) == 0:
         raise ValueError("no conversion ended within the run")
-    codes = [measure.code_at(time, columns[:, 9:25], valid + 50e-9, half) for valid in valids]
+    codes = [measure.code_at(time, columns[:, 10:26], valid + 50e-9, half) for valid in valids]
+    flags = [int(np.interp(valid + 50e-9, time, wave["ovr"]) > half) for valid in valids]
 
-    rc_p = (wave["vtp"][-1] - wave["vcm"][-1]) / wave["irc_p"][-1]
-    rc_n = (wave["vcm"][-1] - wave["vtn"][-1]) / -wave["irc_n"][-1]
+    # rc of the drawn paths, over the first conversion
+    stop = valids[0]
+    start = stop - measure.CONVERSION_CYCLES * measure.TCLK
+    mean = {name: measure.window_mean(time, wave[name], start, stop) for name in ("vtp", "vtn", "vcm", "itap_p", "itap_n")}
+    rc_p = measure.coarse_resistance(mean["vtp"], mean["vcm"], mean["itap_p"])
+    rc_n = measure.coarse_resistance(mean["vtn"], mean["vcm"], mean["itap_n"])
     rc = (rc_p + rc_n) / 2
     if not 0.5e6 < rc < 5e6:
         raise ValueError(f"coarse path resistance {rc:.4g} ohm is not plausible")
 
     return {"time": time, "isupply": wave["isupply"], "enable": enable, "release": release,
-            "valids": valids, "codes": codes, "rc": rc}
+            "valids": valids, "codes": codes, "flags": flags, "rc": rc}
 
 
 def conversion(path, cx, vdd):
@@ -41,12 +48,23 @@ def conversion(path, cx, vdd):
     meets = error <= ERROR_LIMIT_PCT_FS
     return {
         "code": code,
+        "ovr": run["flags"][0],
         "ideal_code": measure.ideal_code(cx, run["rc"]),
         "rc_mohm": run["rc"] / 1e6,
         "error_pct_fs": error,
         "wakeup_us": measure.wakeup_us(run["enable"], run["release"], meets, run["time"][-1]),
         "power_mw": measure.average_power_mw(run["time"], -run["isupply"], vdd, start, valid),
     }
+
+
+def repeat(path, cx, vdd):
+    """The first two conversions after enable, which must agree."""
+    run = read_run(path, vdd)
+    if len(run["codes"]) < 2:
+        raise ValueError(f"{len(run['codes'])} conversion in the run, two are needed")
+    first, second = run["codes"][:2]
+    return {"code_first": first, "code_second": second, "repeat_codes": abs(second - first),
+            "error_second_pct_fs": measure.error_pct_fs(second, cx, run["rc"]), "rc_mohm": run["rc"] / 1e6}
 
 
 def linearity(path, cxs, vdd):
@@ -68,6 +86,8 @@ def main():
     vdd = float(os.environ["SIGNOFF_VDD"])
     if mode == "convert":
         figures = conversion(folder / "convert.txt", capacitances[0], vdd)
+    elif mode == "repeat":
+        figures = repeat(folder / "convert_twice.txt", capacitances[0], vdd)
     elif mode == "linearity":
         figures = linearity(folder / "linearity.txt", capacitances, vdd)
     else:

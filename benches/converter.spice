@@ -7,7 +7,7 @@ cdecouple vdda 0 10n
 vref_cm vcm_src 0 0.6
 rref_cm vcm_src vcm 10
 cref_cm vcm 0 100n
-vref_dump vdump_src 0 0.6
+vref_dump vdump_src 0 {0.6 + vdump_offset}
 rref_dump vdump_src vdump 10
 cref_dump vdump 0 100n
 vref_tp vtp_src 0 1.05
@@ -61,12 +61,8 @@ rcn cn_o cn 500
 rfp fp_o fp 500
 rfn fn_o fn 500
 
-xtutis vdda 0 vcm vdump vtp vtn vexc exc sense pd_n clk rst exc_hi cp cn fp fn cmp tutis_analog
+* tap currents, for rc of the drawn paths
+vtap_p vtp vtp_pin 0
+vtap_n vtn vtn_pin 0
 
-* coarse paths with their switches on, for rc at this corner
-xrc_p vtp rcp_end 0 tutis_coarse_path
-xrc_ps vdda 0 rcp_end rcp_sum vdump vdda tutis_steer_switch
-vrc_p rcp_sum vcm 0
-xrc_n vtn rcn_end 0 tutis_coarse_path
-xrc_ns vdda 0 rcn_end rcn_sum vdump vdda tutis_steer_switch
-vrc_n rcn_sum vcm 0
+xtutis vdda 0 vcm vdump vtp_pin vtn_pin vexc exc sense pd_n clk rst exc_hi cp cn fp fn cmp tutis_analog

@@ -1,6 +1,7 @@
 TUTIS conversions of 0.5, 2 and 3.5 pF in a row
 
 .param cx=0.5p
+.param vdump_offset=0
 .param t_enable=1u
 .include $ROOT/circuits/tutis_analog.spice
 .include $ROOT/benches/converter.spice
@@ -21,11 +22,11 @@ vstay2 stay2 0 pwl(0 1 {t_first + 100u} 1 {t_first + 100.001u} 0)
 
 .control
 set num_threads=1
-save i(vsupply) v(en) v(rst) v(valid) v(vtp) v(vtn) v(vcm) i(vrc_p) i(vrc_n)
+save i(vsupply) v(en) v(rst) v(valid) v(ovr) v(vtp) v(vtn) v(vcm) i(vtap_p) i(vtap_n)
 + v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7)
 + v(code8) v(code9) v(code10) v(code11) v(code12) v(code13) v(code14) v(code15)
 tran 10n 158.6u
-wrdata linearity.txt i(vsupply) v(en) v(rst) v(valid) v(vtp) v(vtn) v(vcm) i(vrc_p) i(vrc_n)
+wrdata linearity.txt i(vsupply) v(en) v(rst) v(valid) v(ovr) v(vtp) v(vtn) v(vcm) i(vtap_p) i(vtap_n)
 + v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7)
 + v(code8) v(code9) v(code10) v(code11) v(code12) v(code13) v(code14) v(code15)
 .endc

@@ -8,6 +8,7 @@ TCLK = 100e-9
 FULL_SCALE = 4e-12
 CONVERSION_CYCLES = 500
 RESET_CYCLES = 10
+FINE_SHARE = 17 / 16
 
 
 def ideal_code(cx, rc):
@@ -64,14 +65,30 @@ def code_at(time, bits, when, threshold):
     return word / 2
 
 
-def average_power_mw(time, current, vdd, start, stop):
+def window_mean(time, signal, start, stop):
+    """Time average of a waveform between start and stop, by the trapezoidal rule."""
     if not start < stop or start < time[0] or stop > time[-1]:
-        raise ValueError("power window outside the waveform")
+        raise ValueError("averaging window outside the waveform")
     inside = (time >= start) & (time <= stop)
     t = np.concatenate([[start], time[inside], [stop]])
-    i = np.interp(t, time, current)
-    charge = np.sum(0.5 * (i[1:] + i[:-1]) * np.diff(t))
-    return 1e3 * vdd * abs(charge) / (stop - start)
+    value = np.interp(t, time, signal)
+    return np.sum(0.5 * (value[1:] + value[:-1]) * np.diff(t)) / (stop - start)
+
+
+def average_power_mw(time, current, vdd, start, stop):
+    return 1e3 * vdd * abs(window_mean(time, current, start, stop))
+
+
+def coarse_resistance(tap_voltage, summing_voltage, tap_current):
+    """Coarse path resistance with its switch, from the mean current of one tap.
+
+    Each tap feeds a coarse and a fine path of the same units in a 1:16 ratio, steered to
+    the summing node or the dump node, both at vcm, so the tap carries 17/16 of the
+    coarse path's current.
+    """
+    if tap_current == 0 or (tap_voltage - summing_voltage) / tap_current <= 0:
+        raise ValueError("tap current does not flow from the tap toward vcm")
+    return FINE_SHARE * (tap_voltage - summing_voltage) / tap_current
 
 
 def wakeup_us(enable_time, release_time, meets_error, run_end):

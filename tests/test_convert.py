@@ -6,21 +6,24 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 import convert
+import measure
 
 
-def write_run(path, word, supply_current=300e-6, vdd=1.8):
-    time = np.linspace(0, 58.6e-6, 5861)
+def write_run(path, word, supply_current=300e-6, vdd=1.8, duration=58.6e-6, overrange=False):
+    time = np.linspace(0, duration, round(duration / 10e-9) + 1)
     step = lambda at: np.where(time >= at, vdd, 0.0)
     columns = [
         np.full_like(time, -supply_current),
         step(1e-6),
         vdd - step(9.05e-6),
         step(58.05e-6),
+        step(58.05e-6) if overrange else np.zeros_like(time),
         np.full_like(time, 1.05),
         np.full_like(time, 0.15),
         np.full_like(time, 0.6),
-        np.full_like(time, 0.45 / 1.6e6),
-        np.full_like(time, -0.45 / 1.6e6),
+        # each tap feeds a coarse path and a fine path of 16 times its resistance
+        np.full_like(time, 0.45 / 1.6e6 * 17 / 16),
+        np.full_like(time, -0.45 / 1.6e6 * 17 / 16),
     ]
     columns += [np.full_like(time, vdd if (word >> bit) & 1 else 0.0) for bit in range(16)]
     table = np.column_stack([value for column in columns for value in (time, column)])
@@ -35,6 +38,12 @@ def test_right_code(tmp_path):
     assert figures["error_pct_fs"] == pytest.approx(0.0, abs=1e-9)
     assert figures["wakeup_us"] == pytest.approx(7.05, abs=0.01)
     assert figures["power_mw"] == pytest.approx(0.54, rel=1e-3)
+    assert figures["ovr"] == 0
+
+
+def test_overrange_flag(tmp_path):
+    write_run(tmp_path / "convert.txt", 2048, overrange=True)
+    assert convert.conversion(tmp_path / "convert.txt", 2e-12, 1.8)["ovr"] == 1
 
 
 def test_doubled_code_fails_the_error_row(tmp_path):
@@ -47,8 +56,8 @@ def test_doubled_code_fails_the_error_row(tmp_path):
 def test_swapped_tap_current_sign_fails(tmp_path):
     write_run(tmp_path / "convert.txt", 2048)
     table = np.loadtxt(tmp_path / "convert.txt")
-    table[:, 15] *= -1
     table[:, 17] *= -1
+    table[:, 19] *= -1
     np.savetxt(tmp_path / "convert.txt", table)
     with pytest.raises(ValueError):
         convert.conversion(tmp_path / "convert.txt", 2e-12, 1.8)
@@ -72,18 +81,18 @@ def test_missing_and_garbled_runs_fail(tmp_path):
 
 
 def write_three(path, words, vdd=1.8):
-    write_run(path, words[0], vdd=vdd)
+    write_run(path, words[0], vdd=vdd, duration=158.6e-6)
     table = np.loadtxt(path)
     time = table[:, 0]
     valid = np.zeros_like(time)
-    for end in (18e-6, 38e-6, 58.05e-6):
+    for end in (58.05e-6, 108.05e-6, 158.05e-6):
         valid[(time >= end) & (time < end + 100e-9)] = vdd
     table[:, 7] = valid
     for bit in range(16):
         column = np.zeros_like(time)
-        for end, word in zip((18e-6, 38e-6, 58.05e-6), words):
+        for end, word in zip((58.05e-6, 108.05e-6, 158.05e-6), words):
             column[time >= end] = vdd if (word >> bit) & 1 else 0.0
-        table[:, 19 + 2 * bit] = column
+        table[:, 21 + 2 * bit] = column
     np.savetxt(path, table)
 
 
@@ -99,3 +108,50 @@ def test_linearity_with_too_few_conversions_fails(tmp_path):
     write_run(tmp_path / "linearity.txt", 2048)
     with pytest.raises(ValueError):
         convert.linearity(tmp_path / "linearity.txt", [0.5e-12, 2e-12, 3.5e-12], 1.8)
+
+
+def test_coarse_resistance_from_the_tap_current():
+    current = 0.45 / 1.6e6 * 17 / 16
+    assert measure.coarse_resistance(1.05, 0.6, current) == pytest.approx(1.6e6)
+    assert measure.coarse_resistance(0.15, 0.6, -current) == pytest.approx(1.6e6)
+    # the coarse path alone carries 16/17 of the tap current
+    assert measure.coarse_resistance(1.05, 0.6, current * 16 / 17) == pytest.approx(1.7e6)
+    with pytest.raises(ValueError):
+        measure.coarse_resistance(1.05, 0.6, -current)
+    with pytest.raises(ValueError):
+        measure.coarse_resistance(0.15, 0.6, current)
+
+
+def test_rc_follows_the_tap_current(tmp_path):
+    write_run(tmp_path / "convert.txt", 2048)
+    table = np.loadtxt(tmp_path / "convert.txt")
+    table[:, 17] *= 0.5
+    table[:, 19] *= 0.5
+    np.savetxt(tmp_path / "convert.txt", table)
+    figures = convert.conversion(tmp_path / "convert.txt", 2e-12, 1.8)
+    assert figures["rc_mohm"] == pytest.approx(3.2)
+
+
+def test_window_mean_of_a_ramp():
+    time = np.linspace(0, 10, 101)
+    assert measure.window_mean(time, time, 2.05, 6.05) == pytest.approx(4.05)
+    with pytest.raises(ValueError):
+        measure.window_mean(time, time, 6, 2)
+    with pytest.raises(ValueError):
+        measure.window_mean(time, time, -1, 2)
+
+
+def test_repeated_conversions(tmp_path):
+    write_three(tmp_path / "convert_twice.txt", [2048, 2051, 2048])
+    figures = convert.repeat(tmp_path / "convert_twice.txt", 2e-12, 1.8)
+    assert figures["code_first"] == pytest.approx(1024.0)
+    assert figures["code_second"] == pytest.approx(1025.5)
+    assert figures["repeat_codes"] == pytest.approx(1.5)
+    write_three(tmp_path / "convert_twice.txt", [2051, 2048, 2048])
+    assert convert.repeat(tmp_path / "convert_twice.txt", 2e-12, 1.8)["repeat_codes"] == pytest.approx(1.5)
+
+
+def test_repeat_with_one_conversion_fails(tmp_path):
+    write_run(tmp_path / "convert_twice.txt", 2048)
+    with pytest.raises(ValueError):
+        convert.repeat(tmp_path / "convert_twice.txt", 2e-12, 1.8)
