@@ -77,12 +77,7 @@ def main():
         for sensor in SENSORS:
             label = f"{configuration}_{sensor * 1e12:g}".replace(".", "p")
             results[label] = loopgain.margin(freq, loop_gain(box, sensor, LOADS[0]), lowest_phase=120)
-    name = loopgain.worst(results)
-    lines = [f"pm_deg = {results[name][0]:.3f}", f"ugf_mhz = {results[name][1] / 1e6:.4f}"]
-    for label, (margin, unity) in results.items():
-        lines.append(f"pm_{label}_deg = {margin:.3f}")
-        lines.append(f"ugf_{label}_mhz = {unity / 1e6:.4f}")
-    print("\n".join(lines))
+    print(loopgain.report(results))
 
 
 if __name__ == "__main__":

@@ -83,18 +83,23 @@ def worst(results):
     return min(results, key=lambda name: results[name][0])
 
 
+def report(results):
+    """Figure lines: the worst margin first, then every case's."""
+    name = worst(results)
+    lines = [f"pm_deg = {results[name][0]:.3f}", f"ugf_mhz = {results[name][1] / 1e6:.4f}"]
+    for case, (phase_margin, unity) in results.items():
+        lines.append(f"pm_{case}_deg = {phase_margin:.3f}")
+        lines.append(f"ugf_{case}_mhz = {unity / 1e6:.4f}")
+    return "\n".join(lines)
+
+
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR") or ".")
     results = {}
     for name in CASES:
         freq, loop = read_loop(folder / f"loop_{name}.txt")
         results[name] = margin(freq, loop)
-    name = worst(results)
-    lines = [f"pm_deg = {results[name][0]:.3f}", f"ugf_mhz = {results[name][1] / 1e6:.4f}"]
-    for case in CASES:
-        lines.append(f"pm_{case}_deg = {results[case][0]:.3f}")
-        lines.append(f"ugf_{case}_mhz = {results[case][1] / 1e6:.4f}")
-    print("\n".join(lines))
+    print(report(results))
 
 
 if __name__ == "__main__":
