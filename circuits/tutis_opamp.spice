@@ -3,27 +3,32 @@
 
 * bias
 xmpb ibias ibias vdda vdda sky130_fd_pr__pfet_01v8_lvt w=30.8 l=2 nf=4 ad=8.932 as=8.932 pd=63.92 ps=63.92  $ ibias diode, gm/id 10
-xmpt tail ibias vdda vdda sky130_fd_pr__pfet_01v8_lvt w=184.8 l=2 nf=24 ad=53.592 as=53.592 pd=383.52 ps=383.52  $ tail 60 uA, x6 of diode
+xmpt tail ibias vdda vdda sky130_fd_pr__pfet_01v8_lvt w=369.6 l=2 nf=48 ad=107.184 as=107.184 pd=767.04 ps=767.04  $ tail 120 uA, x12 of diode
 xmpb1 vbn ibias vdda vdda sky130_fd_pr__pfet_01v8_lvt w=30.8 l=2 nf=4 ad=8.932 as=8.932 pd=63.92 ps=63.92  $ 10 uA to sink diode
 xmpb2 vbnc ibias vdda vdda sky130_fd_pr__pfet_01v8_lvt w=15.4 l=2 nf=2 ad=4.466 as=4.466 pd=31.96 ps=31.96  $ 5 uA to cascode diode
 xmpb3 vabn ibias vdda vdda sky130_fd_pr__pfet_01v8_lvt w=15.4 l=2 nf=2 ad=4.466 as=4.466 pd=31.96 ps=31.96  $ 5 uA to class-ab stack
-xmnb vbn vbn vssa vssa sky130_fd_pr__nfet_01v8 w=6.6 l=4 nf=1 ad=1.914 as=1.914 pd=13.88 ps=13.88  $ sink diode, 1/5 of mn1
-xmnc vbnc vbnc vssa vssa sky130_fd_pr__nfet_01v8 w=0.84 l=4 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26  $ cascode gate 0.3 V above cascode vgs
-xmnb1 vbpc vbn vssa vssa sky130_fd_pr__nfet_01v8 w=3.3 l=4 nf=1 ad=0.957 as=0.957 pd=7.18 ps=7.18  $ 5 uA from pmos cascode diode
-xmnb2 vabp vbn vssa vssa sky130_fd_pr__nfet_01v8 w=3.3 l=4 nf=1 ad=0.957 as=0.957 pd=7.18 ps=7.18  $ 5 uA from class-ab stack
+xmnb vbn vbn snb vssa sky130_fd_pr__nfet_01v8 w=13 l=4 nf=1 ad=3.77 as=3.77 pd=26.58 ps=26.58  $ sink diode, 1/8 of mn1
+xrnb snb vssa vssa sky130_fd_pr__res_high_po_0p35 l=17.1  $ 8 times the sink resistor
+xmnc vbnc vbnc vssa vssa sky130_fd_pr__nfet_01v8 w=0.84 l=7 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ puts the folding node above the sink resistor drop
+xmnb1 vbpc vbn snb1 vssa sky130_fd_pr__nfet_01v8 w=6.5 l=4 nf=1 ad=1.885 as=1.885 pd=13.58 ps=13.58  $ 5 uA from pmos cascode diode
+xrnb1 snb1 vssa vssa sky130_fd_pr__res_high_po_0p35 l=35.1  $ 16 times the sink resistor
+xmnb2 vabp vbn snb2 vssa sky130_fd_pr__nfet_01v8 w=6.5 l=4 nf=1 ad=1.885 as=1.885 pd=13.58 ps=13.58  $ 5 uA from class-ab stack
+xrnb2 snb2 vssa vssa sky130_fd_pr__res_high_po_0p35 l=35.1  $ 16 times the sink resistor
 xmpc vbpc vbpc vdda vdda sky130_fd_pr__pfet_01v8_lvt w=6.5 l=4 nf=1 ad=1.885 as=1.885 pd=13.58 ps=13.58  $ cascode gate 0.3 V below cascode vgs
-xmnd1 xn xn vssa vssa sky130_fd_pr__nfet_01v8_lvt w=0.98 l=0.5 nf=1 ad=0.284 as=0.284 pd=2.54 ps=2.54  $ replica of mon, 1/10
+xmnd1 xn xn vssa vssa sky130_fd_pr__nfet_01v8_lvt w=0.98 l=0.5 nf=1 ad=0.2842 as=0.2842 pd=2.54 ps=2.54  $ replica of mon, 1/10
 xmnd2 vabn vabn xn vssa sky130_fd_pr__nfet_01v8_lvt w=1.2 l=0.5 nf=1 ad=0.348 as=0.348 pd=2.98 ps=2.98  $ replica of mnf, 1/2
 xmpd1 xp xp vdda vdda sky130_fd_pr__pfet_01v8_lvt w=17.0 l=1 nf=2 ad=4.93 as=4.93 pd=35.16 ps=35.16  $ replica of mop, 1/10
 xmpd2 vabp vabp xp vdda sky130_fd_pr__pfet_01v8_lvt w=9.5 l=0.5 nf=1 ad=2.755 as=2.755 pd=19.58 ps=19.58  $ replica of mpf, 1/2
 
 * input pair
-xmp1 fo inp tail tail sky130_fd_pr__pfet_01v8_lvt w=173.6 l=4 nf=14 ad=50.344 as=50.344 pd=355.32 ps=355.32  $ gm/id 10, stronger inversion narrows the gbw spread
-xmp2 fd inn tail tail sky130_fd_pr__pfet_01v8_lvt w=173.6 l=4 nf=14 ad=50.344 as=50.344 pd=355.32 ps=355.32  $ gm/id 10, stronger inversion narrows the gbw spread
+xmp1 fo inp tail tail sky130_fd_pr__pfet_01v8_lvt w=288 l=1 nf=16 ad=83.52 as=83.52 pd=585.28 ps=585.28  $ 60 uA, gm/id 14, carries most of the noise
+xmp2 fd inn tail tail sky130_fd_pr__pfet_01v8_lvt w=288 l=1 nf=16 ad=83.52 as=83.52 pd=585.28 ps=585.28  $ 60 uA, gm/id 14, carries most of the noise
 
 * folded cascode
-xmn1 fd vbn vssa vssa sky130_fd_pr__nfet_01v8 w=33.0 l=4 nf=4 ad=9.57 as=9.57 pd=68.32 ps=68.32  $ sink 50 uA, gm/id 7, saturated at ss_hot
-xmn2 fo vbn vssa vssa sky130_fd_pr__nfet_01v8 w=33.0 l=4 nf=4 ad=9.57 as=9.57 pd=68.32 ps=68.32  $ sink 50 uA, gm/id 7, saturated at ss_hot
+xmn1 fd vbn sn1 vssa sky130_fd_pr__nfet_01v8 w=104 l=4 nf=8 ad=30.16 as=30.16 pd=212.64 ps=212.64  $ sink 80 uA, its noise set by the resistor
+xmn2 fo vbn sn2 vssa sky130_fd_pr__nfet_01v8 w=104 l=4 nf=8 ad=30.16 as=30.16 pd=212.64 ps=212.64  $ sink 80 uA, its noise set by the resistor
+xrn1 sn1 vssa vssa sky130_fd_pr__res_high_po_0p35 l=1.35  $ 2.2 kohm, 0.18 V
+xrn2 sn2 vssa vssa sky130_fd_pr__res_high_po_0p35 l=1.35  $ 2.2 kohm, 0.18 V
 xmn3 bd vbnc fd vssa sky130_fd_pr__nfet_01v8 w=10.5 l=1 nf=2 ad=3.045 as=3.045 pd=22.16 ps=22.16  $ cascode 20 uA, gm/id 14
 xmn4 gn vbnc fo vssa sky130_fd_pr__nfet_01v8 w=10.5 l=1 nf=2 ad=3.045 as=3.045 pd=22.16 ps=22.16  $ cascode 20 uA, gm/id 14
 xmp5 td ad vdda vdda sky130_fd_pr__pfet_01v8_lvt w=92.0 l=4 nf=8 ad=26.68 as=26.68 pd=188.64 ps=188.64  $ mirror, gm/id 9, saturated at ss_hot
@@ -58,15 +63,17 @@ xmd_xn xn enb vssa vssa sky130_fd_pr__nfet_01v8 w=1.0 l=0.5 nf=1 ad=0.29 as=0.29
 xmu_gn gn en vdda vdda sky130_fd_pr__pfet_01v8 w=1.0 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ pulls mon on and the output low when off, so that mpf2 sees no drain bias
 
 * miller compensation, split between the two output gates
-xcc1 out zp sky130_fd_pr__cap_mim_m3_1 w=27.53 l=27.53  $ half of 3.06 pf, gbw 12 to 16 mhz
+xcc1 out zp sky130_fd_pr__cap_mim_m3_1 w=48.6 l=48.6  $ half of 3.06 pf, gbw 12 to 16 mhz
 xrz1 zp gp vssa sky130_fd_pr__res_high_po_0p35 l=4.0  $ 4.9 kohm, zero on the output pole
-xcc2 out zn sky130_fd_pr__cap_mim_m3_1 w=27.53 l=27.53  $ half of 3.06 pf, gbw 12 to 16 mhz
+xcc2 out zn sky130_fd_pr__cap_mim_m3_1 w=48.6 l=48.6  $ half of 3.06 pf, gbw 12 to 16 mhz
 xrz2 zn gn vssa sky130_fd_pr__res_high_po_0p35 l=4.0  $ 4.9 kohm, zero on the output pole
 
 * wire loads
 cw_tail tail vssa 40f
 cw_fo fo vssa 30f
 cw_fd fd vssa 30f
+cw_sn1 sn1 vssa 5f
+cw_sn2 sn2 vssa 5f
 cw_to to vssa 10f
 cw_td td vssa 10f
 cw_ad ad vssa 15f
