@@ -67,6 +67,9 @@ def margin(freq, loop):
     share = y0 / (y0 - y1)
     unity = 10 ** (x0 + share * (x1 - x0))
     phase_unity = phase[k - 1] + share * (phase[k] - phase[k - 1])
+    # an ill-conditioned ac solution winds the phase through several turns
+    if not -180 < 180 + phase_unity <= 180:
+        raise ValueError(f"phase margin of {180 + phase_unity:.0f} degrees is not a physical loop")
     return 180 + phase_unity, unity
 
 

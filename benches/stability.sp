@@ -154,6 +154,10 @@ echo "noise_reset_uv = $&noise_reset"
 noise v(out6) vn6 dec 20 1k 1g
 let noise_int = onoise_total * 1e6
 echo "noise_int_uv = $&noise_int"
+* amplifier noise density at the input, integrating
+noise v(out6) vn6 lin 1 100k 100k
+let noise_density = inoise_spectrum * 1e9
+echo "noise_in_nv = $&noise_density"
 noise v(rp) vrp dec 20 1k 1g
 let poly_ratio = onoise_total / sqrt(1.380649e-23 * (273.15 + $celsius_value) / 1e-12)
 echo "poly_noise_ratio = $&poly_ratio"

@@ -68,6 +68,13 @@ def test_swapped_sign_is_refused():
         loopgain.margin(FREQ, -loop)
 
 
+def test_wound_phase_is_refused():
+    # a delay of 2 us winds the phase by 10 turns before the crossing
+    loop = two_pole(FREQ, 1e4, 2e3, 8e6) * np.exp(-2j * np.pi * FREQ * 2e-6)
+    with pytest.raises(ValueError):
+        loopgain.margin(FREQ, loop)
+
+
 def test_frequency_in_hertz():
     pm, unity = loopgain.margin(FREQ, two_pole(FREQ, 1e4, 2e3, 8e6))
     expected_pm, expected_unity = exact_margin(1e4, 2e3, 8e6)
