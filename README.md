@@ -52,20 +52,24 @@ The figures below come from one `.ci/run` on a clean clone, that is `signoff run
 | conversion error at 2 pF | at most 0.2% FS | 0.035% FS at tt, 0.028 to 0.074% FS over the four corners | tt, ss_hot, ss_cold, ff_hot | convert |
 | code at 2 pF (ideal) | | 1026.5 (1025.8) at tt, 1202.5 (1200.7) at ss_hot, 1099 (1098.4) at ss_cold, 961.5 (960.2) at ff_hot | every corner | convert |
 | wake-up, enable to the first good conversion | at most 10 us | 7.05 us | every corner | convert |
-| active power at 1.8 V | at most 0.75 mW | 0.46 mW | tt | convert |
+| active power at 1.8 V | at most 0.75 mW | 0.65 mW | tt | convert |
 | integral nonlinearity over 0.5, 2 and 3.5 pF | at most 0.1% FS | 0.037% FS | tt | linearity |
 | power-down current, clock running | at most 5 uA | 1.83 uA, plus 0.32 uA between the reference taps | ff_hot | powerdown |
-| amplifier open-loop DC gain | at least 75 dB | 85.9 dB at ss_hot, 93.2 dB at ss_cold | ss_hot, ss_cold | gain |
-| integrator loop phase margin | at least 45 deg | 50.0 deg (ff_hot, in reset), at least 65.8 deg integrating | every corner | stability |
+| amplifier open-loop DC gain | at least 75 dB | 93.1 dB at ss_hot, 101.5 dB at ss_cold | ss_hot, ss_cold | gain |
+| integrator loop phase margin | at least 45 deg | 66.8 deg (ff_hot, in reset), at least 79.6 deg integrating | every corner | stability |
+| amplifier noise at the input, 100 kHz | at most 15 nV/rtHz | 10.1 nV/rtHz at tt, at most 12.0 nV/rtHz (ss_hot) | every corner | stability |
+| amplifier slew rate | at least 5 V/us | 7.24 V/us at tt, 5.10 V/us at ss_cold | every corner | slew |
 | bias start-up to 95% | at most 5 us | 0.54 us, 99.9% by 0.93 us | every corner | startup |
 | steering switch on-resistance | at most 8 kohm | 4.6 kohm | ss_cold, ff_hot | switches |
 | excitation switch on-resistance | at most 2 kohm | 0.83 kohm | ss_cold, ff_hot | switches |
-| amplifier power-down current | at most 1.5 uA | 0.69 uA | ff_hot | supply |
+| amplifier power-down current | at most 1.5 uA | 0.52 uA | ff_hot | supply |
 | comparator decisions at +-50 uV | 12 of 12 | 12 | every corner | comparator |
 | logic testbench failures, unknowns after reset | 0 | 0, 0 | Icarus | logic |
 | worst error left by the fine dwell | at most 0.5 code | 0.427 code | Icarus | logic |
 
-The stretch row of 0.05% FS is missed at ss_hot and ff_hot. The amplifier's integrated output noise from `.noise` is 295 uV rms at tt (stability bench), an estimate that is about 3.2 fF a sample, so the noise row of the model is expected to miss once the model is built. The noise, model, mismatch, flow and layout rows are not built yet and stand in `signoff/pending`.
+The amplifier rows (gain, phase margin, noise, slew and power-down current) come from `signoff sim` runs of their benches at each of the four corners after the amplifier was resized for noise, and the active power from a convert run at tt with the same amplifier, not from the whole run. The conversion error rows at ss_hot, ss_cold and ff_hot predate that amplifier.
+
+The stretch row of 0.05% FS is missed at ss_hot and ff_hot. The amplifier's integrated output noise from `.noise` is 106 uV rms at tt (stability bench), an estimate that is about 1.2 fF a sample, under the 2 fF row of the model, which is not built yet. The noise, model, mismatch, flow and layout rows are not built yet and stand in `signoff/pending`.
 
 At tt, `make convert` took 4 min 5 s and 4 min 1 s in two runs of the present deck on one thread of an otherwise idle 8-core machine (58.6 us of circuit time, the 7 us wake-up included), and 3 min 29 s to 3 min 45 s in earlier runs of the same circuit, against a budget of 4 minutes. The run time therefore stays open in `signoff/pending`.
 

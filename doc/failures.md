@@ -49,3 +49,24 @@ With the present comparator the convert bench at tt takes 3 min 29 s to 4 min 5 
 
 ## Gate capacitance missing from the gm/ID tables
 The first tables came from a DC sweep, in which ngspice computes no capacitances, so every cgg entry was zero and the amplifier's sizing script placed its summing-node and folding poles with no gate load. The tables are now made from one operating point a gate voltage. With the corrected tables the script asks for 3.29 pF of Miller capacitance where the netlist has 3.06 pF, which was set from the gain testbench's measured gain-bandwidth (14.6 MHz at tt, schematic).
+
+## Amplifier noise set by the folding sinks
+The first amplifier had 36.7 nV/rtHz at its input at 100 kHz and tt, and its flicker corner was near 100 kHz, in the integrating case of the stability testbench (schematic, `.noise` with `print all` at one frequency). The two folding sinks made 74% of that power, half thermal and half flicker, because they carried 50 uA each at gm/ID 8.6, more transconductance than the input pair's 300 uS, and the kit's nfet_01v8 model gives them a thermal noise factor near 2.3, where a long channel has 2/3. The sinks now have 1.87 kohm of res_high_po_0p35 in their sources (gm R of about 2.7), so the resistor sets their noise and holds their flicker down. The tail current was doubled to 120 uA and the pair runs at gm/ID 14, which gives 868 uS. The same bench gives 10.1 nV/rtHz at tt and at most 12.0 nV/rtHz at the four corners, with flicker corners (where the density is 1.41 times the white floor) of 20 to 32 kHz.
+
+## Bias noise coupled through the input pair's gate capacitance
+When the pair was made 1.5 um long for flicker, the noise at 100 kHz rose from 9.0 to 10.1 nV/rtHz at tt in the stability testbench, and the flicker noise of the bias block's NMOS grew to 44% of the total at 10 kHz. The bias current's noise is mirrored into the tail and moves the tail node, and the pair's gate-source capacitance carries that movement onto the summing node, which only capacitors hold. The pair is now 1.1 um long, which balances its own flicker against this path.
+
+## Amplifier slew rate limited by the folding branches
+With 22 uA in each folding branch the integrator output moved 0.4 V of a 0.8 V step at 4.9 V/us at tt and 3.4 V/us at ss_cold, in the slew testbench. The tail current is larger than a sink's, so while slewing the steered pair device runs into triode as its folding node rises and the other half keeps the excess, and only twice the branch current reaches the Miller capacitor. The sinks now carry ten times the bias diode's current (40 uA a branch at tt), and the floating class-AB pair, the top mirror and both cascodes were widened for it. The testbench gives 5.10 V/us at ss_cold and 7.24 V/us at tt.
+
+## Gain-bandwidth spread wider than its window
+The gain testbench gives 11.05 MHz at ss_cold and 17.79 MHz at ff_hot, against a plan of 12 to 16 MHz. The bias block makes a current that follows the poly resistor, a weak-inversion pair turns it into a transconductance that follows it too (733 to 980 uS), and the Miller capacitor follows the MIM corner in the same direction, so the ratio is 1.61 where the window allows 1.33. The capacitor was set so that the two ends miss by about the same factor. The phase margin stays above 66 deg at every corner.
+
+## Top of the amplifier in triode at ff_hot
+At ff_hot the output PMOS needs only 0.35 V of gate drive, and the top mirror and its cascode, which carry 60 uA there, cannot both saturate under it, and the folding cascodes also leave saturation. The open-loop gain at ff_hot is 74.0 dB in the gain testbench (65.1 dB before the resizing), which no row holds. Making the output PMOS narrower raised its gate drive but made the stability testbench's ac solution unusable (next entry), so it was kept at 85 um.
+
+## Loop gain unusable in one stability case
+With the output PMOS at 70 um the integrating case with 4.4 pF gave a loop gain that wound through several turns above 10 kHz at tt, and a phase margin of -256 deg, while the other three cases gave about 85 deg. The same deck without the amplifier copy that loads that case's summing node gave 85 deg, and loading the dummy's output did not help, so the ac solution of the deck is ill-conditioned rather than the loop unstable. The loop-gain script now refuses a margin outside one turn, and the sizes in use give consistent margins at every corner.
+
+## Class-AB stack source starved at ss_cold
+The current source that feeds the class-AB bias stack sits under two PMOS diodes, which take about 1.5 V at ss_cold and 1.62 V, and its source resistor then leaves it in triode at 2.4 uA instead of 5 uA. The output stage idles at 25 uA there instead of 50 uA (27 uA before the resistors were added), and the phase margin at ss_cold is still 67.8 deg in reset.
