@@ -49,8 +49,8 @@ The figures below come from one `.ci/run` on a clean clone, that is `signoff run
 
 | figure | limit | result | corners | bench |
 |---|---|---|---|---|
-| conversion error at 2 pF | at most 0.2% FS | 0.035% FS at tt, 0.028 to 0.074% FS over the four corners | tt, ss_hot, ss_cold, ff_hot | convert |
-| code at 2 pF (ideal) | | 1026.5 (1025.8) at tt, 1202.5 (1200.7) at ss_hot, 1099 (1098.4) at ss_cold, 961.5 (960.2) at ff_hot | every corner | convert |
+| conversion error at 2 pF | at most 0.2% FS | 0.035% FS at tt, 0.028 to 0.146% FS over the four corners | tt, ss_hot, ss_cold, ff_hot | convert |
+| code at 2 pF (ideal) | | 1026.5 (1025.8) at tt, 1201.5 (1200.7) at ss_hot, 1099 (1098.4) at ss_cold, 963 (960.2) at ff_hot | every corner | convert |
 | wake-up, enable to the first good conversion | at most 10 us | 7.05 us | every corner | convert |
 | active power at 1.8 V | at most 0.75 mW | 0.65 mW | tt | convert |
 | integral nonlinearity over 0.5, 2 and 3.5 pF | at most 0.1% FS | 0.037% FS | tt | linearity |
@@ -67,9 +67,9 @@ The figures below come from one `.ci/run` on a clean clone, that is `signoff run
 | logic testbench failures, unknowns after reset | 0 | 0, 0 | Icarus | logic |
 | worst error left by the fine dwell | at most 0.5 code | 0.427 code | Icarus | logic |
 
-The amplifier rows (gain, phase margin, noise, slew and power-down current) come from `signoff sim` runs of their benches at each of the four corners after the amplifier was resized for noise, and the active power from a convert run at tt with the same amplifier, not from the whole run. The conversion error rows at ss_hot, ss_cold and ff_hot predate that amplifier.
+The amplifier rows (gain, phase margin, noise, slew and power-down current) come from `signoff sim` runs of their benches at each of the four corners after the amplifier was resized for noise, and the conversion rows from convert runs at the four corners with the same amplifier, not from the whole run.
 
-The stretch row of 0.05% FS is missed at ss_hot and ff_hot. The amplifier's integrated output noise from `.noise` is 106 uV rms at tt (stability bench), an estimate that is about 1.2 fF a sample, under the 2 fF row of the model, which is not built yet. The noise, model, mismatch, flow and layout rows are not built yet and stand in `signoff/pending`.
+The stretch row of 0.05% FS is missed at ff_hot. The amplifier's integrated output noise from `.noise` is 106 uV rms at tt (stability bench), an estimate that is about 1.2 fF a sample, under the 2 fF row of the model, which is not built yet. The noise, model, mismatch, flow and layout rows are not built yet and stand in `signoff/pending`.
 
 At tt, `make convert` took 4 min 5 s and 4 min 1 s in two runs of the present deck on one thread of an otherwise idle 8-core machine (58.6 us of circuit time, the 7 us wake-up included), and 3 min 29 s to 3 min 45 s in earlier runs of the same circuit, against a budget of 4 minutes. The run time therefore stays open in `signoff/pending`.
 
