@@ -72,4 +72,4 @@ With the output PMOS at 70 um the integrating case with 4.4 pF gave a loop gain 
 The current source that feeds the class-AB bias stack sits under two PMOS diodes, which take about 1.5 V at ss_cold and 1.62 V, and its source resistor then leaves it in triode at 2.4 uA instead of 5 uA. The output stage idles at 25 uA there instead of 50 uA (27 uA before the resistors were added), and the phase margin at ss_cold is still 67.8 deg in reset.
 
 ## Conversion error at ff_hot doubled with the low-noise amplifier
-The convert testbench at ff_hot gives code 963 against an ideal 960.2 (0.146% FS) with the present amplifier, where the previous amplifier gave 961.5 (0.068% FS) in the same deck. The other three corners stay within 0.035% FS. Two single runs at ff_hot moved the code back, 961 with the output PMOS at 70 um (which takes the top mirror out of triode there) and 960.5 with each Miller capacitor 52 um square (gain-bandwidth about 17% lower). The cause is therefore in the amplifier's large-signal behaviour at ff_hot, but it is not pinned down. Neither change was kept, because the first makes the stability testbench's ac solution unusable and the second drops the slew rate to about 4.3 V/us and the gain-bandwidth to about 9 MHz at ss_cold. The row of 0.2% FS is met with about one code to spare.
+The convert testbench at ff_hot gives code 963 against an ideal 960.2 (0.146% FS) with the present amplifier, where the previous amplifier gave 961.5 (0.068% FS) in the same deck. The other three corners stay within 0.035% FS. Two single runs at ff_hot moved the code back, 961 with the output PMOS at 70 um (which takes the top mirror out of triode there) and 960.5 with each Miller capacitor 52 um square (gain-bandwidth about 17% lower). This points to the amplifier's settling at ff_hot, but the cause is not pinned down. Neither change was kept. The first makes the stability testbench's ac solution unusable, and the second would lower the slew rate at ss_cold to about 4.3 V/us and its gain-bandwidth to about 9.2 MHz, scaled by the capacitance (not simulated). The row of 0.2% FS is met with about one code to spare.
