@@ -10,14 +10,6 @@ xr5 n4 n5 vssa sky130_fd_pr__res_high_po_0p35 l=200
 xr6 n5 n6 vssa sky130_fd_pr__res_high_po_0p35 l=200
 xr7 n6 n7 vssa sky130_fd_pr__res_high_po_0p35 l=200
 xr8 n7 b vssa sky130_fd_pr__res_high_po_0p35 l=200
-* unit to unit jumpers
-cw1 n1 vssa 0.3f
-cw2 n2 vssa 0.3f
-cw3 n3 vssa 0.3f
-cw4 n4 vssa 0.3f
-cw5 n5 vssa 0.3f
-cw6 n6 vssa 0.3f
-cw7 n7 vssa 0.3f
 .ends tutis_resistor_octet
 
 * 1.6 Mohm coarse path
@@ -60,11 +52,6 @@ xmsp path ctlb sum vdda sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.244 as=0.
 * to the dump node
 xmdumpn path ctlb dump vssa sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.35 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ same as the summing pair, so the path end does not move
 xmdumpp path ctld dump vdda sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.244 as=0.244 pd=2.26 ps=2.26
-
-* wire loads
-cw1 ctlb vssa 1.5f
-cw2 ctld vssa 1.5f
-cw3 path vssa 2f
 .ends tutis_steer_switch
 
 .subckt tutis_chargegen vdda vssa vtp vtn vdump sum cp cn fp fn
@@ -81,10 +68,4 @@ xscp vdda vssa ecp sum vdump cp tutis_steer_switch
 xscn vdda vssa ecn sum vdump cn tutis_steer_switch
 xsfp vdda vssa efp sum vdump fp tutis_steer_switch
 xsfn vdda vssa efn sum vdump fn tutis_steer_switch
-
-* wire loads, the summing and dump runs cross the resistor array
-cw1 sum vssa 20f
-cw2 vdump vssa 20f
-cw3 vtp vssa 30f
-cw4 vtn vssa 30f
 .ends tutis_chargegen

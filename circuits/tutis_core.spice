@@ -5,8 +5,4 @@
 .subckt tutis_core vdda vssa vcm vdump vtp vtn sum out rst cp cn fp fn en ibias
 xintegrator vdda vssa vcm sum out rst en ibias tutis_integrator
 xchargegen vdda vssa vtp vtn vdump sum cp cn fp fn tutis_chargegen
-
-* wire loads
-cw1 sum vssa 15f
-cw2 out vssa 15f
 .ends tutis_core

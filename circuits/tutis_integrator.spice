@@ -17,10 +17,6 @@ xmp_b mid rstb b vdda sky130_fd_pr__pfet_01v8_lvt w=2.0 l=0.35 nf=1 ad=0.58 as=0
 * shunt to vcm while open
 xmn_c mid rstb vcm vssa sky130_fd_pr__nfet_01v8_lvt w=1.0 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ drains leakage to vcm
 xmp_c mid rstd vcm vdda sky130_fd_pr__pfet_01v8_lvt w=1.0 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ drains leakage to vcm
-
-cw_mid mid vssa 5f
-cw_rstb rstb vssa 3f
-cw_rstd rstd vssa 3f
 .ends tutis_reset_switch
 
 .subckt tutis_feedback vdda vssa vcm sum out rst
@@ -36,11 +32,6 @@ xcf6 sum out sky130_fd_pr__cap_mim_m3_1 w=28.57 l=28.57
 * reset path
 xrr out rr vssa sky130_fd_pr__res_high_po_0p35 l=7.1  $ 8 kohm, reset bandwidth and stability with the cable
 xsw vdda vssa rr sum vcm rst tutis_reset_switch
-
-* wire loads, bottom plates on the output
-cw_sum sum vssa 100f
-cw_out out vssa 250f
-cw_rr rr vssa 10f
 .ends tutis_feedback
 
 * the stability bench breaks the loop between tutis_feedback and the amplifier input

@@ -62,29 +62,4 @@ xcc1 out zp sky130_fd_pr__cap_mim_m3_1 w=27.53 l=27.53  $ half of 3.06 pf, gbw 1
 xrz1 zp gp vssa sky130_fd_pr__res_high_po_0p35 l=4.0  $ 4.9 kohm, zero on the output pole
 xcc2 out zn sky130_fd_pr__cap_mim_m3_1 w=27.53 l=27.53  $ half of 3.06 pf, gbw 12 to 16 mhz
 xrz2 zn gn vssa sky130_fd_pr__res_high_po_0p35 l=4.0  $ 4.9 kohm, zero on the output pole
-
-* wire loads
-cw_tail tail vssa 40f
-cw_fo fo vssa 30f
-cw_fd fd vssa 30f
-cw_to to vssa 10f
-cw_td td vssa 10f
-cw_ad ad vssa 15f
-cw_bd bd vssa 10f
-cw_gp gp vssa 20f
-cw_gn gn vssa 15f
-cw_zp zp vssa 60f
-cw_zn zn vssa 60f
-cw_ibias ibias vssa 10f
-cw_vbn vbn vssa 10f
-cw_vbnc vbnc vssa 10f
-cw_vbpc vbpc vssa 10f
-cw_vabn vabn vssa 5f
-cw_vabp vabp vssa 5f
-cw_xn xn vssa 2f
-cw_xp xp vssa 2f
-cw_enb enb vssa 5f
-cw_out out vssa 50f
-cw_sop sop vssa 20f
-
 .ends tutis_opamp
