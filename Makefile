@@ -8,7 +8,7 @@ CONFIG   := signoff/tutis.toml
 RTL := rtl/tutis_sequencer.sv rtl/tutis_counter.sv rtl/tutis_logic.sv
 LOGIC_BUILD := $(BUILD)/logic
 
-.PHONY: all rtl logic logic-plain test convert tables signoff clean
+.PHONY: all rtl logic logic-plain test convert tables layout layout-plot signoff signoff-core clean
 .DELETE_ON_ERROR:
 
 all: rtl
@@ -62,6 +62,16 @@ tables:
 
 signoff: rtl
 	$(SIGNOFF) run $(CONFIG)
+
+# the drawn core, rebuilt before its own sign-off
+layout:
+	$(PYTHON) layout/tutis_core.py
+
+layout-plot: layout
+	$(PYTHON) layout/plot_core.py $(BUILD)/gds/tutis_core.gds doc/tutis_core_layout.png
+
+signoff-core: layout
+	$(SIGNOFF) run signoff/core.toml
 
 clean:
 	rm -rf $(BUILD)

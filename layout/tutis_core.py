@@ -1,0 +1,756 @@
+#!/usr/bin/env python3
+import os
+import subprocess
+import sys
+
+import gdstk
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+BUILD = os.path.join(ROOT, "build")
+GDS = os.path.join(BUILD, "gds", "tutis_core.gds")
+CELLS = os.path.join(BUILD, "cells")
+
+# amplifier sizes: name, type, lvt, total w, l, fingers, drain, gate, source, body
+AMP = [
+    ("mpb", "p", True, 30.8, 2, 4, "ibias", "ibias", "vdda", "vdda"),
+    ("mpt", "p", True, 184.8, 2, 24, "tail", "ibias", "vdda", "vdda"),
+    ("mpb1", "p", True, 30.8, 2, 4, "vbn", "ibias", "vdda", "vdda"),
+    ("mpb2", "p", True, 15.4, 2, 2, "vbnc", "ibias", "vdda", "vdda"),
+    ("mpb3", "p", True, 15.4, 2, 2, "vabn", "ibias", "vdda", "vdda"),
+    ("mnb", "n", False, 6.6, 4, 1, "vbn", "vbn", "vssa", "vssa"),
+    ("mnc", "n", False, 0.84, 4, 1, "vbnc", "vbnc", "vssa", "vssa"),
+    ("mnb1", "n", False, 3.3, 4, 1, "vbpc", "vbn", "vssa", "vssa"),
+    ("mnb2", "n", False, 3.3, 4, 1, "vabp", "vbn", "vssa", "vssa"),
+    ("mpc", "p", True, 6.5, 4, 1, "vbpc", "vbpc", "vdda", "vdda"),
+    ("mnd1", "n", True, 0.98, 0.5, 1, "xn", "xn", "vssa", "vssa"),
+    ("mnd2", "n", True, 1.2, 0.5, 1, "vabn", "vabn", "xn", "vssa"),
+    ("mpd1", "p", True, 17.0, 1, 2, "xp", "xp", "vdda", "vdda"),
+    ("mpd2", "p", True, 9.5, 0.5, 1, "vabp", "vabp", "xp", "vdda"),
+    ("mp1", "p", True, 173.6, 4, 16, "fo", "inp", "tail", "tail"),
+    ("mp2", "p", True, 173.6, 4, 16, "fd", "inn", "tail", "tail"),
+    ("mn1", "n", False, 33.0, 4, 4, "fd", "vbn", "vssa", "vssa"),
+    ("mn2", "n", False, 33.0, 4, 4, "fo", "vbn", "vssa", "vssa"),
+    ("mn3", "n", False, 10.5, 1, 2, "bd", "vbnc", "fd", "vssa"),
+    ("mn4", "n", False, 10.5, 1, 2, "gn", "vbnc", "fo", "vssa"),
+    ("mp5", "p", True, 92.0, 4, 8, "td", "ad", "vdda", "vdda"),
+    ("mp6", "p", True, 92.0, 4, 8, "to", "ad", "vdda", "vdda"),
+    ("mp7", "p", True, 68.0, 1, 4, "ad", "vbpc", "td", "vdda"),
+    ("mp8", "p", True, 68.0, 1, 4, "gp", "vbpc", "to", "vdda"),
+    ("mpf1", "p", True, 19.0, 0.5, 2, "ad", "vabp", "bd", "vdda"),
+    ("mnf1", "n", True, 2.4, 0.5, 1, "ad", "vabn", "bd", "vssa"),
+    ("mpf2", "p", True, 19.0, 0.5, 2, "gp", "vabp", "gn", "vdda"),
+    ("mnf2", "n", True, 2.4, 0.5, 1, "gp", "vabn", "gn", "vssa"),
+    ("mop", "p", True, 170.0, 1, 20, "out", "gp", "sop", "vdda"),
+    ("mon", "n", True, 9.8, 0.5, 4, "out", "gn", "vssa", "vssa"),
+    ("mcut", "p", False, 40.0, 0.15, 8, "sop", "enb", "vdda", "vdda"),
+    ("mie", "p", False, 1.0, 0.15, 1, "enb", "en", "vdda", "vdda"),
+    ("mine", "n", False, 0.5, 0.15, 1, "enb", "en", "vssa", "vssa"),
+    ("mu_ibias", "p", False, 1.0, 0.5, 1, "ibias", "en", "vdda", "vdda"),
+    ("mu_vbpc", "p", False, 1.0, 0.5, 1, "vbpc", "en", "vdda", "vdda"),
+    ("mu_vabp", "p", False, 1.0, 0.5, 1, "vabp", "en", "vdda", "vdda"),
+    ("mu_xp", "p", False, 1.0, 0.5, 1, "xp", "en", "vdda", "vdda"),
+    ("mu_ad", "p", False, 1.0, 0.5, 1, "ad", "en", "vdda", "vdda"),
+    ("mu_gp", "p", False, 1.0, 0.5, 1, "gp", "en", "vdda", "vdda"),
+    ("md_vbn", "n", False, 1.0, 0.5, 1, "vbn", "enb", "vssa", "vssa"),
+    ("md_vbnc", "n", False, 1.0, 0.5, 1, "vbnc", "enb", "vssa", "vssa"),
+    ("md_vabn", "n", False, 1.0, 0.5, 1, "vabn", "enb", "vssa", "vssa"),
+    ("md_xn", "n", False, 1.0, 0.5, 1, "xn", "enb", "vssa", "vssa"),
+    ("mu_gn", "p", False, 1.0, 0.5, 1, "gn", "en", "vdda", "vdda"),
+]
+
+# amplifier resistors and miller capacitors: name, l or side, first node, second node
+AMP_RES = [("rz1", 4.0, "zp", "gp"), ("rz2", 4.0, "zn", "gn")]
+AMP_CAP = [("cc1", 27.53, "out", "zp"), ("cc2", 27.53, "out", "zn")]
+
+# feedback and charge generator
+FEEDBACK_SIDE = 28.57
+FEEDBACK_COLUMNS, FEEDBACK_ROWS = 3, 2
+RESET_RES_L = 7.1
+UNIT_L = 200.0
+COARSE_UNITS, FINE_UNITS = 8, 128
+END_DUMMIES = 2
+
+GRID = 0.005
+
+LAYER = {
+    "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20),
+    "licon": (66, 44), "polyres": (66, 13), "li": (67, 20), "mcon": (67, 44),
+    "met1": (68, 20), "via1": (68, 44), "met2": (69, 20), "via2": (69, 44),
+    "met3": (70, 20), "via3": (70, 44), "met4": (71, 20), "nsdm": (93, 44),
+    "psdm": (94, 20), "npc": (95, 20), "lvtn": (125, 44), "rpm": (86, 20),
+}
+LABEL = {"met1": (68, 5), "met2": (69, 5), "met3": (70, 5), "met4": (71, 5)}
+
+TRACK = 0.32
+TRACK_PITCH = 0.6
+TRUNK = 0.5
+TRUNK_PITCH = 1.0
+DEVICE_GAP = 1.7
+
+
+def snap(value):
+    return round(round(value / GRID) * GRID, 3)
+
+
+class Canvas:
+    def __init__(self, cell):
+        self.cell = cell
+
+    def rect(self, layer, x0, y0, x1, y1):
+        number, datatype = LAYER[layer]
+        lower = (snap(min(x0, x1)), snap(min(y0, y1)))
+        upper = (snap(max(x0, x1)), snap(max(y0, y1)))
+        self.cell.add(gdstk.rectangle(lower, upper, layer=number, datatype=datatype))
+
+    def square(self, layer, x, y, size):
+        self.rect(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+
+    def label(self, layer, text, x, y):
+        number, texttype = LABEL[layer]
+        self.cell.add(gdstk.Label(text, (snap(x), snap(y)), layer=number, texttype=texttype))
+
+    def via1(self, x, y):
+        self.square("via1", x, y, 0.15)
+        self.rect("met1", x - 0.13, y - 0.16, x + 0.13, y + 0.16)
+        self.rect("met2", x - 0.13, y - 0.16, x + 0.13, y + 0.16)
+
+    def via2(self, x, y):
+        self.square("via2", x, y, 0.2)
+        self.rect("met2", x - 0.185, y - 0.16, x + 0.185, y + 0.16)
+        self.square("met3", x, y, 0.34)
+
+    def via3(self, x, y):
+        self.square("via3", x, y, 0.2)
+        self.rect("met3", x - 0.2, y - 0.16, x + 0.2, y + 0.16)
+        self.square("met4", x, y, 0.34)
+
+
+# devices
+
+def mosfet(cv, x, y, dev):
+    """Draws one diffusion with vertical fingers; returns its pins and right edge."""
+    length, width = dev["l"], dev["wf"]
+    columns, gates, sides = dev["columns"], dev["gates"], dev["sides"]
+    pitch = length + 0.29
+    centres = [snap(x + 0.145 + i * pitch) for i in range(len(columns))]
+    right = centres[-1] + 0.145
+    pins = []
+
+    cv.rect("diff", x, y, right, y + width)
+    implant = "nsdm" if dev["type"] == "n" else "psdm"
+    cv.rect(implant, x - 0.125, y - 0.125, right + 0.125, y + width + 0.125)
+    if dev["lvt"]:
+        cv.rect("lvtn", x - 0.18, y - 0.18, right + 0.18, y + width + 0.18)
+
+    # source and drain columns
+    count = max(1, int((width - 0.12 + 0.17 + 1e-6) / 0.34))
+    span = count * 0.34 - 0.17
+    first = snap(y + (width - span) / 2)
+    li_length = span + 0.16
+    cuts = max(1, int((li_length + 0.19 + 1e-6) / 0.36))
+    cut_span = cuts * 0.36 - 0.19
+    cut_first = snap(y + width / 2 - cut_span / 2)
+    for centre, net in zip(centres, columns):
+        for k in range(count):
+            cv.square("licon", centre, first + 0.085 + k * 0.34, 0.17)
+        cv.rect("li", centre - 0.085, first - 0.08, centre + 0.085, first + span + 0.08)
+        for k in range(cuts):
+            cv.square("mcon", centre, cut_first + 0.085 + k * 0.36, 0.17)
+        bottom, top = cut_first - 0.06, cut_first + cut_span + 0.06
+        cv.rect("met1", centre - 0.115, bottom, centre + 0.115, top)
+        side = sides[net]
+        pins.append((net, side, centre, top if side == "top" else bottom, 0.23))
+
+    # gate fingers
+    for j, net in enumerate(gates):
+        left = centres[j] + 0.145
+        if sides[net] == "top":
+            cv.rect("poly", left, y - 0.13, left + length, y + width + 0.73)
+        else:
+            cv.rect("poly", left, y - 0.73, left + length, y + width + 0.13)
+
+    # gate bars, contacted along their length
+    for net in dict.fromkeys(gates):
+        side = sides[net]
+        bar_y = y + width + 0.40 if side == "top" else y - 0.73
+        stubs = [centres[0] - 0.5, centres[-1] + 0.5]
+        if length >= 0.6:
+            stubs += [centres[j] + 0.145 + length / 2 for j, g in enumerate(gates) if g == net]
+        x0, x1 = centres[0] - 0.7, centres[-1] + 0.7
+        cv.rect("poly", x0, bar_y, x1, bar_y + 0.33)
+        cv.rect("npc", x0 - 0.05, bar_y - 0.05, x1 + 0.05, bar_y + 0.38)
+        cv.rect("li", x0, bar_y, x1, bar_y + 0.33)
+        cut = x0 + 0.15
+        while cut + 0.17 <= x1 - 0.1 + 1e-6:
+            cv.rect("licon", cut, bar_y + 0.08, cut + 0.17, bar_y + 0.25)
+            cut += 0.34
+        centre_y = bar_y + 0.165
+        for stub in stubs:
+            stub = snap(stub)
+            cv.square("mcon", stub, centre_y, 0.17)
+            edge = centre_y - 0.145 if side == "top" else centre_y + 0.145
+            pins.append((net, side, stub, edge, 0.23))
+    return pins, right
+
+
+def resistor(cv, x, y, length, top_net, bottom_net):
+    """A res_high_po_0p35 unit with its poly starting at y, centred on x."""
+    half = length / 2
+    centre = y + half + 2.08
+    cv.rect("poly", x - 0.175, centre - half - 2.08, x + 0.175, centre + half + 2.08)
+    cv.rect("polyres", x - 0.175, centre - half, x + 0.175, centre + half)
+    cv.rect("rpm", x - 0.635, centre - half - 2.28, x + 0.635, centre + half + 2.28)
+    cv.rect("psdm", x - 0.285, centre - half - 2.19, x + 0.285, centre + half + 2.19)
+    cv.rect("npc", x - 0.27, centre - half - 2.175, x + 0.27, centre + half + 2.175)
+    for sign in (1, -1):
+        inner, outer = centre + sign * half, centre + sign * (half + 2.0)
+        cv.rect("licon", x - 0.095, inner, x + 0.095, outer)
+        cv.rect("li", x - 0.175, inner - sign * 0.08, x + 0.175, outer + sign * 0.08)
+        for k in range(6):
+            start = inner + sign * (0.01 + k * 0.36)
+            cv.rect("mcon", x - 0.085, start, x + 0.085, start + sign * 0.17)
+        cv.rect("met1", x - 0.125, inner - sign * 0.055, x + 0.125, outer + sign * 0.05)
+    top = centre + half + 2.05
+    bottom = centre - half - 2.05
+    return [(top_net, "top", x, top, 0.25), (bottom_net, "bottom", x, bottom, 0.25)]
+
+
+def tap_stripe(cv, x0, x1, y, well):
+    cv.rect("tap", x0, y, x1, y + 0.41)
+    cv.rect("psdm" if well == "n" else "nsdm", x0 - 0.125, y - 0.125, x1 + 0.125, y + 0.535)
+    cv.rect("li", x0 + 0.07, y + 0.04, x1 - 0.07, y + 0.37)
+    cut = x0 + 0.15
+    while cut + 0.17 <= x1 - 0.15 + 1e-6:
+        cv.rect("licon", cut, y + 0.12, cut + 0.17, y + 0.29)
+        cut += 0.34
+
+
+# trunks: vertical third-metal lines beside the rows, one per net, that
+# join the horizontal second-metal tracks of every row
+
+class Trunks:
+    def __init__(self, name, x0, direction, first=(), last=()):
+        self.name = name
+        self.x0 = x0
+        self.direction = direction
+        self.first = list(first)
+        self.last = list(last)
+        self.hits = {}
+        self.extra = {}
+        self.slot = {}
+
+    def hit(self, net, y):
+        self.hits.setdefault(net, []).append(y)
+
+    def reach(self, net, y):
+        self.extra.setdefault(net, []).append(y)
+
+    def span(self, net):
+        points = self.hits.get(net, []) + self.extra.get(net, [])
+        return min(points) - 0.4, max(points) + 0.4
+
+    def assign(self):
+        """Nets whose spans do not overlap share a slot; first and last nets keep their own."""
+        nets = [n for n in self.hits if n not in self.first and n not in self.last]
+        for i, net in enumerate(self.first):
+            self.slot[net] = i
+        base = len(self.first)
+        taken = {}
+        for net in sorted(nets, key=lambda n: self.span(n)[0]):
+            low, high = self.span(net)
+            slot = base
+            while any(not (high + 1.0 < a or low - 1.0 > b) for a, b in taken.get(slot, [])):
+                slot += 1
+            taken.setdefault(slot, []).append((low, high))
+            self.slot[net] = slot
+        top = max([s for s in self.slot.values()] + [base - 1]) + 1
+        for i, net in enumerate(self.last):
+            self.slot[net] = top + i
+        self.width = (top + len(self.last)) * TRUNK_PITCH
+
+    def x(self, net):
+        return snap(self.x0 + self.direction * self.slot[net] * TRUNK_PITCH)
+
+    def draw(self, cv):
+        for net in self.hits:
+            low, high = self.span(net)
+            x = self.x(net)
+            cv.rect("met3", x - TRUNK / 2, low, x + TRUNK / 2, high)
+
+
+class Tracks:
+    """Pending second-metal tracks, drawn once the trunks are placed."""
+
+    def __init__(self):
+        self.items = []
+
+    def add(self, trunks, net, y, xs):
+        self.items.append((trunks, net, y, min(xs), max(xs)))
+        trunks.hit(net, y)
+
+    def draw(self, cv):
+        for trunks, net, y, x0, x1 in self.items:
+            xt = trunks.x(net)
+            cv.rect("met2", min(x0, xt) - 0.2, y - TRACK / 2, max(x1, xt) + 0.2, y + TRACK / 2)
+            cv.via2(xt, y)
+
+
+class Row:
+    def __init__(self, well, body, trunks_of):
+        self.well = well
+        self.body = body
+        self.trunks_of = trunks_of
+        self.items = []
+
+    def mos(self, dtype, lvt, length, wf, columns, gates, sides):
+        self.items.append(("mos", dict(type=dtype, lvt=lvt, l=length, wf=snap(wf), columns=columns,
+                                       gates=gates, sides=sides)))
+
+    def device(self, dtype, lvt, w, length, nf, d, g, s, gate_side="top", sd_sides=("top", "bottom")):
+        """A plain transistor with alternating source and drain columns."""
+        columns = [s if i % 2 == 0 else d for i in range(nf + 1)]
+        sides = {g: gate_side, s: sd_sides[1], d: sd_sides[0]}
+        if g == d:
+            sides[d] = gate_side
+        if g == s:
+            sides[s] = gate_side
+        self.mos(dtype, lvt, length, w / nf, columns, [g] * nf, sides)
+
+    def dummy(self, dtype, lvt, length, wf):
+        b = self.body
+        self.mos(dtype, lvt, length, wf, [b, b], [b], {b: "bottom"})
+
+    def res(self, length, top, bottom):
+        self.items.append(("res", dict(l=length, top=top, bottom=bottom)))
+
+    def nets(self):
+        top, bottom = [], []
+        for kind, item in self.items:
+            if kind == "mos":
+                for net in item["columns"] + item["gates"]:
+                    (top if item["sides"][net] == "top" else bottom).append(net)
+            else:
+                top.append(item["top"])
+                bottom.append(item["bottom"])
+        top = [n for n in dict.fromkeys(top) if n != self.body] + [self.body]
+        bottom = [n for n in dict.fromkeys(bottom) if n != self.body] + [self.body]
+        return top, bottom
+
+    def height_of(self, kind, item):
+        return item["wf"] if kind == "mos" else item["l"] + 4.16
+
+    def build(self, cv, tracks, x0, y0):
+        top_nets, bottom_nets = self.nets()
+        tallest = max(self.height_of(*i) for i in self.items)
+        y_dev = snap(y0 + 0.41 + 0.8 + TRACK_PITCH * (len(bottom_nets) - 1) + TRACK + 1.0)
+        bottom_y = {n: y_dev - 1.0 - TRACK / 2 - TRACK_PITCH * k for k, n in enumerate(bottom_nets)}
+        top_y = {n: y_dev + tallest + 1.0 + TRACK / 2 + TRACK_PITCH * k for k, n in enumerate(top_nets)}
+        top_tap = snap(max(top_y.values()) + TRACK / 2 + 0.8)
+
+        pins = []
+        x = x0 + 1.6
+        for kind, item in self.items:
+            if kind == "mos":
+                found, right = mosfet(cv, x, y_dev, item)
+                pins += found
+                x = right + DEVICE_GAP
+            else:
+                pins += resistor(cv, x + 0.5, y_dev, item["l"], item["top"], item["bottom"])
+                x += 1.0 + DEVICE_GAP
+        x1 = x
+
+        tap_stripe(cv, x0, x1, y0, self.well)
+        tap_stripe(cv, x0, x1, top_tap, self.well)
+        for y_tap, side in ((y0, "bottom"), (top_tap, "top")):
+            xs = x0 + 0.6
+            cv.square("mcon", xs, y_tap + 0.205, 0.17)
+            edge = y_tap + 0.205 + (-0.145 if side == "bottom" else 0.145)
+            pins.append((self.body, side, xs, edge, 0.23))
+        if self.well == "p":
+            cv.rect("nwell", x0 - 0.4, y0 - 0.4, x1 + 0.4, top_tap + 0.81)
+
+        grouped = {}
+        for net, side, px, edge, width in pins:
+            y = (top_y if side == "top" else bottom_y)[net]
+            cv.rect("met1", px - width / 2, edge, px + width / 2, y)
+            cv.via1(px, y)
+            grouped.setdefault((net, y), []).append(px)
+        for (net, y), xs in grouped.items():
+            tracks.add(self.trunks_of(net), net, snap(y), xs)
+        self.x1 = x1
+        return top_tap + 0.41 - y0
+
+
+# charge generator resistor array
+
+def resistor_order():
+    order = ["dummy"] * END_DUMMIES
+    groups = 2 * COARSE_UNITS
+    per_group = 2 * FINE_UNITS // groups
+    for g in range(groups):
+        order.append("cp" if g % 2 == 0 else "cn")
+        for k in range(per_group):
+            order.append(("fp", "fn")[(k + g) % 2])
+    return order + ["dummy"] * END_DUMMIES
+
+
+def resistor_array(cv, tracks, trunks, x0, y0):
+    order = resistor_order()
+    pitch = 0.83
+    xs = [snap(x0 + 1.0 + i * pitch) for i in range(len(order))]
+    starts = {"cp": "vtp", "fp": "vtp", "cn": "vtn", "fn": "vtn"}
+    ends = {"cp": "ecp", "cn": "ecn", "fp": "efp", "fn": "efn"}
+    bottom_levels = ["cp", "cn", "fp", "fn", "vtp", "vtn", "ecp", "ecn", "efp", "efn", "vssa"]
+    top_levels = ["cp", "cn", "fp", "fn", "vssa"]
+    y_res = snap(y0 + 0.8 + TRACK_PITCH * len(bottom_levels) + 0.3)
+    top_res = y_res + UNIT_L + 4.16
+    bottom_y = {n: y_res - 0.6 - TRACK / 2 - TRACK_PITCH * k for k, n in enumerate(bottom_levels)}
+    top_y = {n: top_res + 0.6 + TRACK / 2 + TRACK_PITCH * k for k, n in enumerate(top_levels)}
+
+    # implants over the whole array, then each unit
+    cv.rect("rpm", xs[0] - 0.635, y_res - 0.2, xs[-1] + 0.635, top_res + 0.2)
+    cv.rect("psdm", xs[0] - 0.285, y_res - 0.11, xs[-1] + 0.285, top_res + 0.11)
+    ends_of = {}
+    for x, role in zip(xs, order):
+        top_pin, bottom_pin = resistor(cv, x, y_res, UNIT_L, role, role)
+        ends_of.setdefault(role, []).append((x, top_pin[3], bottom_pin[3]))
+
+    def stub(x, edge, y):
+        cv.rect("met1", x - 0.125, edge, x + 0.125, y)
+        cv.via1(x, y)
+
+    terminals = {}
+    for role in ("cp", "cn", "fp", "fn"):
+        units = ends_of[role]
+        x, top_edge, bottom_edge = units[0]
+        stub(x, bottom_edge, bottom_y[starts[role]])
+        terminals.setdefault(starts[role], []).append(x)
+        for k in range(len(units) - 1):
+            (xa, ta, ba), (xb, tb, bb) = units[k], units[k + 1]
+            if k % 2 == 0:
+                y = top_y[role]
+                stub(xa, ta, y)
+                stub(xb, tb, y)
+            else:
+                y = bottom_y[role]
+                stub(xa, ba, y)
+                stub(xb, bb, y)
+            cv.rect("met2", xa - 0.13, y - TRACK / 2, xb + 0.13, y + TRACK / 2)
+        x, top_edge, bottom_edge = units[-1]
+        stub(x, bottom_edge, bottom_y[ends[role]])
+        terminals.setdefault(ends[role], []).append(x)
+
+    # dummies tie both ends to vssa, and a third-metal strap joins the two vssa tracks
+    dummies = ends_of["dummy"]
+    for x, top_edge, bottom_edge in dummies:
+        stub(x, top_edge, top_y["vssa"])
+        stub(x, bottom_edge, bottom_y["vssa"])
+    strap = xs[0] - 1.5
+    cv.rect("met2", strap - 0.2, top_y["vssa"] - TRACK / 2, dummies[-1][0] + 0.13, top_y["vssa"] + TRACK / 2)
+    cv.via2(strap, top_y["vssa"])
+    cv.via2(strap, bottom_y["vssa"])
+    cv.rect("met3", strap - TRUNK / 2, bottom_y["vssa"] - 0.2, strap + TRUNK / 2, top_y["vssa"] + 0.2)
+    terminals["vssa"] = [strap] + [d[0] for d in dummies]
+    for net, points in terminals.items():
+        tracks.add(trunks, net, snap(bottom_y[net]), points)
+    return xs[-1] + 1.0, top_y["vssa"] + 0.5
+
+
+# magic's generators draw the capacitor units
+
+def generate_capacitors(sides):
+    os.makedirs(CELLS, exist_ok=True)
+    lines = []
+    for side in sides:
+        name = "mim_" + f"{side:.2f}".replace(".", "p")
+        lines += [
+            f"load {name} -silent",
+            "set p [sky130::sky130_fd_pr__cap_mim_m3_1_defaults]",
+            f"dict set p w {side}",
+            f"dict set p l {side}",
+            "sky130::sky130_fd_pr__cap_mim_m3_1_draw $p",
+            f"gds write {name}.gds",
+        ]
+    lines.append("quit -noprompt")
+    script = os.path.join(CELLS, "capacitors.tcl")
+    with open(script, "w") as handle:
+        handle.write("\n".join(lines) + "\n")
+    rc = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A", "libs.tech", "magic", "sky130A.magicrc")
+    result = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", rc, script], cwd=CELLS,
+                            capture_output=True, text=True, timeout=300)
+    cells = {}
+    for side in sides:
+        name = "mim_" + f"{side:.2f}".replace(".", "p")
+        path = os.path.join(CELLS, name + ".gds")
+        if result.returncode != 0 or not os.path.exists(path):
+            sys.exit(f"magic did not write {path}: {result.stderr[-2000:]}")
+        cells[side] = gdstk.read_gds(path).cells[0]
+    return cells
+
+
+def capacitor_variants(cell):
+    """The generator's unit, its plate strap removed, and the geometry of its plates."""
+    met4 = [p for p in cell.polygons if (p.layer, p.datatype) == LAYER["met4"]]
+    plate = max(met4, key=lambda p: p.area())
+    strap = min(met4, key=lambda p: p.area())
+    (px0, py0), (px1, py1) = plate.bounding_box()
+    (sx0, sy0), (sx1, sy1) = strap.bounding_box()
+    (bx0, by0), (bx1, by1) = cell.bounding_box()
+    bare = gdstk.Cell(cell.name + "_bare")
+    for p in cell.polygons:
+        (qx0, _), _ = p.bounding_box()
+        if (p.layer, p.datatype) in (LAYER["met4"], LAYER["via3"]) and qx0 > px1 - 1e-6:
+            continue
+        bare.add(p.copy())
+    geometry = dict(plate=(px0, py0, px1, py1), strap=(sx0, sy0, sx1, sy1), box=(bx0, by0, bx1, by1))
+    return bare, geometry
+
+
+def main():
+    lib = gdstk.Library("tutis_core_lib", unit=1e-6, precision=1e-9)
+    top = gdstk.Cell("tutis_core")
+    cv = Canvas(top)
+    tracks = Tracks()
+
+    caps = generate_capacitors([FEEDBACK_SIDE] + sorted({c[1] for c in AMP_CAP}))
+
+    # charge generator on the left
+    left = Trunks("left", 0, 1, first=["vssa", "vdda"])
+    right = Trunks("right", 0, 1, first=["sum"], last=["out"])
+    ra_right, ra_top = resistor_array(cv, tracks, left, 0.0, 0.0)
+    left.x0 = snap(ra_right + 2.0)
+
+    def side_of(net):
+        return right if net in ("sum", "out", "zp", "zn") else left
+
+    # switch rows, then the amplifier rows above them
+    rows = []
+    drivers_n = Row("n", "vssa", side_of)
+    drivers_p = Row("p", "vdda", side_of)
+    gates_p = Row("p", "vdda", side_of)
+    gates_n = Row("n", "vssa", side_of)
+    for ctl in ("cp", "cn", "fp", "fn"):
+        path, inv, dly = "e" + ctl, ctl + "_b", ctl + "_d"
+        drivers_n.device("n", False, 0.42, 0.15, 1, inv, ctl, "vssa")
+        drivers_n.device("n", False, 0.42, 0.15, 1, dly, inv, "vssa")
+        drivers_p.device("p", False, 0.84, 0.15, 1, inv, ctl, "vdda")
+        drivers_p.device("p", False, 0.84, 0.15, 1, dly, inv, "vdda")
+        gates_p.device("p", True, 0.84, 0.35, 1, path, inv, "sum", gate_side="bottom", sd_sides=("top", "top"))
+        gates_p.device("p", True, 0.84, 0.35, 1, path, dly, "vdump", gate_side="bottom", sd_sides=("top", "top"))
+        gates_n.device("n", True, 0.84, 0.35, 1, path, dly, "sum", gate_side="top", sd_sides=("bottom", "bottom"))
+        gates_n.device("n", True, 0.84, 0.35, 1, path, inv, "vdump", gate_side="top", sd_sides=("bottom", "bottom"))
+    drivers_n.device("n", False, 0.5, 0.15, 1, "rstb", "rst", "vssa")
+    drivers_n.device("n", False, 0.5, 0.15, 1, "rstd", "rstb", "vssa")
+    drivers_p.device("p", False, 1.0, 0.15, 1, "rstb", "rst", "vdda")
+    drivers_p.device("p", False, 1.0, 0.15, 1, "rstd", "rstb", "vdda")
+    gates_n.device("n", True, 2.0, 0.35, 1, "rr", "rstd", "mid", gate_side="top", sd_sides=("bottom", "bottom"))
+    gates_n.device("n", True, 2.0, 0.35, 1, "mid", "rstd", "sum", gate_side="top", sd_sides=("bottom", "bottom"))
+    gates_n.device("n", True, 1.0, 0.35, 1, "mid", "rstb", "vcm", gate_side="top", sd_sides=("bottom", "bottom"))
+    gates_p.device("p", True, 2.0, 0.35, 1, "rr", "rstb", "mid", gate_side="bottom", sd_sides=("top", "top"))
+    gates_p.device("p", True, 2.0, 0.35, 1, "mid", "rstb", "sum", gate_side="bottom", sd_sides=("top", "top"))
+    gates_p.device("p", True, 1.0, 0.35, 1, "mid", "rstd", "vcm", gate_side="bottom", sd_sides=("top", "top"))
+    gates_n.res(RESET_RES_L, "out", "rr")
+    rows += [drivers_n, drivers_p, gates_p, gates_n]
+
+    rows += amplifier_rows(side_of)
+
+    x_rows = snap(left.x0 + 70.0)
+    y = 10.0
+    row_right = x_rows
+    for row in rows:
+        height = row.build(cv, tracks, x_rows, y)
+        y = snap(y + height + 2.2)
+        row_right = max(row_right, row.x1)
+    rows_top = y
+
+    right.x0 = snap(row_right + 2.0)
+    left.assign()
+    right.assign()
+    if left.width > 68.0:
+        sys.exit(f"left trunks need {left.width} um")
+
+    tracks.draw(cv)
+    ports = {}
+    capacitor_right = place_capacitors(lib, cv, caps, left, right, rows_top)
+    left.draw(cv)
+    right.draw(cv)
+
+    for trunks in (left, right):
+        for net in ("vdda", "vssa", "vcm", "vdump", "vtp", "vtn", "sum", "out", "rst",
+                    "cp", "cn", "fp", "fn", "en", "ibias"):
+            if net in trunks.hits and net not in ports:
+                low, high = trunks.span(net)
+                ports[net] = (trunks.x(net), (low + high) / 2)
+    for net, (px, py) in ports.items():
+        cv.label("met3", net, px, py)
+
+    lib.add(top, *top.dependencies(True))
+    os.makedirs(os.path.dirname(GDS), exist_ok=True)
+    lib.write_gds(GDS)
+    (x0, y0), (x1, y1) = top.bounding_box()
+    print(f"tutis_core {x1 - x0:.1f} x {y1 - y0:.1f} um, {GDS}")
+
+
+def amplifier_rows(side_of):
+    inputs = {"inp": "vcm", "inn": "sum"}
+    sizes = {d[0]: d[:6] + tuple(inputs.get(n, n) for n in d[6:]) for d in AMP}
+
+    def plain(row, name, **kw):
+        _, dtype, lvt, w, length, nf, d, g, s, _ = sizes[name]
+        row.device(dtype, lvt, w, length, nf, d, g, s, **kw)
+
+    # input pair, a common-centroid quad: ABBA over BAAB, each letter a quarter of a device
+    pair = []
+    _, _, lvt, w, length, nf, da, ga, s, body = sizes["mp1"]
+    _, _, _, _, _, _, db, gb, _, _ = sizes["mp2"]
+    quarter = nf // 4
+    for pattern in ("ABBA", "BAAB"):
+        row = Row("p", body, side_of)
+        row.dummy("p", lvt, length, w / nf)
+        columns, gates = [s], []
+        for letter in pattern:
+            drain, gate = (da, ga) if letter == "A" else (db, gb)
+            for k in range(quarter):
+                columns.append(drain if k % 2 == 0 else s)
+                gates.append(gate)
+        row.mos("p", lvt, length, w / nf, columns, gates, {ga: "top", gb: "bottom", da: "top", db: "top", s: "bottom"})
+        row.dummy("p", lvt, length, w / nf)
+        pair.append(row)
+
+    # folding sinks and top mirror, interdigitated with dummies at both ends
+    def interdigitated(row, first, second):
+        _, dtype, lvt, w, length, nf, d1, g, s, _ = sizes[first]
+        d2 = sizes[second][6]
+        columns, gates = [s], []
+        for k in range(nf):
+            columns += [d1 if k % 4 in (0, 3) else d2, s]
+            gates += [g, g]
+        row.dummy(dtype, lvt, length, w / nf)
+        row.mos(dtype, lvt, length, w / nf, columns, gates, {g: "top", d1: "top", d2: "top", s: "bottom"})
+        row.dummy(dtype, lvt, length, w / nf)
+
+    sinks = Row("n", "vssa", side_of)
+    interdigitated(sinks, "mn1", "mn2")
+    plain(sinks, "mn3")
+    plain(sinks, "mn4")
+
+    mirror = Row("p", "vdda", side_of)
+    interdigitated(mirror, "mp5", "mp6")
+    plain(mirror, "mp7")
+    plain(mirror, "mp8")
+
+    bias_p = Row("p", "vdda", side_of)
+    for name in ("mpt", "mpb", "mpb1", "mpb2", "mpb3", "mpc", "mpd1", "mpd2"):
+        plain(bias_p, name)
+
+    output_p = Row("p", "vdda", side_of)
+    for name in ("mop", "mcut", "mpf1", "mpf2", "mie", "mu_ibias", "mu_vbpc", "mu_vabp", "mu_xp",
+                 "mu_ad", "mu_gp", "mu_gn"):
+        plain(output_p, name)
+
+    bias_n = Row("n", "vssa", side_of)
+    for name in ("mon", "mnb", "mnc", "mnb1", "mnb2", "mnd1", "mnd2", "mnf1", "mnf2", "mine",
+                 "md_vbn", "md_vbnc", "md_vabn", "md_xn"):
+        plain(bias_n, name)
+    for _, length, first, second in AMP_RES:
+        bias_n.res(length, first, second)
+
+    return pair + [sinks, mirror, bias_p, output_p, bias_n]
+
+
+def place_capacitors(lib, cv, caps, left, right, rows_top):
+    """Feedback array with its ring of dummies, then the two Miller capacitors above it."""
+    cell = caps[FEEDBACK_SIDE]
+    bare, geo = capacitor_variants(cell)
+    bx0, by0, bx1, by1 = geo["box"]
+    px0, py0, px1, py1 = geo["plate"]
+    sx0, sy0, sx1, sy1 = geo["strap"]
+    gap = 4.0
+    pitch_x, pitch_y = snap(bx1 - bx0 + gap), snap(by1 - by0 + gap)
+    columns, rows = FEEDBACK_COLUMNS + 2, FEEDBACK_ROWS + 2
+    x_start = snap(right.x0 + right.width + 4.0 - bx0)
+    y_start = snap(-by0)
+
+    def centre(r, c):
+        return x_start + c * pitch_x, y_start + r * pitch_y
+
+    def active(r, c):
+        return 0 < r < rows - 1 and 0 < c < columns - 1
+
+    # exits run in the gap above ring row 1 on the left
+    exit_row = 1
+    exit_y = snap(centre(exit_row, 0)[1] + by1 + gap / 2)
+
+    for r in range(rows):
+        for c in range(columns):
+            x, y = centre(r, c)
+            if active(r, c):
+                cv.cell.add(gdstk.Reference(bare, (x, y)))
+            else:
+                cv.cell.add(gdstk.Reference(cell, (x, y)))
+                cv.rect("met4", x + px1 - 0.5, y - 3.0, x + sx0 + 0.2, y + 3.0)
+            for dr, dc in ((0, 1), (1, 0)):
+                r2, c2 = r + dr, c + dc
+                if r2 >= rows or c2 >= columns:
+                    continue
+                both_active = active(r, c) and active(r2, c2)
+                both_dummy = not active(r, c) and not active(r2, c2)
+                if not (both_active or both_dummy):
+                    continue
+                if both_dummy and c == 0 and r == exit_row and dr == 1:
+                    continue
+                if dc:
+                    cv.rect("met3", x + bx1 - 0.5, y - 3.0, x + pitch_x + bx0 + 0.5, y + 3.0)
+                    if both_active:
+                        cv.rect("met4", x + px1 - 0.5, y - 3.0, x + pitch_x + px0 + 0.5, y + 3.0)
+                else:
+                    cv.rect("met3", x - 3.0, y + by1 - 0.5, x + 3.0, y + pitch_y + by0 + 0.5)
+                    if both_active:
+                        cv.rect("met4", x - 3.0, y + py1 - 0.5, x + 3.0, y + pitch_y + py0 + 0.5)
+
+    # summing node on the top plates, output on the bottom plates
+    x_inner = centre(exit_row, 1)[0]
+    xs = right.x("sum")
+    cv.rect("met4", xs - 0.3, exit_y - 0.5, x_inner, exit_y + 0.5)
+    cv.via3(xs, exit_y)
+    right.reach("sum", exit_y)
+    xo = right.x("out")
+    cv.rect("met3", xo - 0.25, exit_y - 0.5, x_inner, exit_y + 0.5)
+    right.reach("out", exit_y)
+
+    # the ring is tied to vssa by a fourth-metal run under the rows
+    x0, y0 = centre(0, 0)
+    y_tie = snap(y0 + py0 + 2.0)
+    xv = left.x("vssa")
+    cv.rect("met4", xv - 0.3, y_tie - 0.5, x0 + px0 + 1.0, y_tie + 0.5)
+    cv.via3(xv, y_tie)
+    left.reach("vssa", y_tie)
+
+    # miller capacitors, turned so that their plate straps face down
+    y_next = snap(y_start + rows * pitch_y)
+    for name, side, top_net, bottom_net in AMP_CAP:
+        unit = caps[side]
+        _, g = capacitor_variants(unit)
+        ux0, uy0, ux1, uy1 = g["box"]
+        qx0, qy0, qx1, qy1 = g["plate"]
+        tx0, ty0, tx1, ty1 = g["strap"]
+        # a clockwise turn maps (x, y) to (y, -x)
+        x = snap(right.x0 + right.width + 4.0 + uy1)
+        y = snap(y_next + ux1)
+        cv.cell.add(gdstk.Reference(unit, (x, y), rotation=-1.5707963267948966))
+        plate_y = snap(y - (qx0 + qx1) / 2)
+        strap_y = snap(y - (tx0 + tx1) / 2)
+        xt = right.x(top_net)
+        cv.rect("met4", xt - 0.3, plate_y - 0.5, x + qy0 + 1.0, plate_y + 0.5)
+        cv.via3(xt, plate_y)
+        right.reach(top_net, plate_y)
+        xb = right.x(bottom_net)
+        cv.rect("met4", xb - 0.3, strap_y - 0.2, x + ty0 + 1.0, strap_y + 0.2)
+        cv.via3(xb, strap_y)
+        right.reach(bottom_net, strap_y)
+        y_next = snap(y_next + (ux1 - ux0) + gap)
+    return x_start + columns * pitch_x
+
+
+if __name__ == "__main__":
+    main()
