@@ -58,9 +58,20 @@ AMP = [
     ("mu_gn", "p", False, 1.0, 0.5, 1, "gn", "en", "vdda", "vdda"),
 ]
 
-# amplifier resistors and miller capacitors: name, l or side, first node, second node
+# amplifier resistors and miller capacitors: name, l or side, top or first node, second node
 AMP_RES = [("rz1", 4.0, "zp", "gp"), ("rz2", 4.0, "zn", "gn")]
 AMP_CAP = [("cc1", 27.53, "out", "zp"), ("cc2", 27.53, "out", "zn")]
+
+# amplifier rows above the input pair, bottom to top; a bracketed pair is interdigitated
+AMP_ROWS = [
+    ("n", [("mn1", "mn2"), "mn3", "mn4"]),
+    ("p", [("mp5", "mp6"), "mp7", "mp8"]),
+    ("p", ["mpt", "mpb", "mpb1", "mpb2", "mpb3", "mpc", "mpd1", "mpd2"]),
+    ("p", ["mop", "mcut", "mpf1", "mpf2", "mie", "mu_ibias", "mu_vbpc", "mu_vabp", "mu_xp",
+           "mu_ad", "mu_gp", "mu_gn"]),
+    ("n", ["mon", "mnb", "mnc", "mnb1", "mnb2", "mnd1", "mnd2", "mnf1", "mnf2", "mine",
+           "md_vbn", "md_vbnc", "md_vabn", "md_xn", "rz1", "rz2"]),
+]
 
 # feedback and charge generator
 FEEDBACK_SIDE = 28.57
@@ -86,10 +97,18 @@ TRACK_PITCH = 0.6
 TRUNK = 0.5
 TRUNK_PITCH = 1.0
 DEVICE_GAP = 1.7
+FINGER_MAX = 12.5
 
 
 def snap(value):
     return round(round(value / GRID) * GRID, 3)
+
+
+def fold(w, nf):
+    """Fingers and finger width, with fingers multiplied so that every diffusion stays near its taps."""
+    split = -(-w / nf // FINGER_MAX)
+    fingers = int(nf * max(1, split))
+    return fingers, w / fingers
 
 
 class Canvas:
@@ -308,13 +327,14 @@ class Row:
 
     def device(self, dtype, lvt, w, length, nf, d, g, s, gate_side="top", sd_sides=("top", "bottom")):
         """A plain transistor with alternating source and drain columns."""
+        nf, wf = fold(w, nf)
         columns = [s if i % 2 == 0 else d for i in range(nf + 1)]
         sides = {g: gate_side, s: sd_sides[1], d: sd_sides[0]}
         if g == d:
             sides[d] = gate_side
         if g == s:
             sides[s] = gate_side
-        self.mos(dtype, lvt, length, w / nf, columns, [g] * nf, sides)
+        self.mos(dtype, lvt, length, wf, columns, [g] * nf, sides)
 
     def dummy(self, dtype, lvt, length, wf):
         b = self.body
@@ -507,12 +527,26 @@ def capacitor_variants(cell):
 
 
 def main():
+    caps = generate_capacitors([FEEDBACK_SIDE] + sorted({c[1] for c in AMP_CAP}))
+
+    # the left trunks are counted on a first pass and the rows moved up to them
+    reserve = 200.0
+    needed = draw(caps, reserve)
+    if needed > reserve - 2.0:
+        sys.exit(f"the left trunks need {needed} um")
+    lib, top = draw(caps, needed + 2.0, keep=True)
+
+    os.makedirs(os.path.dirname(GDS), exist_ok=True)
+    lib.write_gds(GDS)
+    (x0, y0), (x1, y1) = top.bounding_box()
+    print(f"tutis_core {x1 - x0:.1f} x {y1 - y0:.1f} um, {GDS}")
+
+
+def draw(caps, reserve, keep=False):
     lib = gdstk.Library("tutis_core_lib", unit=1e-6, precision=1e-9)
     top = gdstk.Cell("tutis_core")
     cv = Canvas(top)
     tracks = Tracks()
-
-    caps = generate_capacitors([FEEDBACK_SIDE] + sorted({c[1] for c in AMP_CAP}))
 
     # charge generator on the left
     left = Trunks("left", 0, 1, first=["vssa", "vdda"])
@@ -554,7 +588,7 @@ def main():
 
     rows += amplifier_rows(side_of)
 
-    x_rows = snap(left.x0 + 70.0)
+    x_rows = snap(left.x0 + reserve)
     y = 10.0
     row_right = x_rows
     for row in rows:
@@ -566,8 +600,8 @@ def main():
     right.x0 = snap(row_right + 2.0)
     left.assign()
     right.assign()
-    if left.width > 68.0:
-        sys.exit(f"left trunks need {left.width} um")
+    if not keep:
+        return left.width
 
     tracks.draw(cv)
     ports = {}
@@ -585,77 +619,69 @@ def main():
         cv.label("met3", net, px, py)
 
     lib.add(top, *top.dependencies(True))
-    os.makedirs(os.path.dirname(GDS), exist_ok=True)
-    lib.write_gds(GDS)
-    (x0, y0), (x1, y1) = top.bounding_box()
-    print(f"tutis_core {x1 - x0:.1f} x {y1 - y0:.1f} um, {GDS}")
+    return lib, top
 
 
 def amplifier_rows(side_of):
     inputs = {"inp": "vcm", "inn": "sum"}
     sizes = {d[0]: d[:6] + tuple(inputs.get(n, n) for n in d[6:]) for d in AMP}
-
-    def plain(row, name, **kw):
-        _, dtype, lvt, w, length, nf, d, g, s, _ = sizes[name]
-        row.device(dtype, lvt, w, length, nf, d, g, s, **kw)
+    resistors = {r[0]: r for r in AMP_RES}
 
     # input pair, a common-centroid quad: ABBA over BAAB, each letter a quarter of a device
-    pair = []
+    rows = []
     _, _, lvt, w, length, nf, da, ga, s, body = sizes["mp1"]
     _, _, _, _, _, _, db, gb, _, _ = sizes["mp2"]
+    nf, _ = fold(w, nf)
+    nf = -(-nf // 8) * 8
+    wf = w / nf
     quarter = nf // 4
     for pattern in ("ABBA", "BAAB"):
         row = Row("p", body, side_of)
-        row.dummy("p", lvt, length, w / nf)
+        row.dummy("p", lvt, length, wf)
         columns, gates = [s], []
         for letter in pattern:
             drain, gate = (da, ga) if letter == "A" else (db, gb)
             for k in range(quarter):
                 columns.append(drain if k % 2 == 0 else s)
                 gates.append(gate)
-        row.mos("p", lvt, length, w / nf, columns, gates, {ga: "top", gb: "bottom", da: "top", db: "top", s: "bottom"})
-        row.dummy("p", lvt, length, w / nf)
-        pair.append(row)
+        row.mos("p", lvt, length, wf, columns, gates, {ga: "top", gb: "bottom", da: "top", db: "top", s: "bottom"})
+        row.dummy("p", lvt, length, wf)
+        rows.append(row)
 
-    # folding sinks and top mirror, interdigitated with dummies at both ends
-    def interdigitated(row, first, second):
-        _, dtype, lvt, w, length, nf, d1, g, s, _ = sizes[first]
-        d2 = sizes[second][6]
-        columns, gates = [s], []
+    for well, names in AMP_ROWS:
+        row = Row(well, "vssa" if well == "n" else "vdda", side_of)
+        for name in names:
+            if isinstance(name, tuple):
+                interdigitated(row, sizes[name[0]], sizes[name[1]])
+            elif name in resistors:
+                _, res_length, first, second = resistors[name]
+                row.res(res_length, first, second)
+            else:
+                _, dtype, lvt, w, length, nf, d, g, s, _ = sizes[name]
+                row.device(dtype, lvt, w, length, nf, d, g, s)
+        rows.append(row)
+    return rows
+
+
+def interdigitated(row, first, second):
+    """Two devices with one gate, in ABBA order, with a dummy at each end."""
+    _, dtype, lvt, w, length, nf, d1, g, s1, _ = first
+    d2, s2 = second[6], second[8]
+    nf, wf = fold(w, nf)
+    row.dummy(dtype, lvt, length, wf)
+    if s1 == s2:
+        # one diffusion, the drains alternating between shared sources
+        columns, gates = [s1], []
         for k in range(nf):
-            columns += [d1 if k % 4 in (0, 3) else d2, s]
+            columns += [d1 if k % 4 in (0, 3) else d2, s1]
             gates += [g, g]
-        row.dummy(dtype, lvt, length, w / nf)
-        row.mos(dtype, lvt, length, w / nf, columns, gates, {g: "top", d1: "top", d2: "top", s: "bottom"})
-        row.dummy(dtype, lvt, length, w / nf)
-
-    sinks = Row("n", "vssa", side_of)
-    interdigitated(sinks, "mn1", "mn2")
-    plain(sinks, "mn3")
-    plain(sinks, "mn4")
-
-    mirror = Row("p", "vdda", side_of)
-    interdigitated(mirror, "mp5", "mp6")
-    plain(mirror, "mp7")
-    plain(mirror, "mp8")
-
-    bias_p = Row("p", "vdda", side_of)
-    for name in ("mpt", "mpb", "mpb1", "mpb2", "mpb3", "mpc", "mpd1", "mpd2"):
-        plain(bias_p, name)
-
-    output_p = Row("p", "vdda", side_of)
-    for name in ("mop", "mcut", "mpf1", "mpf2", "mie", "mu_ibias", "mu_vbpc", "mu_vabp", "mu_xp",
-                 "mu_ad", "mu_gp", "mu_gn"):
-        plain(output_p, name)
-
-    bias_n = Row("n", "vssa", side_of)
-    for name in ("mon", "mnb", "mnc", "mnb1", "mnb2", "mnd1", "mnd2", "mnf1", "mnf2", "mine",
-                 "md_vbn", "md_vbnc", "md_vabn", "md_xn"):
-        plain(bias_n, name)
-    for _, length, first, second in AMP_RES:
-        bias_n.res(length, first, second)
-
-    return pair + [sinks, mirror, bias_p, output_p, bias_n]
+        row.mos(dtype, lvt, length, wf, columns, gates, {g: "top", d1: "top", d2: "top", s1: "bottom"})
+    else:
+        # separate sources: two-finger islands in ABBA order
+        for k in range(nf):
+            d, s = (d1, s1) if k % 4 in (0, 3) else (d2, s2)
+            row.mos(dtype, lvt, length, wf, [s, d, s], [g, g], {g: "top", d: "top", s: "bottom"})
+    row.dummy(dtype, lvt, length, wf)
 
 
 def place_capacitors(lib, cv, caps, left, right, rows_top):
