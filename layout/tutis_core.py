@@ -300,10 +300,13 @@ class Trunks:
 class Tracks:
     """Pending second-metal tracks, drawn once the trunks are placed."""
 
-    def __init__(self):
+    def __init__(self, dry=False):
         self.items = []
+        self.dry = dry
 
     def add(self, trunks, net, y, xs):
+        if self.dry:
+            return
         self.items.append((trunks, net, y, min(xs), max(xs)))
         trunks.hit(net, y)
 
@@ -588,13 +591,18 @@ def draw(caps, reserve, keep=False):
 
     rows += amplifier_rows(side_of)
 
+    # the switch rows are flush right, so that the summing node's tracks stay short
     x_rows = snap(left.x0 + reserve)
-    y = 10.0
-    row_right = x_rows
+    widths = []
     for row in rows:
-        height = row.build(cv, tracks, x_rows, y)
+        row.build(Canvas(gdstk.Cell("scratch")), Tracks(dry=True), 0.0, 0.0)
+        widths.append(row.x1)
+    row_right = x_rows + max(widths)
+    y = 10.0
+    for row, width in zip(rows, widths):
+        x0 = snap(row_right - width) if row in (drivers_n, drivers_p, gates_p, gates_n) else x_rows
+        height = row.build(cv, tracks, x0, y)
         y = snap(y + height + 2.2)
-        row_right = max(row_right, row.x1)
     rows_top = y
 
     right.x0 = snap(row_right + 2.0)

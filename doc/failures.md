@@ -49,3 +49,12 @@ With the present comparator the convert bench at tt takes 3 min 29 s to 4 min 5 
 
 ## Gate capacitance missing from the gm/ID tables
 The first tables came from a DC sweep, in which ngspice computes no capacitances, so every cgg entry was zero and the amplifier's sizing script placed its summing-node and folding poles with no gate load. The tables are now made from one operating point a gate voltage. With the corrected tables the script asks for 3.29 pF of Miller capacitance where the netlist has 3.06 pF, which was set from the gain testbench's measured gain-bandwidth (14.6 MHz at tt, schematic).
+
+## Wells and substrate of the drawn core left floating
+The first GDS of tutis_core did not match its schematic in `signoff extract`: every transistor body sat on a well or substrate net of its own instead of vdda or vssa, and the input pair's dummies showed as extra devices. The first-metal stub of each tap stripe started on the far side of its contact, so no tap reached its track. The stubs now start across the contact, and the dummies, with all four terminals on one net, are dropped as shorted.
+
+## Output wire too close to the dummy MIM units
+Magic's full rules found the output's third-metal wire 1.2 um from the capm of two dummy units where it leaves the feedback array through the dummy ring (capm.11, 1.34 um). The gaps between units were widened from 3 to 4 um.
+
+## Tall fingers out of reach of their taps
+With the amplifier sizes under way on the noise redesign (fingers of 19.8 to 26 um), Magic's full rules found 71 diffusion points more than 15 um from a tap of their kind (LU.2, LU.3), because each row has its taps only along its edges. Transistors are now split into more fingers of the same total width, so that no finger is taller than 12.5 um.
