@@ -553,12 +553,13 @@ def draw(caps, reserve, keep=False):
 
     # charge generator on the left
     left = Trunks("left", 0, 1, first=["vssa", "vdda"])
-    right = Trunks("right", 0, 1, first=["sum"], last=["out"])
+    miller = [c[3] for c in AMP_CAP]
+    right = Trunks("right", 0, 1, first=["sum"], last=miller + ["out"])
     ra_right, ra_top = resistor_array(cv, tracks, left, 0.0, 0.0)
     left.x0 = snap(ra_right + 2.0)
 
     def side_of(net):
-        return right if net in ("sum", "out", "zp", "zn") else left
+        return right if net in ["sum", "out"] + miller else left
 
     # switch rows, then the amplifier rows above them
     rows = []
