@@ -73,6 +73,13 @@ AMP_ROWS = [
            "md_vbn", "md_vbnc", "md_vabn", "md_xn", "rz1", "rz2"]),
 ]
 
+# steering and reset switches: w, l
+SWITCH = {
+    "driver_n": (0.42, 0.15), "driver_p": (0.84, 0.15), "steer": (0.84, 0.35),
+    "reset_driver_n": (0.5, 0.15), "reset_driver_p": (1.0, 0.15),
+    "reset_series": (2.0, 0.35), "reset_shunt": (1.0, 0.35),
+}
+
 # feedback and charge generator
 FEEDBACK_SIDE = 28.57
 FEEDBACK_COLUMNS, FEEDBACK_ROWS = 3, 2
@@ -567,26 +574,36 @@ def draw(caps, reserve, keep=False):
     drivers_p = Row("p", "vdda", side_of)
     gates_p = Row("p", "vdda", side_of)
     gates_n = Row("n", "vssa", side_of)
+    # the transmission gates take their gates from the far channel, away from sum
+    facing_down = dict(gate_side="bottom", sd_sides=("top", "top"))
+    facing_up = dict(gate_side="top", sd_sides=("bottom", "bottom"))
     for ctl in ("cp", "cn", "fp", "fn"):
         path, inv, dly = "e" + ctl, ctl + "_b", ctl + "_d"
-        drivers_n.device("n", False, 0.42, 0.15, 1, inv, ctl, "vssa")
-        drivers_n.device("n", False, 0.42, 0.15, 1, dly, inv, "vssa")
-        drivers_p.device("p", False, 0.84, 0.15, 1, inv, ctl, "vdda")
-        drivers_p.device("p", False, 0.84, 0.15, 1, dly, inv, "vdda")
-        gates_p.device("p", True, 0.84, 0.35, 1, path, inv, "sum", gate_side="bottom", sd_sides=("top", "top"))
-        gates_p.device("p", True, 0.84, 0.35, 1, path, dly, "vdump", gate_side="bottom", sd_sides=("top", "top"))
-        gates_n.device("n", True, 0.84, 0.35, 1, path, dly, "sum", gate_side="top", sd_sides=("bottom", "bottom"))
-        gates_n.device("n", True, 0.84, 0.35, 1, path, inv, "vdump", gate_side="top", sd_sides=("bottom", "bottom"))
-    drivers_n.device("n", False, 0.5, 0.15, 1, "rstb", "rst", "vssa")
-    drivers_n.device("n", False, 0.5, 0.15, 1, "rstd", "rstb", "vssa")
-    drivers_p.device("p", False, 1.0, 0.15, 1, "rstb", "rst", "vdda")
-    drivers_p.device("p", False, 1.0, 0.15, 1, "rstd", "rstb", "vdda")
-    gates_n.device("n", True, 2.0, 0.35, 1, "rr", "rstd", "mid", gate_side="top", sd_sides=("bottom", "bottom"))
-    gates_n.device("n", True, 2.0, 0.35, 1, "mid", "rstd", "sum", gate_side="top", sd_sides=("bottom", "bottom"))
-    gates_n.device("n", True, 1.0, 0.35, 1, "mid", "rstb", "vcm", gate_side="top", sd_sides=("bottom", "bottom"))
-    gates_p.device("p", True, 2.0, 0.35, 1, "rr", "rstb", "mid", gate_side="bottom", sd_sides=("top", "top"))
-    gates_p.device("p", True, 2.0, 0.35, 1, "mid", "rstb", "sum", gate_side="bottom", sd_sides=("top", "top"))
-    gates_p.device("p", True, 1.0, 0.35, 1, "mid", "rstd", "vcm", gate_side="bottom", sd_sides=("top", "top"))
+        w, length = SWITCH["driver_n"]
+        drivers_n.device("n", False, w, length, 1, inv, ctl, "vssa")
+        drivers_n.device("n", False, w, length, 1, dly, inv, "vssa")
+        w, length = SWITCH["driver_p"]
+        drivers_p.device("p", False, w, length, 1, inv, ctl, "vdda")
+        drivers_p.device("p", False, w, length, 1, dly, inv, "vdda")
+        w, length = SWITCH["steer"]
+        gates_p.device("p", True, w, length, 1, path, inv, "sum", **facing_down)
+        gates_p.device("p", True, w, length, 1, path, dly, "vdump", **facing_down)
+        gates_n.device("n", True, w, length, 1, path, dly, "sum", **facing_up)
+        gates_n.device("n", True, w, length, 1, path, inv, "vdump", **facing_up)
+    w, length = SWITCH["reset_driver_n"]
+    drivers_n.device("n", False, w, length, 1, "rstb", "rst", "vssa")
+    drivers_n.device("n", False, w, length, 1, "rstd", "rstb", "vssa")
+    w, length = SWITCH["reset_driver_p"]
+    drivers_p.device("p", False, w, length, 1, "rstb", "rst", "vdda")
+    drivers_p.device("p", False, w, length, 1, "rstd", "rstb", "vdda")
+    w, length = SWITCH["reset_series"]
+    gates_n.device("n", True, w, length, 1, "rr", "rstd", "mid", **facing_up)
+    gates_n.device("n", True, w, length, 1, "mid", "rstd", "sum", **facing_up)
+    gates_p.device("p", True, w, length, 1, "rr", "rstb", "mid", **facing_down)
+    gates_p.device("p", True, w, length, 1, "mid", "rstb", "sum", **facing_down)
+    w, length = SWITCH["reset_shunt"]
+    gates_n.device("n", True, w, length, 1, "mid", "rstb", "vcm", **facing_up)
+    gates_p.device("p", True, w, length, 1, "mid", "rstd", "vcm", **facing_down)
     gates_n.res(RESET_RES_L, "out", "rr")
     rows += [drivers_n, drivers_p, gates_p, gates_n]
 
