@@ -104,7 +104,7 @@ TRACK_PITCH = 0.6
 TRUNK = 0.5
 TRUNK_PITCH = 1.0
 DEVICE_GAP = 1.7
-FINGER_MAX = 12.5
+FINGER_MAX = 13.0
 
 
 def snap(value):
@@ -676,38 +676,51 @@ def amplifier_rows(side_of):
 
     for well, names in AMP_ROWS:
         row = Row(well, "vssa" if well == "n" else "vdda", side_of)
+        added = [row]
         for name in names:
             if isinstance(name, tuple):
-                interdigitated(row, sizes[name[0]], sizes[name[1]])
+                first, second = sizes[name[0]], sizes[name[1]]
+                if first[8] != second[8]:
+                    added.append(Row(well, row.body, side_of))
+                interdigitated(added, first, second)
             elif name in resistors:
-                _, res_length, first, second = resistors[name]
-                row.res(res_length, first, second)
+                _, res_length, top, bottom = resistors[name]
+                row.res(res_length, top, bottom)
             else:
                 _, dtype, lvt, w, length, nf, d, g, s, _ = sizes[name]
                 row.device(dtype, lvt, w, length, nf, d, g, s)
-        rows.append(row)
+        rows += added
     return rows
 
 
-def interdigitated(row, first, second):
-    """Two devices with one gate, in ABBA order, with a dummy at each end."""
+def interdigitated(rows, first, second):
+    """Two devices with one gate in ABBA order, with a dummy at each end of each row."""
     _, dtype, lvt, w, length, nf, d1, g, s1, _ = first
     d2, s2 = second[6], second[8]
-    nf, wf = fold(w, nf)
-    row.dummy(dtype, lvt, length, wf)
     if s1 == s2:
         # one diffusion, the drains alternating between shared sources
+        nf, wf = fold(w, nf)
+        row = rows[0]
+        row.dummy(dtype, lvt, length, wf)
         columns, gates = [s1], []
         for k in range(nf):
             columns += [d1 if k % 4 in (0, 3) else d2, s1]
             gates += [g, g]
         row.mos(dtype, lvt, length, wf, columns, gates, {g: "top", d1: "top", d2: "top", s1: "bottom"})
-    else:
-        # separate sources: two-finger islands in ABBA order
-        for k in range(nf):
-            d, s = (d1, s1) if k % 4 in (0, 3) else (d2, s2)
-            row.mos(dtype, lvt, length, wf, [s, d, s], [g, g], {g: "top", d: "top", s: "bottom"})
-    row.dummy(dtype, lvt, length, wf)
+        row.dummy(dtype, lvt, length, wf)
+        return
+
+    # separate sources: ABBA over BAAB in islands of a quarter device each
+    nf, _ = fold(w, nf)
+    nf = -(-nf // 8) * 8
+    wf = w / nf
+    for row, pattern in zip(rows, ("ABBA", "BAAB")):
+        row.dummy(dtype, lvt, length, wf)
+        for letter in pattern:
+            d, s = (d1, s1) if letter == "A" else (d2, s2)
+            columns = [s if k % 2 == 0 else d for k in range(nf // 4 + 1)]
+            row.mos(dtype, lvt, length, wf, columns, [g] * (nf // 4), {g: "top", d: "top", s: "bottom"})
+        row.dummy(dtype, lvt, length, wf)
 
 
 def place_capacitors(lib, cv, caps, left, right, rows_top):

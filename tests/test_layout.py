@@ -34,7 +34,8 @@ def test_fold_keeps_width(w, nf):
 
 
 def test_fold_splits_tall_fingers():
-    assert layout.fold(208.0, 8) == (24, pytest.approx(208.0 / 24))
+    assert layout.fold(208.0, 8) == (16, 13.0)
+    assert layout.fold(316.8, 16) == (32, pytest.approx(9.9))
     assert layout.fold(33.0, 4) == (4, 8.25)
 
 
@@ -42,7 +43,7 @@ def test_interdigitated_shared_source():
     first = ("a", "n", False, 33.0, 4, 4, "da", "g", "s", "vssa")
     second = ("b", "n", False, 33.0, 4, 4, "db", "g", "s", "vssa")
     row = layout.Row("n", "vssa", lambda net: None)
-    layout.interdigitated(row, first, second)
+    layout.interdigitated([row], first, second)
     columns = [item["columns"] for kind, item in row.items]
     assert len(columns) == 3
     assert columns[0] == columns[-1] == ["vssa", "vssa"]
@@ -53,8 +54,26 @@ def test_interdigitated_shared_source():
 def test_interdigitated_separate_sources():
     first = ("a", "n", False, 80.0, 4, 8, "da", "g", "sa", "vssa")
     second = ("b", "n", False, 80.0, 4, 8, "db", "g", "sb", "vssa")
-    row = layout.Row("n", "vssa", lambda net: None)
-    layout.interdigitated(row, first, second)
-    islands = [item["columns"] for kind, item in row.items][1:-1]
-    assert [c[1] for c in islands] == ["da", "db", "db", "da", "da", "db", "db", "da"]
-    assert all(c[0] == c[2] == ("sa" if c[1] == "da" else "sb") for c in islands)
+    rows = [layout.Row("n", "vssa", lambda net: None) for _ in range(2)]
+    layout.interdigitated(rows, first, second)
+    drains = []
+    for row in rows:
+        islands = [item["columns"] for kind, item in row.items]
+        assert islands[0] == islands[-1] == ["vssa", "vssa"]
+        for columns in islands[1:-1]:
+            assert len(columns) == 3
+            assert columns[0] == columns[2] == ("sa" if columns[1] == "da" else "sb")
+        drains.append([c[1] for c in islands[1:-1]])
+    assert drains == [["da", "db", "db", "da"], ["db", "da", "da", "db"]]
+
+
+def test_interdigitated_separate_sources_keeps_width():
+    first = ("a", "n", False, 208.0, 4, 8, "da", "g", "sa", "vssa")
+    second = ("b", "n", False, 208.0, 4, 8, "db", "g", "sb", "vssa")
+    rows = [layout.Row("n", "vssa", lambda net: None) for _ in range(2)]
+    layout.interdigitated(rows, first, second)
+    total = {"da": 0.0, "db": 0.0}
+    for row in rows:
+        for kind, item in row.items[1:-1]:
+            total[item["columns"][1]] += item["wf"] * len(item["gates"])
+    assert total == {"da": pytest.approx(208.0, rel=1e-3), "db": pytest.approx(208.0, rel=1e-3)}
