@@ -13,34 +13,34 @@ CELLS = os.path.join(BUILD, "cells")
 # amplifier sizes: name, type, lvt, total w, l, fingers, drain, gate, source, body
 AMP = [
     ("mpb", "p", True, 30.8, 2, 4, "ibias", "ibias", "vdda", "vdda"),
-    ("mpt", "p", True, 184.8, 2, 24, "tail", "ibias", "vdda", "vdda"),
+    ("mpt", "p", True, 369.6, 2, 48, "tail", "ibias", "vdda", "vdda"),
     ("mpb1", "p", True, 30.8, 2, 4, "vbn", "ibias", "vdda", "vdda"),
     ("mpb2", "p", True, 15.4, 2, 2, "vbnc", "ibias", "vdda", "vdda"),
     ("mpb3", "p", True, 15.4, 2, 2, "vabn", "ibias", "vdda", "vdda"),
-    ("mnb", "n", False, 6.6, 4, 1, "vbn", "vbn", "vssa", "vssa"),
-    ("mnc", "n", False, 0.84, 4, 1, "vbnc", "vbnc", "vssa", "vssa"),
-    ("mnb1", "n", False, 3.3, 4, 1, "vbpc", "vbn", "vssa", "vssa"),
-    ("mnb2", "n", False, 3.3, 4, 1, "vabp", "vbn", "vssa", "vssa"),
+    ("mnb", "n", False, 20.8, 4, 1, "vbn", "vbn", "snb", "vssa"),
+    ("mnc", "n", False, 0.84, 4.67, 1, "vbnc", "vbnc", "vssa", "vssa"),
+    ("mnb1", "n", False, 10.4, 4, 1, "vbpc", "vbn", "snb1", "vssa"),
+    ("mnb2", "n", False, 10.4, 4, 1, "vabp", "vbn", "snb2", "vssa"),
     ("mpc", "p", True, 6.5, 4, 1, "vbpc", "vbpc", "vdda", "vdda"),
     ("mnd1", "n", True, 0.98, 0.5, 1, "xn", "xn", "vssa", "vssa"),
     ("mnd2", "n", True, 1.2, 0.5, 1, "vabn", "vabn", "xn", "vssa"),
-    ("mpd1", "p", True, 17.0, 1, 2, "xp", "xp", "vdda", "vdda"),
+    ("mpd1", "p", True, 8.5, 1, 2, "xp", "xp", "vdda", "vdda"),
     ("mpd2", "p", True, 9.5, 0.5, 1, "vabp", "vabp", "xp", "vdda"),
-    ("mp1", "p", True, 173.6, 4, 16, "fo", "inp", "tail", "tail"),
-    ("mp2", "p", True, 173.6, 4, 16, "fd", "inn", "tail", "tail"),
-    ("mn1", "n", False, 33.0, 4, 4, "fd", "vbn", "vssa", "vssa"),
-    ("mn2", "n", False, 33.0, 4, 4, "fo", "vbn", "vssa", "vssa"),
-    ("mn3", "n", False, 10.5, 1, 2, "bd", "vbnc", "fd", "vssa"),
-    ("mn4", "n", False, 10.5, 1, 2, "gn", "vbnc", "fo", "vssa"),
-    ("mp5", "p", True, 92.0, 4, 8, "td", "ad", "vdda", "vdda"),
-    ("mp6", "p", True, 92.0, 4, 8, "to", "ad", "vdda", "vdda"),
-    ("mp7", "p", True, 68.0, 1, 4, "ad", "vbpc", "td", "vdda"),
-    ("mp8", "p", True, 68.0, 1, 4, "gp", "vbpc", "to", "vdda"),
-    ("mpf1", "p", True, 19.0, 0.5, 2, "ad", "vabp", "bd", "vdda"),
-    ("mnf1", "n", True, 2.4, 0.5, 1, "ad", "vabn", "bd", "vssa"),
-    ("mpf2", "p", True, 19.0, 0.5, 2, "gp", "vabp", "gn", "vdda"),
-    ("mnf2", "n", True, 2.4, 0.5, 1, "gp", "vabn", "gn", "vssa"),
-    ("mop", "p", True, 170.0, 1, 20, "out", "gp", "sop", "vdda"),
+    ("mp1", "p", True, 316.8, 1.1, 16, "fo", "inp", "tail", "tail"),
+    ("mp2", "p", True, 316.8, 1.1, 16, "fd", "inn", "tail", "tail"),
+    ("mn1", "n", False, 208.0, 4, 8, "fd", "vbn", "sn1", "vssa"),
+    ("mn2", "n", False, 208.0, 4, 8, "fo", "vbn", "sn2", "vssa"),
+    ("mn3", "n", False, 100.0, 1, 2, "bd", "vbnc", "fd", "vssa"),
+    ("mn4", "n", False, 100.0, 1, 2, "gn", "vbnc", "fo", "vssa"),
+    ("mp5", "p", True, 184.0, 2, 8, "td", "ad", "vdda", "vdda"),
+    ("mp6", "p", True, 184.0, 2, 8, "to", "ad", "vdda", "vdda"),
+    ("mp7", "p", True, 200.0, 1, 4, "ad", "vbpc", "td", "vdda"),
+    ("mp8", "p", True, 200.0, 1, 4, "gp", "vbpc", "to", "vdda"),
+    ("mpf1", "p", True, 34.0, 0.5, 2, "ad", "vabp", "bd", "vdda"),
+    ("mnf1", "n", True, 4.3, 0.5, 1, "ad", "vabn", "bd", "vssa"),
+    ("mpf2", "p", True, 34.0, 0.5, 2, "gp", "vabp", "gn", "vdda"),
+    ("mnf2", "n", True, 4.3, 0.5, 1, "gp", "vabn", "gn", "vssa"),
+    ("mop", "p", True, 85.0, 1, 20, "out", "gp", "sop", "vdda"),
     ("mon", "n", True, 9.8, 0.5, 4, "out", "gn", "vssa", "vssa"),
     ("mcut", "p", False, 40.0, 0.15, 8, "sop", "enb", "vdda", "vdda"),
     ("mie", "p", False, 1.0, 0.15, 1, "enb", "en", "vdda", "vdda"),
@@ -59,8 +59,12 @@ AMP = [
 ]
 
 # amplifier resistors and miller capacitors: name, l or side, top or first node, second node
-AMP_RES = [("rz1", 4.0, "zp", "gp"), ("rz2", 4.0, "zn", "gn")]
-AMP_CAP = [("cc1", 27.53, "out", "zp"), ("cc2", 27.53, "out", "zn")]
+AMP_RES = [
+    ("rnb", 17.9, "snb", "vssa"), ("rnb1", 36.8, "snb1", "vssa"), ("rnb2", 36.8, "snb2", "vssa"),
+    ("rn1", 0.91, "sn1", "vssa"), ("rn2", 0.91, "sn2", "vssa"),
+    ("rz1", 3.0, "zp", "gp"), ("rz2", 3.0, "zn", "gn"),
+]
+AMP_CAP = [("cc1", 47.5, "out", "zp"), ("cc2", 47.5, "out", "zn")]
 
 # amplifier rows above the input pair, bottom to top; a bracketed pair is interdigitated
 AMP_ROWS = [
@@ -70,7 +74,8 @@ AMP_ROWS = [
     ("p", ["mop", "mcut", "mpf1", "mpf2", "mie", "mu_ibias", "mu_vbpc", "mu_vabp", "mu_xp",
            "mu_ad", "mu_gp", "mu_gn"]),
     ("n", ["mon", "mnb", "mnc", "mnb1", "mnb2", "mnd1", "mnd2", "mnf1", "mnf2", "mine",
-           "md_vbn", "md_vbnc", "md_vabn", "md_xn", "rz1", "rz2"]),
+           "md_vbn", "md_vbnc", "md_vabn", "md_xn"]),
+    ("n", ["rn1", "rn2", "rnb", "rnb1", "rnb2", "rz1", "rz2"]),
 ]
 
 # steering and reset switches: w, l

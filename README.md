@@ -71,7 +71,7 @@ At tt, `make convert` took 4 min 5 s and 4 min 1 s in two runs of the present de
 
 ## Drawn core
 
-The integrator and the charge generator are drawn together as tutis_core by layout/tutis_core.py, a gdstk script that writes build/gds/tutis_core.gds. Transistors, poly resistors and taps are drawn by functions of the script, and the MIM units come from Magic's sky130 generator, which the script runs in batch into build/cells/. Every device is placed and wired by coordinates computed in the script. The amplifier's device sizes are one table at the top of the script, and its rows are a list of names beside it.
+The integrator and the charge generator are drawn together as tutis_core by layout/tutis_core.py, a gdstk script that writes build/gds/tutis_core.gds. Transistors, poly resistors and taps are drawn by functions of the script, and the MIM units come from Magic's sky130 generator, which the script runs in batch into build/cells/. Every device is placed and wired by coordinates computed in the script. The amplifier's device sizes are one table at the top of the script, and its rows are a list of names beside it. The drawn amplifier is the netlist sized for 10 nV/rtHz at the input (folding sinks with source resistors, 9.1 pF of Miller capacitance).
 
 The floorplan follows the signal from left to right.
 
@@ -80,25 +80,25 @@ The floorplan follows the signal from left to right.
 | resistor array | 272 res_high_po_0p35 units of 200 um in one row direction, the 16 coarse units spread evenly among the 256 fine ones, two dummies at each end tied to vssa, series links by metal jumpers |
 | left trunks | one vertical third-metal line a net, for every net but the four below |
 | switch rows | drivers of the four steering switches and of the reset switch, the PMOS and NMOS transmission gates, the T reset switch and its 8 kohm resistor |
-| amplifier rows | input pair as a common-centroid quad (ABBA over BAAB) with dummies, interdigitated folding sinks and top mirror with dummies, bias, output and power-down devices, nulling resistors |
+| amplifier rows | input pair as a common-centroid quad (ABBA over BAAB) with dummies, folding sinks interdigitated ABBA over BAAB in islands (their sources are degenerated separately) and top mirror interdigitated on one diffusion, each with dummies, bias, output and power-down devices, source and nulling resistors |
 | right trunks | sum, zp, zn and out |
 | capacitors | feedback array of 2 by 3 units in a ring of 14 dummies, top plates on sum and bottom plates on out, and the two Miller capacitors above it |
 
-Each row has second-metal tracks above and below its devices, one a net, and every terminal reaches its track on first metal. The tracks run to the trunks beside the rows. The switch rows are flush with the right trunks, so the summing node runs only in the channel between the two transmission-gate rows, the short sum trunk and a fourth-metal run to the top plates. The gates of the transmission gates face the other channels, so no clocked line (rst, cp, cn, fp, fn or their buffered phases) runs beside the summing node, and the lines that cross it do so at right angles on another metal. Every row has a substrate or well tap along both edges, and fingers are split so that no diffusion is more than 12.5 um tall.
+Each row has second-metal tracks above and below its devices, one a net, and every terminal reaches its track on first metal. The tracks run to the trunks beside the rows. The switch rows are flush with the right trunks, so the summing node runs only in the channel between the two transmission-gate rows, the short sum trunk and a fourth-metal run to the top plates. The gates of the transmission gates face the other channels, so no clocked line (rst, cp, cn, fp, fn or their buffered phases) runs beside the summing node, and the lines that cross it do so at right angles on another metal. Every row has a substrate or well tap along both edges, and fingers are split so that no diffusion is more than 13 um tall.
 
 `make layout` builds the GDS and must run before `signoff run signoff/core.toml` (`make signoff-core` does both). `make layout-plot` redraws doc/tutis_core_layout.png.
 
 | figure | result |
 |---|---|
-| size | 543.6 x 251.0 um (136,400 um2) |
+| size | 596.7 x 334.1 um (199,400 um2) |
 | DRC, KLayout and Magic's full rules | 0 errors |
 | LVS, netgen | match |
-| `signoff extract` | 2.8 s |
-| extracted devices | 223 MOSFETs (8 of them shorted dummies), 279 resistors (4 dummies), 22 MIM units (14 dummies) |
-| extracted wiring capacitors | 1,727 |
-| summing node to ground and other nets, out excluded | 131 fF, 60 fF of it to the tail through the input pair's gate bar |
+| `signoff extract` | 3.6 s |
+| extracted devices | 354 MOSFETs (10 of them shorted dummies), 284 resistors (4 dummies), 22 MIM units (14 dummies) |
+| extracted wiring capacitors | 1,816 |
+| summing node to ground and other nets, out excluded | 134 fF, 53 fF of it to the tail through the input pair's gate bar |
 
-Magic reports the metal3 to metal4 overlap of each MIM unit as a wiring capacitor between its plates, 72 fF for a 28.57 um unit, besides the device itself. The extracted netlist therefore carries 448 fF between sum and out on top of the 9.9 pF feedback capacitor, and about 70 fF across each Miller capacitor. In silicon the capm top plate lies between the two metals, so the extracted netlist overstates each of these capacitors by about 4.5%.
+Magic reports the metal3 to metal4 overlap of each MIM unit as a wiring capacitor between its plates, 72 fF for a 28.57 um unit, besides the device itself. The extracted netlist therefore carries 448 fF between sum and out on top of the 9.9 pF feedback capacitor, and about 200 fF across each 47.5 um Miller capacitor. In silicon the capm top plate lies between the two metals, so the extracted netlist overstates each of these capacitors by about 4.5%.
 
 The gain and stability benches instantiate the amplifier and the feedback network inside the drawn cell, so they stay schematic figures, now without wire loads. The extracted core's own loop is the one row of signoff/core.toml.
 

@@ -57,4 +57,4 @@ The first GDS of tutis_core did not match its schematic in `signoff extract`: ev
 Magic's full rules found the output's third-metal wire 1.2 um from the capm of two dummy units where it leaves the feedback array through the dummy ring (capm.11, 1.34 um). The gaps between units were widened from 3 to 4 um.
 
 ## Tall fingers out of reach of their taps
-With the amplifier sizes under way on the noise redesign (fingers of 19.8 to 26 um), Magic's full rules found 71 diffusion points more than 15 um from a tap of their kind (LU.2, LU.3), because each row has its taps only along its edges. Transistors are now split into more fingers of the same total width, so that no finger is taller than 12.5 um.
+With the amplifier resized for noise (fingers of 19.8 to 26 um), Magic's full rules found 71 diffusion points more than 15 um from a tap of their kind (LU.2, LU.3), because each row has its taps only along its edges. Transistors are now split into more fingers of the same total width, so that no finger is taller than 13 um. The separately degenerated folding sinks, first drawn as 24 two-finger islands, made one row 300 um long. They are now drawn ABBA over BAAB in two rows of four-finger islands.
