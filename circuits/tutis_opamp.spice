@@ -64,7 +64,7 @@ xmu_gn gn en vdda vdda sky130_fd_pr__pfet_01v8 w=1.0 l=0.5 nf=1 ad=0.29 as=0.29 
 
 * miller compensation, split between the two output gates
 xcc1 out zp sky130_fd_pr__cap_mim_m3_1 w=47.5 l=47.5  $ half of 9.1 pf, gbw 11 to 18 mhz over the corners
-xrz1 zp gp vssa sky130_fd_pr__res_high_po_0p35 l=3  $ 3.9 kohm, zero at 11 mhz for phase lead
+xrz1 zp gp vssa sky130_fd_pr__res_high_po_0p35 l=3  $ 3.9 kohm, zero at 11.5 mhz for phase lead
 xcc2 out zn sky130_fd_pr__cap_mim_m3_1 w=47.5 l=47.5  $ half of 9.1 pf, gbw 11 to 18 mhz over the corners
-xrz2 zn gn vssa sky130_fd_pr__res_high_po_0p35 l=3  $ 3.9 kohm, zero at 11 mhz for phase lead
+xrz2 zn gn vssa sky130_fd_pr__res_high_po_0p35 l=3  $ 3.9 kohm, zero at 11.5 mhz for phase lead
 .ends tutis_opamp
