@@ -8,7 +8,7 @@ CONFIG   := signoff/tutis.toml
 RTL := rtl/tutis_sequencer.sv rtl/tutis_counter.sv rtl/tutis_logic.sv
 LOGIC_BUILD := $(BUILD)/logic
 
-.PHONY: all rtl logic logic-plain test convert tables signoff crossings overrange second-conversion vdump-offset clean
+.PHONY: all rtl logic logic-plain test convert tables layout layout-plot extracted signoff signoff-core crossings overrange second-conversion vdump-offset clean
 .DELETE_ON_ERROR:
 
 all: rtl
@@ -86,6 +86,21 @@ tables:
 
 signoff: rtl
 	$(SIGNOFF) run $(CONFIG)
+
+# the drawn core, rebuilt before its own sign-off
+layout:
+	$(PYTHON) layout/tutis_core.py
+
+# the extracted core with its gate fingers merged, which the whole-converter benches simulate
+extracted: layout
+	$(SIGNOFF) extract signoff/core.toml tutis_core
+	$(PYTHON) layout/merge_fingers.py $(BUILD)/extracted/tutis_core.spice $(BUILD)/extracted/tutis_core_merged.spice
+
+layout-plot: layout
+	$(PYTHON) layout/plot_core.py $(BUILD)/gds/tutis_core.gds doc/tutis_core_layout.png
+
+signoff-core: layout
+	$(SIGNOFF) run signoff/core.toml
 
 clean:
 	rm -rf $(BUILD)

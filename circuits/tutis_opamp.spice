@@ -67,31 +67,4 @@ xcc1 out zp sky130_fd_pr__cap_mim_m3_1 w=47.5 l=47.5  $ half of 9.1 pf, gbw 11 t
 xrz1 zp gp vssa sky130_fd_pr__res_high_po_0p35 l=3  $ 3.9 kohm, zero at 11.5 mhz for phase lead
 xcc2 out zn sky130_fd_pr__cap_mim_m3_1 w=47.5 l=47.5  $ half of 9.1 pf, gbw 11 to 18 mhz over the corners
 xrz2 zn gn vssa sky130_fd_pr__res_high_po_0p35 l=3  $ 3.9 kohm, zero at 11.5 mhz for phase lead
-
-* wire loads
-cw_tail tail vssa 40f
-cw_fo fo vssa 30f
-cw_fd fd vssa 30f
-cw_sn1 sn1 vssa 5f
-cw_sn2 sn2 vssa 5f
-cw_to to vssa 10f
-cw_td td vssa 10f
-cw_ad ad vssa 15f
-cw_bd bd vssa 10f
-cw_gp gp vssa 20f
-cw_gn gn vssa 15f
-cw_zp zp vssa 60f
-cw_zn zn vssa 60f
-cw_ibias ibias vssa 10f
-cw_vbn vbn vssa 10f
-cw_vbnc vbnc vssa 10f
-cw_vbpc vbpc vssa 10f
-cw_vabn vabn vssa 5f
-cw_vabp vabp vssa 5f
-cw_xn xn vssa 2f
-cw_xp xp vssa 2f
-cw_enb enb vssa 5f
-cw_out out vssa 50f
-cw_sop sop vssa 20f
-
 .ends tutis_opamp

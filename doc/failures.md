@@ -73,3 +73,12 @@ The current source that feeds the class-AB bias stack sits under two PMOS diodes
 
 ## Conversion error at ff_hot doubled with the low-noise amplifier
 The convert testbench at ff_hot gives code 963 against an ideal 960.2 (0.146% FS) with the present amplifier, where the previous amplifier gave 961.5 (0.068% FS) in the same deck. The other three corners stay within 0.035% FS. Two single runs at ff_hot moved the code back, 961 with the output PMOS at 70 um (which takes the top mirror out of triode there) and 960.5 with each Miller capacitor 52 um square (gain-bandwidth about 17% lower). This points to the amplifier's settling at ff_hot, but the cause is not pinned down. Neither change was kept. The first makes the stability testbench's ac solution unusable, and the second would lower the slew rate at ss_cold to about 4.3 V/us and its gain-bandwidth to about 9.2 MHz, scaled by the capacitance (not simulated). The row of 0.2% FS is met with about one code to spare.
+
+## Wells and substrate of the drawn core left floating
+The first GDS of tutis_core did not match its schematic in `signoff extract`: every transistor body sat on a well or substrate net of its own instead of vdda or vssa, and the input pair's dummies showed as extra devices. The first-metal stub of each tap stripe started on the far side of its contact, so no tap reached its track. The stubs now start across the contact, and the dummies, with all four terminals on one net, are dropped as shorted.
+
+## Output wire too close to the dummy MIM units
+Magic's full rules found the output's third-metal wire 1.2 um from the capm of two dummy units where it leaves the feedback array through the dummy ring (capm.11, 1.34 um). The gaps between units were widened from 3 to 4 um.
+
+## Tall fingers out of reach of their taps
+With the amplifier resized for noise (fingers of 19.8 to 26 um), Magic's full rules found 71 diffusion points more than 15 um from a tap of their kind (LU.2, LU.3), because each row has its taps only along its edges. Transistors are now split into more fingers of the same total width, so that no finger is taller than 13 um. The separately degenerated folding sinks, first drawn as 24 two-finger islands, made one row 300 um long. They are now drawn ABBA over BAAB in two rows of four-finger islands.
