@@ -13,6 +13,16 @@ from pathlib import Path
 
 TERMINALS = 4
 SUMMED = ("w", "ad", "as", "pd", "ps")
+SCALES = {"meg": 1e6, "g": 1e9, "t": 1e12, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+
+
+def number(text):
+    """A SPICE number, with its scale suffix."""
+    lower = text.lower()
+    for suffix in ("meg",) + tuple(key for key in SCALES if key != "meg"):
+        if lower.endswith(suffix):
+            return float(lower[:-len(suffix)]) * SCALES[suffix]
+    return float(lower)
 
 
 def parse_transistor(line):
@@ -44,7 +54,7 @@ def merge(lines):
             merged.append(line)
             continue
         name, (drain, gate, source, bulk), model, parameters = device
-        values = {key: float(parameters[key]) for key in SUMMED}
+        values = {key: number(parameters[key]) for key in SUMMED}
         if source < drain:
             drain, source = source, drain
             values["ad"], values["as"] = values["as"], values["ad"]

@@ -16,7 +16,7 @@ X2 s g d vss sky130_fd_pr__nfet_01v8 ad=0.15 pd=1 as=0.3 ps=2 w=2 l=0.5
 X3 d g s vss sky130_fd_pr__nfet_01v8 ad=0.3 pd=2 as=0.15 ps=1 w=2 l=1
 X4 d h s vss sky130_fd_pr__nfet_01v8 ad=0.3 pd=2 as=0.15 ps=1 w=2 l=0.5
 C0 a b 1.5e-16
-X5 d g s vss sky130_fd_pr__nfet_01v8 ad=0.3 pd=2 as=0.15 ps=1 w=1 l=0.5
+X5 d g s vss sky130_fd_pr__nfet_01v8 ad=0.3 pd=0.002k as=0.15 ps=1000m w=1 l=0.5
 .ends
 """
 
@@ -80,3 +80,12 @@ def test_command_line(tmp_path):
     empty = subprocess.run([sys.executable, str(SCRIPT), str(tmp_path / "empty.spice"), str(tmp_path / "x.spice")],
                            capture_output=True, text=True)
     assert empty.returncode != 0
+
+
+def test_scale_suffixes():
+    assert merge_fingers.number("1.183k") == pytest.approx(1183)
+    assert merge_fingers.number("2meg") == pytest.approx(2e6)
+    assert merge_fingers.number("3m") == pytest.approx(3e-3)
+    assert merge_fingers.number("0.5") == pytest.approx(0.5)
+    with pytest.raises(ValueError):
+        merge_fingers.number("1.2x")
