@@ -63,7 +63,7 @@ comma := ,
 empty :=
 space := $(empty) $(empty)
 CROSSING_CORNERS := ss_cold_plow ss_hot_plow ff_hot_1v62 ff_cold_1v62 ff_hot_phigh
-CROSSING_BENCHES := gain stability core_loop swing supply switches comparator startup
+CROSSING_BENCHES := gain stability slew core_loop swing supply switches comparator startup
 
 # each block's shortest benches at the crossings of the specification's ranges
 crossings: rtl

@@ -63,8 +63,8 @@ xmd_xn xn enb vssa vssa sky130_fd_pr__nfet_01v8 w=1.0 l=0.5 nf=1 ad=0.29 as=0.29
 xmu_gn gn en vdda vdda sky130_fd_pr__pfet_01v8 w=1.0 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ pulls mon on and the output low when off, so that mpf2 sees no drain bias
 
 * miller compensation, split between the two output gates
-xcc1 out zp sky130_fd_pr__cap_mim_m3_1 w=47.5 l=47.5  $ half of 9.1 pf, gbw 11 to 18 mhz over the corners
+xcc1 out zp sky130_fd_pr__cap_mim_m3_1 w=45.5 l=45.5  $ half of 8.4 pf, slew rate 5 v/us at fast and cold with 1.62 v
 xrz1 zp gp vssa sky130_fd_pr__res_high_po_0p35 l=3  $ 3.9 kohm, zero at 11.5 mhz for phase lead
-xcc2 out zn sky130_fd_pr__cap_mim_m3_1 w=47.5 l=47.5  $ half of 9.1 pf, gbw 11 to 18 mhz over the corners
+xcc2 out zn sky130_fd_pr__cap_mim_m3_1 w=45.5 l=45.5  $ half of 8.4 pf, slew rate 5 v/us at fast and cold with 1.62 v
 xrz2 zn gn vssa sky130_fd_pr__res_high_po_0p35 l=3  $ 3.9 kohm, zero at 11.5 mhz for phase lead
 .ends tutis_opamp

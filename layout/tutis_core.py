@@ -64,7 +64,7 @@ AMP_RES = [
     ("rn1", 0.91, "sn1", "vssa"), ("rn2", 0.91, "sn2", "vssa"),
     ("rz1", 3.0, "zp", "gp"), ("rz2", 3.0, "zn", "gn"),
 ]
-AMP_CAP = [("cc1", 47.5, "out", "zp"), ("cc2", 47.5, "out", "zn")]
+AMP_CAP = [("cc1", 45.5, "out", "zp"), ("cc2", 45.5, "out", "zn")]
 
 # amplifier rows above the input pair, bottom to top; a bracketed pair is interdigitated
 AMP_ROWS = [
