@@ -45,8 +45,8 @@ and stands in ``signoff/pending``.
      - 8 kohm in the reset path, 10 nV/rtHz input noise, bandwidth held to 12
        to 16 MHz.
      - ``.noise`` of the integrator in reset and integrating, printed by the
-       ``stability`` bench at every corner. The model's noise row is *not yet
-       run*.
+       ``stability`` bench at every corner, and the ``model`` bench's noise
+       row with each sampled term at every corner
    * - R5
      - A reset switch of a few hundred ohms to 2 kohm puts the cable behind a
        lag network in the loop and leaves 40 to 42 degrees of margin.
@@ -60,8 +60,9 @@ and stands in ``signoff/pending``.
      - moderate
      - Amplifier offset budgeted at 1.5 mV, comparator at 3 mV, both carried
        in the model.
-     - conversion at 2 pF with vdump moved 3 mV in both directions (*not yet
-       run*)
+     - ``mismatch`` bench, 12 samples at tt, with the tap, comparator and
+       fine-path terms (row ``error_mismatch``); conversion at 2 pF with vdump
+       moved 3 mV in both directions (*not yet run*)
    * - R7
      - At the low capacitor corner 8.8 pF drawn is 7.8 pF, so 4.4 pF swings
        the output 0.51 V.
@@ -102,7 +103,8 @@ and stands in ``signoff/pending``.
      - A fault on the model would rerun a whole conversion at every corner.
      - minor
      - Agreement is its own bench, so model faults stay short.
-     - CI time printed by ``.ci/run`` (the model is *not yet run*)
+     - CI time printed by ``.ci/run``; the ``model`` bench takes about 10 s
+       a corner and the ``mismatch`` bench about 30 s a sample
    * - S1
      - A decision acts half a cycle after it is taken and the integrator lags
        about another half, so the fine loop reacts one cycle late and can end
@@ -121,3 +123,34 @@ and stands in ``signoff/pending``.
        ports table.
      - logic testbench, 0 pF case with feedthrough that makes the total
        negative (row ``logic_bench``)
+   * - T1
+     - The stability bench's noise, integrated from 1 kHz to 1 GHz, counts
+       bandwidth that no sample sees and cannot judge the noise row.
+     - serious
+     - The ``model`` bench builds the estimate from the spectra with the
+       conversion's own sampling, term by term.
+     - ``model`` bench, ``noise_ff`` and each term at every corner (row
+       ``noise``)
+   * - T3
+     - The midpoint of the last six counts moves with the last decision or
+       two, so decision noise enters each half nearly whole.
+     - serious
+     - Each half's result becomes the mean of the running count over the last
+       12 dwell cycles.
+     - ``model`` bench, decision term with the averaging gain of the
+       behavioural dwell, and ``noise_midpoint_ff`` for the midpoint that
+       ``rtl/`` still takes
+   * - T8
+     - Reset release freezes the island's charge Csum v_sum + Cf (v_sum -
+       v_out), not the summing node's voltage on 22 pF.
+     - moderate
+     - The reset term is ``.noise`` of (1 + Csum/Cf) v_sum - v_out in reset,
+       which carries the reset resistor's kT Cf.
+     - ``model`` bench, ``noise_reset_ff`` at every corner
+   * - T9
+     - Flicker between about 6 and 400 kHz neither cancels between the halves
+       nor averages in the window.
+     - moderate
+     - The flicker excess is weighted with the real sample times of both
+       halves.
+     - ``model`` bench, ``noise_flicker_ff`` at every corner

@@ -1,0 +1,204 @@
+#!/usr/bin/env python3
+"""Model bench: block simulations at one corner and the noise estimate built from them."""
+
+import math
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import spice  # noqa: E402
+from model import conversion, dwell, noise  # noqa: E402
+
+BENCHES = Path(__file__).resolve().parent
+GAIN_FREQUENCY = 5e3
+LOOP_LAG_FREQUENCY = 200e3
+PREAMP_LAG_FREQUENCY = 1e6
+CF_BAND = (1e3, 100e3)
+RESISTANCES = ["rcp_ohm", "rcn_ohm", "rfp_ohm", "rfn_ohm"]
+
+
+def interpolate(freq, values, at):
+    if not freq[0] <= at <= freq[-1]:
+        raise ValueError(f"{at:g} Hz is outside the sweep")
+    return np.interp(np.log(at), np.log(freq), values)
+
+
+def lag(freq, response, at):
+    """Time constant of a first-order lag, tan(phase lag) over omega, at one frequency."""
+    if not freq[0] <= at <= freq[-1]:
+        raise ValueError(f"{at:g} Hz is outside the sweep")
+    # an inverting response is turned round by its sign at the lowest frequency, not its phase there
+    phase = -np.unwrap(np.angle(response * np.sign(response[0].real)))
+    index = int(np.searchsorted(freq, at))
+    nearby = phase[max(index - 1, 0):index + 1]
+    if np.any(nearby <= 0) or np.any(nearby >= math.pi / 2):
+        raise ValueError(f"phase lag near {at:g} Hz is not that of a first-order lag")
+    constant = np.tan(np.clip(phase, 0, 1.5)) / (2 * math.pi * freq)
+    return float(interpolate(freq, constant, at))
+
+
+def read_responses(folder):
+    """Integrating loop from vcm to out, preamplifier to the latch, feedback capacitor current."""
+    data = spice.read_columns(folder / "model_ac.txt", 6)
+    freq = data[:, 0]
+    loop = data[:, 1] + 1j * data[:, 2]
+    preamp = data[:, 3] + 1j * data[:, 4]
+    current = data[:, 5] + 1j * data[:, 6]
+    return freq, loop, preamp, current
+
+
+def read_spectra(folder, freq):
+    spectra = {}
+    for name, file, columns in [("integrating", "model_noise_int.txt", 2), ("comparator", "model_noise_cmp.txt", 1),
+                                ("reset", "model_noise_reset.txt", 1)]:
+        data = spice.read_columns(folder / file, columns)
+        if data.shape[0] != len(freq) or not np.allclose(data[:, 0], freq, rtol=1e-6):
+            raise ValueError(f"{file} does not share the ac sweep's frequencies")
+        if np.any(data[:, 1:] <= 0):
+            raise ValueError(f"{file} has densities that are not positive")
+        spectra[name] = data[:, 1:]
+    return spectra
+
+
+def parameters(freq, loop, preamp, current, printed):
+    """Block figures that the model uses, from the ac responses and the printed resistances."""
+    low = (freq >= CF_BAND[0]) & (freq <= CF_BAND[1])
+    if np.count_nonzero(low) < 3:
+        raise ValueError("too few points to read the feedback capacitor")
+    cf = float(np.median(np.abs(current[low].imag) / (2 * math.pi * freq[low])))
+    gain = float(interpolate(freq, np.abs(loop), GAIN_FREQUENCY))
+    if abs(gain - printed["noise_gain"]) > 1e-3 * gain:
+        raise ValueError(f"noise gain {gain:.5g} differs from the deck's {printed['noise_gain']:.5g}")
+    if not 1 < gain < 20 or not 1e-12 < cf < 100e-12:
+        raise ValueError(f"noise gain {gain:.4g} or Cf {cf:.4g} F is not plausible")
+    loop_lag = lag(freq, loop, LOOP_LAG_FREQUENCY)
+    figures = {
+        "cf": cf,
+        "csum": (gain - 1) * cf,
+        "noise_gain": gain,
+        "loop_lag": loop_lag,
+        "gbw": gain / (2 * math.pi * loop_lag),
+        "preamp_gain": float(np.abs(preamp[0])),
+        "preamp_lag": lag(freq, preamp, PREAMP_LAG_FREQUENCY),
+    }
+    for name in RESISTANCES:
+        if not 1e5 < printed[name] < 1e9:
+            raise ValueError(f"{name} {printed[name]:.4g} is not plausible")
+    figures["rc"] = (printed["rcp_ohm"] + printed["rcn_ohm"]) / 2
+    figures["rf"] = (printed["rfp_ohm"] + printed["rfn_ohm"]) / 2
+    return figures
+
+
+def estimate(freq, spectra, block, temperature, estimator="mean", tclk=conversion.TCLK):
+    """Noise terms of one conversion at 2 pF, in farads rms, with the figures behind them."""
+    cf, csum, rc = block["cf"], block["csum"], block["rc"]
+    unit = conversion.code_charge(rc)
+    center = conversion.ideal_code(conversion.CX, rc)
+    lag_cycles = (block["loop_lag"] + block["preamp_lag"]) / tclk
+
+    output, amp_input = spectra["integrating"][:, 0], spectra["integrating"][:, 1]
+    island = spectra["reset"][:, 0]
+    latch = spectra["comparator"][:, 0]
+    cmp_input = latch / np.abs(block["preamp_response"])
+
+    floor = noise.white_floor(freq, amp_input)
+    share = noise.white_share(freq, amp_input, floor)
+    cmp_floor = noise.white_floor(freq, cmp_input)
+    cmp_share = noise.white_share(freq, cmp_input, cmp_floor)
+
+    nominal = dwell.simulate([center], lag_cycles)
+    start = int(nominal["dwell_start"][0])
+    coarse_cycles = int(nominal["coarse_cycles"][0])
+    times = dwell.sample_times(start, estimator)
+
+    out_sigma = noise.decision_sigma(freq, output, block["preamp_response"], share)
+    cmp_sigma = noise.comparator_sigma(freq, latch, block["preamp_gain"], cmp_share)
+    decision_units = math.hypot(cf * out_sigma, cf * cmp_sigma) / unit
+    gain = dwell.averaging_gain(center, lag_cycles, decision_units, estimator=estimator)
+    quantisation_rms, quantisation_worst = dwell.quantisation(center, lag_cycles, estimator=estimator)
+
+    weight = noise.sample_weight(freq, times, 0.0, dwell.HALF_CYCLES, csum, cf, tclk)
+    cmp_weight = noise.threshold_weight(freq, times, dwell.HALF_CYCLES, cf, tclk)
+    flicker = math.hypot(noise.flicker_term(freq, noise.flicker_power(freq, amp_input, floor), weight),
+                         noise.flicker_term(freq, noise.flicker_power(freq, cmp_input, cmp_floor), cmp_weight))
+
+    coarse_noise = noise.resistor_term(temperature, coarse_cycles * tclk, rc)
+    fine_noise = noise.resistor_term(temperature, dwell.DWELL_CYCLES * tclk, block["rf"])
+
+    charges = {
+        "reset": noise.per_conversion(noise.reset_term(freq, island, cf, share)),
+        "flicker": flicker,
+        "decision": noise.per_conversion(cf * out_sigma / gain),
+        "comparator": noise.per_conversion(cf * cmp_sigma / gain),
+        "resistor": noise.per_conversion(math.hypot(coarse_noise, fine_noise)),
+        "quantisation": quantisation_rms * unit,
+    }
+    terms = {name: value / conversion.VEXC for name, value in charges.items()}
+    kelvin = temperature + 273.15
+    details = {
+        "amp_white_nv": floor * 1e9,
+        "cmp_white_nv": cmp_floor * 1e9,
+        "out_decision_uv": out_sigma * 1e6,
+        "cmp_noise_uv": cmp_sigma * 1e6,
+        "decision_units": decision_units,
+        "averaging_gain": gain,
+        "coarse_cycles": coarse_cycles,
+        "dwell_start": start,
+        "overshoot_units": float(nominal["overshoot"][0]),
+        "quantisation_codes": quantisation_rms,
+        "quantisation_worst_codes": quantisation_worst,
+        "reset_ktc_ff": noise.per_conversion(math.sqrt(noise.BOLTZMANN * kelvin * cf)) / conversion.VEXC * 1e15,
+    }
+    return terms, details
+
+
+def main():
+    place = spice.environment()
+    folder = place["folder"]
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    temperature = float(os.environ["SIGNOFF_TEMP"])
+
+    deck = spice.write_deck(BENCHES / "model.sp", place["header"], place["netlist"], folder / "model.sp",
+                            {"SUPPLY": f"{vdd:g}"})
+    printed = spice.figures(spice.run(deck, folder), RESISTANCES + ["noise_gain"])
+    deck = spice.write_deck(BENCHES / "model_reset.sp", place["header"], place["netlist"],
+                            folder / "model_reset.sp", {"NOISE_GAIN": f"{printed['noise_gain']:.7g}"})
+    spice.run(deck, folder)
+
+    freq, loop, preamp, current = read_responses(folder)
+    spectra = read_spectra(folder, freq)
+    block = parameters(freq, loop, preamp, current, printed)
+    block["preamp_response"] = preamp
+    terms, details = estimate(freq, spectra, block, temperature)
+    midpoint, _ = estimate(freq, spectra, block, temperature, estimator="midpoint")
+
+    lines = {"noise_ff": noise.total(terms) * 1e15}
+    lines.update({f"noise_{name}_ff": value * 1e15 for name, value in terms.items()})
+    lines.update({
+        "cf_pf": block["cf"] * 1e12,
+        "csum_pf": block["csum"] * 1e12,
+        "noise_gain": block["noise_gain"],
+        "gbw_mhz": block["gbw"] / 1e6,
+        "loop_lag_ns": block["loop_lag"] * 1e9,
+        "preamp_lag_ns": block["preamp_lag"] * 1e9,
+        "preamp_gain": block["preamp_gain"],
+        "rc_mohm": block["rc"] / 1e6,
+        "rf_mohm": block["rf"] / 1e6,
+    })
+    lines.update(details)
+    lines["noise_midpoint_ff"] = noise.total(midpoint) * 1e15
+    for name, value in lines.items():
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (OSError, ValueError, RuntimeError, KeyError, subprocess.TimeoutExpired) as error:
+        print(f"model: {error}", file=sys.stderr)
+        sys.exit(1)

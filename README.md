@@ -62,10 +62,12 @@ The figures below come from one `.ci/run` on a clean clone, that is `signoff run
 | excitation switch on-resistance | at most 2 kohm | 0.83 kohm | ss_cold, ff_hot | switches |
 | amplifier power-down current | at most 1.5 uA | 0.69 uA | ff_hot | supply |
 | comparator decisions at +-50 uV | 12 of 12 | 12 | every corner | comparator |
+| noise at 2 pF (model, estimate from `.noise`) | at most 2 fF rms | 1.32 fF at tt, 1.16 to 1.59 fF over the four corners | every corner | model |
+| conversion error at 2 pF with mismatch (model) | at most 0.2% FS | 0.066% FS at worst, 0.048% FS at best | 12 samples at tt | mismatch |
 | logic testbench failures, unknowns after reset | 0 | 0, 0 | Icarus | logic |
 | worst error left by the fine dwell | at most 0.5 code | 0.427 code | Icarus | logic |
 
-The stretch row of 0.05% FS is missed at ss_hot and ff_hot. The amplifier's integrated output noise from `.noise` is 295 uV rms at tt (stability bench), an estimate that is about 3.2 fF a sample, so the noise row of the model is expected to miss once the model is built. The noise, model, mismatch, flow and layout rows are not built yet and stand in `signoff/pending`.
+The stretch row of 0.05% FS is missed at ss_hot and ff_hot. The two model rows come from `signoff sim` of the `model` bench at each corner and of the `mismatch` bench, not yet from a whole `.ci/run`. They take their parameters from block simulations on schematic transistors that the `model` and `mismatch` benches run at the same corner or sample, and doc/model.md describes them. The noise figure is an estimate from `.noise`, weighted with the conversion's own sampling. It assumes the 12-cycle mean as each half's result, while `rtl/` still takes the midpoint of the extremes over six cycles, with which the model gives 1.41 to 1.81 fF. The stretch row of 1 fF is missed at every corner. The model's code at 0.5 and 3.5 pF, its agreement with the transistors, and the flow and layout rows are not built yet and stand in `signoff/pending`.
 
 At tt, `make convert` took 4 min 5 s and 4 min 1 s in two runs of the present deck on one thread of an otherwise idle 8-core machine (58.6 us of circuit time, the 7 us wake-up included), and 3 min 29 s to 3 min 45 s in earlier runs of the same circuit, against a budget of 4 minutes. The run time therefore stays open in `signoff/pending`.
 
@@ -90,6 +92,7 @@ Run the tests (measurement code, logic testbench and reset test):
 | circuits/ | one SPICE subcircuit a block |
 | rtl/ | sequencer, counter and their top, tutis_logic |
 | benches/ | ngspice testbenches and the Python measurements that read their waveforms |
+| model/ | Python model of errors and noise |
 | design/ | gm/ID table generator and the sizing scripts |
 | tests/ | pytest tests, the Icarus testbenches in tests/logic/, planted faults in tests/faults/ |
 | signoff/ | sign-off configuration, the locked limits and the pending list |

@@ -49,3 +49,10 @@ With the present comparator the convert bench at tt takes 3 min 29 s to 4 min 5 
 
 ## Gate capacitance missing from the gm/ID tables
 The first tables came from a DC sweep, in which ngspice computes no capacitances, so every cgg entry was zero and the amplifier's sizing script placed its summing-node and folding poles with no gate load. The tables are now made from one operating point a gate voltage. With the corrected tables the script asks for 3.29 pF of Miller capacitance where the netlist has 3.06 pF, which was set from the gain testbench's measured gain-bandwidth (14.6 MHz at tt, schematic).
+
+## Comparator and amplifier offsets above their budgets
+In the mismatch testbench's 12 fixed-seed samples at tt, the comparator's input offset spread from -4.84 to 3.75 mV (sigma 2.7 mV) against a budget of 3 mV at 3 sigma, and the summing node's offset from -1.03 to 1.21 mV (sigma 0.67 mV) against 1.5 mV. The comparator's first pair is 20 um2 of lvt PMOS, traded for a 1.5 ns stage. Both offsets cancel between the halves to first order, and with them the model leaves 0.066% FS at worst at 2 pF, of which the offsets are under 0.15 code, so neither block was resized. A 4.8 mV comparator offset leaves 27 fine units of charge on the island in each half, which moves the balance point but not the residue that the dwell sees.
+
+## Model decks stopped by a parameter check
+Run by hand at ss_hot, the model testbench's deck stopped on a fatal BSIM4 parameter check (negative Pclm) of the 20 um long PMOS in the start-up stack of tutis_bias. signoff runs ngspice with its own initialisation file, which skips that check, and the same deck runs there at every corner. A hand run of the model's decks must point SPICE_USERINIT_DIR at the folder that signoff writes for the bench.
+
