@@ -8,7 +8,7 @@ CONFIG   := signoff/tutis.toml
 RTL := rtl/tutis_sequencer.sv rtl/tutis_counter.sv rtl/tutis_logic.sv
 LOGIC_BUILD := $(BUILD)/logic
 
-.PHONY: all rtl logic logic-plain test convert tables signoff clean
+.PHONY: all rtl logic logic-plain test convert noise-check tables signoff clean
 .DELETE_ON_ERROR:
 
 all: rtl
@@ -56,6 +56,13 @@ test: rtl
 # one conversion of a 2 pF sensor at the typical corner
 convert: rtl
 	$(SIGNOFF) sim $(CONFIG) convert --corner tt
+
+# the seeded noise check of the model, two runs of 12 conversions in parallel, about an hour
+noise-check: rtl
+	@# the sim exits non-zero while the model's error row is pending, so the spectra it wrote are checked instead
+	$(SIGNOFF) sim --out $(BUILD)/noise_check/model $(CONFIG) model --corner tt \
+		|| test -s $(BUILD)/noise_check/model/spec/model/tt/model_noise_reset.txt
+	$(PYTHON) benches/noise_check.py $(BUILD)/noise_check
 
 tables:
 	$(PYTHON) design/gmid.py tt 27

@@ -55,7 +55,7 @@ def read_responses(folder):
 def read_spectra(folder, freq):
     spectra = {}
     for name, file, columns in [("integrating", "model_noise_int.txt", 2), ("comparator", "model_noise_cmp.txt", 1),
-                                ("reset", "model_noise_reset.txt", 1)]:
+                                ("reset", "model_noise_reset.txt", 2)]:
         data = spice.read_columns(folder / file, columns)
         if data.shape[0] != len(freq) or not np.allclose(data[:, 0], freq, rtol=1e-6):
             raise ValueError(f"{file} does not share the ac sweep's frequencies")

@@ -32,6 +32,6 @@ set wr_singlescale
 set wr_vecnames
 noise v(isl1) vn1 dec 20 1k 1g
 setplot previous
-wrdata model_noise_reset.txt onoise_spectrum
+wrdata model_noise_reset.txt onoise_spectrum inoise_spectrum
 .endc
 .end

@@ -88,6 +88,14 @@ def sample_weight(freq, times, release, half, csum, cf, tclk):
     return np.abs(within) ** 2 * between ** 2
 
 
+def half_weight(freq, times, release, csum, cf, tclk):
+    """Power weight of input-referred noise in the result of one half, in charge."""
+    freq = np.asarray(freq, dtype=float)
+    omega = 2 * math.pi * freq[:, None] * tclk
+    window = np.mean(np.exp(-1j * omega * (np.asarray(times)[None, :] - release)), axis=1)
+    return np.abs(csum * (1 - window) - cf * window) ** 2
+
+
 def threshold_weight(freq, times, half, cf, tclk):
     """The same weight for noise at the comparator's input, which the release does not see."""
     freq = np.asarray(freq, dtype=float)

@@ -246,3 +246,12 @@ def test_sample_times_of_the_window():
     assert len(times) == 12
     assert times[0] == pytest.approx(81 + 52 - 0.5 - 10)
     assert len(dwell.sample_times(81, "midpoint")) == 6
+
+
+def test_half_weight_keeps_the_offset_through_cf():
+    times = np.arange(120, 132) - 0.5
+    freq = np.array([1.0, 20e3])
+    weight = noise.half_weight(freq, times, 0.0, 22e-12, CF, 100e-9)
+    assert weight[0] == pytest.approx(CF ** 2, rel=1e-6)
+    both = noise.sample_weight(freq, times, 0.0, 250, 22e-12, CF, 100e-9)
+    assert both[1] == pytest.approx(weight[1] * np.sin(math.pi * 20e3 * 25e-6) ** 2)

@@ -44,7 +44,7 @@ def write_flat_spectra(folder, island=10e-9, output=90e-9, amp_input=28e-9, latc
     ones = np.ones_like(FREQ)
     write_spectrum(folder / "model_noise_int.txt", output * ones, amp_input * ones)
     write_spectrum(folder / "model_noise_cmp.txt", latch * ones)
-    write_spectrum(folder / "model_noise_reset.txt", island * ones)
+    write_spectrum(folder / "model_noise_reset.txt", island * ones, island / 3 * ones)
 
 
 # spice helpers
