@@ -154,3 +154,13 @@ and stands in ``signoff/pending``.
      - The flicker excess is weighted with the real sample times of both
        halves.
      - ``model`` bench, ``noise_flicker_ff`` at every corner
+   * - T10
+     - A transient holds only the injected noise, and a right estimate then
+       predicts a spread below the code's step, so the seeded cross-check
+       cannot agree as first stated.
+     - moderate
+     - A scaled, shaped source in series with the amplifier's vcm input on a
+       schematic copy, half results at full width, compared with the model's
+       terms for that source alone.
+     - ``make noise-check``, 24 conversions at tt, recorded in
+       doc/noise_check.md (spread 1.12 times the model's, within 30%)

@@ -79,6 +79,10 @@ Convert a 2 pF sensor at the typical corner and print the code and its error:
 
     make convert
 
+Check the noise model against whole conversions with a seeded noise source at the amplifier input (outside CI, about 45 minutes with two runs in parallel). The result is recorded in doc/noise_check.md:
+
+    make noise-check
+
 Run the tests (measurement code, logic testbench and reset test):
 
     make test

@@ -67,7 +67,7 @@ Schematic blocks, model figures, from the `model` bench at each corner.
 | loop lag, ns | 36.8 | 41.7 | 40.6 | 36.7 |
 | averaging gain | 2.54 | 2.59 | 2.38 | 2.68 |
 
-The stretch row of 1 fF is missed at every corner. The reset and decision terms scale with the amplifier's input noise, which sets most of the total.
+The stretch row of 1 fF is missed at every corner. The reset and decision terms scale with the amplifier's input noise, which sets most of the total. The estimate was checked once against 24 whole conversions at tt with a seeded source five times the amplifier's input noise, whose half results spread 1.12 times as much as the model predicts for that source (doc/noise_check.md).
 
 ## Error terms
 
