@@ -64,6 +64,8 @@ The figures below come from one `.ci/run` on a clean clone, that is `signoff run
 | excitation switch on-resistance | at most 2 kohm | 0.83 kohm | ss_cold, ff_hot | switches |
 | amplifier power-down current | at most 1.5 uA | 0.52 uA | ff_hot | supply |
 | comparator decisions at +-50 uV | 12 of 12 | 12 | every corner | comparator |
+| noise at 2 pF (model, estimate from `.noise`) | at most 2 fF rms | 1.32 fF at tt, 1.16 to 1.59 fF over the four corners | every corner | model |
+| conversion error at 2 pF with mismatch (model) | at most 0.2% FS | 0.066% FS at worst, 0.048% FS at best | 12 samples at tt | mismatch |
 | logic testbench failures, unknowns after reset | 0 | 0, 0 | Icarus | logic |
 | worst error left by the fine dwell | at most 0.5 code | 0.427 code | Icarus | logic |
 
@@ -114,6 +116,10 @@ Convert a 2 pF sensor at the typical corner and print the code and its error:
 
     make convert
 
+Check the noise model against whole conversions with a seeded noise source at the amplifier input (outside CI, about 45 minutes with two runs in parallel). The result is recorded in doc/noise_check.md:
+
+    make noise-check
+
 Run the tests (measurement code, logic testbench and reset test):
 
     make test
@@ -128,6 +134,7 @@ Run the tests (measurement code, logic testbench and reset test):
 | layout/ | the drawing script of tutis_core and its plot |
 | rtl/ | sequencer, counter and their top, tutis_logic |
 | benches/ | ngspice testbenches and the Python measurements that read their waveforms |
+| model/ | Python model of errors and noise |
 | design/ | gm/ID table generator and the sizing scripts |
 | tests/ | pytest tests, the Icarus testbenches in tests/logic/, planted faults in tests/faults/ |
 | signoff/ | sign-off configuration, the locked limits and the pending list |

@@ -82,3 +82,10 @@ Magic's full rules found the output's third-metal wire 1.2 um from the capm of t
 
 ## Tall fingers out of reach of their taps
 With the amplifier resized for noise (fingers of 19.8 to 26 um), Magic's full rules found 71 diffusion points more than 15 um from a tap of their kind (LU.2, LU.3), because each row has its taps only along its edges. Transistors are now split into more fingers of the same total width, so that no finger is taller than 13 um. The separately degenerated folding sinks, first drawn as 24 two-finger islands, made one row 300 um long. They are now drawn ABBA over BAAB in two rows of four-finger islands.
+
+## Comparator and amplifier offsets above their budgets
+In the mismatch testbench's 12 fixed-seed samples at tt, the comparator's input offset spread from -4.84 to 3.75 mV (sigma 2.7 mV) against a budget of 3 mV at 3 sigma, and the summing node's offset from -1.03 to 1.21 mV (sigma 0.67 mV) against 1.5 mV. The comparator's first pair is 20 um2 of lvt PMOS, traded for a 1.5 ns stage. Both offsets cancel between the halves to first order, and with them the model leaves 0.066% FS at worst at 2 pF, of which the offsets are under 0.15 code, so neither block was resized. A 4.8 mV comparator offset leaves 27 fine units of charge on the island in each half, which moves the balance point but not the residue that the dwell sees.
+
+## Model decks stopped by a parameter check
+Run by hand at ss_hot, the model testbench's deck stopped on a fatal BSIM4 parameter check (negative Pclm) of the 20 um long PMOS in the start-up stack of tutis_bias. signoff runs ngspice with its own initialisation file, which skips that check, and the same deck runs there at every corner. A hand run of the model's decks must point SPICE_USERINIT_DIR at the folder that signoff writes for the bench.
+
