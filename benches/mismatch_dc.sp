@@ -28,28 +28,28 @@ cl1 out1 0 30f
 * holds the open integrator at its own offset for the operating point only
 lh1 out1 sum1 1g
 
-* feedback capacitance, out driven and sum held
+* feedback capacitance of the drawn core, amplifier off, out driven and sum held
 vo4 out4 0 dc 0.6 ac 1
 vs4 sum4 0 dc 0.6 ac 0
 vcm4 vcm4 0 0.6
-xf4 vdda 0 vcm4 sum4 out4 0 tutis_feedback
+xf4 vdda 0 vcm4 vdump vtp vtn sum4 out4 0 0 0 0 0 0 nb4 tutis_core
 
-* path resistances with their switches, sum held at vcm, one path steered at a time
+* path resistances of the drawn core with their switches, sum held at vcm, one path steered at a time
 vsum5 sum5 0 0.6
+vcm5 vcm5 0 0.6
 vcp5 cp5 0 0
 vcn5 cn5 0 0
 vfp5 fp5 0 0
 vfn5 fn5 0 0
-xg5 vdda 0 vtp vtn vdump sum5 cp5 cn5 fp5 fn5 tutis_chargegen
+xg5 vdda 0 vcm5 vdump vtp vtn sum5 out5 0 cp5 cn5 fp5 fn5 0 nb5 tutis_core
 
 * one connection of a fine path, to a summing node 50 mV above vdump and to one at vdump
 vctl ctl_src 0 pwl(0 0 100n 0 101n SUPPLY 200n SUPPLY 201n 0)
 rctl ctl_src ctl 500
-xp6 vtp e6 0 tutis_fine_path
-xs6 vdda 0 e6 s6 vdump ctl tutis_steer_switch
+vcm6 vcm6 0 0.6
+xc6 vdda 0 vcm6 vdump vtp vtn s6 o6 0 0 0 ctl 0 0 nb6 tutis_core
 vs6 s6 0 0.65
-xp7 vtp e7 0 tutis_fine_path
-xs7 vdda 0 e7 s7 vdump ctl tutis_steer_switch
+xc7 vdda 0 vcm6 vdump vtp vtn s7 o7 0 0 0 ctl 0 0 nb7 tutis_core
 vs7 s7 0 0.6
 
 .control
@@ -92,7 +92,9 @@ let rfn = (v(sum5) - v(vtn)) / -i(vsum5)
 echo "rfn_ohm = $&rfn"
 alter vfn5 dc=0
 
-* charge that the connection takes from the summing node
+* charge that the connection takes from the summing node, with the integrator back in reset
+* because its open loop, held only by the inductor, stalled one sample's time steps
+alter vr1 dc=SUPPLY
 tran 0.5n 300n
 meas tran charge_raised integ i(vs6) from=100n to=250n
 meas tran charge_level integ i(vs7) from=100n to=250n

@@ -40,19 +40,20 @@ xl3 iamp3 iamp3 vdda vdda sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=
 xcmp3 vdda 0 inp3 inn3 clk3 en cmp3 icmp3 tutis_comparator
 ccmp3 cmp3 0 10f
 
-* feedback capacitance, out driven and sum held
+* feedback capacitance of the drawn core, amplifier off, out driven and sum held
 vo4 out4 0 dc 0.6 ac 1
 vs4 sum4 0 dc 0.6 ac 0
 vcm4 vcm4 0 0.6
-xf4 vdda 0 vcm4 sum4 out4 0 tutis_feedback
+xf4 vdda 0 vcm4 vdump vtp vtn sum4 out4 0 0 0 0 0 0 nb4 tutis_core
 
-* path resistances with their switches, sum held at vcm, one path steered at a time
+* path resistances of the drawn core with their switches, sum held at vcm, one path steered at a time
 vsum5 sum5 0 0.6
+vcm5 vcm5 0 0.6
 vcp5 cp5 0 0
 vcn5 cn5 0 0
 vfp5 fp5 0 0
 vfn5 fn5 0 0
-xg5 vdda 0 vtp vtn vdump sum5 cp5 cn5 fp5 fn5 tutis_chargegen
+xg5 vdda 0 vcm5 vdump vtp vtn sum5 out5 0 cp5 cn5 fp5 fn5 0 nb5 tutis_core
 
 .control
 set num_threads=1

@@ -27,8 +27,41 @@ xmp2 fd inn tail tail sky130_fd_pr__pfet_01v8_lvt w=316.8 l=1.1 nf=16 ad=91.872 
 * folded cascode
 xmn1 fd vbn sn1 vssa sky130_fd_pr__nfet_01v8 w=208 l=4 nf=8 ad=60.32 as=60.32 pd=420.64 ps=420.64  $ sink 100 uA, gm/id 14 so that the resistor sets its noise
 xmn2 fo vbn sn2 vssa sky130_fd_pr__nfet_01v8 w=208 l=4 nf=8 ad=60.32 as=60.32 pd=420.64 ps=420.64  $ sink 100 uA, gm/id 14 so that the resistor sets its noise
-xrn1 sn1 vssa vssa sky130_fd_pr__res_high_po_0p35 l=0.91  $ 1.87 kohm, 0.19 V at tt
-xrn2 sn2 vssa vssa sky130_fd_pr__res_high_po_0p35 l=0.91  $ 1.87 kohm, 0.19 V at tt
+
+* sink source resistors, 1.87 kohm each as sixteen 29.9 kohm strips, because one short strip left 9 mV of offset
+xrn1_1 sn1 vssa vssa sky130_fd_pr__res_high_po_0p35 l=29.1
+xrn2_1 sn2 vssa vssa sky130_fd_pr__res_high_po_0p35 l=29.1
+xrn1_2 sn1 vssa vssa sky130_fd_pr__res_high_po_0p35 l=29.1
+xrn2_2 sn2 vssa vssa sky130_fd_pr__res_high_po_0p35 l=29.1
+xrn1_3 sn1 vssa vssa sky130_fd_pr__res_high_po_0p35 l=29.1
+xrn2_3 sn2 vssa vssa sky130_fd_pr__res_high_po_0p35 l=29.1
+xrn1_4 sn1 vssa vssa sky130_fd_pr__res_high_po_0p35 l=29.1
+xrn2_4 sn2 vssa vssa sky130_fd_pr__res_high_po_0p35 l=29.1
+xrn1_5 sn1 vssa vssa sky130_fd_pr__res_high_po_0p35 l=29.1
+xrn2_5 sn2 vssa vssa sky130_fd_pr__res_high_po_0p35 l=29.1
+xrn1_6 sn1 vssa vssa sky130_fd_pr__res_high_po_0p35 l=29.1
+xrn2_6 sn2 vssa vssa sky130_fd_pr__res_high_po_0p35 l=29.1
+xrn1_7 sn1 vssa vssa sky130_fd_pr__res_high_po_0p35 l=29.1
+xrn2_7 sn2 vssa vssa sky130_fd_pr__res_high_po_0p35 l=29.1
+xrn1_8 sn1 vssa vssa sky130_fd_pr__res_high_po_0p35 l=29.1
+xrn2_8 sn2 vssa vssa sky130_fd_pr__res_high_po_0p35 l=29.1
+xrn1_9 sn1 vssa vssa sky130_fd_pr__res_high_po_0p35 l=29.1
+xrn2_9 sn2 vssa vssa sky130_fd_pr__res_high_po_0p35 l=29.1
+xrn1_10 sn1 vssa vssa sky130_fd_pr__res_high_po_0p35 l=29.1
+xrn2_10 sn2 vssa vssa sky130_fd_pr__res_high_po_0p35 l=29.1
+xrn1_11 sn1 vssa vssa sky130_fd_pr__res_high_po_0p35 l=29.1
+xrn2_11 sn2 vssa vssa sky130_fd_pr__res_high_po_0p35 l=29.1
+xrn1_12 sn1 vssa vssa sky130_fd_pr__res_high_po_0p35 l=29.1
+xrn2_12 sn2 vssa vssa sky130_fd_pr__res_high_po_0p35 l=29.1
+xrn1_13 sn1 vssa vssa sky130_fd_pr__res_high_po_0p35 l=29.1
+xrn2_13 sn2 vssa vssa sky130_fd_pr__res_high_po_0p35 l=29.1
+xrn1_14 sn1 vssa vssa sky130_fd_pr__res_high_po_0p35 l=29.1
+xrn2_14 sn2 vssa vssa sky130_fd_pr__res_high_po_0p35 l=29.1
+xrn1_15 sn1 vssa vssa sky130_fd_pr__res_high_po_0p35 l=29.1
+xrn2_15 sn2 vssa vssa sky130_fd_pr__res_high_po_0p35 l=29.1
+xrn1_16 sn1 vssa vssa sky130_fd_pr__res_high_po_0p35 l=29.1
+xrn2_16 sn2 vssa vssa sky130_fd_pr__res_high_po_0p35 l=29.1
+
 xmn3 bd vbnc fd vssa sky130_fd_pr__nfet_01v8 w=100 l=1 nf=2 ad=29 as=29 pd=201.16 ps=201.16  $ cascode 40 uA, wide to keep the sinks saturated while slewing
 xmn4 gn vbnc fo vssa sky130_fd_pr__nfet_01v8 w=100 l=1 nf=2 ad=29 as=29 pd=201.16 ps=201.16  $ cascode 40 uA, wide to keep the sinks saturated while slewing
 xmp5 td ad vdda vdda sky130_fd_pr__pfet_01v8_lvt w=184 l=2 nf=8 ad=53.36 as=53.36 pd=372.64 ps=372.64  $ mirror 40 uA, gm/id 12, fits under mop at 1.62 V

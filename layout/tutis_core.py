@@ -61,7 +61,7 @@ AMP = [
 # amplifier resistors and miller capacitors: name, l or side, top or first node, second node
 AMP_RES = [
     ("rnb", 17.9, "snb", "vssa"), ("rnb1", 36.8, "snb1", "vssa"), ("rnb2", 36.8, "snb2", "vssa"),
-    ("rn1", 0.91, "sn1", "vssa"), ("rn2", 0.91, "sn2", "vssa"),
+    *[(f"rn{side}_{k}", 29.1, f"sn{side}", "vssa") for k in range(1, 17) for side in (1, 2)],
     ("rz1", 3.0, "zp", "gp"), ("rz2", 3.0, "zn", "gn"),
 ]
 AMP_CAP = [("cc1", 45.5, "out", "zp"), ("cc2", 45.5, "out", "zn")]
@@ -75,7 +75,8 @@ AMP_ROWS = [
            "mu_ad", "mu_gp", "mu_gn"]),
     ("n", ["mon", "mnb", "mnc", "mnb1", "mnb2", "mnd1", "mnd2", "mnf1", "mnf2", "mine",
            "md_vbn", "md_vbnc", "md_vabn", "md_xn"]),
-    ("n", ["rn1", "rn2", "rnb", "rnb1", "rnb2", "rz1", "rz2"]),
+    ("n", ["rnb", "rnb1", "rnb2", "rz1", "rz2"]),
+    ("n", [f"rn{side}_{k}" for k in range(1, 17) for side in (1, 2)]),
 ]
 
 # steering and reset switches: w, l
