@@ -2,8 +2,9 @@ Design review
 =============
 
 The plan was reviewed before any design work, by reading and hand calculation.
-Each finding below is a failing case against the plan, with its fix and the run
-that covers it. A run marked *not yet run* does not exist in the project yet
+Findings T1 to T10 come from a later review of the first design and of the
+revised noise and layout plan. Each finding below is a failing case, with its
+fix and the run that covers it. A run marked *not yet run* does not exist in the project yet
 and stands in ``signoff/pending``.
 
 .. list-table::
@@ -131,15 +132,56 @@ and stands in ``signoff/pending``.
        conversion's own sampling, term by term.
      - ``model`` bench, ``noise_ff`` and each term at every corner (row
        ``noise``)
+   * - T2
+     - The amplifier's input-referred white noise is about 35 nV/rtHz, with
+       81% of the noise power in the folding sinks.
+     - serious
+     - The sinks carry 1.87 kohm source resistors, the input pair runs at
+       gm/ID 14 with 120 uA, and the pair's transconductance sets the noise
+       (10.1 nV/rtHz at tt).
+     - ``stability`` bench, ``noise_in_nv`` at every corner (row
+       ``input_noise``, at most 15 nV/rtHz), and the ``model`` bench's noise
+       row
    * - T3
      - The midpoint of the last six counts moves with the last decision or
        two, so decision noise enters each half nearly whole.
      - serious
      - Each half's result becomes the mean of the running count over the last
        12 dwell cycles.
-     - ``model`` bench, decision term with the averaging gain of the
-       behavioural dwell, and ``noise_midpoint_ff`` for the midpoint that
-       ``rtl/`` still takes
+     - logic testbench sweep (row ``dwell_error``), and the ``model`` bench's
+       decision term with the averaging gain of the behavioural dwell
+   * - T4
+     - The reset loop has 50.0 degrees at ff_hot on the schematic, and the
+       drawn core adds capacitance inside that loop.
+     - moderate
+     - The resized amplifier gives at least 66 degrees in reset on the
+       schematic, and the loop is shown on the extracted core.
+     - signoff/core.toml, row ``core_phase_margin`` (``core_loop`` bench) on
+       the extracted core at every corner
+   * - T5
+     - The gain and stability benches instantiate blocks inside the drawn
+       cell, so they stay schematic figures, and lose their wire loads.
+     - moderate
+     - The README tags them as schematic figures. The extracted core's loop
+       is solved from its closed-loop responses at sum and out.
+     - ``core_loop`` bench in signoff/core.toml, every corner
+   * - T6
+     - Magic's netlist has one transistor a gate stripe, and the extracted
+       linearity run outgrows its budget.
+     - moderate
+     - One extracted conversion was timed first (7 min 51 s), and the
+       extracted netlist is simulated with its fingers merged
+       (layout/merge_fingers.py).
+     - linearity on the extracted core, 13 min 56 s on one thread; CI time
+       printed by ``.ci/run``
+   * - T7
+     - The ideal code's Rc was measured on a schematic replica of the coarse
+       path, while the code comes from the drawn resistors.
+     - serious
+     - Rc is taken from the mean tap currents of the drawn core during the
+       conversion, times 17/16 for the fine path's share.
+     - ``convert`` and ``linearity`` benches on the extracted core; the
+       known-answer tests of the tap-current measurement
    * - T8
      - Reset release freezes the island's charge Csum v_sum + Cf (v_sum -
        v_out), not the summing node's voltage on 22 pF.

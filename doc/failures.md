@@ -72,7 +72,7 @@ With the output PMOS at 70 um the integrating case with 4.4 pF gave a loop gain 
 The current source that feeds the class-AB bias stack sits under two PMOS diodes, which take about 1.5 V at ss_cold and 1.62 V, and its source resistor then leaves it in triode at 2.4 uA instead of 5 uA. The output stage idles at 25 uA there instead of 50 uA (27 uA before the resistors were added), and the phase margin at ss_cold is still 67.8 deg in reset.
 
 ## Conversion error at ff_hot doubled with the low-noise amplifier
-The convert testbench at ff_hot gives code 963 against an ideal 960.2 (0.146% FS) with the present amplifier, where the previous amplifier gave 961.5 (0.068% FS) in the same deck. The other three corners stay within 0.035% FS. Two single runs at ff_hot moved the code back, 961 with the output PMOS at 70 um (which takes the top mirror out of triode there) and 960.5 with each Miller capacitor 52 um square (gain-bandwidth about 17% lower). This points to the amplifier's settling at ff_hot, but the cause is not pinned down. Neither change was kept. The first makes the stability testbench's ac solution unusable, and the second would lower the slew rate at ss_cold to about 4.3 V/us and its gain-bandwidth to about 9.2 MHz, scaled by the capacitance (not simulated). The row of 0.2% FS is met with about one code to spare.
+The convert testbench at ff_hot gave code 963 against an ideal 960.2 (0.146% FS) with the low-noise amplifier on the schematic core, where the previous amplifier gave 961.5 (0.068% FS) in the same deck. The other three corners stayed within 0.035% FS. Two single runs at ff_hot moved the code back, 961 with the output PMOS at 70 um (which takes the top mirror out of triode there) and 960.5 with each Miller capacitor 52 um square. Neither change was kept, and the cause was not pinned down. On the extracted core the same testbench gives 961 against 960.16 (0.044% FS) at ff_hot, so the schematic figure was not a property of the drawn circuit.
 
 ## Wells and substrate of the drawn core left floating
 The first GDS of tutis_core did not match its schematic in `signoff extract`: every transistor body sat on a well or substrate net of its own instead of vdda or vssa, and the input pair's dummies showed as extra devices. The first-metal stub of each tap stripe started on the far side of its contact, so no tap reached its track. The stubs now start across the contact, and the dummies, with all four terminals on one net, are dropped as shorted.
@@ -84,8 +84,23 @@ Magic's full rules found the output's third-metal wire 1.2 um from the capm of t
 With the amplifier resized for noise (fingers of 19.8 to 26 um), Magic's full rules found 71 diffusion points more than 15 um from a tap of their kind (LU.2, LU.3), because each row has its taps only along its edges. Transistors are now split into more fingers of the same total width, so that no finger is taller than 13 um. The separately degenerated folding sinks, first drawn as 24 two-finger islands, made one row 300 um long. They are now drawn ABBA over BAAB in two rows of four-finger islands.
 
 ## Comparator and amplifier offsets above their budgets
-In the mismatch testbench's 12 fixed-seed samples at tt, the comparator's input offset spread from -4.84 to 3.75 mV (sigma 2.7 mV) against a budget of 3 mV at 3 sigma, and the summing node's offset from -1.03 to 1.21 mV (sigma 0.67 mV) against 1.5 mV. The comparator's first pair is 20 um2 of lvt PMOS, traded for a 1.5 ns stage. Both offsets cancel between the halves to first order, and with them the model leaves 0.066% FS at worst at 2 pF, of which the offsets are under 0.15 code, so neither block was resized. A 4.8 mV comparator offset leaves 27 fine units of charge on the island in each half, which moves the balance point but not the residue that the dwell sees.
+In the mismatch testbench's 12 fixed-seed samples at tt, the comparator's input offset spreads from -4.84 to 3.75 mV (sigma 2.7 mV) against a budget of 3 mV at 3 sigma, and the summing node's offset from -2.03 to 1.20 mV (sigma 0.88 mV, extracted core) against 1.5 mV. The comparator's first pair is 20 um2 of lvt PMOS, traded for a 1.5 ns stage. Both offsets cancel between the halves to first order, and with them the model leaves 0.086% FS at worst at 2 pF, so neither block was resized further. A 4.8 mV comparator offset leaves 27 fine units of charge on the island in each half, which moves the balance point but not the residue that the dwell sees.
+
+## Amplifier offset of 18 mV from its sink resistors
+With the low-noise amplifier the mismatch testbench gave summing-node offsets of -17.7 to 15.6 mV (sigma 8.8 mV) at tt, and the model's error at 2 pF reached 0.57% FS in five of the 12 samples. Each folding sink's 1.87 kohm source resistor was one res_high_po_0p35 strip 0.91 um long, whose mismatch moved the sink currents by several percent, and the input pair turns 1 uA of difference into 1.15 mV. Each source resistor is now sixteen strips of 29.1 um in parallel, interdigitated with the other sink's, which is 510 times the area at the same value. The same testbench gives -2.03 to 1.20 mV and 0.048 to 0.086% FS.
 
 ## Model decks stopped by a parameter check
 Run by hand at ss_hot, the model testbench's deck stopped on a fatal BSIM4 parameter check (negative Pclm) of the 20 um long PMOS in the start-up stack of tutis_bias. signoff runs ngspice with its own initialisation file, which skips that check, and the same deck runs there at every corner. A hand run of the model's decks must point SPICE_USERINIT_DIR at the folder that signoff writes for the bench.
 
+
+## Slew rate missed at the fast cold crossing
+At ff, 1.62 V, -40 C with high resistors and capacitors, a crossing that no sign-off corner covers, the slew testbench gave 4.71 V/us against the 5 V/us row, because the bias current follows the poly resistor and the Miller capacitor the MIM corner. Raising the folding sinks to 10.5 times their diode (105 uA) gave 4.67 V/us there and 5.00 V/us at ss_cold, so the first stage does not set the limit, and the change was dropped. Cutting each Miller capacitor from 47.5 to 45.5 um square (8.4 pF in all) gave 5.17 V/us at that crossing and 5.58 V/us at ss_cold, so the slew rate follows the Miller capacitance. The gain testbench then gives 12.04 MHz at ss_cold and 19.4 MHz at ff_hot, and the reset loop's phase margin is 66.5 deg at ff_hot in the stability testbench (schematic).
+
+## Extracted conversion twice as slow as the schematic
+Magic writes one transistor for each gate stripe, so the drawn core has 354 transistors where the schematic has 89. One conversion at tt on Magic's netlist took 7 min 51 s on one thread against 3 min 15 s on the schematic, which put the three-conversion linearity testbench near 24 minutes. layout/merge_fingers.py writes the extracted netlist back with parallel fingers as one multi-finger device and keeps every wiring capacitor. The same conversion then takes 4 min 44 s and gives the same code (error 0.035862% FS against 0.035861% FS), and the linearity testbench takes 13 min 56 s.
+
+## Mismatch sample stalled in its transient
+One of the 12 samples of the mismatch testbench stopped with a time step too small at 101 ns, in the transient that measures a fine path's charge exchange. The integrator copy in the same deck was still in its integrating configuration, held only by a 1 GH inductor. It is now put back in reset before the transient, and all 12 samples run.
+
+## Closed-loop response read as a loop gain
+The core's loop cannot be broken once it is drawn, so its row reads the loop gain from closed-loop responses at the two nets that leave the core. With the signal on vcm, v(sum)/v(vcm) is T/(1+T) only without common-mode gain, and the amplifier's common-mode response turned the loop phase at 100 Hz to -91 to -169 deg in the core_loop testbench. With the signal on the excitation electrode and two sensors, the two copies had the same ratio of output to summing node, so the solve for the feedback and summing-node admittances was singular, and a known-answer test showed it. The two copies now differ in their output load (30 fF and 2 pF), which separates the amplifier's transconductance and output admittance from the feedback network. On the schematic the figure lies 1 to 1.5 deg above the stability testbench's broken loop at every corner.
