@@ -25,7 +25,7 @@ def simulate(charge, lag, noise=None, threshold=0.0, steps=20, estimator="mean")
 
     The result of a half is the mean of the running count over the last 12
     dwell cycles, or with estimator "midpoint" the midpoint of its extremes
-    over the last 6, the result that rtl/tutis_counter.sv still takes.
+    over the last 6, the estimator that the logic used first.
 
     charge: sensor charge in fine units, one entry a trial.
     lag: time constant of the output behind the charge, in cycles.

@@ -45,7 +45,7 @@ and the comparator's threshold noise has the weight |Cf W|^2 sin^2(pi f 250 Tclk
 
 ### Averaging gain of the estimator
 
-The half's result is the mean of the running count over the last 12 dwell cycles. `model/dwell.py` simulates the half with the output lagging the charge by the loop's lag plus the preamplifier's, both measured, a decision at each falling edge, and the sequencer's timing, including coarse stopping one edge after the edge that registers the flip. The averaging gain is the decision noise over the spread that it leaves in the result, found at the measured noise level with 512 seeded trials (16 charges across one coarse unit, 32 draws each), because the bang-bang loop is not linear. It is about 2.4 to 2.7 at 1.2 to 1.9 fine units of decision noise. The logic in `rtl/` still takes the midpoint of the extremes over the last six cycles, and `noise_midpoint_ff` prints the total with that estimator.
+The half's result is the mean of the running count over the last 12 dwell cycles. `model/dwell.py` simulates the half with the output lagging the charge by the loop's lag plus the preamplifier's, both measured, a decision at each falling edge, and the sequencer's timing, including coarse stopping one edge after the edge that registers the flip. The averaging gain is the decision noise over the spread that it leaves in the result, found at the measured noise level with 512 seeded trials (16 charges across one coarse unit, 32 draws each), because the bang-bang loop is not linear. It is about 2.4 to 2.7 at 1.2 to 1.9 fine units of decision noise. `noise_midpoint_ff` prints the total with the midpoint of the extremes over the last six cycles, the estimator that the logic used first.
 
 ## Noise results
 
