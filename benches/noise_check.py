@@ -89,6 +89,7 @@ def prepare(folder, header, values, stop):
         "TUTIS seeded noise check, conversions of 2 pF\n"
         f".include {header}\n"
         ".param cx=2p\n"
+        ".param vdump_offset=0\n"
         f".param t_enable={T_ENABLE:g}\n"
         f".include {folder / 'circuits' / 'tutis_analog.spice'}\n"
         f".include {folder / 'converter.spice'}\n"
