@@ -45,39 +45,52 @@ After en rises the sequencer waits 70 cycles for the bias and the amplifier, so 
 
 ## Results
 
-The figures below come from one `.ci/run` on a clean clone, that is `signoff run signoff/tutis.toml`, and are all schematic figures (first-cut transistors with junction areas and estimated wire loads, no layout), except the logic rows, which come from Icarus. Each names its bench.
+The figures below come from one `.ci/run` on a clean clone, which runs `signoff run` on signoff/core.toml and signoff/tutis.toml, unless a row names another run. The source column says what was simulated. Extracted core means the extraction of the drawn tutis_core with the comparator, excitation and bias as schematics, and schematic means transistors with junction areas and, outside the drawn core, estimated wire loads. The gain, stability, slew and supply benches instantiate the amplifier and the feedback network, which lie inside the drawn cell, so they stay schematic figures without wire loads, and the extracted core's loop is the row of signoff/core.toml. Model figures come from the Python model (model/), with parameters from block simulations that the bench runs at the same corner on the extracted core, and the noise figure is an estimate from `.noise`.
 
-| figure | limit | result | corners | bench |
-|---|---|---|---|---|
-| conversion error at 2 pF | at most 0.2% FS | 0.035% FS at tt, 0.028 to 0.146% FS over the four corners | tt, ss_hot, ss_cold, ff_hot | convert |
-| code at 2 pF (ideal) | | 1026.5 (1025.8) at tt, 1201.5 (1200.7) at ss_hot, 1099 (1098.4) at ss_cold, 963 (960.2) at ff_hot | every corner | convert |
-| wake-up, enable to the first good conversion | at most 10 us | 7.05 us | every corner | convert |
-| active power at 1.8 V | at most 0.75 mW | 0.65 mW | tt | convert |
-| integral nonlinearity over 0.5, 2 and 3.5 pF | at most 0.1% FS | 0.037% FS | tt | linearity |
-| power-down current, clock running | at most 5 uA | 1.83 uA, plus 0.32 uA between the reference taps | ff_hot | powerdown |
-| amplifier open-loop DC gain | at least 75 dB | 93.1 dB at ss_hot, 101.5 dB at ss_cold | ss_hot, ss_cold | gain |
-| integrator loop phase margin | at least 45 deg | 66.8 deg (ff_hot, in reset), at least 79.6 deg integrating | every corner | stability |
-| amplifier noise at the input, 100 kHz | at most 15 nV/rtHz | 10.1 nV/rtHz at tt, at most 12.0 nV/rtHz (ss_hot) | every corner | stability |
-| amplifier slew rate | at least 5 V/us | 7.24 V/us at tt, 5.10 V/us at ss_cold | every corner | slew |
-| bias start-up to 95% | at most 5 us | 0.54 us, 99.9% by 0.93 us | every corner | startup |
-| steering switch on-resistance | at most 8 kohm | 4.6 kohm | ss_cold, ff_hot | switches |
-| excitation switch on-resistance | at most 2 kohm | 0.83 kohm | ss_cold, ff_hot | switches |
-| amplifier power-down current | at most 1.5 uA | 0.52 uA | ff_hot | supply |
-| comparator decisions at +-50 uV | 12 of 12 | 12 | every corner | comparator |
-| noise at 2 pF (model, estimate from `.noise`) | at most 2 fF rms | 1.32 fF at tt, 1.16 to 1.59 fF over the four corners | every corner | model |
-| conversion error at 2 pF with mismatch (model) | at most 0.2% FS | 0.066% FS at worst, 0.048% FS at best | 12 samples at tt | mismatch |
-| logic testbench failures, unknowns after reset | 0 | 0, 0 | Icarus | logic |
-| worst error left by the fine dwell | at most 0.5 code | 0.427 code | Icarus | logic |
+| figure | limit | result | corners | source | bench |
+|---|---|---|---|---|---|
+| conversion error at 2 pF | at most 0.2% FS | 0.036% FS at tt, 0.036 to 0.059% FS over the four corners | every corner | extracted core | convert |
+| code at 2 pF (ideal) | | 1026.5 (1025.76) at tt, 1202 (1200.58) at ss_hot, 1099.5 (1098.31) at ss_cold, 961 (960.16) at ff_hot | every corner | extracted core | convert |
+| wake-up, enable to the first good conversion | at most 10 us | 7.05 us | every corner | extracted core | convert |
+| active power at 1.8 V | at most 0.75 mW | 0.648 mW | tt | extracted core | convert |
+| integral nonlinearity over 0.5, 2 and 3.5 pF | at most 0.1% FS | 0.012% FS (codes 257, 1026.5, 1796.5) | tt | extracted core | linearity |
+| power-down current, clock running | at most 5 uA | 1.47 uA, plus 0.32 uA between the reference taps | ff_hot | extracted core | powerdown |
+| noise at 2 pF, estimate | at most 2 fF rms | 0.65 fF at tt, at most 0.77 fF (ff_hot) | every corner | model | model |
+| conversion error at 2 pF with mismatch | at most 0.2% FS | 0.048 to 0.086% FS | 12 samples at tt | model | mismatch |
+| loop phase margin of the drawn core, integrating and in reset | at least 45 deg | 66.4 deg at worst (ss_cold, in reset) | every corner | extracted core | core_loop |
+| amplifier open-loop DC gain | at least 75 dB | 93.8 dB at ss_hot, 101.2 dB at ss_cold | ss_hot, ss_cold | schematic | gain |
+| integrator loop phase margin | at least 45 deg | 66.6 deg at worst (ff_hot, in reset) | every corner | schematic | stability |
+| amplifier noise at the input, 100 kHz | at most 15 nV/rtHz | 9.4 to 11.9 nV/rtHz | every corner | schematic | stability |
+| amplifier slew rate | at least 5 V/us | 5.56 V/us at worst (ss_cold) | every corner | schematic | slew |
+| amplifier power-down current | at most 1.5 uA | 0.49 uA | ff_hot | schematic | supply |
+| bias start-up to 95% | at most 5 us | 0.54 us at worst, 99.9% by 0.93 us | every corner | schematic | startup |
+| steering switch on-resistance | at most 8 kohm | 4.6 kohm | ss_cold, ff_hot | schematic | switches |
+| excitation switch on-resistance | at most 2 kohm | 0.83 kohm | ss_cold, ff_hot | schematic | switches |
+| comparator decisions at +-50 uV | 12 of 12 | 12 | every corner | schematic | comparator |
+| logic testbench failures, unknowns after reset | 0 | 0, 0 | | Icarus | logic |
+| worst error left by the fine dwell | at most 0.5 code | 0.427 code | | Icarus | logic |
+| DRC (KLayout and Magic), LVS | 0 errors, match | 0 errors, match | | layout | signoff/core.toml |
 
-The amplifier rows (gain, phase margin, noise, slew and power-down current) come from `signoff sim` runs of their benches at each of the four corners after the amplifier was resized for noise, and the conversion rows from convert runs at the four corners with the same amplifier, not from the whole run.
+The stretch row of 0.05% FS is missed at ss_hot (0.059% FS) and ss_cold (0.054% FS). The stretch noise row of 1 fF is met at every corner. The model's code at 0.5 and 3.5 pF, its agreement with the transistors, and the logic's flow rows are not built yet and stand in `signoff/pending`.
 
-The stretch row of 0.05% FS is missed at ff_hot. The amplifier's integrated output noise from `.noise` is 106 uV rms at tt (stability bench), an estimate that is about 1.2 fF a sample, under the 2 fF row of the model, which is not built yet. The noise, model, mismatch, flow and layout rows are not built yet and stand in `signoff/pending`.
+The last `.ci/run` took 886 s on this 8-core machine, core and converter together. One conversion of the extracted core takes 4 min 14 s to 5 min on one thread, and the linearity run, the longest, 13 min 56 s. The convert bench's budget of 4 minutes is therefore missed and stays in `signoff/pending`.
 
-At tt, `make convert` took 4 min 5 s and 4 min 1 s in two runs of the present deck on one thread of an otherwise idle 8-core machine (58.6 us of circuit time, the 7 us wake-up included), and 3 min 29 s to 3 min 45 s in earlier runs of the same circuit, against a budget of 4 minutes. The run time therefore stays open in `signoff/pending`.
+### Runs outside CI
+
+| run | result | source | command |
+|---|---|---|---|
+| crossings of the operating ranges, each block's shortest benches | every row that holds there met, see doc/crossings.md | schematic, core_loop extracted | `make crossings` |
+| 4 pF at ss_hot | code 2403.5 against 2401.4, 0.089% FS, ovr low | extracted core | `make overrange` |
+| second conversion at ss_cold after enable | 1099.5 and 1099.5 | extracted core | `make second-conversion` |
+| vdump 3 mV from vcm at tt | 1027 at -3 mV, 1026.5 at +3 mV, 1026.5 with none | extracted core | `make vdump-offset` |
+| conversions at ff, 1.62 V, 125 C and ss, 1.62 V, 125 C, resistors and capacitors low | 0.047 and 0.061% FS | extracted core | signoff sim of sweeps/sweeps.toml, convert |
+| seeded noise check of the model | doc/noise_check.md | schematic and model | `make noise-check` |
+
+For the vdump run the model's dwell gives both halves the same seven connections of a fine path at 2 pF, so it predicts no shift from vdump, and the transistor codes move by one output step (0.5 code) at -3 mV.
 
 ## Drawn core
 
-The integrator and the charge generator are drawn together as tutis_core by layout/tutis_core.py, a gdstk script that writes build/gds/tutis_core.gds. Transistors, poly resistors and taps are drawn by functions of the script, and the MIM units come from Magic's sky130 generator, which the script runs in batch into build/cells/. Every device is placed and wired by coordinates computed in the script. The amplifier's device sizes are one table at the top of the script, and its rows are a list of names beside it. The drawn amplifier is the netlist sized for 10 nV/rtHz at the input (folding sinks with source resistors, 9.1 pF of Miller capacitance).
+The integrator and the charge generator are drawn together as tutis_core by layout/tutis_core.py, a gdstk script that writes build/gds/tutis_core.gds. Transistors, poly resistors and taps are drawn by functions of the script, and the MIM units come from Magic's sky130 generator, which the script runs in batch into build/cells/. Every device is placed and wired by coordinates computed in the script. The amplifier's device sizes are one table at the top of the script, and its rows are a list of names beside it. The drawn amplifier is the netlist sized for 10 nV/rtHz at the input, with folding sinks whose source resistors are sixteen strips each and 8.4 pF of Miller capacitance.
 
 The floorplan follows the signal from left to right.
 
@@ -86,34 +99,35 @@ The floorplan follows the signal from left to right.
 | resistor array | 272 res_high_po_0p35 units of 200 um in one row direction, the 16 coarse units spread evenly among the 256 fine ones, two dummies at each end tied to vssa, series links by metal jumpers |
 | left trunks | one vertical third-metal line a net, for every net but the four below |
 | switch rows | drivers of the four steering switches and of the reset switch, the PMOS and NMOS transmission gates, the T reset switch and its 8 kohm resistor |
-| amplifier rows | input pair as a common-centroid quad (ABBA over BAAB) with dummies, folding sinks interdigitated ABBA over BAAB in islands (their sources are degenerated separately) and top mirror interdigitated on one diffusion, each with dummies, bias, output and power-down devices, source and nulling resistors |
+| amplifier rows | input pair as a common-centroid quad (ABBA over BAAB) with dummies, folding sinks interdigitated ABBA over BAAB in islands (their sources are degenerated separately) and top mirror interdigitated on one diffusion, each with dummies, bias, output and power-down devices, bias and nulling resistors, and a row of the two sinks' 32 source resistor strips, interleaved |
 | right trunks | sum, zp, zn and out |
 | capacitors | feedback array of 2 by 3 units in a ring of 14 dummies, top plates on sum and bottom plates on out, and the two Miller capacitors above it |
 
 Each row has second-metal tracks above and below its devices, one a net, and every terminal reaches its track on first metal. The tracks run to the trunks beside the rows. The switch rows are flush with the right trunks, so the summing node runs only in the channel between the two transmission-gate rows, the short sum trunk and a fourth-metal run to the top plates. The gates of the transmission gates face the other channels, so no clocked line (rst, cp, cn, fp, fn or their buffered phases) runs beside the summing node, and the lines that cross it do so at right angles on another metal. Every row has a substrate or well tap along both edges, and fingers are split so that no diffusion is more than 13 um tall.
 
-`make layout` builds the GDS and must run before `signoff run signoff/core.toml` (`make signoff-core` does both). `make layout-plot` redraws doc/tutis_core_layout.png.
+`make layout` builds the GDS and must run before `signoff run signoff/core.toml` (`make signoff-core` does both). `make extracted` then runs `signoff extract` and writes build/extracted/tutis_core_merged.spice, in which layout/merge_fingers.py has joined the parallel fingers of Magic's netlist into multi-finger devices and kept every wiring capacitor, and signoff/tutis.toml simulates that netlist as tutis_core's extraction. It halves the time of a whole conversion and moved the code at tt by nothing at the printed resolution. `make layout-plot` redraws doc/tutis_core_layout.png.
 
 | figure | result |
 |---|---|
-| size | 596.7 x 334.1 um (199,400 um2) |
+| size | 596.7 x 374.6 um (223,560 um2) |
 | DRC, KLayout and Magic's full rules | 0 errors |
 | LVS, netgen | match |
 | `signoff extract` | 3.6 s |
-| extracted devices | 354 MOSFETs (10 of them shorted dummies), 284 resistors (4 dummies), 22 MIM units (14 dummies) |
-| extracted wiring capacitors | 1,816 |
+| extracted devices | 354 MOSFETs (10 of them shorted dummies), 314 resistors (4 dummies), 22 MIM units (14 dummies) |
+| extracted wiring capacitors | 1,812 |
 | summing node to ground and other nets, out excluded | 134 fF, 53 fF of it to the tail through the input pair's gate bar |
 
-Magic reports the metal3 to metal4 overlap of each MIM unit as a wiring capacitor between its plates, 72 fF for a 28.57 um unit, besides the device itself. The extracted netlist therefore carries 448 fF between sum and out on top of the 9.9 pF feedback capacitor, and about 200 fF across each 47.5 um Miller capacitor. In silicon the capm top plate lies between the two metals, so the extracted netlist overstates each of these capacitors by about 4.5%.
+Magic reports the metal3 to metal4 overlap of each MIM unit as a wiring capacitor between its plates, 72 fF for a 28.57 um unit, besides the device itself. The extracted netlist therefore carries 448 fF between sum and out on top of the 9.9 pF feedback capacitor, and about 180 fF across each 45.5 um Miller capacitor. In silicon the capm top plate lies between the two metals, so the extracted netlist overstates each of these capacitors by about 4.5%.
 
-The gain and stability benches instantiate the amplifier and the feedback network inside the drawn cell, so they stay schematic figures, now without wire loads. The extracted core's own loop is the one row of signoff/core.toml.
+The core's loop cannot be broken once drawn, so the core_loop bench drives the excitation electrode of two copies of the core that differ in sensor and output load, solves the admittances of the core at sum and out from their closed-loop responses, and takes the loop gain as the return ratio of the amplifier's transconductance. On the schematic it reads 1 to 1.5 deg above the stability bench's broken loop at every corner.
 
 ## Building and testing
 
-The project needs ngspice 45 with d_cosim and its Icarus shim, Icarus Verilog, GNU make, Python 3 with numpy, scipy, pytest, gdstk and matplotlib, the sky130A PDK under `$PDK_ROOT`, and `signoff`, the sign-off command. Only the last line of a `signoff run`, SIGNOFF PASS, counts as signed off. Until every row of the specification is met, the run ends in SIGNOFF OPEN or FAIL, and the items still open are listed in `signoff/pending`.
+The project needs ngspice 45 with d_cosim and its Icarus shim, Icarus Verilog, GNU make, Magic, netgen and KLayout, Python 3 with numpy, scipy, pytest, gdstk and matplotlib, the sky130A PDK under `$PDK_ROOT`, and `signoff`, the sign-off command. Only the last line of a `signoff run`, SIGNOFF PASS, counts as signed off. Until every row of the specification is met, the run ends in SIGNOFF OPEN or FAIL, and the items still open are listed in `signoff/pending`.
 
-Convert a 2 pF sensor at the typical corner and print the code and its error:
+Draw the core and extract it, then convert a 2 pF sensor at the typical corner and print the code and its error:
 
+    make extracted
     make convert
 
 Check the noise model against whole conversions with a seeded noise source at the amplifier input (outside CI, about 45 minutes with two runs in parallel). The result is recorded in doc/noise_check.md:
@@ -124,18 +138,19 @@ Run the tests (measurement code, logic testbench and reset test):
 
     make test
 
-`.ci/run` installs the Python packages, builds the logic, runs the tests and runs `signoff run` on every configuration in `signoff/`. The core's configuration needs the GDS from `make layout` first, which needs Magic and gdstk.
+`.ci/run` installs the Python packages, builds the logic, runs the tests, draws and extracts the core, and runs `signoff run` on every configuration in `signoff/`. The runs outside CI (`make crossings`, `make overrange`, `make second-conversion`, `make vdump-offset` and `make noise-check`) use sweeps/sweeps.toml and also need the extraction.
 
 ## Layout of the repository
 
 | folder | contents |
 |---|---|
 | circuits/ | one SPICE subcircuit a block |
-| layout/ | the drawing script of tutis_core and its plot |
+| layout/ | the drawing script of tutis_core, its plot, and the finger merge of its extraction |
 | rtl/ | sequencer, counter and their top, tutis_logic |
 | benches/ | ngspice testbenches and the Python measurements that read their waveforms |
 | model/ | Python model of errors and noise |
 | design/ | gm/ID table generator and the sizing scripts |
 | tests/ | pytest tests, the Icarus testbenches in tests/logic/, planted faults in tests/faults/ |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
-| doc/ | design review table and the record of design failures |
+| sweeps/ | the configuration of the runs kept outside CI |
+| doc/ | design review table, record of design failures, the model, the crossings and the noise check |
