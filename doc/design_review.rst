@@ -30,8 +30,9 @@ and stands in ``signoff/pending``.
        cycle moves 21.4 fC at Vtap = 0.4 V.
      - serious
      - Vtap is 0.45 V, giving 24.1 fC a cycle at ss_hot.
-     - model bench at 4 pF with worst offsets (*not yet run*), transistor
-       conversion at 4 pF at ss_hot (*not yet run*)
+     - model bench at 4 pF with worst offsets (*not yet run*); ``make
+       overrange``, 4 pF at ss_hot on the extracted core, 0.089% FS with ovr
+       low
    * - R3
      - Coarse stopping two edges after the registered flip leaves 48 to 64
        fine units, which fills the dwell.
@@ -62,15 +63,16 @@ and stands in ``signoff/pending``.
      - Amplifier offset budgeted at 1.5 mV, comparator at 3 mV, both carried
        in the model.
      - ``mismatch`` bench, 12 samples at tt, with the tap, comparator and
-       fine-path terms (row ``error_mismatch``); conversion at 2 pF with vdump
-       moved 3 mV in both directions (*not yet run*)
+       fine-path terms (row ``error_mismatch``); ``make vdump-offset``, 2 pF
+       at tt with vdump moved 3 mV both ways, against the model's exchange
+       term
    * - R7
      - At the low capacitor corner 8.8 pF drawn is 7.8 pF, so 4.4 pF swings
        the output 0.51 V.
      - moderate
      - The feedback capacitor is drawn as 9.9 pF.
-     - integrator transient at 4.4 pF, 1.62 V, cap low, -40 and 125 C (*not
-       yet run*)
+     - ``swing`` bench in ``make crossings``, 4.4 pF at 1.62 V with cap low,
+       -40 and 125 C, 0.452 V of swing (doc/crossings.md)
    * - R8
      - A clocked latch draws about 1 uA in power-down, the comparator's whole
        share of a budget summing to exactly 5 uA.
@@ -85,7 +87,7 @@ and stands in ``signoff/pending``.
      - The sequencer waits 70 cycles. The start-up bench prints the time to
        99.9%.
      - ``convert`` bench from power-down at every corner, ``startup`` bench;
-       a second conversion at ss_cold is *not yet run*
+       ``make second-conversion`` at ss_cold, both codes 1099.5
    * - R10
      - The counter total is twice the ideal code, so a measurement written to
        the formula reads 100% error.

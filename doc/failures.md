@@ -97,7 +97,7 @@ Run by hand at ss_hot, the model testbench's deck stopped on a fatal BSIM4 param
 At ff, 1.62 V, -40 C with high resistors and capacitors, a crossing that no sign-off corner covers, the slew testbench gave 4.71 V/us against the 5 V/us row, because the bias current follows the poly resistor and the Miller capacitor the MIM corner. Raising the folding sinks to 10.5 times their diode (105 uA) gave 4.67 V/us there and 5.00 V/us at ss_cold, so the first stage does not set the limit, and the change was dropped. Cutting each Miller capacitor from 47.5 to 45.5 um square (8.4 pF in all) gave 5.17 V/us at that crossing and 5.58 V/us at ss_cold, so the slew rate follows the Miller capacitance. The gain testbench then gives 12.04 MHz at ss_cold and 19.4 MHz at ff_hot, and the reset loop's phase margin is 66.5 deg at ff_hot in the stability testbench (schematic).
 
 ## Extracted conversion twice as slow as the schematic
-Magic writes one transistor for each gate stripe, so the drawn core has 354 transistors where the schematic has 89. One conversion at tt on Magic's netlist took 7 min 51 s on one thread against 3 min 15 s on the schematic, which put the three-conversion linearity testbench near 24 minutes. layout/merge_fingers.py writes the extracted netlist back with parallel fingers as one multi-finger device and keeps every wiring capacitor. The same conversion then takes 4 min 44 s and gives the same code (error 0.035862% FS against 0.035861% FS), and the linearity testbench takes 13 min 56 s.
+Magic writes one transistor for each gate stripe, so the drawn core's netlist has 354 transistors where the schematic draws 89 devices with several fingers. One conversion at tt on Magic's netlist took 7 min 51 s on one thread against 3 min 15 s on the schematic, which put the three-conversion linearity testbench near 24 minutes. layout/merge_fingers.py writes the extracted netlist back with parallel fingers as one multi-finger device and keeps every wiring capacitor. The same conversion then takes 4 min 44 s and gives the same code (error 0.035862% FS against 0.035861% FS), and the linearity testbench takes 13 min 56 s.
 
 ## Mismatch sample stalled in its transient
 One of the 12 samples of the mismatch testbench stopped with a time step too small at 101 ns, in the transient that measures a fine path's charge exchange. The integrator copy in the same deck was still in its integrating configuration, held only by a 1 GH inductor. It is now put back in reset before the transient, and all 12 samples run.
