@@ -8,6 +8,8 @@ from pathlib import Path
 
 import numpy as np
 
+import spice
+
 CASES = ["int_0p5", "int_4p4", "rst_0p5", "rst_4p4"]
 
 
@@ -16,32 +18,8 @@ def read_nodes(path, nodes=2):
 
     The file holds frequency, then re and im of each node.
     """
-    path = Path(path)
-    if not path.is_file():
-        raise FileNotFoundError(f"{path} is missing")
-    rows = []
-    for number, line in enumerate(path.read_text().splitlines(), 1):
-        fields = line.split()
-        if not fields:
-            continue
-        try:
-            values = [float(x) for x in fields]
-        except ValueError:
-            if number == 1:
-                continue
-            raise ValueError(f"{path}:{number}: not a number: {line.strip()}")
-        if len(values) != 1 + 2 * nodes:
-            raise ValueError(f"{path}:{number}: expected {1 + 2 * nodes} columns, got {len(values)}")
-        rows.append(values)
-    if len(rows) < 10:
-        raise ValueError(f"{path}: only {len(rows)} rows")
-    data = np.array(rows)
-    if not np.all(np.isfinite(data)):
-        raise ValueError(f"{path}: values that are not finite")
-    freq = data[:, 0]
-    if freq[0] <= 0 or np.any(np.diff(freq) <= 0):
-        raise ValueError(f"{path}: frequency is not positive and increasing")
-    return (freq,) + tuple(data[:, 1 + 2 * k] + 1j * data[:, 2 + 2 * k] for k in range(nodes))
+    data = spice.read_columns(path, 2 * nodes)
+    return (data[:, 0],) + tuple(data[:, 1 + 2 * k] + 1j * data[:, 2 + 2 * k] for k in range(nodes))
 
 
 def read_loop(path):
