@@ -8,17 +8,17 @@ The noise figure is an estimate from `.noise`. ngspice has no periodic noise ana
 
 | deck | block and state | figures |
 |---|---|---|
-| `benches/model.sp` | tutis_chargegen, summing node held at vcm, one path steered at a time | Rc and Rf of each tap with its switch |
+| `benches/model.sp` | tutis_core with the amplifier off, summing node held at vcm, one path steered at a time | Rc and Rf of each tap with its switch |
 | | tutis_core integrating, Cx 2 pF, paths at vdump | gain from vcm to out at 5 kHz (1 + Csum/Cf), loop lag from the phase at 200 kHz, output and input-referred noise |
 | | tutis_comparator, latch held in reset | preamplifier gain, lag from the phase at 1 MHz, noise at the latch inputs |
-| | tutis_feedback, out driven, sum held | Cf |
+| | tutis_core with the amplifier off, out driven, sum held | Cf with the wiring between sum and out |
 | `benches/model_reset.sp` | tutis_core in reset, Cx 2 pF | noise of (1 + Csum/Cf) v_sum - v_out |
 | `benches/mismatch_dc.sp` | tutis_core in reset, then integrating | summing-node offset Vos, loop gain and lag, Cf |
-| | tutis_chargegen as above | the four path resistances |
-| | two tutis_fine_path with their steering switches | charge that one 100 ns connection takes from a summing node 50 mV above vdump |
+| | tutis_core as above | the four path resistances |
+| | two tutis_core copies with one fine path steered for 100 ns | charge that the connection takes from a summing node 50 mV above vdump |
 | `benches/mismatch_cmp.sp` | tutis_comparator, clock running | input offset by a 16-step bisection over +-8 mV, one transient of two decisions a step |
 
-Every tutis_core and tutis_comparator copy has its own tutis_bias. Bias noise therefore reaches the spectra, while the references are noiseless bench sources.
+tutis_core is the drawn core's extraction wherever signoff/tutis.toml gives it, so Cf, the paths and the connection charge are the drawn ones. Every tutis_core and tutis_comparator copy has its own tutis_bias. Bias noise therefore reaches the spectra, while the references are noiseless bench sources.
 
 ## Noise estimate
 
@@ -49,25 +49,26 @@ The half's result is the mean of the running count over the last 12 dwell cycles
 
 ## Noise results
 
-Schematic blocks, model figures, from the `model` bench at each corner.
+Model figures from the `model` bench at each corner in the last `.ci/run`, with the extracted core and schematic comparator and bias.
 
 | figure | tt | ss_hot | ss_cold | ff_hot |
 |---|---|---|---|---|
-| noise, fF rms (row `noise`, at most 2) | 1.32 | 1.41 | 1.16 | 1.59 |
-| reset release | 0.90 | 0.90 | 0.68 | 1.16 |
-| flicker | 0.44 | 0.45 | 0.41 | 0.44 |
-| decisions | 0.75 | 0.85 | 0.64 | 0.87 |
-| comparator | 0.17 | 0.21 | 0.16 | 0.20 |
+| noise, fF rms (row `noise`, at most 2) | 0.65 | 0.71 | 0.72 | 0.77 |
+| reset release | 0.29 | 0.31 | 0.25 | 0.37 |
+| flicker | 0.12 | 0.13 | 0.12 | 0.11 |
+| decisions | 0.35 | 0.35 | 0.33 | 0.44 |
+| comparator | 0.24 | 0.26 | 0.24 | 0.27 |
 | resistor currents | 0.15 | 0.17 | 0.13 | 0.17 |
 | quantisation | 0.35 | 0.42 | 0.51 | 0.39 |
-| noise with the midpoint estimator | 1.55 | 1.59 | 1.41 | 1.81 |
-| amplifier input-referred white floor, nV/rtHz | 28.0 | 33.1 | 24.3 | 32.2 |
-| Cf, pF | 9.90 | 11.11 | 11.11 | 8.75 |
-| Csum, pF | 22.2 | 22.2 | 22.2 | 22.1 |
-| loop lag, ns | 36.8 | 41.7 | 40.6 | 36.7 |
-| averaging gain | 2.54 | 2.59 | 2.38 | 2.68 |
+| noise with the midpoint estimator | 0.80 | 0.91 | 0.86 | 0.98 |
+| reset resistor's kT Cf, inside the reset term | 0.16 | 0.20 | 0.15 | 0.18 |
+| amplifier input-referred white floor, nV/rtHz | 8.97 | 10.9 | 8.35 | 10.8 |
+| Cf, pF | 10.35 | 11.56 | 11.56 | 9.20 |
+| Csum, pF | 22.1 | 22.1 | 22.1 | 22.1 |
+| loop lag and preamplifier lag, ns | 33.3, 17.7 | 37.6, 22.4 | 40.7, 24.0 | 29.9, 12.4 |
+| averaging gain | 1.83 | 2.15 | 1.64 | 2.05 |
 
-The stretch row of 1 fF is missed at every corner. The reset and decision terms scale with the amplifier's input noise, which sets most of the total. The estimate was checked once against 24 whole conversions at tt with a seeded source five times the amplifier's input noise, whose half results spread 1.12 times as much as the model predicts for that source (doc/noise_check.md).
+The stretch row of 1 fF is met at every corner. Cf includes the 0.45 pF that Magic reports between the plates of the feedback units (README, Drawn core). With the amplifier's input noise at 9 to 11 nV/rtHz, quantisation and the decisions now set most of the total. The estimate was checked against whole conversions at tt with a seeded source at the amplifier input (doc/noise_check.md).
 
 ## Error terms
 
@@ -82,24 +83,25 @@ All terms are in codes at 2 pF. One code is Vtap Tclk / (16 Rc), 1.76 fC or 1.95
 | finite gain-bandwidth | `bandwidth_error` | ideal / (2 pi GBW Rc Cf) |
 | residue left by the estimator | `dwell.simulate` | code less charge, both halves simulated |
 
-The summing node at vcm + Vos makes the first half's path from vtn carry (Vtap + Vos)/R and the second half's from vtp (Vtap - Vos)/R. The first order cancels in the mean of the halves, which leaves a^2. The comparator threshold needs Cf (Vos - Vcmp) less charge in one half and as much more in the other, so it cancels except where the two halves remove it with unequal unit charges. Each connection of a fine path moves its end from vdump to the summing node and takes C_x (Vos - Vdump) with it, C_x being the measured charge of one 100 ns connection per volt (72 to 76 fF). Equal numbers of connections cancel, so dN is the first half's count less the second's, from the behavioural model with the sample's threshold in each half. The fine residue r of each half, 32 to 48 fine units, is weighed with the fine path's unit where the code assumes a sixteenth of the coarse one.
+The summing node at vcm + Vos makes the first half's path from vtn carry (Vtap + Vos)/R and the second half's from vtp (Vtap - Vos)/R. The first order cancels in the mean of the halves, which leaves a^2. The comparator threshold needs Cf (Vos - Vcmp) less charge in one half and as much more in the other, so it cancels except where the two halves remove it with unequal unit charges. Each connection of a fine path moves its end from vdump to the summing node and takes C_x (Vos - Vdump) with it, C_x being the measured charge of one 100 ns connection per volt. Equal numbers of connections cancel, so dN is the first half's count less the second's, from the behavioural model with the sample's threshold in each half. The fine residue r of each half, 32 to 48 fine units, is weighed with the fine path's unit where the code assumes a sixteenth of the coarse one.
 
 The mismatch bench evaluates the residue-dependent terms (dN, r and the estimator's residue) at their worst over 64 charges across one coarse unit at 2 pF, and stacks every term with the same sign, because their relative signs are not known. Finite gain over the swing, charge injection and leakage are not in the model yet.
 
 ## Mismatch results
 
-Schematic blocks, model figures, from the `mismatch` bench, 12 fixed-seed samples at tt (row `error_mismatch`, at most 0.2% FS).
+Model figures from the `mismatch` bench, 12 fixed-seed samples at tt in the last `.ci/run` (row `error_mismatch`, at most 0.2% FS), with the extracted core and schematic comparator and bias.
 
 | figure | range over the 12 samples | sigma |
 |---|---|---|
-| conversion error at 2 pF, % FS | 0.048 to 0.066 | 0.006 |
-| conversion error at 2 pF, codes | 0.99 to 1.36 | 0.12 |
-| amplifier offset at the summing node, mV | -1.03 to 1.21 | 0.67 |
-| comparator offset, mV | -4.84 to 3.75 | 2.7 |
-| coarse to fine ratio error, % | 0.17 to 0.32 | 0.04 |
-| connection charge C_x, fF | 72.2 to 75.8 | 1.1 |
-| difference of connections between halves | -8 to 8 | |
-| finite gain-bandwidth term, codes | 0.70 to 0.77 | |
-| estimator residue, codes | -0.38 to 0.44 | |
+| conversion error at 2 pF, % FS | 0.048 to 0.086 | 0.010 |
+| conversion error at 2 pF, codes | 0.99 to 1.76 | 0.21 |
+| amplifier offset at the summing node, mV | -2.03 to 1.20 | 0.84 |
+| comparator offset, mV | -4.84 to 3.75 | 2.6 |
+| coarse to fine ratio error, % | 0.05 to 0.27 | 0.07 |
+| connection charge C_x, fF | 164 to 174 | 3.3 |
+| difference of connections between halves | -10 to 8 | |
+| finite gain-bandwidth term, codes | 0.62 to 0.67 | |
+| estimator residue, codes | -0.44 to 0.40 | |
+| fine paths' capacitance term, codes | -0.50 to 0.42 | |
 
-The finite gain-bandwidth term dominates and agrees in size and sign with the `convert` bench, which reads 0.7 code high at tt. The comparator offset is about three times its budget of 3 mV at 3 sigma, and the amplifier offset about one and a third times its 1.5 mV, but both leave less than 0.15 code once the halves are combined.
+The finite gain-bandwidth term dominates and agrees in size and sign with the `convert` bench, which reads 0.74 code high at tt. The drawn fine path takes about 170 fF a volt from the summing node at each connection, more than twice the schematic's 74 fF, because of its wiring across the resistor array. The comparator offset is about three times its budget of 3 mV at 3 sigma, and the amplifier offset about 1.7 times its 1.5 mV, but both leave less than 0.1 code through the taps and the threshold once the halves are combined.
