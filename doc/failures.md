@@ -60,7 +60,7 @@ When the pair was made 1.5 um long for flicker, the noise at 100 kHz rose from 9
 With 22 uA in each folding branch the integrator output moved 0.4 V of a 0.8 V step at 4.9 V/us at tt and 3.4 V/us at ss_cold, in the slew testbench. The tail current is larger than a sink's, so while slewing the steered pair device runs into triode as its folding node rises and the other half keeps the excess, and only twice the branch current reaches the Miller capacitor. The sinks now carry ten times the bias diode's current (40 uA a branch at tt), and the floating class-AB pair, the top mirror and both cascodes were widened for it. The testbench gives 5.10 V/us at ss_cold and 7.24 V/us at tt.
 
 ## Gain-bandwidth spread wider than its window
-The gain testbench gives 11.05 MHz at ss_cold and 17.79 MHz at ff_hot, against a plan of 12 to 16 MHz. The bias block makes a current that follows the poly resistor, a weak-inversion pair turns it into a transconductance that follows it too (733 to 980 uS), and the Miller capacitor follows the MIM corner in the same direction, so the ratio is 1.61 where the window allows 1.33. The capacitor was set so that the two ends miss by about the same factor. The phase margin stays above 66 deg at every corner.
+The gain testbench gives 11.05 MHz at ss_cold and 17.79 MHz at ff_hot, against a plan of 12 to 16 MHz. The bias block makes a current that follows the poly resistor, a weak-inversion pair turns it into a transconductance that follows it too (733 to 980 uS), and the Miller capacitor follows the MIM corner in the same direction, so the ratio is 1.61 where the window allows 1.33. The capacitor was first set so that the two ends missed by about the same factor, and was then cut by 8% for the slew rate at the fast cold crossing (below), which gives 12.04 MHz at ss_cold and 19.4 MHz at ff_hot. A narrower spread needs a bias whose transconductance tracks the Miller capacitor, which this bias block does not make. The phase margin stays above 66 deg at every corner, and the model's noise, which the upper bound was to hold, is at most 0.77 fF at ff_hot.
 
 ## Top of the amplifier in triode at ff_hot
 At ff_hot the output PMOS needs only 0.35 V of gate drive, and the top mirror and its cascode, which carry 60 uA there, cannot both saturate under it, and the folding cascodes also leave saturation. The open-loop gain at ff_hot is 74.0 dB in the gain testbench (65.1 dB before the resizing), which no row holds. Making the output PMOS narrower raised its gate drive but made the stability testbench's ac solution unusable (next entry), so it was kept at 85 um.
