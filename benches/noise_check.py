@@ -21,7 +21,7 @@ from model import conversion, dwell, noise  # noqa: E402
 
 SEEDS = (1, 2)
 CONVERSIONS = 12
-SCALE = 5.0
+SCALE = 15.0  # the spread of a half must stand well above one fine unit
 STEP = 10e-9
 TOLERANCE = 0.3
 T_ENABLE = 1e-6

@@ -84,7 +84,7 @@ The last `.ci/run` took 886 s on this 8-core machine, core and converter togethe
 | second conversion at ss_cold after enable | 1099.5 and 1099.5 | extracted core | `make second-conversion` |
 | vdump 3 mV from vcm at tt | 1027 at -3 mV, 1026.5 at +3 mV, 1026.5 with none | extracted core | `make vdump-offset` |
 | conversions at ff, 1.62 V, 125 C and ss, 1.62 V, 125 C, resistors and capacitors low | 0.047 and 0.061% FS | extracted core | signoff sim of sweeps/sweeps.toml, convert |
-| seeded noise check of the model | doc/noise_check.md | schematic and model | `make noise-check` |
+| seeded noise check of the model | half results spread 3.48 fine units against 3.08 predicted, ratio 1.13 within 30% (doc/noise_check.md) | schematic and model | `make noise-check` |
 
 For the vdump run the model's dwell gives both halves the same seven connections of a fine path at 2 pF, so it predicts no shift from vdump, and the transistor codes move by one output step (0.5 code) at -3 mV.
 
