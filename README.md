@@ -138,7 +138,7 @@ Run the tests (measurement code, logic testbench and reset test):
 
     make test
 
-`.ci/run` installs the Python packages, builds the logic, runs the tests, draws and extracts the core, and runs `signoff run` on every configuration in `signoff/`. The runs outside CI (`make crossings`, `make overrange`, `make second-conversion`, `make vdump-offset` and `make noise-check`) use sweeps/sweeps.toml and also need the extraction.
+`.ci/run` installs the Python packages, builds the logic, runs the tests, draws and extracts the core, and runs `signoff run` on every configuration in `signoff/`. The runs outside CI (`make crossings`, `make overrange`, `make second-conversion` and `make vdump-offset`) use sweeps/sweeps.toml, and `make noise-check` the model bench of signoff/tutis.toml. All of them need the extraction.
 
 ## Layout of the repository
 
