@@ -83,9 +83,9 @@ vdump-offset: rtl
 
 # the seeded noise check of the model, two runs of 12 conversions in parallel, about an hour
 noise-check: rtl
-	@# the sim exits non-zero while the model's error row is pending, so the spectra it wrote are checked instead
+	@# the sim exits non-zero while the model's error row is pending, so the bench's own figures are checked instead
 	$(SIGNOFF) sim --out $(BUILD)/noise_check/model $(CONFIG) model --corner tt \
-		|| test -s $(BUILD)/noise_check/model/spec/model/tt/model_noise_reset.txt
+		|| grep -q '^noise_ff = ' $(BUILD)/noise_check/model/spec/model/tt/command.log
 	$(PYTHON) benches/noise_check.py $(BUILD)/noise_check
 
 tables:

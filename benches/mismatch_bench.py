@@ -137,8 +137,7 @@ def main():
         "residue_units": float(max(sweep["residue"])),
     }
     lines.update({f"error_{name}_codes": value for name, value in terms.items()})
-    for name, value in lines.items():
-        print(f"{name} = {value:.6g}")
+    spice.print_figures(lines)
 
 
 if __name__ == "__main__":

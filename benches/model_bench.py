@@ -192,8 +192,7 @@ def main():
     })
     lines.update(details)
     lines["noise_midpoint_ff"] = noise.total(midpoint) * 1e15
-    for name, value in lines.items():
-        print(f"{name} = {value:.6g}")
+    spice.print_figures(lines)
 
 
 if __name__ == "__main__":

@@ -63,6 +63,12 @@ def run(deck, folder, limit_s=1200):
     return output
 
 
+def print_figures(figures):
+    """Figures as the name = number lines that signoff reads."""
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
 def figures(output, names):
     """The values printed as 'name = number' for every name asked for."""
     found = {}
