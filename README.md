@@ -73,7 +73,7 @@ The figures below come from one `.ci/run` on a clean clone, which runs `signoff 
 
 The stretch row of 0.05% FS is missed at ss_hot (0.059% FS) and ss_cold (0.054% FS). The stretch noise row of 1 fF is met at every corner. The model's code at 0.5 and 3.5 pF, its agreement with the transistors, and the logic's flow rows are not built yet and stand in `signoff/pending`.
 
-Two `.ci/run`s took 886 s and 911 s on this 8-core machine, core and converter together. One conversion of the extracted core takes 4 min 14 s to 5 min on one thread, and the linearity run, the longest, 13 min 56 s. The convert bench's budget of 4 minutes is therefore missed and stays in `signoff/pending`.
+Three `.ci/run`s took 881 to 911 s on this 8-core machine, core and converter together. One conversion of the extracted core takes 4 min 14 s to 5 min on one thread, and the linearity run, the longest, 13 min 56 s. The convert bench's budget of 4 minutes is therefore missed and stays in `signoff/pending`.
 
 ### Runs outside CI
 
