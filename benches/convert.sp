@@ -11,9 +11,12 @@ set num_threads=1
 save i(vsupply) v(en) v(rst) v(valid) v(ovr) v(vtp) v(vtn) v(vcm) i(vtap_p) i(vtap_n)
 + v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7)
 + v(code8) v(code9) v(code10) v(code11) v(code12) v(code13) v(code14) v(code15)
++ v(xtutis.out) v(exc_hi) v(cp) v(cn) v(fp) v(fn) v(cmp)
 tran 10n 58.6u
 wrdata convert.txt i(vsupply) v(en) v(rst) v(valid) v(ovr) v(vtp) v(vtn) v(vcm) i(vtap_p) i(vtap_n)
 + v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7)
 + v(code8) v(code9) v(code10) v(code11) v(code12) v(code13) v(code14) v(code15)
+* integrator output and the control lines, for the datasheet's plot
+wrdata convert_wave.txt v(xtutis.out) v(vcm) v(rst) v(exc_hi) v(cp) v(cn) v(fp) v(fn) v(cmp) v(valid)
 .endc
 .end
