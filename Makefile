@@ -8,7 +8,7 @@ CONFIG   := signoff/tutis.toml
 RTL := rtl/tutis_sequencer.sv rtl/tutis_counter.sv rtl/tutis_logic.sv
 LOGIC_BUILD := $(BUILD)/logic
 
-.PHONY: all rtl logic logic-plain test convert noise-check tables layout layout-plot extracted signoff signoff-core crossings overrange second-conversion vdump-offset clean
+.PHONY: all rtl logic logic-plain test convert noise-check tables layout layout-plot extracted signoff signoff-core crossings overrange second-conversion vdump-offset datasheet clean
 .DELETE_ON_ERROR:
 
 all: rtl
@@ -108,6 +108,11 @@ layout-plot: layout
 
 signoff-core: layout
 	$(SIGNOFF) run signoff/core.toml
+
+# doc/datasheet.md and its plots from the last signoff run, which this target never starts
+datasheet:
+	$(PYTHON) datasheet/plots.py --build $(BUILD) --out doc
+	$(PYTHON) datasheet/generate.py --build $(BUILD) --out doc/datasheet.md
 
 clean:
 	rm -rf $(BUILD)

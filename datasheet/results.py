@@ -1,0 +1,377 @@
+import csv
+import fnmatch
+import json
+import math
+import re
+import sys
+import tomllib
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+import measure  # noqa: E402
+
+# what each bench simulates, by the netlist that its decks or scripts instantiate
+SOURCES = {
+    "convert": "extracted layout",
+    "linearity": "extracted layout",
+    "powerdown": "extracted layout",
+    "core_loop": "extracted layout",
+    "agreement": "model against extracted layout",
+    "model": "model",
+    "mismatch": "model",
+    "logic": "Icarus",
+    "flow": "OpenROAD",
+    "gain": "schematic",
+    "stability": "schematic",
+    "slew": "schematic",
+    "supply": "schematic",
+    "startup": "schematic",
+    "switches": "schematic",
+    "comparator": "schematic",
+}
+
+# signoff names the extracted core in the cells it hands a run, by the project's netlist or by Magic's
+EXTRACTED_MARK = re.compile(r"^\* tutis_core, extracted by (the project|Magic)\s*$", re.MULTILINE)
+
+VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
+SWEEP_HEADER = ["cx_pf", "code", "ideal_code", "error_pct_fs", "noise_ff"]
+WAVE_SIGNALS = ["out", "vcm", "rst", "exc_hi", "cp", "cn", "fp", "fn", "cmp", "valid"]
+
+
+@dataclass
+class Config:
+    name: str
+    path: Path
+    specs: list = field(default_factory=list)
+    benches: list = field(default_factory=list)
+    corners: list = field(default_factory=list)
+
+
+@dataclass
+class Row:
+    config: str
+    name: str
+    about: str
+    limit: str
+    unit: str
+    stretch: bool
+    source: str
+    worst: float | None = None
+    where: str | None = None
+    met: bool | None = None
+    open_reason: str | None = None
+    once: bool = False
+    judged: str = ""
+
+    @property
+    def status(self):
+        if self.met is None:
+            words = "not run"
+        else:
+            words = "met" if self.met else "missed"
+        if self.stretch:
+            words += " (stretch)"
+        if self.open_reason is not None:
+            words += ", open"
+        return words
+
+
+def load_config(path, root):
+    root = Path(root)
+    path = Path(path)
+    config = Config(name=path.stem, path=path)
+    seen = set()
+
+    def merge(file):
+        if file in seen:
+            raise ValueError(f"{file} is included twice")
+        seen.add(file)
+        with open(root / file, "rb") as handle:
+            data = tomllib.load(handle)
+        includes = data.get("include", [])
+        for included in [includes] if isinstance(includes, str) else includes:
+            merge(Path(included))
+        config.specs += data.get("spec", [])
+        config.benches += data.get("bench", [])
+        config.corners += data.get("corner", [])
+        return data
+
+    top = merge(path.relative_to(root) if path.is_absolute() else path)
+    config.name = top.get("name", config.name)
+    for spec in config.specs:
+        if "name" not in spec or "figure" not in spec or "." not in spec["figure"]:
+            raise ValueError(f"{path}: a [[spec]] row without a name or a BENCH.NAME figure")
+        if "min" not in spec and "max" not in spec:
+            raise ValueError(f"{path}: row {spec['name']} has neither min nor max")
+    return config
+
+
+def configurations(root):
+    """Every sign-off configuration, as CI runs them."""
+    root = Path(root)
+    # the whole macro first, then the drawn blocks
+    paths = sorted((p for p in (root / "signoff").glob("*.toml") if not p.name.endswith(".limits.toml")),
+                   key=lambda p: (p.stem != "tutis", p.stem))
+    if not paths:
+        raise ValueError(f"no configuration in {root / 'signoff'}")
+    return [load_config(p.relative_to(root), root) for p in paths]
+
+
+def read_values(path):
+    """Figures of one configuration's last run, row name to a list of (where, value, unit)."""
+    path = Path(path)
+    if not path.is_file():
+        raise FileNotFoundError(f"{path} is missing")
+    with open(path, newline="") as handle:
+        lines = list(csv.reader(handle))
+    if not lines or lines[0] != VALUES_HEADER:
+        raise ValueError(f"{path}: header is not {','.join(VALUES_HEADER)}")
+    values = {}
+    for number, line in enumerate(lines[1:], start=2):
+        if len(line) != len(VALUES_HEADER):
+            raise ValueError(f"{path}, line {number}: {len(line)} fields")
+        row, where, text, unit, _ = line
+        try:
+            value = float(text)
+        except ValueError:
+            raise ValueError(f"{path}, line {number}: value {text!r} is not a number") from None
+        if not math.isfinite(value) or not row or not where:
+            raise ValueError(f"{path}, line {number}: incomplete or not finite")
+        values.setdefault(row, []).append((where, value, unit))
+    return values
+
+
+def read_pending(path):
+    pending = {}
+    for line in Path(path).read_text().splitlines():
+        line = line.strip()
+        if not line or line.startswith("#"):
+            continue
+        key, _, reason = line.partition(" ")
+        pending[key] = reason.strip()
+    return pending
+
+
+def pending_reason(pending, config, row):
+    for key, reason in pending.items():
+        parts = key.split(":")
+        if len(parts) < 2 or parts[1] != "spec" or not fnmatch.fnmatchcase(config, parts[0]):
+            continue
+        if len(parts) == 2 or fnmatch.fnmatchcase(row, parts[2]):
+            return reason
+    return None
+
+
+def margin(spec, value):
+    """Distance inside the nearest bound, negative outside it."""
+    distances = []
+    if "max" in spec:
+        distances.append(spec["max"] - value)
+    if "min" in spec:
+        distances.append(value - spec["min"])
+    return min(distances)
+
+
+def worst(spec, values):
+    """The (where, value) nearest its bound: the largest for a max row, the smallest for a min row."""
+    if not values:
+        raise ValueError(f"row {spec['name']} has no values")
+    return min(((where, value) for where, value, *_ in values), key=lambda item: margin(spec, item[1]))
+
+
+def meets(spec, value):
+    return margin(spec, value) >= 0
+
+
+def limit_text(spec):
+    unit = spec.get("unit", "")
+    gap = "" if unit.startswith("%") or not unit else " "
+    parts = []
+    if "min" in spec:
+        parts.append(f"at least {spec['min']:g}{gap}{unit}")
+    if "max" in spec:
+        parts.append(f"at most {spec['max']:g}{gap}{unit}")
+    return ", ".join(parts)
+
+
+def source(figure):
+    bench = figure.split(".")[0]
+    if bench not in SOURCES:
+        raise ValueError(f"bench {bench} of figure {figure} has no source in the datasheet's table")
+    return SOURCES[bench]
+
+
+def check_extracted(spec_folder, bench, wheres):
+    """Each run of a bench that is listed as extracted must have had the extracted core."""
+    for where in wheres:
+        cells = Path(spec_folder) / bench / where.replace(" ", "_") / "cells.spice"
+        if not cells.is_file():
+            raise FileNotFoundError(f"{cells} is missing, so the netlist of {bench} at {where} is unknown")
+        if not EXTRACTED_MARK.search(cells.read_text()):
+            raise ValueError(f"{cells} does not hold the extracted tutis_core, but {bench} is listed as extracted")
+
+
+def judged(spec, wheres, corners, once):
+    if once:
+        return "once"
+    if "samples" in spec:
+        return f"{len(wheres)} samples"
+    if len(wheres) > 1 and set(wheres) == corners:
+        return "every corner"
+    return ", ".join(wheres)
+
+
+def summarize(config, build, pending):
+    spec_folder = Path(build) / "signoff" / config.name / "spec"
+    values = read_values(spec_folder / "values.csv")
+    names = {spec["name"] for spec in config.specs}
+    unknown = sorted(set(values) - names)
+    if unknown:
+        raise ValueError(f"{spec_folder / 'values.csv'} has rows that {config.path} lacks: {', '.join(unknown)}")
+    once = {bench["name"] for bench in config.benches if "no_corners" in bench}
+    corners = {corner["name"] for corner in config.corners}
+
+    rows = []
+    for spec in config.specs:
+        bench = spec["figure"].split(".")[0]
+        row = Row(config=config.name, name=spec["name"], about=spec.get("about", spec["name"]),
+                  limit=limit_text(spec), unit=spec.get("unit", ""), stretch=bool(spec.get("stretch", False)),
+                  source=source(spec["figure"]), once=bench in once,
+                  open_reason=pending_reason(pending, config.name, spec["name"]))
+        found = values.get(spec["name"], [])
+        for where, _, unit in found:
+            if unit != row.unit:
+                raise ValueError(f"row {row.name} at {where} is in {unit!r}, the configuration says {row.unit!r}")
+        if found:
+            if "extracted layout" in row.source:
+                check_extracted(spec_folder, bench, [where for where, *_ in found])
+            row.where, row.worst = worst(spec, found)
+            row.met = meets(spec, row.worst)
+            row.judged = judged(spec, [where for where, *_ in found], corners, row.once)
+        rows.append(row)
+    return rows
+
+
+def verdict(build, config):
+    path = Path(build) / "signoff" / config.name / "report.json"
+    if not path.is_file():
+        raise FileNotFoundError(f"{path} is missing")
+    return json.loads(path.read_text())["verdict"]
+
+
+def sweep_path(build, corner):
+    return Path(build) / "signoff" / "tutis" / "spec" / "model" / corner / "model_sweep.csv"
+
+
+def read_sweep(path):
+    """The model's sweep over the sensor range at one corner, column name to array."""
+    path = Path(path)
+    if not path.is_file():
+        raise FileNotFoundError(f"{path} is missing")
+    lines = [line for line in path.read_text().splitlines() if line.strip()]
+    if not lines or [name.strip() for name in lines[0].split(",")] != SWEEP_HEADER:
+        raise ValueError(f"{path}: header is not {','.join(SWEEP_HEADER)}")
+    rows = []
+    for number, line in enumerate(lines[1:], start=2):
+        fields = line.split(",")
+        if len(fields) != len(SWEEP_HEADER):
+            raise ValueError(f"{path}, line {number}: {len(fields)} fields")
+        try:
+            rows.append([float(value) for value in fields])
+        except ValueError:
+            raise ValueError(f"{path}, line {number}: a field is not a number") from None
+    table = np.array(rows, dtype=float).reshape(-1, len(SWEEP_HEADER))
+    if table.shape[0] < 2 or not np.all(np.isfinite(table)):
+        raise ValueError(f"{path}: fewer than two rows, or values that are not finite")
+    if np.any(np.diff(table[:, 0]) <= 0):
+        raise ValueError(f"{path}: sensor capacitances do not rise")
+    return {name: table[:, index] for index, name in enumerate(SWEEP_HEADER)}
+
+
+def read_wave(path, vdd):
+    """The first conversion of the convert bench's waveform file, with its window."""
+    path = Path(path)
+    if not path.is_file():
+        raise FileNotFoundError(f"{path} is missing")
+    time, columns = measure.read_table(path, len(WAVE_SIGNALS))
+    wave = dict(zip(WAVE_SIGNALS, columns.T))
+    ends = measure.crossings(time, wave["valid"], vdd / 2)
+    if len(ends) == 0:
+        raise ValueError(f"{path}: no conversion ends in the run")
+    stop = float(ends[0])
+    start = stop - measure.CONVERSION_CYCLES * measure.TCLK
+    if start < time[0]:
+        raise ValueError(f"{path}: the first conversion starts before the record")
+    return time, wave, start, stop
+
+
+def core_area(gds):
+    """Width, height and area of tutis_core's bounding box, in um and um2."""
+    import gdstk
+
+    gds = Path(gds)
+    if not gds.is_file():
+        raise FileNotFoundError(f"{gds} is missing (make layout builds it)")
+    library = gdstk.read_gds(str(gds))
+    cells = [cell for cell in library.top_level() if cell.name == "tutis_core"]
+    if not cells:
+        raise ValueError(f"{gds} has no top cell tutis_core")
+    box = cells[0].bounding_box()
+    if box is None:
+        raise ValueError(f"{gds}: tutis_core is empty")
+    scale = library.unit / 1e-6
+    width = (box[1][0] - box[0][0]) * scale
+    height = (box[1][1] - box[0][1]) * scale
+    return width, height, width * height
+
+
+def readme_section(text, heading):
+    lines = text.splitlines()
+    try:
+        start = lines.index(heading) + 1
+    except ValueError:
+        raise ValueError(f"README.md has no heading {heading!r}") from None
+    end = next((i for i in range(start, len(lines)) if lines[i].startswith("#")), len(lines))
+    return lines[start:end]
+
+
+def read_description(text):
+    """The paragraphs before the first heading after the title, and the block diagram."""
+    lines = text.splitlines()
+    if not lines or not lines[0].startswith("# "):
+        raise ValueError("README.md does not start with its title")
+    body = lines[1:next((i for i in range(1, len(lines)) if lines[i].startswith("#")), len(lines))]
+    fence = [i for i, line in enumerate(body) if line.startswith("```")]
+    if len(fence) < 2:
+        raise ValueError("README.md has no block diagram before its first section")
+    paragraphs = "\n".join(body[:fence[0]]).strip()
+    diagram = "\n".join(body[fence[0] + 1:fence[1]])
+    if not paragraphs or not diagram.strip():
+        raise ValueError("README.md's description or block diagram is empty")
+    return paragraphs, diagram
+
+
+def read_ports(text, subckt_line):
+    """The Ports table of README.md, which must name every port of tutis_analog."""
+    table = [line for line in readme_section(text, "## Ports") if line.startswith("|")]
+    if len(table) < 3:
+        raise ValueError("README.md's Ports section has no table")
+    named = set()
+    for line in table[2:]:
+        cell = line.split("|")[1]
+        named.update(re.sub(r"\[.*?\]", "", name).strip() for name in cell.split(","))
+    ports = subckt_line.split()[2:]
+    missing = [port for port in ports if port not in named]
+    if missing:
+        raise ValueError(f"README.md's Ports table lacks {', '.join(missing)}")
+    return table
+
+
+def analog_ports(spice_text):
+    for line in spice_text.splitlines():
+        if line.lower().startswith(".subckt tutis_analog "):
+            return line
+    raise ValueError("no .subckt tutis_analog line")

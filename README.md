@@ -138,6 +138,10 @@ Run the tests (measurement code, logic testbench and reset test):
 
     make test
 
+Build the datasheet, doc/datasheet.md, and its plots from the last `signoff run` of both configurations. It reads their figures, the model bench's sweep over 0 to 4 pF at each corner, the convert bench's waveforms at tt and the GDS of `make layout`. The target starts no simulation and fails if any of these files is missing, and the generated file must not be edited by hand:
+
+    make datasheet
+
 `.ci/run` installs the Python packages, builds the logic, runs the tests, draws and extracts the core, and runs `signoff run` on every configuration in `signoff/`. The runs outside CI (`make crossings`, `make overrange`, `make second-conversion` and `make vdump-offset`) use sweeps/sweeps.toml, and `make noise-check` the model bench of signoff/tutis.toml. All of them need the extraction.
 
 ## Layout of the repository
