@@ -1,8 +1,6 @@
 #!/usr/bin/env python3
 """Mismatch bench: one fixed-seed sample's offsets and resistances, and the model's error at 2 pF."""
 
-import math
-import os
 import subprocess
 import sys
 from pathlib import Path
@@ -10,116 +8,35 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+import blocks  # noqa: E402
 import spice  # noqa: E402
-from model import conversion, dwell  # noqa: E402
+from model import conversion, converter  # noqa: E402
 
-BENCHES = Path(__file__).resolve().parent
-LOOP_PHASE_FREQUENCY = 200e3
-PREAMP_PHASE_FREQUENCY = 1e6
-CMP_RANGE_MV = 7.9
-DC_FIGURES = ["vos_mv", "loop_gain", "loop_phase", "cf_f", "rcp_ohm", "rcn_ohm", "rfp_ohm", "rfn_ohm", "exchange_f"]
-CMP_FIGURES = ["preamp_phase_rad", "preamp_real", "vcmp_mv", "vcmp_bracket_mv"]
+POINTS = 64
 
 
-def phase_lag(phase, low_frequency_real):
-    """Lag of a response behind its own sign at low frequency, in radians."""
-    if low_frequency_real == 0:
-        raise ValueError("the response has no sign at low frequency")
-    reference = 0.0 if low_frequency_real > 0 else math.pi
-    return (reference - phase + math.pi) % (2 * math.pi) - math.pi
-
-
-def block_figures(dc, cmp):
-    """The sample's parameters in SI units, checked for plausibility."""
-    for name in ["rcp_ohm", "rcn_ohm", "rfp_ohm", "rfn_ohm"]:
-        if not 1e5 < dc[name] < 1e9:
-            raise ValueError(f"{name} {dc[name]:.4g} is not plausible")
-    if not 1e-12 < dc["cf_f"] < 100e-12:
-        raise ValueError(f"Cf {dc['cf_f']:.4g} F is not plausible")
-    if not 1 < dc["loop_gain"] < 20:
-        raise ValueError(f"noise gain {dc['loop_gain']:.4g} is not plausible")
-    if not 1e-15 < dc["exchange_f"] < 1e-12:
-        raise ValueError(f"exchange {dc['exchange_f']:.4g} F is not plausible")
-    if abs(dc["vos_mv"]) > 50:
-        raise ValueError(f"amplifier offset {dc['vos_mv']:.4g} mV: the integrator did not settle in reset")
-    if abs(cmp["vcmp_mv"]) > CMP_RANGE_MV:
-        raise ValueError(f"comparator offset {cmp['vcmp_mv']:.4g} mV is at the end of the bisection's range")
-    if not 0 < cmp["vcmp_bracket_mv"] < 0.01:
-        raise ValueError(f"bisection bracket {cmp['vcmp_bracket_mv']:.4g} mV")
-
-    loop_lag = math.tan(phase_lag(dc["loop_phase"], dc["loop_gain"])) / (2 * math.pi * LOOP_PHASE_FREQUENCY)
-    preamp_lag = math.tan(phase_lag(cmp["preamp_phase_rad"], cmp["preamp_real"])) \
-        / (2 * math.pi * PREAMP_PHASE_FREQUENCY)
-    if not 0 < loop_lag < 1e-6 or not 0 < preamp_lag < 1e-6:
-        raise ValueError(f"lags of {loop_lag:.3g} s and {preamp_lag:.3g} s are not first-order lags")
-    return {
-        "vos": dc["vos_mv"] * 1e-3,
-        "vcmp": cmp["vcmp_mv"] * 1e-3,
-        "cf": dc["cf_f"],
-        "rcp": dc["rcp_ohm"], "rcn": dc["rcn_ohm"], "rfp": dc["rfp_ohm"], "rfn": dc["rfn_ohm"],
-        "rc": (dc["rcp_ohm"] + dc["rcn_ohm"]) / 2,
-        "rf": (dc["rfp_ohm"] + dc["rfn_ohm"]) / 2,
-        "exchange": dc["exchange_f"],
-        "loop_lag": loop_lag,
-        "preamp_lag": preamp_lag,
-        "gbw": dc["loop_gain"] / (2 * math.pi * loop_lag),
-    }
-
-
-def halves(block, points=64, tclk=conversion.TCLK):
-    """Both halves across one coarse unit at 2 pF, with the sample's threshold.
-
-    The threshold charge Cf (Vos - Vcmp) is left on the island in the first
-    half's frame and taken off in the second's, so the two halves see the
-    opposite thresholds in fine units.
-    """
-    unit = conversion.code_charge(block["rc"])
+def sweep(block, points=POINTS):
+    """Error terms at 2 pF in codes over charges spread across one coarse unit."""
     center = conversion.ideal_code(conversion.CX, block["rc"])
-    lag = (block["loop_lag"] + block["preamp_lag"]) / tclk
-    threshold = block["cf"] * (block["vos"] - block["vcmp"]) / unit
     charge = center + np.arange(points) * conversion.COARSE_UNITS / points
-    first = dwell.simulate(charge, lag, threshold=threshold)
-    second = dwell.simulate(charge, lag, threshold=-threshold)
+    first, second = converter.halves(charge, block)
+    terms = converter.error_terms(conversion.CX, block, first, second)
     code = np.round(first["result"] + second["result"]) / 2
-    return {
-        "connections_difference": first["connections"] - second["connections"],
-        "residue": (first["overshoot"] + second["overshoot"]) / 2,
-        "dwell_error": code - charge,
-    }
+    terms["dwell"] = code - charge
+    return terms, first, second
 
 
-def error_terms(block, sweep):
-    """Error terms at 2 pF in codes, each at its worst over the sweep."""
-    rc, cf, vos = block["rc"], block["cf"], block["vos"]
-    difference = sweep["connections_difference"]
-    exchange = [conversion.path_exchange_error(vos, 0.0, block["exchange"], d, rc) for d in difference]
-    ratio = [conversion.ratio_error(rc, block["rf"], r) for r in sweep["residue"]]
-    return {
-        "tap": conversion.tap_offset_error(conversion.CX, rc, vos),
-        "comparator": conversion.comparator_offset_error(vos, block["vcmp"], cf, rc),
-        "exchange": max(exchange, key=abs),
-        "ratio": max(ratio, key=abs),
-        "bandwidth": conversion.bandwidth_error(conversion.CX, rc, cf, block["gbw"]),
-        "dwell": float(max(sweep["dwell_error"], key=abs)),
-    }
+def worst_terms(terms):
+    """Each term at its largest size over the sweep, with its sign."""
+    return {name: float(max(np.atleast_1d(value), key=abs)) for name, value in terms.items()}
 
 
 def main():
-    place = spice.environment()
-    folder = place["folder"]
-    vdd = float(os.environ["SIGNOFF_VDD"])
-
-    deck = spice.write_deck(BENCHES / "mismatch_dc.sp", place["header"], place["netlist"],
-                            folder / "mismatch_dc.sp", {"SUPPLY": f"{vdd:g}"})
-    dc = spice.figures(spice.run(deck, folder), DC_FIGURES)
-    deck = spice.write_deck(BENCHES / "mismatch_cmp.sp", place["header"], place["netlist"],
-                            folder / "mismatch_cmp.sp")
-    cmp = spice.figures(spice.run(deck, folder), CMP_FIGURES)
-
-    block = block_figures(dc, cmp)
-    sweep = halves(block)
-    terms = error_terms(block, sweep)
-    error = conversion.worst_sum(terms)
+    block = blocks.run(spice.environment(), blocks.supply())
+    terms, first, second = sweep(block)
+    worst = worst_terms(terms)
+    error = conversion.worst_sum(worst)
+    ovr, last_coarse = converter.overrange(conversion.FULL_SCALE, block)
 
     lines = {
         "error_pct_fs": conversion.pct_fs(error, block["rc"]),
@@ -133,10 +50,12 @@ def main():
         "ratio_error_pct": 100 * (conversion.COARSE_UNITS * block["rc"] / block["rf"] - 1),
         "exchange_ff": block["exchange"] * 1e15,
         "gbw_mhz": block["gbw"] / 1e6,
-        "connections_difference": float(max(sweep["connections_difference"], key=abs)),
-        "residue_units": float(max(sweep["residue"])),
+        "connections_difference": float(max(first["connections"] - second["connections"], key=abs)),
+        "residue_units": float(max((first["overshoot"] + second["overshoot"]) / 2)),
+        "ovr_4pf": ovr,
+        "last_coarse_4pf": last_coarse,
     }
-    lines.update({f"error_{name}_codes": value for name, value in terms.items()})
+    lines.update({f"error_{name}_codes": value for name, value in worst.items()})
     spice.print_figures(lines)
 
 

@@ -11,8 +11,9 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import blocks  # noqa: E402
 import spice  # noqa: E402
-from model import conversion, dwell, noise  # noqa: E402
+from model import conversion, converter, dwell, noise  # noqa: E402
 
 BENCHES = Path(__file__).resolve().parent
 GAIN_FREQUENCY = 5e3
@@ -20,6 +21,8 @@ LOOP_LAG_FREQUENCY = 200e3
 PREAMP_LAG_FREQUENCY = 1e6
 CF_BAND = (1e3, 100e3)
 RESISTANCES = ["rcp_ohm", "rcn_ohm", "rfp_ohm", "rfn_ohm"]
+ERROR_POINTS = (0.5e-12, 3.5e-12)
+SWEEP_POINTS = [0.25e-12 * step for step in range(17)]
 
 
 def interpolate(freq, values, at):
@@ -94,11 +97,11 @@ def parameters(freq, loop, preamp, current, printed):
     return figures
 
 
-def estimate(freq, spectra, block, temperature, estimator="mean", tclk=conversion.TCLK):
-    """Noise terms of one conversion at 2 pF, in farads rms, with the figures behind them."""
+def estimate(freq, spectra, block, temperature, estimator="mean", tclk=conversion.TCLK, cx=conversion.CX):
+    """Noise terms of one conversion, in farads rms, with the figures behind them."""
     cf, csum, rc = block["cf"], block["csum"], block["rc"]
     unit = conversion.code_charge(rc)
-    center = conversion.ideal_code(conversion.CX, rc)
+    center = conversion.ideal_code(cx, rc)
     lag_cycles = (block["loop_lag"] + block["preamp_lag"]) / tclk
 
     output, amp_input = spectra["integrating"][:, 0], spectra["integrating"][:, 1]
@@ -157,13 +160,28 @@ def estimate(freq, spectra, block, temperature, estimator="mean", tclk=conversio
     return terms, details
 
 
+def code_error(block, cx):
+    """The model's code at cx, its error in % FS and its terms in codes."""
+    code, terms = converter.convert(cx, block)
+    ideal = conversion.ideal_code(cx, block["rc"])
+    return code, conversion.pct_fs(code - ideal, block["rc"]), terms
+
+
+def write_sweep(path, rows):
+    """The code and noise over the sensor range, for the datasheet's curves."""
+    lines = ["cx_pf,code,ideal_code,error_pct_fs,noise_ff"]
+    lines += [",".join(f"{value:.6g}" for value in row) for row in rows]
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
 def main():
     place = spice.environment()
     folder = place["folder"]
     vdd = float(os.environ["SIGNOFF_VDD"])
     temperature = float(os.environ["SIGNOFF_TEMP"])
 
-    deck = spice.write_deck(BENCHES / "model.sp", place["header"], place["netlist"], folder / "model.sp",
+    # noise
+    deck = spice.write_deck(BENCHES / "model_ac.sp", place["header"], place["netlist"], folder / "model_ac.sp",
                             {"SUPPLY": f"{vdd:g}"})
     printed = spice.figures(spice.run(deck, folder), RESISTANCES + ["noise_gain"])
     deck = spice.write_deck(BENCHES / "model_reset.sp", place["header"], place["netlist"],
@@ -177,7 +195,31 @@ def main():
     terms, details = estimate(freq, spectra, block, temperature)
     midpoint, _ = estimate(freq, spectra, block, temperature, estimator="midpoint")
 
-    lines = {"noise_ff": noise.total(terms) * 1e15}
+    # code
+    converting = blocks.run(place, vdd)
+    errors = {cx: code_error(converting, cx) for cx in ERROR_POINTS}
+    _, error_2pf, terms_2pf = code_error(converting, conversion.CX)
+    ovr, last_coarse = converter.overrange(conversion.FULL_SCALE, converting)
+    rows = []
+    for cx in SWEEP_POINTS:
+        code, error, _ = code_error(converting, cx)
+        noise_terms, _ = estimate(freq, spectra, block, temperature, cx=cx)
+        rows.append((cx * 1e12, code, conversion.ideal_code(cx, converting["rc"]), error,
+                     noise.total(noise_terms) * 1e15))
+    write_sweep(folder / "model_sweep.csv", rows)
+
+    lines = {
+        "error_pct_fs": max(error for _, error, _ in errors.values()),
+        "error_0p5_pct_fs": errors[ERROR_POINTS[0]][1],
+        "error_3p5_pct_fs": errors[ERROR_POINTS[1]][1],
+        "code_0p5": errors[ERROR_POINTS[0]][0],
+        "code_3p5": errors[ERROR_POINTS[1]][0],
+        "error_2pf_pct_fs": error_2pf,
+        "ovr_4pf": ovr,
+        "last_coarse_4pf": last_coarse,
+    }
+    lines.update({f"error_{name}_codes": value for name, value in terms_2pf.items()})
+    lines["noise_ff"] = noise.total(terms) * 1e15
     lines.update({f"noise_{name}_ff": value * 1e15 for name, value in terms.items()})
     lines.update({
         "cf_pf": block["cf"] * 1e12,
@@ -189,6 +231,8 @@ def main():
         "preamp_gain": block["preamp_gain"],
         "rc_mohm": block["rc"] / 1e6,
         "rf_mohm": block["rf"] / 1e6,
+        "vos_mv": converting["vos"] * 1e3,
+        "vcmp_mv": converting["vcmp"] * 1e3,
     })
     lines.update(details)
     lines["noise_midpoint_ff"] = noise.total(midpoint) * 1e15

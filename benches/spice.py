@@ -117,5 +117,5 @@ def read_columns(path, count, minimum_rows=10):
     if not np.all(np.isfinite(data)):
         raise ValueError(f"{path}: values that are not finite")
     if data[0, 0] <= 0 or np.any(np.diff(data[:, 0]) <= 0):
-        raise ValueError(f"{path}: frequency is not positive and increasing")
+        raise ValueError(f"{path}: the scale column is not positive and increasing")
     return data

@@ -7,6 +7,8 @@ counts.
 
 import math
 
+import numpy as np
+
 VEXC = 0.9
 VTAP = 0.45
 TCLK = 100e-9
@@ -100,3 +102,44 @@ def bandwidth_error(cx, rc, cf, gbw):
 def worst_sum(terms):
     """Error terms whose relative signs are not known, stacked in the same direction."""
     return sum(abs(value) for value in terms.values())
+
+
+def step_swing(cx, cf, vexc=VEXC):
+    """Output step of the integrator when the excitation moves."""
+    return cx * vexc / cf
+
+
+def excursion_mean(voltage, values, start, stop, points=201):
+    """Mean of a tabulated function of the output voltage over a ramp from start to stop."""
+    voltage = np.asarray(voltage, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if voltage.shape != values.shape or voltage.ndim != 1 or len(voltage) < 2:
+        raise ValueError("voltage and values must be vectors of one length")
+    if np.any(np.diff(voltage) <= 0):
+        raise ValueError("voltage must increase")
+    low, high = min(start, stop), max(start, stop)
+    if low < voltage[0] or high > voltage[-1]:
+        raise ValueError(f"{low:.3f} to {high:.3f} V is outside the table")
+    if high == low:
+        return float(np.interp(low, voltage, values))
+    return float(np.mean(np.interp(np.linspace(low, high, points), voltage, values)))
+
+
+def finite_gain_error(code, first_rise, second_rise, vtap=VTAP):
+    """Coarse charge gained because the summing node follows the output.
+
+    first_rise and second_rise are the summing node's mean rise above its level
+    at the threshold while the output ramps back in each half. A rise in the
+    first half pushes more current into vtn, a fall in the second half draws
+    more from vtp, and both shorten the count.
+    """
+    return -code * (first_rise - second_rise) / (2 * vtap)
+
+
+def unbalanced_charge_error(first, second, rc):
+    """Charge put on the summing node in each half that the halves do not cancel.
+
+    The first half's count removes its sensor charge plus first, and the second
+    half's, negated, removes its sensor charge less second.
+    """
+    return (first - second) / (2 * code_charge(rc))

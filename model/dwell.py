@@ -20,7 +20,7 @@ RESET_END = 10
 HALF_CYCLES = 250
 
 
-def simulate(charge, lag, noise=None, threshold=0.0, steps=20, estimator="mean"):
+def simulate(charge, lag, noise=None, threshold=0.0, steps=20, estimator="mean", strict=True):
     """Runs one half for each entry of charge and returns its figures.
 
     The result of a half is the mean of the running count over the last 12
@@ -31,6 +31,7 @@ def simulate(charge, lag, noise=None, threshold=0.0, steps=20, estimator="mean")
     lag: time constant of the output behind the charge, in cycles.
     noise: decision noise in fine units, one row a trial and one column a cycle.
     threshold: comparator threshold in fine units of charge.
+    strict: a charge beyond the half's range raises, else it is flagged in overrange.
     """
     if estimator not in ESTIMATORS:
         raise ValueError(f"unknown estimator {estimator}")
@@ -64,6 +65,7 @@ def simulate(charge, lag, noise=None, threshold=0.0, steps=20, estimator="mean")
     overshoot = np.zeros(trials)
     previous_fine = np.zeros(trials)
     connections = np.zeros(trials, dtype=int)
+    positive_connections = np.zeros(trials, dtype=int)
     window = np.zeros((trials, WINDOW_CYCLES))
     decision = np.ones(trials)
     overrange = np.zeros(trials, dtype=bool)
@@ -84,7 +86,9 @@ def simulate(charge, lag, noise=None, threshold=0.0, steps=20, estimator="mean")
             overshoot = np.where(ending, -remaining * coarse_dir, overshoot)
             dwell = ending | (dwell & (dwell_index < DWELL_CYCLES))
         fine = np.where(dwell, decision, 0.0)
-        connections += (dwell & (fine != 0) & (fine != previous_fine)).astype(int)
+        connecting = dwell & (fine != 0) & (fine != previous_fine)
+        connections += connecting.astype(int)
+        positive_connections += (connecting & (fine > 0)).astype(int)
         previous_fine = fine
         current = np.where(coarse, COARSE_UNITS * coarse_dir, fine)
         coarse_cycles += coarse.astype(int)
@@ -101,8 +105,8 @@ def simulate(charge, lag, noise=None, threshold=0.0, steps=20, estimator="mean")
         slot = np.clip(dwell_index - (DWELL_CYCLES - WINDOW_CYCLES), 0, WINDOW_CYCLES - 1)
         window[in_window, slot[in_window]] = count[in_window]
 
-    complete = dwell_start >= 0
-    if np.any(overrange) or not np.all(complete) or np.any(dwell_start + DWELL_CYCLES > HALF_CYCLES):
+    overrange |= (dwell_start < 0) | (dwell_start + DWELL_CYCLES > HALF_CYCLES)
+    if strict and np.any(overrange):
         raise ValueError("a charge is beyond the half's range")
     if estimator == "mean":
         result = window.mean(axis=1)
@@ -116,6 +120,8 @@ def simulate(charge, lag, noise=None, threshold=0.0, steps=20, estimator="mean")
         "dwell_start": dwell_start,
         "overshoot": overshoot,
         "connections": connections,
+        "positive_connections": positive_connections,
+        "overrange": overrange,
     }
 
 

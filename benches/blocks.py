@@ -1,0 +1,122 @@
+"""Block simulations behind the model's code: offsets, paths, loop, switches and the swing."""
+
+import math
+import os
+from pathlib import Path
+
+import numpy as np
+
+import spice
+
+BENCHES = Path(__file__).resolve().parent
+LOOP_PHASE_FREQUENCY = 200e3
+PREAMP_PHASE_FREQUENCY = 1e6
+CMP_RANGE_MV = 7.9
+DC_FIGURES = ["vos_mv", "loop_gain", "loop_phase", "cf_f", "rcp_ohm", "rcn_ohm", "rfp_ohm", "rfn_ohm", "exchange_f"]
+CMP_FIGURES = ["preamp_phase_rad", "preamp_real", "vcmp_mv", "vcmp_bracket_mv"]
+SWITCH_FIGURES = ["injection_cp_c", "injection_cn_c", "injection_fp_c", "injection_fn_c", "quiet_c"]
+SWING = (0.15, 1.05)
+
+
+def phase_lag(phase, low_frequency_real):
+    """Lag of a response behind its own sign at low frequency, in radians."""
+    if low_frequency_real == 0:
+        raise ValueError("the response has no sign at low frequency")
+    reference = 0.0 if low_frequency_real > 0 else math.pi
+    return (reference - phase + math.pi) % (2 * math.pi) - math.pi
+
+
+def block_figures(dc, cmp):
+    """Offsets, paths and loop in SI units, checked for plausibility."""
+    for name in ["rcp_ohm", "rcn_ohm", "rfp_ohm", "rfn_ohm"]:
+        if not 1e5 < dc[name] < 1e9:
+            raise ValueError(f"{name} {dc[name]:.4g} is not plausible")
+    if not 1e-12 < dc["cf_f"] < 100e-12:
+        raise ValueError(f"Cf {dc['cf_f']:.4g} F is not plausible")
+    if not 1 < dc["loop_gain"] < 20:
+        raise ValueError(f"noise gain {dc['loop_gain']:.4g} is not plausible")
+    if not 1e-15 < dc["exchange_f"] < 1e-12:
+        raise ValueError(f"exchange {dc['exchange_f']:.4g} F is not plausible")
+    if abs(dc["vos_mv"]) > 50:
+        raise ValueError(f"amplifier offset {dc['vos_mv']:.4g} mV: the integrator did not settle in reset")
+    if abs(cmp["vcmp_mv"]) > CMP_RANGE_MV:
+        raise ValueError(f"comparator offset {cmp['vcmp_mv']:.4g} mV is at the end of the bisection's range")
+    if not 0 < cmp["vcmp_bracket_mv"] < 0.01:
+        raise ValueError(f"bisection bracket {cmp['vcmp_bracket_mv']:.4g} mV")
+
+    loop_lag = math.tan(phase_lag(dc["loop_phase"], dc["loop_gain"])) / (2 * math.pi * LOOP_PHASE_FREQUENCY)
+    preamp_lag = math.tan(phase_lag(cmp["preamp_phase_rad"], cmp["preamp_real"])) \
+        / (2 * math.pi * PREAMP_PHASE_FREQUENCY)
+    if not 0 < loop_lag < 1e-6 or not 0 < preamp_lag < 1e-6:
+        raise ValueError(f"lags of {loop_lag:.3g} s and {preamp_lag:.3g} s are not first-order lags")
+    return {
+        "vos": dc["vos_mv"] * 1e-3,
+        "vcmp": cmp["vcmp_mv"] * 1e-3,
+        "cf": dc["cf_f"],
+        "rcp": dc["rcp_ohm"], "rcn": dc["rcn_ohm"], "rfp": dc["rfp_ohm"], "rfn": dc["rfn_ohm"],
+        "rc": (dc["rcp_ohm"] + dc["rcn_ohm"]) / 2,
+        "rf": (dc["rfp_ohm"] + dc["rfn_ohm"]) / 2,
+        "exchange": dc["exchange_f"],
+        "loop_lag": loop_lag,
+        "preamp_lag": preamp_lag,
+        "gbw": dc["loop_gain"] / (2 * math.pi * loop_lag),
+    }
+
+
+def swing_figures(transfer, leakage, switches):
+    """Summing node and leakage against the output, and each path's charge a connection.
+
+    transfer: rows of output and summing node voltage; leakage: rows of output
+    voltage and current into the summing node.
+    """
+    tables = {}
+    for name, table, bound in [("transfer", transfer, 0.05), ("leakage", leakage, 1e-6)]:
+        table = np.asarray(table, dtype=float)
+        if table.ndim != 2 or table.shape[1] != 2 or len(table) < 8:
+            raise ValueError(f"the {name} table is not two columns of eight rows or more")
+        voltage = table[:, 0]
+        if np.any(np.diff(voltage) <= 0) or voltage[0] > SWING[0] + 1e-3 or voltage[-1] < SWING[1] - 1e-3:
+            raise ValueError(f"the {name} table does not rise across {SWING[0]} to {SWING[1]} V")
+        values = table[:, 1] - (0.6 if name == "transfer" else 0.0)
+        if np.any(np.abs(values) > bound):
+            raise ValueError(f"the {name} table holds values that are not plausible")
+        tables[name] = (voltage, table[:, 1])
+    injection = {}
+    for path in ["cp", "cn", "fp", "fn"]:
+        charge = switches[f"injection_{path}_c"]
+        if abs(charge) > 20e-15:
+            raise ValueError(f"{path} moves {charge:.3g} C a connection, which is not plausible")
+        injection[path] = charge - switches["quiet_c"]
+    if abs(switches["quiet_c"]) > 1e-15:
+        raise ValueError(f"{switches['quiet_c']:.3g} C in the quiet window: the switches had not settled")
+    tables["injection"] = injection
+    return tables
+
+
+def run(place, vdd):
+    """Runs the four block decks at one corner and returns the figures that the code needs."""
+    folder = place["folder"]
+    deck = spice.write_deck(BENCHES / "model_dc.sp", place["header"], place["netlist"],
+                            folder / "model_dc.sp", {"SUPPLY": f"{vdd:g}"})
+    dc = spice.figures(spice.run(deck, folder), DC_FIGURES)
+    deck = spice.write_deck(BENCHES / "model_cmp.sp", place["header"], place["netlist"], folder / "model_cmp.sp")
+    cmp = spice.figures(spice.run(deck, folder), CMP_FIGURES)
+    deck = spice.write_deck(BENCHES / "model_swing.sp", place["header"], place["netlist"], folder / "model_swing.sp")
+    spice.run(deck, folder)
+    deck = spice.write_deck(BENCHES / "model_switch.sp", place["header"], place["netlist"],
+                            folder / "model_switch.sp", {"SUPPLY": f"{vdd:g}"})
+    switches = spice.figures(spice.run(deck, folder), SWITCH_FIGURES)
+
+    block = block_figures(dc, cmp)
+    transfer = spice.read_columns(folder / "model_transfer.txt", 2)[:, 1:3]
+    leakage = spice.read_columns(folder / "model_leakage.txt", 1)
+    block.update(swing_figures(transfer, leakage, switches))
+    return block
+
+
+def supply():
+    """The corner's supply voltage, as signoff sets it."""
+    value = os.environ.get("SIGNOFF_VDD")
+    if not value:
+        raise RuntimeError("SIGNOFF_VDD is not set")
+    return float(value)

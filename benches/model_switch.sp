@@ -1,0 +1,42 @@
+TUTIS model parameters: charge that each path's switches put on the summing node
+
+vdd vdda 0 {vdd}
+
+* dump reference through its pin's source impedance
+vref_dump dump_src 0 0.6
+rref_dump dump_src vdump 10
+vcm vcm 0 0.6
+
+* one connection of each path in turn, taps at vcm so that only the switches move charge
+* edges as the logic's cells give them through 500 ohm
+vsum3 sum3 0 0.6
+vcp3 cp3_src 0 pwl(0 0 20n 0 21n SUPPLY 120n SUPPLY 121n 0)
+vcn3 cn3_src 0 pwl(0 0 220n 0 221n SUPPLY 320n SUPPLY 321n 0)
+vfp3 fp3_src 0 pwl(0 0 420n 0 421n SUPPLY 520n SUPPLY 521n 0)
+vfn3 fn3_src 0 pwl(0 0 620n 0 621n SUPPLY 720n SUPPLY 721n 0)
+rcp3 cp3_src cp3 500
+rcn3 cn3_src cn3 500
+rfp3 fp3_src fp3 500
+rfn3 fn3_src fn3 500
+xc3 vdda 0 vcm vdump vcm vcm sum3 out3 0 cp3 cn3 fp3 fn3 0 nb3 tutis_core
+cl3 out3 0 30f
+
+.control
+set num_threads=1
+
+* charge of each connection, against a quiet window as long
+* the path capacitance takes and returns about 8 fC at the edges, so a step of 0.5 ns
+* left errors of 0.3 fC in the net charge and the step is held to 0.1 ns
+tran 0.1n 1015n 0 0.1n
+meas tran charge_cp integ i(vsum3) from=15n to=215n
+meas tran charge_cn integ i(vsum3) from=215n to=415n
+meas tran charge_fp integ i(vsum3) from=415n to=615n
+meas tran charge_fn integ i(vsum3) from=615n to=815n
+meas tran charge_quiet integ i(vsum3) from=815n to=1015n
+echo "injection_cp_c = $&charge_cp"
+echo "injection_cn_c = $&charge_cn"
+echo "injection_fp_c = $&charge_fp"
+echo "injection_fn_c = $&charge_fn"
+echo "quiet_c = $&charge_quiet"
+.endc
+.end

@@ -1,0 +1,116 @@
+"""The code of one conversion from the blocks' figures, and what moves it from the ideal."""
+
+import numpy as np
+
+from model import conversion, dwell
+
+VCM = 0.6
+SETTLE_CYCLES = dwell.COARSE_START - dwell.STEP_CYCLE
+
+
+def halves(charge, block, tclk=conversion.TCLK):
+    """Both halves at the charges given, in fine units, with the block's threshold.
+
+    The threshold charge Cf (Vos - Vcmp) is left on the island in the first
+    half's frame and taken off in the second's, so the two halves see opposite
+    thresholds in fine units.
+    """
+    unit = conversion.code_charge(block["rc"])
+    lag = (block["loop_lag"] + block["preamp_lag"]) / tclk
+    threshold = block["cf"] * (block["vos"] - block["vcmp"]) / unit
+    first = dwell.simulate(charge, lag, threshold=threshold)
+    second = dwell.simulate(charge, lag, threshold=-threshold)
+    return first, second
+
+
+def injected_charge(block, first, second):
+    """Charge that the switches put on the summing node in each half.
+
+    The first half removes a positive charge, so its coarse current comes from
+    vtn through cn and its positive fine cycles through fn. The second half
+    mirrors it through cp and fp.
+    """
+    injection = block["injection"]
+    first_negative = first["connections"] - first["positive_connections"]
+    second_negative = second["connections"] - second["positive_connections"]
+    first_charge = injection["cn"] + first["positive_connections"] * injection["fn"] \
+        + first_negative * injection["fp"]
+    second_charge = injection["cp"] + second["positive_connections"] * injection["fp"] \
+        + second_negative * injection["fn"]
+    return first_charge, second_charge
+
+
+def leaked_charge(block, swing, coarse_cycles, tclk=conversion.TCLK):
+    """Leakage into the summing node while the output is away from the threshold in each half.
+
+    The output waits at the full step until coarse starts and then ramps back.
+    What flows at the threshold is the same in both halves and cancels.
+    """
+    voltage, current = block["leakage"]
+    rest = float(np.interp(VCM, voltage, current))
+    charges = []
+    for end, cycles in [(VCM - swing, coarse_cycles[0]), (VCM + swing, coarse_cycles[1])]:
+        waiting = float(np.interp(end, voltage, current)) - rest
+        ramp = conversion.excursion_mean(voltage, current, end, VCM) - rest
+        charges.append(tclk * (SETTLE_CYCLES * waiting + cycles * ramp))
+    return charges[0], charges[1]
+
+
+def summing_rise(block, swing):
+    """Mean rise of the summing node over each half's ramp, from its level at the threshold."""
+    voltage, level = block["transfer"]
+    rise = np.asarray(level) - float(np.interp(VCM, voltage, level))
+    return (conversion.excursion_mean(voltage, rise, VCM - swing, VCM),
+            conversion.excursion_mean(voltage, rise, VCM, VCM + swing))
+
+
+def error_terms(cx, block, first, second):
+    """Every term of the code error but the dwell's, in codes, positive when the code reads high."""
+    rc, cf, vos = block["rc"], block["cf"], block["vos"]
+    ideal = conversion.ideal_code(cx, rc)
+    swing = conversion.step_swing(cx, cf)
+    difference = first["connections"] - second["connections"]
+    residue = (first["overshoot"] + second["overshoot"]) / 2
+    first_rise, second_rise = summing_rise(block, swing)
+    first_leak, second_leak = leaked_charge(block, swing, (first["coarse_cycles"], second["coarse_cycles"]))
+    first_injected, second_injected = injected_charge(block, first, second)
+    return {
+        "bandwidth": conversion.bandwidth_error(cx, rc, cf, block["gbw"]),
+        "ratio": conversion.ratio_error(rc, block["rf"], residue),
+        "tap": conversion.tap_offset_error(cx, rc, vos),
+        "comparator": conversion.comparator_offset_error(vos, block["vcmp"], cf, rc),
+        "exchange": conversion.path_exchange_error(vos, 0.0, block["exchange"], difference, rc),
+        "injection": conversion.unbalanced_charge_error(first_injected, second_injected, rc),
+        "leakage": conversion.unbalanced_charge_error(first_leak, second_leak, rc),
+        "finite_gain": conversion.finite_gain_error(ideal, first_rise, second_rise),
+    }
+
+
+def convert(cx, block):
+    """The model's code at one sensor capacitance, and its terms in codes.
+
+    The analog terms shift the charge that both halves balance, and the dwell
+    term is what the halves' estimator and rounding leave of that charge.
+    """
+    ideal = conversion.ideal_code(cx, block["rc"])
+    first, second = halves([ideal], block)
+    terms = {name: float(np.squeeze(value)) for name, value in error_terms(cx, block, first, second).items()}
+    balanced = ideal + sum(terms.values())
+    first, second = halves([balanced], block)
+    code = conversion.output_code(float(first["result"][0]), float(second["result"][0]))
+    terms["dwell"] = code - balanced
+    return code, terms
+
+
+def overrange(cx, block, tclk=conversion.TCLK):
+    """Overrange flag and the last coarse cycle of the slower half at one sensor capacitance."""
+    ideal = conversion.ideal_code(cx, block["rc"])
+    unit = conversion.code_charge(block["rc"])
+    lag = (block["loop_lag"] + block["preamp_lag"]) / tclk
+    threshold = block["cf"] * (block["vos"] - block["vcmp"]) / unit
+    flags, last = [], []
+    for sign in (1, -1):
+        half = dwell.simulate([ideal], lag, threshold=sign * threshold, strict=False)
+        flags.append(bool(half["overrange"][0]))
+        last.append(int(half["dwell_start"][0]) - 1 if half["dwell_start"][0] >= 0 else dwell.COARSE_LIMIT - 1)
+    return int(any(flags)), max(last)

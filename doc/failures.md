@@ -104,3 +104,9 @@ One of the 12 samples of the mismatch testbench stopped with a time step too sma
 
 ## Closed-loop response read as a loop gain
 The core's loop cannot be broken once it is drawn, so its row reads the loop gain from closed-loop responses at the two nets that leave the core. With the signal on vcm, v(sum)/v(vcm) is T/(1+T) only without common-mode gain, and the amplifier's common-mode response turned the loop phase at 100 Hz to -91 to -169 deg in the core_loop testbench. With the signal on the excitation electrode and two sensors, the two copies had the same ratio of output to summing node, so the solve for the feedback and summing-node admittances was singular, and a known-answer test showed it. The two copies now differ in their output load (30 fF and 2 pF), which separates the amplifier's transconductance and output admittance from the feedback network. On the schematic the figure lies 1 to 1.5 deg above the stability testbench's broken loop at every corner.
+
+## Switch charge lost in the time step
+The first model_switch deck measured the net charge of one connection of each path with a 0.5 ns time step and gave -0.47 fC for cp and 0.63 fC for cn at tt (extracted core). The path's capacitance takes about 8 fC from the summing node at the closing edge and returns it at the opening edge, and the integral of those two spikes carried errors of 0.3 fC. With the step held to 0.1 ns the same deck gives -0.92 and 0.79 fC, and tightening reltol to 1e-5 moves them by less than 0.5%, so the step is now 0.1 ns.
+
+## Every dc point in gmin stepping
+Under the initialisation file that signoff writes (which sets ngbehavior=hsa), each point of a dc sweep of the model_swing deck failed its first Newton solve and fell back to gmin stepping, about 1 s a point, so the model testbench ran out of its 5 minutes at tt. Without that setting the same sweep took 7 s for 91 points. The sweeps now step 50 mV (19 points each), the leakage copy runs with its amplifier off, and the testbench takes 2 min 41 s at tt.

@@ -1,6 +1,6 @@
 # Model of errors and noise
 
-The model is the Python package `model/`. Its functions follow the conversion's equations: `model/conversion.py` holds the ideal code and the error terms, `model/noise.py` the noise terms, and `model/dwell.py` a behavioural model of one half (coarse balance and the bang-bang fine dwell). The model takes no parameter from a table. Two command benches, `model` and `mismatch`, simulate the blocks on transistors at the corner or sample that signoff gives them, through `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`, and feed the model with what they measure. Only physical constants, the bench's levels (Vexc 0.9 V, Vtap 0.45 V, 2 pF and 20 pF of cable on each electrode) and the sequencer's timing are typed in.
+The model is the Python package `model/`. Its functions follow the conversion's equations: `model/conversion.py` holds the ideal code and the error terms, `model/converter.py` puts them together into the code of one conversion, `model/noise.py` holds the noise terms, and `model/dwell.py` a behavioural model of one half (coarse balance and the bang-bang fine dwell). The model takes no parameter from a table. Three command benches, `model`, `agreement` and `mismatch`, simulate the blocks on transistors at the corner or sample that signoff gives them, through `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`, and feed the model with what they measure. Only physical constants, the bench's levels (Vexc 0.9 V, Vtap 0.45 V, 2 pF and 20 pF of cable on each electrode) and the sequencer's timing are typed in.
 
 The noise figure is an estimate from `.noise`. ngspice has no periodic noise analysis, and its devices are silent in a transient, so the spectra of the blocks are weighted with the conversion's own sampling as described below.
 
@@ -8,15 +8,18 @@ The noise figure is an estimate from `.noise`. ngspice has no periodic noise ana
 
 | deck | block and state | figures |
 |---|---|---|
-| `benches/model.sp` | tutis_core with the amplifier off, summing node held at vcm, one path steered at a time | Rc and Rf of each tap with its switch |
+| `benches/model_ac.sp` | tutis_core with the amplifier off, summing node held at vcm, one path steered at a time | Rc and Rf of each tap with its switch |
 | | tutis_core integrating, Cx 2 pF, paths at vdump | gain from vcm to out at 5 kHz (1 + Csum/Cf), loop lag from the phase at 200 kHz, output and input-referred noise |
 | | tutis_comparator, latch held in reset | preamplifier gain, lag from the phase at 1 MHz, noise at the latch inputs |
 | | tutis_core with the amplifier off, out driven, sum held | Cf with the wiring between sum and out |
 | `benches/model_reset.sp` | tutis_core in reset, Cx 2 pF | noise of (1 + Csum/Cf) v_sum - v_out |
-| `benches/mismatch_dc.sp` | tutis_core in reset, then integrating | summing-node offset Vos, loop gain and lag, Cf |
+| `benches/model_dc.sp` | tutis_core in reset, then integrating | summing-node offset Vos, loop gain and lag, Cf |
 | | tutis_core as above | the four path resistances |
 | | two tutis_core copies with one fine path steered for 100 ns | charge that the connection takes from a summing node 50 mV above vdump |
-| `benches/mismatch_cmp.sp` | tutis_comparator, clock running | input offset by a 16-step bisection over +-8 mV, one transient of two decisions a step |
+| `benches/model_cmp.sp` | tutis_comparator, clock running | input offset by a 16-step bisection over +-8 mV, one transient of two decisions a step |
+| `benches/model_swing.sp` | tutis_core integrating, the summing node servoed by a bench source so that the output follows a swept level | summing node against the output from 0.15 to 1.05 V |
+| | tutis_core with reset open and the amplifier off, summing node held at vcm, output driven from 0.15 to 1.05 V | current into the summing node against the output |
+| `benches/model_switch.sp` | tutis_core with both taps at vcm, summing node held at vcm, each of cp, cn, fp and fn on for 100 ns in turn | net charge that one connection of each path puts on the summing node, less that of a quiet window as long |
 
 tutis_core is the drawn core's extraction wherever signoff/tutis.toml gives it, so Cf, the paths and the connection charge are the drawn ones. Every tutis_core and tutis_comparator copy has its own tutis_bias. Bias noise therefore reaches the spectra, while the references are noiseless bench sources.
 
@@ -82,10 +85,19 @@ All terms are in codes at 2 pF. One code is Vtap Tclk / (16 Rc), 1.76 fC or 1.95
 | coarse to fine ratio | `ratio_error` | r (16 Rc / Rf - 1) |
 | finite gain-bandwidth | `bandwidth_error` | ideal / (2 pi GBW Rc Cf) |
 | residue left by the estimator | `dwell.simulate` | code less charge, both halves simulated |
+| finite gain over the swing | `finite_gain_error` | -ideal (s1 - s2) / (2 Vtap) |
+| charge injection | `unbalanced_charge_error` | (Q1 - Q2) / (2 q), Q the switches' charge in each half |
+| leakage | `unbalanced_charge_error` | (Q1 - Q2) / (2 q), Q the leakage while the output is away from vcm |
 
 The summing node at vcm + Vos makes the first half's path from vtn carry (Vtap + Vos)/R and the second half's from vtp (Vtap - Vos)/R. The first order cancels in the mean of the halves, which leaves a^2. The comparator threshold needs Cf (Vos - Vcmp) less charge in one half and as much more in the other, so it cancels except where the two halves remove it with unequal unit charges. Each connection of a fine path moves its end from vdump to the summing node and takes C_x (Vos - Vdump) with it, C_x being the measured charge of one 100 ns connection per volt. Equal numbers of connections cancel, so dN is the first half's count less the second's, from the behavioural model with the sample's threshold in each half. The fine residue r of each half, 32 to 48 fine units, is weighed with the fine path's unit where the code assumes a sixteenth of the coarse one.
 
-The mismatch bench evaluates the residue-dependent terms (dN, r and the estimator's residue) at their worst over 64 charges across one coarse unit at 2 pF, and stacks every term with the same sign, because their relative signs are not known. Finite gain over the swing, charge injection and leakage are not in the model yet.
+The summing node follows the output through the amplifier's finite gain. s1 and s2 are its mean rise, from its level with the output at vcm, while the output ramps back from vcm - Cx Vexc / Cf in the first half and from vcm + Cx Vexc / Cf in the second. A rise in the first half pushes more current into vtn, and a fall in the second draws more from vtp, so both halves count short. Each connection of a path puts a net charge on the summing node from its switches' channels and the gates' overlap. The first half removes a positive charge with cn and its positive fine cycles through fn, and the second half uses cp and fp, so Q1 is the charge of one cn connection plus the first half's fn and fp connections, and Q2 likewise. The two coarse switches inject charges of opposite sign, which add in the code. Leakage into the summing node that does not depend on the output cancels between the halves. The part that follows the output is integrated over the three cycles at the full step before coarse starts and over the ramp.
+
+`converter.convert` adds the analog terms to the ideal code, simulates both halves at that charge with their thresholds, and returns the output code with one fractional bit. The estimator's term is what the halves leave of the shifted charge, so the terms add up to the code less the ideal code exactly. `converter.overrange` gives the overrange flag and the last coarse cycle of the slower half.
+
+The `model` bench prints the code and its error at 0.5 and 3.5 pF (row `error_model`, the worse of the two), every term at 2 pF, and the overrange flag and last coarse cycle at 4 pF. It also writes model_sweep.csv in its run folder, with the code, its error and the noise estimate from 0 to 4 pF in steps of 0.25 pF, for the datasheet. The `agreement` bench runs the convert bench's deck with the corner's cells and the model at the same corner, and prints the difference of the two codes at 2 pF in % FS (row `model_agreement`).
+
+The mismatch bench evaluates the same terms with `converter.error_terms` over 64 charges across one coarse unit at 2 pF, takes each at its worst, and stacks them with the same sign, because their relative signs are not known.
 
 ## Mismatch results
 
