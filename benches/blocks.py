@@ -12,9 +12,9 @@ BENCHES = Path(__file__).resolve().parent
 LOOP_PHASE_FREQUENCY = 200e3
 PREAMP_PHASE_FREQUENCY = 1e6
 CMP_RANGE_MV = 7.9
-DC_FIGURES = ["vos_mv", "loop_gain", "loop_phase", "cf_f", "rcp_ohm", "rcn_ohm", "rfp_ohm", "rfn_ohm", "exchange_f"]
+DC_FIGURES = ["vos_mv", "loop_gain", "loop_phase", "cf_f", "rcp_ohm", "rcn_ohm", "rfp_ohm", "rfn_ohm"]
 CMP_FIGURES = ["preamp_phase_rad", "preamp_real", "vcmp_mv", "vcmp_bracket_mv"]
-SWITCH_FIGURES = ["injection_cp_c", "injection_cn_c", "injection_fp_c", "injection_fn_c", "quiet_c"]
+SWITCH_FIGURES = ["injection_cp_c", "injection_cn_c", "injection_fp_c", "injection_fn_c", "quiet_c", "exchange_f"]
 SWING = (0.15, 1.05)
 
 
@@ -107,7 +107,7 @@ def run(place, vdd):
                             folder / "model_switch.sp", {"SUPPLY": f"{vdd:g}"})
     switches = spice.figures(spice.run(deck, folder), SWITCH_FIGURES)
 
-    block = block_figures(dc, cmp)
+    block = block_figures(dict(dc, exchange_f=switches["exchange_f"]), cmp)
     transfer = spice.read_columns(folder / "model_transfer.txt", 2)[:, 1:3]
     leakage = spice.read_columns(folder / "model_leakage.txt", 1)
     block.update(swing_figures(transfer, leakage, switches))

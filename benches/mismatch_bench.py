@@ -21,6 +21,7 @@ def sweep(block, points=POINTS):
     charge = center + np.arange(points) * conversion.COARSE_UNITS / points
     first, second = converter.halves(charge, block)
     terms = converter.error_terms(conversion.CX, block, first, second)
+    terms["injection"] = converter.injection_error(charge, block)
     code = np.round(first["result"] + second["result"]) / 2
     terms["dwell"] = code - charge
     return terms, first, second

@@ -1,4 +1,4 @@
-TUTIS mismatch sample: amplifier offset, loop bandwidth, path resistances and a fine path's exchange
+TUTIS model parameters: amplifier offset, loop bandwidth and path resistances
 
 vdd vdda 0 {vdd}
 ven en_src 0 {vdd}
@@ -43,15 +43,6 @@ vfp5 fp5 0 0
 vfn5 fn5 0 0
 xg5 vdda 0 vcm5 vdump vtp vtn sum5 out5 0 cp5 cn5 fp5 fn5 0 nb5 tutis_core
 
-* one connection of a fine path, to a summing node 50 mV above vdump and to one at vdump
-vctl ctl_src 0 pwl(0 0 100n 0 101n SUPPLY 200n SUPPLY 201n 0)
-rctl ctl_src ctl 500
-vcm6 vcm6 0 0.6
-xc6 vdda 0 vcm6 vdump vtp vtn s6 o6 0 0 0 ctl 0 0 nb6 tutis_core
-vs6 s6 0 0.65
-xc7 vdda 0 vcm6 vdump vtp vtn s7 o7 0 0 0 ctl 0 0 nb7 tutis_core
-vs7 s7 0 0.6
-
 .control
 set num_threads=1
 
@@ -92,13 +83,5 @@ let rfn = (v(sum5) - v(vtn)) / -i(vsum5)
 echo "rfn_ohm = $&rfn"
 alter vfn5 dc=0
 
-* charge that the connection takes from the summing node, with the integrator back in reset
-* because its open loop, held only by the inductor, stalled one sample's time steps
-alter vr1 dc=SUPPLY
-tran 0.5n 300n
-meas tran charge_raised integ i(vs6) from=100n to=250n
-meas tran charge_level integ i(vs7) from=100n to=250n
-let exchange = abs(charge_raised - charge_level) / 0.05
-echo "exchange_f = $&exchange"
 .endc
 .end

@@ -30,9 +30,10 @@ and stands in ``signoff/pending``.
        cycle moves 21.4 fC at Vtap = 0.4 V.
      - serious
      - Vtap is 0.45 V, giving 24.1 fC a cycle at ss_hot.
-     - model bench at 4 pF with worst offsets (*not yet run*); ``make
-       overrange``, 4 pF at ss_hot on the extracted core, 0.089% FS with ovr
-       low
+     - ``model`` bench at every corner, overrange flag and last coarse cycle
+       at 4 pF (``ovr_4pf``, ``last_coarse_4pf``), and the ``mismatch`` bench
+       with each sample's offsets at tt; ``make overrange``, 4 pF at ss_hot on
+       the extracted core, 0.089% FS with ovr low
    * - R3
      - Coarse stopping two edges after the registered flip leaves 48 to 64
        fine units, which fills the dwell.
@@ -101,13 +102,16 @@ and stands in ``signoff/pending``.
      - moderate
      - The reset switch is a T switch whose middle node is held at vcm when
        open.
-     - ``convert`` bench at ff_hot. The model's leakage term is *not yet run*.
+     - ``convert`` bench at ff_hot, and the model's leakage term
+       (``error_leakage_codes`` of the ``model`` bench) from the current into
+       the summing node against the output, at every corner
    * - R12
      - A fault on the model would rerun a whole conversion at every corner.
      - minor
      - Agreement is its own bench, so model faults stay short.
-     - CI time printed by ``.ci/run``; the ``model`` bench takes about 10 s
-       a corner and the ``mismatch`` bench about 30 s a sample
+     - CI time printed by ``.ci/run``. The ``agreement`` bench holds the
+       transistor conversion, and the planted fault ``amp_bias_one_unit``
+       reruns only the ``model`` bench
    * - S1
      - A decision acts half a cycle after it is taken and the integrator lags
        about another half, so the fine loop reacts one cycle late and can end

@@ -8,36 +8,49 @@ VCM = 0.6
 SETTLE_CYCLES = dwell.COARSE_START - dwell.STEP_CYCLE
 
 
-def halves(charge, block, tclk=conversion.TCLK):
+def halves(charge, block, injected=False, tclk=conversion.TCLK):
     """Both halves at the charges given, in fine units, with the block's threshold.
 
     The threshold charge Cf (Vos - Vcmp) is left on the island in the first
     half's frame and taken off in the second's, so the two halves see opposite
-    thresholds in fine units.
+    thresholds in fine units. With injected, each connection of a path also
+    puts its switches' charge on the summing node.
     """
     unit = conversion.code_charge(block["rc"])
     lag = (block["loop_lag"] + block["preamp_lag"]) / tclk
     threshold = block["cf"] * (block["vos"] - block["vcmp"]) / unit
-    first = dwell.simulate(charge, lag, threshold=threshold)
-    second = dwell.simulate(charge, lag, threshold=-threshold)
+    first_kicks, second_kicks = kicks(block) if injected else (None, None)
+    first = dwell.simulate(charge, lag, threshold=threshold, kicks=first_kicks)
+    second = dwell.simulate(charge, lag, threshold=-threshold, kicks=second_kicks)
     return first, second
 
 
-def injected_charge(block, first, second):
-    """Charge that the switches put on the summing node in each half.
+def kicks(block):
+    """The switches' charge of each connection in each half's frame, in fine units.
 
     The first half removes a positive charge, so its coarse current comes from
     vtn through cn and its positive fine cycles through fn. The second half
-    mirrors it through cp and fp.
+    mirrors it through cp and fp, and a charge put on the summing node counts
+    against its own sign there.
     """
-    injection = block["injection"]
-    first_negative = first["connections"] - first["positive_connections"]
-    second_negative = second["connections"] - second["positive_connections"]
-    first_charge = injection["cn"] + first["positive_connections"] * injection["fn"] \
-        + first_negative * injection["fp"]
-    second_charge = injection["cp"] + second["positive_connections"] * injection["fp"] \
-        + second_negative * injection["fn"]
-    return first_charge, second_charge
+    unit = conversion.code_charge(block["rc"])
+    charge = {path: value / unit for path, value in block["injection"].items()}
+    first = {"coarse_positive": charge["cn"], "coarse_negative": charge["cp"],
+             "fine_positive": charge["fn"], "fine_negative": charge["fp"]}
+    second = {"coarse_positive": -charge["cp"], "coarse_negative": -charge["cn"],
+              "fine_positive": -charge["fp"], "fine_negative": -charge["fn"]}
+    return first, second
+
+
+def injection_error(charge, block):
+    """What the switches' charge moves the mean of the halves by, in codes.
+
+    The dwell answers each connection's charge, so the charge is put into the
+    halves' own loop rather than counted from the connections of a clean run.
+    """
+    plain = halves(charge, block)
+    injected = halves(charge, block, injected=True)
+    return (injected[0]["result"] + injected[1]["result"] - plain[0]["result"] - plain[1]["result"]) / 2
 
 
 def leaked_charge(block, swing, coarse_cycles, tclk=conversion.TCLK):
@@ -65,7 +78,7 @@ def summing_rise(block, swing):
 
 
 def error_terms(cx, block, first, second):
-    """Every term of the code error but the dwell's, in codes, positive when the code reads high."""
+    """The code error's terms that act outside the dwell, in codes, positive when the code reads high."""
     rc, cf, vos = block["rc"], block["cf"], block["vos"]
     ideal = conversion.ideal_code(cx, rc)
     swing = conversion.step_swing(cx, cf)
@@ -73,14 +86,12 @@ def error_terms(cx, block, first, second):
     residue = (first["overshoot"] + second["overshoot"]) / 2
     first_rise, second_rise = summing_rise(block, swing)
     first_leak, second_leak = leaked_charge(block, swing, (first["coarse_cycles"], second["coarse_cycles"]))
-    first_injected, second_injected = injected_charge(block, first, second)
     return {
         "bandwidth": conversion.bandwidth_error(cx, rc, cf, block["gbw"]),
         "ratio": conversion.ratio_error(rc, block["rf"], residue),
         "tap": conversion.tap_offset_error(cx, rc, vos),
         "comparator": conversion.comparator_offset_error(vos, block["vcmp"], cf, rc),
         "exchange": conversion.path_exchange_error(vos, 0.0, block["exchange"], difference, rc),
-        "injection": conversion.unbalanced_charge_error(first_injected, second_injected, rc),
         "leakage": conversion.unbalanced_charge_error(first_leak, second_leak, rc),
         "finite_gain": conversion.finite_gain_error(ideal, first_rise, second_rise),
     }
@@ -89,16 +100,18 @@ def error_terms(cx, block, first, second):
 def convert(cx, block):
     """The model's code at one sensor capacitance, and its terms in codes.
 
-    The analog terms shift the charge that both halves balance, and the dwell
-    term is what the halves' estimator and rounding leave of that charge.
+    The terms outside the dwell shift the charge that both halves balance. The
+    injection term is what the switches' charge moves the halves by, and the
+    dwell term what the estimator and rounding leave of the shifted charge.
     """
     ideal = conversion.ideal_code(cx, block["rc"])
     first, second = halves([ideal], block)
     terms = {name: float(np.squeeze(value)) for name, value in error_terms(cx, block, first, second).items()}
     balanced = ideal + sum(terms.values())
-    first, second = halves([balanced], block)
+    first, second = halves([balanced], block, injected=True)
     code = conversion.output_code(float(first["result"][0]), float(second["result"][0]))
-    terms["dwell"] = code - balanced
+    terms["injection"] = float(injection_error([balanced], block)[0])
+    terms["dwell"] = code - balanced - terms["injection"]
     return code, terms
 
 

@@ -18,9 +18,10 @@ ESTIMATORS = ("mean", "midpoint")
 COARSE_UNITS = 16
 RESET_END = 10
 HALF_CYCLES = 250
+KICKS = ("coarse_positive", "coarse_negative", "fine_positive", "fine_negative")
 
 
-def simulate(charge, lag, noise=None, threshold=0.0, steps=20, estimator="mean", strict=True):
+def simulate(charge, lag, noise=None, threshold=0.0, steps=20, estimator="mean", strict=True, kicks=None):
     """Runs one half for each entry of charge and returns its figures.
 
     The result of a half is the mean of the running count over the last 12
@@ -32,6 +33,9 @@ def simulate(charge, lag, noise=None, threshold=0.0, steps=20, estimator="mean",
     noise: decision noise in fine units, one row a trial and one column a cycle.
     threshold: comparator threshold in fine units of charge.
     strict: a charge beyond the half's range raises, else it is flagged in overrange.
+    kicks: charge in fine units that a connection adds to the charge still to
+        remove, by "coarse_positive", "coarse_negative", "fine_positive" and
+        "fine_negative" for the path's direction, landing as the path connects.
     """
     if estimator not in ESTIMATORS:
         raise ValueError(f"unknown estimator {estimator}")
@@ -49,6 +53,9 @@ def simulate(charge, lag, noise=None, threshold=0.0, steps=20, estimator="mean",
     if noise.shape != (trials, HALF_CYCLES):
         raise ValueError(f"noise must be {trials} by {HALF_CYCLES}")
 
+    kicks = dict.fromkeys(KICKS, 0.0) if kicks is None else kicks
+    if set(kicks) != set(KICKS):
+        raise ValueError(f"kicks must name {', '.join(KICKS)}")
     remaining = charge.copy()
     output = np.zeros(trials)
     decay = math.exp(-1 / (steps * lag))
@@ -75,6 +82,7 @@ def simulate(charge, lag, noise=None, threshold=0.0, steps=20, estimator="mean",
         if cycle == COARSE_START:
             coarse[:] = True
             coarse_dir = decision.copy()
+            remaining += np.where(coarse_dir > 0, kicks["coarse_positive"], kicks["coarse_negative"])
         elif cycle > COARSE_START:
             ending = coarse & (flipped | (cycle == COARSE_LIMIT))
             overrange |= ending & ~flipped
@@ -87,6 +95,7 @@ def simulate(charge, lag, noise=None, threshold=0.0, steps=20, estimator="mean",
             dwell = ending | (dwell & (dwell_index < DWELL_CYCLES))
         fine = np.where(dwell, decision, 0.0)
         connecting = dwell & (fine != 0) & (fine != previous_fine)
+        remaining += np.where(connecting, np.where(fine > 0, kicks["fine_positive"], kicks["fine_negative"]), 0.0)
         connections += connecting.astype(int)
         positive_connections += (connecting & (fine > 0)).astype(int)
         previous_fine = fine

@@ -74,22 +74,37 @@ def test_quiet_block_leaves_bandwidth_ratio_and_dwell_only():
     assert code == pytest.approx(ideal + sum(terms.values()))
 
 
+def test_kicks_of_each_half_by_path_and_sign():
+    block = quiet_block(injection={"cp": -0.9e-15, "cn": 0.8e-15, "fp": 0.85e-15, "fn": 0.7e-15})
+    first, second = converter.kicks(block)
+    assert first == pytest.approx({"coarse_positive": 0.8e-15 / UNIT, "coarse_negative": -0.9e-15 / UNIT,
+                                   "fine_positive": 0.7e-15 / UNIT, "fine_negative": 0.85e-15 / UNIT})
+    assert second == pytest.approx({"coarse_positive": 0.9e-15 / UNIT, "coarse_negative": -0.8e-15 / UNIT,
+                                    "fine_positive": -0.85e-15 / UNIT, "fine_negative": -0.7e-15 / UNIT})
+
+
 def test_coarse_injection_unequal_between_halves_reads_high():
-    injection = {"cp": -0.9e-15, "cn": 0.8e-15, "fp": 0.0, "fn": 0.0}
-    terms, _, _ = terms_at(2e-12, quiet_block(injection=injection))
-    assert terms["injection"].item() == pytest.approx(1.7e-15 / (2 * UNIT))
-    swapped = {"cp": 0.8e-15, "cn": -0.9e-15, "fp": 0.0, "fn": 0.0}
-    terms, _, _ = terms_at(2e-12, quiet_block(injection=swapped))
-    assert terms["injection"].item() == pytest.approx(-1.7e-15 / (2 * UNIT))
+    injection = {"cp": -9e-15, "cn": 8e-15, "fp": 0.0, "fn": 0.0}
+    ideal = conversion.ideal_code(2e-12, RC)
+    term = converter.injection_error([ideal], quiet_block(injection=injection))[0]
+    assert term == pytest.approx(17e-15 / (2 * UNIT), abs=0.5)
+    swapped = {"cp": 8e-15, "cn": -9e-15, "fp": 0.0, "fn": 0.0}
+    term = converter.injection_error([ideal], quiet_block(injection=swapped))[0]
+    assert term == pytest.approx(-17e-15 / (2 * UNIT), abs=0.5)
 
 
-def test_fine_injection_follows_the_connections_of_each_direction():
-    injection = {"cp": 0.0, "cn": 0.0, "fp": 0.0, "fn": 1e-15}
-    terms, first, second = terms_at(2e-12, quiet_block(injection=injection))
-    first_fn = first["positive_connections"][0]
-    second_fn = second["connections"][0] - second["positive_connections"][0]
-    assert first_fn > 0 and second_fn > 0
-    assert terms["injection"].item() == pytest.approx((first_fn - second_fn) * 1e-15 / (2 * UNIT))
+def test_equal_fine_injection_cancels_between_halves():
+    injection = {"cp": 0.0, "cn": 0.0, "fp": UNIT / 2, "fn": UNIT / 2}
+    ideal = conversion.ideal_code(2e-12, RC)
+    charges = ideal + np.arange(8) * 2.0
+    assert np.max(np.abs(converter.injection_error(charges, quiet_block(injection=injection)))) <= 1.0
+
+
+def test_injection_term_and_dwell_add_up_to_the_code():
+    block = quiet_block(injection={"cp": -0.9e-15, "cn": 0.8e-15, "fp": 0.8e-15, "fn": 0.85e-15})
+    code, terms = converter.convert(2e-12, block)
+    assert terms["injection"] != 0.0
+    assert code == pytest.approx(conversion.ideal_code(2e-12, RC) + sum(terms.values()))
 
 
 def test_leakage_that_follows_the_output_by_hand():

@@ -255,3 +255,17 @@ def test_half_weight_keeps_the_offset_through_cf():
     assert weight[0] == pytest.approx(CF ** 2, rel=1e-6)
     both = noise.sample_weight(freq, times, 0.0, 250, 22e-12, CF, 100e-9)
     assert both[1] == pytest.approx(weight[1] * np.sin(math.pi * 20e3 * 25e-6) ** 2)
+
+
+def test_coarse_kick_is_a_charge_added_before_coarse():
+    kicks = dict.fromkeys(dwell.KICKS, 0.0)
+    kicks["coarse_positive"] = 7.3
+    kicked = dwell.simulate([500.0], 0.5, kicks=kicks)
+    shifted = dwell.simulate([507.3], 0.5)
+    assert kicked["result"][0] == pytest.approx(shifted["result"][0])
+    assert kicked["coarse_cycles"][0] == shifted["coarse_cycles"][0]
+
+
+def test_kicks_must_name_every_path():
+    with pytest.raises(ValueError):
+        dwell.simulate([500.0], 0.5, kicks={"coarse_positive": 1.0})

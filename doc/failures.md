@@ -100,7 +100,7 @@ At ff, 1.62 V, -40 C with high resistors and capacitors, a crossing that no sign
 Magic writes one transistor for each gate stripe, so the drawn core's netlist has 354 transistors where the schematic draws 89 devices with several fingers. One conversion at tt on Magic's netlist took 7 min 51 s on one thread against 3 min 15 s on the schematic, which put the three-conversion linearity testbench near 24 minutes. layout/merge_fingers.py writes the extracted netlist back with parallel fingers as one multi-finger device and keeps every wiring capacitor. The same conversion then takes 4 min 44 s and gives the same code (error 0.035862% FS against 0.035861% FS), and the linearity testbench takes 13 min 56 s.
 
 ## Mismatch sample stalled in its transient
-One of the 12 samples of the mismatch testbench stopped with a time step too small at 101 ns, in the transient that measures a fine path's charge exchange. The integrator copy in the same deck was still in its integrating configuration, held only by a 1 GH inductor. It is now put back in reset before the transient, and all 12 samples run.
+One of the 12 samples of the mismatch testbench stopped with a time step too small at 101 ns, in the transient that measures a fine path's charge exchange. The integrator copy in the same deck was still in its integrating configuration, held only by a 1 GH inductor. It was put back in reset before the transient, after which all 12 samples ran. The same transient later stopped at ff_hot on the bias node of that copy, once the model testbench ran the deck at every corner, so the connection is now measured in the model_switch deck, whose copies have their amplifiers off and no bias.
 
 ## Closed-loop response read as a loop gain
 The core's loop cannot be broken once it is drawn, so its row reads the loop gain from closed-loop responses at the two nets that leave the core. With the signal on vcm, v(sum)/v(vcm) is T/(1+T) only without common-mode gain, and the amplifier's common-mode response turned the loop phase at 100 Hz to -91 to -169 deg in the core_loop testbench. With the signal on the excitation electrode and two sensors, the two copies had the same ratio of output to summing node, so the solve for the feedback and summing-node admittances was singular, and a known-answer test showed it. The two copies now differ in their output load (30 fF and 2 pF), which separates the amplifier's transconductance and output admittance from the feedback network. On the schematic the figure lies 1 to 1.5 deg above the stability testbench's broken loop at every corner.
