@@ -72,7 +72,6 @@ def simulate(charge, lag, noise=None, threshold=0.0, steps=20, estimator="mean",
     overshoot = np.zeros(trials)
     previous_fine = np.zeros(trials)
     connections = np.zeros(trials, dtype=int)
-    positive_connections = np.zeros(trials, dtype=int)
     window = np.zeros((trials, WINDOW_CYCLES))
     decision = np.ones(trials)
     overrange = np.zeros(trials, dtype=bool)
@@ -97,7 +96,6 @@ def simulate(charge, lag, noise=None, threshold=0.0, steps=20, estimator="mean",
         connecting = dwell & (fine != 0) & (fine != previous_fine)
         remaining += np.where(connecting, np.where(fine > 0, kicks["fine_positive"], kicks["fine_negative"]), 0.0)
         connections += connecting.astype(int)
-        positive_connections += (connecting & (fine > 0)).astype(int)
         previous_fine = fine
         current = np.where(coarse, COARSE_UNITS * coarse_dir, fine)
         coarse_cycles += coarse.astype(int)
@@ -129,7 +127,6 @@ def simulate(charge, lag, noise=None, threshold=0.0, steps=20, estimator="mean",
         "dwell_start": dwell_start,
         "overshoot": overshoot,
         "connections": connections,
-        "positive_connections": positive_connections,
         "overrange": overrange,
     }
 

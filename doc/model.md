@@ -86,12 +86,12 @@ All terms are in codes at 2 pF. One code is Vtap Tclk / (16 Rc), 1.76 fC or 1.95
 | finite gain-bandwidth | `bandwidth_error` | ideal / (2 pi GBW Rc Cf) |
 | residue left by the estimator | `dwell.simulate` | code less charge, both halves simulated |
 | finite gain over the swing | `finite_gain_error` | -ideal (s1 - s2) / (2 Vtap) |
-| charge injection | `unbalanced_charge_error` | (Q1 - Q2) / (2 q), Q the switches' charge in each half |
+| charge injection | `injection_error` | mean of the halves with each connection's charge in the dwell's loop, less the mean without |
 | leakage | `unbalanced_charge_error` | (Q1 - Q2) / (2 q), Q the leakage while the output is away from vcm |
 
 The summing node at vcm + Vos makes the first half's path from vtn carry (Vtap + Vos)/R and the second half's from vtp (Vtap - Vos)/R. The first order cancels in the mean of the halves, which leaves a^2. The comparator threshold needs Cf (Vos - Vcmp) less charge in one half and as much more in the other, so it cancels except where the two halves remove it with unequal unit charges. Each connection of a fine path moves its end from vdump to the summing node and takes C_x (Vos - Vdump) with it, C_x being the measured charge of one 100 ns connection per volt. Equal numbers of connections cancel, so dN is the first half's count less the second's, from the behavioural model with the sample's threshold in each half. The fine residue r of each half, 32 to 48 fine units, is weighed with the fine path's unit where the code assumes a sixteenth of the coarse one.
 
-The summing node follows the output through the amplifier's finite gain. s1 and s2 are its mean rise, from its level with the output at vcm, while the output ramps back from vcm - Cx Vexc / Cf in the first half and from vcm + Cx Vexc / Cf in the second. A rise in the first half pushes more current into vtn, and a fall in the second draws more from vtp, so both halves count short. Each connection of a path puts a net charge on the summing node from its switches' channels and the gates' overlap. The first half removes a positive charge with cn and its positive fine cycles through fn, and the second half uses cp and fp, so Q1 is the charge of one cn connection plus the first half's fn and fp connections, and Q2 likewise. The two coarse switches inject charges of opposite sign, which add in the code. Leakage into the summing node that does not depend on the output cancels between the halves. The part that follows the output is integrated over the three cycles at the full step before coarse starts and over the ramp.
+The summing node follows the output through the amplifier's finite gain. s1 and s2 are its mean rise, from its level with the output at vcm, while the output ramps back from vcm - Cx Vexc / Cf in the first half and from vcm + Cx Vexc / Cf in the second. A rise in the first half pushes more current into vtn, and a fall in the second draws more from vtp, so both halves count short. Each connection of a path puts a net charge on the summing node from its switches' channels and the gates' overlap. The first half removes a positive charge with cn and its positive fine cycles through fn, and the second half uses cp and fp. The dwell answers each of these charges, and a fine connection carries about half a fine unit, so the charges are put into the behavioural model's own loop as the path connects (`converter.kicks`), and the injection term is the mean of the halves with them less the mean without them. The two coarse switches inject charges of opposite sign, which add in the code, and equal fine charges cancel where the halves make the same connections. Leakage into the summing node that does not depend on the output cancels between the halves. The part that follows the output is integrated over the three cycles at the full step before coarse starts and over the ramp.
 
 `converter.convert` adds the analog terms to the ideal code, simulates both halves at that charge with their thresholds, and returns the output code with one fractional bit. The estimator's term is what the halves leave of the shifted charge, so the terms add up to the code less the ideal code exactly. `converter.overrange` gives the overrange flag and the last coarse cycle of the slower half.
 
