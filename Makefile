@@ -8,7 +8,7 @@ CONFIG   := signoff/tutis.toml
 RTL := rtl/tutis_sequencer.sv rtl/tutis_counter.sv rtl/tutis_logic.sv
 LOGIC_BUILD := $(BUILD)/logic
 
-.PHONY: all rtl logic logic-plain test convert noise-check tables layout layout-plot extracted signoff signoff-core crossings overrange second-conversion vdump-offset clean
+.PHONY: all rtl logic logic-plain flow test convert noise-check tables layout layout-plot extracted signoff signoff-core crossings overrange second-conversion vdump-offset clean
 .DELETE_ON_ERROR:
 
 all: rtl
@@ -48,6 +48,10 @@ logic: $(LOGIC_BUILD)/tb_tutis.vvp $(LOGIC_BUILD)/tb_reset.vvp
 # the same sweep with the count at the end of the dwell as the result of a half
 logic-plain: $(LOGIC_BUILD)/tb_tutis_plain.vvp
 	@$(call run_bench,$(LOGIC_BUILD)/tb_tutis_plain.vvp,$(LOGIC_BUILD)/tb_tutis_plain.log,failures)
+
+# the stock OpenROAD flow of the logic, from the RTL in build/flow/, and its slack at the slow and fast corners
+flow:
+	bash flow/run.sh
 
 test: rtl
 	$(PYTHON) -m pytest -q tests

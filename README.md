@@ -69,9 +69,11 @@ The figures below come from one `.ci/run` on a clean clone, which runs `signoff 
 | comparator decisions at +-50 uV | 12 of 12 | 12 | every corner | schematic | comparator |
 | logic testbench failures, unknowns after reset | 0 | 0, 0 | | Icarus | logic |
 | worst error left by the fine dwell | at most 0.5 code | 0.427 code | | Icarus | logic |
+| logic routing and antenna violations | 0 | 0 | | routed logic | flow, `signoff sim` |
+| logic worst setup or hold slack, 5% derate | at least 0 ns | 0.639 ns slow, 0.236 ns fast | slow and fast Liberty | routed logic | flow, `signoff sim` |
 | DRC (KLayout and Magic), LVS | 0 errors, match | 0 errors, match | | layout | signoff/core.toml |
 
-The stretch row of 0.05% FS is missed at ss_hot (0.059% FS) and ss_cold (0.054% FS). The stretch noise row of 1 fF is met at every corner. The model's code at 0.5 and 3.5 pF, its agreement with the transistors, and the logic's flow rows are not built yet and stand in `signoff/pending`.
+The stretch row of 0.05% FS is missed at ss_hot (0.059% FS) and ss_cold (0.054% FS). The stretch noise row of 1 fF is met at every corner. The model's code at 0.5 and 3.5 pF and its agreement with the transistors are not built yet and stand in `signoff/pending`.
 
 Three `.ci/run`s took 881 to 911 s on this 8-core machine, core and converter together. One conversion of the extracted core takes 4 min 14 s to 5 min on one thread, and the linearity run, the longest, 13 min 56 s. The convert bench's budget of 4 minutes is therefore missed and stays in `signoff/pending`.
 
@@ -121,9 +123,43 @@ Magic reports the metal3 to metal4 overlap of each MIM unit as a wiring capacito
 
 The core's loop cannot be broken once drawn, so the core_loop bench drives the excitation electrode of two copies of the core that differ in sensor and output load, solves the admittances of the core at sum and out from their closed-loop responses, and takes the loop gain as the return ratio of the amplifier's transconductance. On the schematic it reads 1 to 1.5 deg above the stability bench's broken loop at every corner.
 
+## Logic flow
+
+The sequencer and counter go through the stock OpenROAD-flow-scripts flow of the sky130hd platform (`$FLOW_HOME`), driven by flow/run.sh with the design's config.mk and SDC beside it. Every run starts from the RTL in build/flow/ and goes through synthesis in Yosys with its built-in read_slang frontend, floorplan, placement, clock tree, timing repair at the slow and fast corners, routing, and the final report with the platform's OpenRCX extraction. OpenSTA then times the routed netlist with those parasitics once for each corner, with only that corner's Liberty loaded and a 5% derate early and late on cells and nets. flow/figures.py reads the detailed router's violation count and DRC report, the last check_antennas result and the two timing reports, and prints violations, slack_slow_ns and slack_fast_ns. A missing or unreadable report, a warning from the timer or a failed step stops the bench with no figure.
+
+    make flow
+
+| item | setting |
+|---|---|
+| clock | clk, 100 ns |
+| slow corner | sky130_fd_sc_hd__ss_100C_1v60 |
+| fast corner | sky130_fd_sc_hd__ff_n40C_1v95 |
+| cmp | 25 ns after the falling edge at most, 1 ns at least |
+| en, rst_n | 20 ns after the rising edge at most, 1 ns at least |
+| outputs | 20 ns before the rising edge, 10 fF each |
+| uncertainty | 0.2 ns setup, 0.05 ns hold |
+| repair margins | 0.1 ns setup and hold |
+| floorplan | 35% utilisation, 4 um core margin |
+
+The port budgets count from the clk pin, not from the clock's arrival at the registers, because the comparator that drives cmp is clocked from the same pin. The flow therefore repairs timing in its own clock-tree step and does not read the SDC again after the tree. Both corners use the one extraction that the platform's rules give, because the flow carries no rules for minimum and maximum wire RC. The flow's own `make lvs` is left out because it fails as installed. KLayout stops while reading the netlist that the flow joins with the cell library's CDL, on a pin count mismatch (6 expected, got 7), so the logic has no LVS.
+
+The figures below come from `signoff sim signoff/tutis.toml flow` on this machine.
+
+| figure | result |
+|---|---|
+| cells, without taps and fill | 1,828, of them 123 flip-flops |
+| die | 212.2 x 212.2 um, 39% utilisation |
+| detailed routing | 0 violations after 5 iterations |
+| check_antennas | 0 violating nets |
+| slow corner, setup and hold slack | 23.116 ns, 0.639 ns |
+| fast corner, setup and hold slack | 24.359 ns, 0.236 ns |
+| run time | 4 min 49 s on two threads |
+
+The flow's `make drc`, KLayout with the platform's deck, found no violation in the same GDS in one run outside the bench.
+
 ## Building and testing
 
-The project needs ngspice 45 with d_cosim and its Icarus shim, Icarus Verilog, GNU make, Magic, netgen and KLayout, Python 3 with numpy, scipy, pytest, gdstk and matplotlib, the sky130A PDK under `$PDK_ROOT`, and `signoff`, the sign-off command. Only the last line of a `signoff run`, SIGNOFF PASS, counts as signed off. Until every row of the specification is met, the run ends in SIGNOFF OPEN or FAIL, and the items still open are listed in `signoff/pending`.
+The project needs ngspice 45 with d_cosim and its Icarus shim, Icarus Verilog, GNU make, Magic, netgen and KLayout, Yosys, OpenROAD and OpenSTA with OpenROAD-flow-scripts under `$FLOW_HOME`, Python 3 with numpy, scipy, pytest, gdstk and matplotlib, the sky130A PDK under `$PDK_ROOT`, and `signoff`, the sign-off command. Only the last line of a `signoff run`, SIGNOFF PASS, counts as signed off. Until every row of the specification is met, the run ends in SIGNOFF OPEN or FAIL, and the items still open are listed in `signoff/pending`.
 
 Draw the core and extract it, then convert a 2 pF sensor at the typical corner and print the code and its error:
 
@@ -134,7 +170,7 @@ Check the noise model against whole conversions with a seeded noise source at th
 
     make noise-check
 
-Run the tests (measurement code, logic testbench and reset test):
+Run the tests (measurement and report readers, logic testbench and reset test):
 
     make test
 
@@ -147,6 +183,7 @@ Run the tests (measurement code, logic testbench and reset test):
 | circuits/ | one SPICE subcircuit a block |
 | layout/ | the drawing script of tutis_core, its plot, and the finger merge of its extraction |
 | rtl/ | sequencer, counter and their top, tutis_logic |
+| flow/ | the OpenROAD flow of the logic, its SDC, the timing script and the report reader |
 | benches/ | ngspice testbenches and the Python measurements that read their waveforms |
 | model/ | Python model of errors and noise |
 | design/ | gm/ID table generator and the sizing scripts |

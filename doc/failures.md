@@ -104,3 +104,6 @@ One of the 12 samples of the mismatch testbench stopped with a time step too sma
 
 ## Closed-loop response read as a loop gain
 The core's loop cannot be broken once it is drawn, so its row reads the loop gain from closed-loop responses at the two nets that leave the core. With the signal on vcm, v(sum)/v(vcm) is T/(1+T) only without common-mode gain, and the amplifier's common-mode response turned the loop phase at 100 Hz to -91 to -169 deg in the core_loop testbench. With the signal on the excitation electrode and two sensors, the two copies had the same ratio of output to summing node, so the solve for the feedback and summing-node admittances was singular, and a known-answer test showed it. The two copies now differ in their output load (30 fF and 2 pF), which separates the amplifier's transconductance and output admittance from the feedback network. On the schematic the figure lies 1 to 1.5 deg above the stability testbench's broken loop at every corner.
+
+## Routing stuck beside the edge pins of the logic
+The first run of the logic through the stock flow, with its default core margin of 1 um, left six metal3 spacing violations that detailed routing never cleared. Output pins of code on the right edge sat beside the via stacks of a fourth-metal VSS stripe, and 27 iterations took 18 minutes without moving the count below six. With a core margin of 4 um the stripes stay clear of the pins, and routing ends with no violation after five iterations in under 3 minutes. The figures come from the stock flow as the flow bench runs it, where no analog corner applies.
