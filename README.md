@@ -141,7 +141,7 @@ The sequencer and counter go through the stock OpenROAD-flow-scripts flow of the
 | repair margins | 0.1 ns setup and hold |
 | floorplan | 35% utilisation, 4 um core margin |
 
-The port budgets count from the clk pin, not from the clock's arrival at the registers, because the comparator that drives cmp is clocked from the same pin. The flow therefore repairs timing in its own clock-tree step and does not read the SDC again after the tree. Both corners use the one extraction that the platform's rules give, because the flow carries no rules for minimum and maximum wire RC. The flow's own `make lvs` is left out because it fails as installed. KLayout stops while reading the netlist that the flow joins with the cell library's CDL, on a pin count mismatch (6 expected, got 7), so the logic has no LVS.
+The port budgets count from the clk pin, not from the clock's arrival at the registers, because the comparator that drives cmp is clocked from the same pin. The flow therefore repairs timing in its own clock-tree step and does not read the SDC again after the tree. Both corners use the one extraction that the platform's rules give, because the flow carries no rules for minimum and maximum wire RC. The flow's own `make lvs` is left out because it fails as installed. KLayout stops with a pin count mismatch (6 expected, got 7) while it reads the platform's cell CDL, which the flow appends to the design's netlist, before anything is compared, so the logic has no LVS.
 
 The figures below come from `signoff sim signoff/tutis.toml flow` on this machine.
 
