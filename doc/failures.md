@@ -109,4 +109,4 @@ The core's loop cannot be broken once it is drawn, so its row reads the loop gai
 The first run of the logic through the stock flow, with its default core margin of 1 um, left six metal3 spacing violations that detailed routing never cleared. Output pins of code on the right edge sat beside the via stacks of a fourth-metal VSS stripe, and 27 iterations took 18 minutes without moving the count below six. With a core margin of 4 um the stripes stay clear of the pins, and routing ends with no violation after five iterations in under 3 minutes. The figures come from the stock flow as the flow bench runs it, where no analog corner applies.
 
 ## LVS of the logic stopped by the platform's CDL
-The flow's `make lvs` fails as installed, on any design. KLayout's LVS script stops with a pin count mismatch (6 expected, got 7) at the platform's spare-cell macro, whose conb_1 instance names its subcircuit after a slash, which KLayout here reads as one more net. The error lies in the platform's cell CDL that the flow appends to the design's netlist, so nothing of the logic is compared. The flow bench leaves `make lvs` out, and the logic has no LVS.
+The flow's `make lvs` fails as installed, on any design. KLayout's LVS script stops with a pin count mismatch (6 expected, got 7) at the conb_1 instance of the platform's spare-cell macro, and that macro's instances are the only lines of the CDL that put a slash before the subcircuit's name. The error lies in the platform's cell CDL that the flow appends to the design's netlist, so nothing of the logic is compared. The flow bench leaves `make lvs` out, and the logic has no LVS.
