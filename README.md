@@ -125,7 +125,7 @@ The core's loop cannot be broken once drawn, so the core_loop bench drives the e
 
 ## Logic flow
 
-The sequencer and counter go through the stock OpenROAD-flow-scripts flow of the sky130hd platform (`$FLOW_HOME`), driven by flow/run.sh with the design's config.mk and SDC beside it. Every run starts from the RTL in build/flow/ and goes through synthesis in Yosys with its built-in read_slang frontend, floorplan, placement, clock tree, timing repair at the slow and fast corners, routing, and the final report with the platform's OpenRCX extraction. OpenSTA then times the routed netlist with those parasitics once for each corner, with only that corner's Liberty loaded and a 5% derate early and late on cells and nets. flow/figures.py reads the detailed router's violation count and DRC report, the last check_antennas result and the two timing reports, and prints violations, slack_slow_ns and slack_fast_ns. A missing or unreadable report, a warning from the timer or a failed step stops the bench with no figure.
+The sequencer and counter go through the stock OpenROAD-flow-scripts flow of the sky130hd platform (`$FLOW_HOME`), driven by flow/run.sh with the design's config.mk and SDC beside it. Every run starts from the RTL in build/flow/ and goes through synthesis in Yosys with its built-in read_slang frontend, floorplan, placement, clock tree, timing repair at the slow and fast corners, routing, and the final report with the platform's OpenRCX extraction. OpenSTA then times the routed netlist with those parasitics once for each corner, with only that corner's Liberty loaded and a 5% derate early and late on cells and nets. The recovery and removal checks of the asynchronous reset count with setup and hold. flow/figures.py reads the detailed router's violation count and DRC report, the last check_antennas result and the two timing reports, and prints violations, slack_slow_ns and slack_fast_ns. A missing or unreadable report, a warning from the timer or a failed step stops the bench with no figure.
 
     make flow
 
