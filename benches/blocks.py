@@ -15,7 +15,8 @@ CMP_RANGE_MV = 7.9
 DC_FIGURES = ["vos_mv", "loop_gain", "loop_phase", "cf_f", "rcp_ohm", "rcn_ohm", "rfp_ohm", "rfn_ohm"]
 CMP_FIGURES = ["preamp_phase_rad", "preamp_real", "vcmp_mv", "vcmp_bracket_mv"]
 SWITCH_FIGURES = ["injection_cp_c", "injection_cn_c", "injection_fp_c", "injection_fn_c", "quiet_c", "exchange_f"]
-SWING = (0.15, 1.05)
+# the output's excursion at 4 pF with Cf down to 9 pF; the servoed output sits Vos above its set level
+SWING = (0.2, 1.0)
 
 
 def phase_lag(phase, low_frequency_real):
@@ -75,7 +76,7 @@ def swing_figures(transfer, leakage, switches):
         if table.ndim != 2 or table.shape[1] != 2 or len(table) < 8:
             raise ValueError(f"the {name} table is not two columns of eight rows or more")
         voltage = table[:, 0]
-        if np.any(np.diff(voltage) <= 0) or voltage[0] > SWING[0] + 1e-3 or voltage[-1] < SWING[1] - 1e-3:
+        if np.any(np.diff(voltage) <= 0) or voltage[0] > SWING[0] or voltage[-1] < SWING[1]:
             raise ValueError(f"the {name} table does not rise across {SWING[0]} to {SWING[1]} V")
         values = table[:, 1] - (0.6 if name == "transfer" else 0.0)
         if np.any(np.abs(values) > bound):

@@ -79,6 +79,7 @@ def test_swing_figures_keep_the_tables_and_take_the_quiet_charge_off():
     (TRANSFER[:5], LEAKAGE, SWITCHES),
     (TRANSFER[::-1], LEAKAGE, SWITCHES),
     (TRANSFER[10:], LEAKAGE, SWITCHES),
+    (TRANSFER[:-10], LEAKAGE, SWITCHES),
     (TRANSFER, LEAKAGE[:, :1], SWITCHES),
     (np.column_stack([VOLTAGE, np.full(91, 1.8)]), LEAKAGE, SWITCHES),
     (TRANSFER, np.column_stack([VOLTAGE, np.full(91, 1e-3)]), SWITCHES),
@@ -88,6 +89,12 @@ def test_swing_figures_keep_the_tables_and_take_the_quiet_charge_off():
 def test_garbled_swing_figures_fail(transfer, leakage, switches):
     with pytest.raises(ValueError):
         blocks.swing_figures(transfer, leakage, switches)
+
+
+def test_transfer_of_an_amplifier_with_offset_passes():
+    shifted = np.column_stack([VOLTAGE + 2e-3, TRANSFER[:, 1] + 2e-3])
+    voltage, level = blocks.swing_figures(shifted, LEAKAGE, SWITCHES)["transfer"]
+    assert voltage[0] == pytest.approx(0.152)
 
 
 def test_missing_switch_figure_fails():
