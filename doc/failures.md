@@ -84,10 +84,10 @@ Magic's full rules found the output's third-metal wire 1.2 um from the capm of t
 With the amplifier resized for noise (fingers of 19.8 to 26 um), Magic's full rules found 71 diffusion points more than 15 um from a tap of their kind (LU.2, LU.3), because each row has its taps only along its edges. Transistors are now split into more fingers of the same total width, so that no finger is taller than 13 um. The separately degenerated folding sinks, first drawn as 24 two-finger islands, made one row 300 um long. They are now drawn ABBA over BAAB in two rows of four-finger islands.
 
 ## Comparator and amplifier offsets above their budgets
-In the mismatch testbench's 12 fixed-seed samples at tt, the comparator's input offset spreads from -4.84 to 3.75 mV (sigma 2.7 mV) against a budget of 3 mV at 3 sigma, and the summing node's offset from -2.03 to 1.20 mV (sigma 0.88 mV, extracted core) against 1.5 mV. The comparator's first pair is 20 um2 of lvt PMOS, traded for a 1.5 ns stage. Both offsets cancel between the halves to first order, and with them the model leaves 0.086% FS at worst at 2 pF, so neither block was resized further. A 4.8 mV comparator offset leaves 27 fine units of charge on the island in each half, which moves the balance point but not the residue that the dwell sees.
+In the mismatch testbench's 12 fixed-seed samples at tt, the comparator's input offset spreads from -4.84 to 3.75 mV (sigma 2.7 mV) against a budget of 3 mV at 3 sigma, and the summing node's offset from -2.03 to 1.20 mV (sigma 0.88 mV, extracted core) against 1.5 mV. The comparator's first pair is 20 um2 of lvt PMOS, traded for a 1.5 ns stage. Both offsets cancel between the halves to first order, and with them the model left 0.086% FS at worst at 2 pF, so neither block was resized further. Once charge injection, finite gain over the swing and leakage entered the model, the same samples give 0.105 to 0.196% FS, most of it from the switches' charge, and the worst is the sample with the largest offsets of both. A 4.8 mV comparator offset leaves 27 fine units of charge on the island in each half, which moves the balance point but not the residue that the dwell sees.
 
 ## Amplifier offset of 18 mV from its sink resistors
-With the low-noise amplifier the mismatch testbench gave summing-node offsets of -17.7 to 15.6 mV (sigma 8.8 mV) at tt, and the model's error at 2 pF reached 0.57% FS in five of the 12 samples. Each folding sink's 1.87 kohm source resistor was one res_high_po_0p35 strip 0.91 um long, whose mismatch moved the sink currents by several percent, and the input pair turns 1 uA of difference into 1.15 mV. Each source resistor is now sixteen strips of 29.1 um in parallel, interdigitated with the other sink's, which is 510 times the area at the same value. The same testbench gives -2.03 to 1.20 mV and 0.048 to 0.086% FS.
+With the low-noise amplifier the mismatch testbench gave summing-node offsets of -17.7 to 15.6 mV (sigma 8.8 mV) at tt, and the model's error at 2 pF reached 0.57% FS in five of the 12 samples. Each folding sink's 1.87 kohm source resistor was one res_high_po_0p35 strip 0.91 um long, whose mismatch moved the sink currents by several percent, and the input pair turns 1 uA of difference into 1.15 mV. Each source resistor is now sixteen strips of 29.1 um in parallel, interdigitated with the other sink's, which is 510 times the area at the same value. The same testbench then gave -2.03 to 1.20 mV and 0.048 to 0.086% FS, before charge injection entered the model.
 
 ## Model decks stopped by a parameter check
 Run by hand at ss_hot, the model testbench's deck stopped on a fatal BSIM4 parameter check (negative Pclm) of the 20 um long PMOS in the start-up stack of tutis_bias. signoff runs ngspice with its own initialisation file, which skips that check, and the same deck runs there at every corner. A hand run of the model's decks must point SPICE_USERINIT_DIR at the folder that signoff writes for the bench.
@@ -109,7 +109,7 @@ The core's loop cannot be broken once it is drawn, so its row reads the loop gai
 The first model_switch deck measured the net charge of one connection of each path with a 0.5 ns time step and gave -0.47 fC for cp and 0.63 fC for cn at tt (extracted core). The path's capacitance takes about 8 fC from the summing node at the closing edge and returns it at the opening edge, and the integral of those two spikes carried errors of 0.3 fC. With the step held to 0.1 ns the same deck gives -0.92 and 0.79 fC, and tightening reltol to 1e-5 moves them by less than 0.5%, so the step is now 0.1 ns.
 
 ## Every dc point in gmin stepping
-Under the initialisation file that signoff writes (which sets ngbehavior=hsa), each point of a dc sweep of the model_swing deck failed its first Newton solve and fell back to gmin stepping, about 1 s a point, so the model testbench ran out of its 5 minutes at tt. Without that setting the same sweep took 7 s for 91 points. The sweeps now step 50 mV (19 points each), the leakage copy runs with its amplifier off, and the testbench takes 2 min 41 s at tt.
+Under the initialisation file that signoff writes (which sets ngbehavior=hsa), each point of a dc sweep of the model_swing deck failed its first Newton solve and fell back to gmin stepping, about 1 s a point, so the model testbench ran out of its 5 minutes at tt. Without that setting the same sweep took 7 s for 91 points. The sweeps now step 50 mV (19 points each), the leakage copy runs with its amplifier off, and the testbench took 2 min 41 s at tt in the next `signoff sim`.
 
 ## Routing stuck beside the edge pins of the logic
 The first run of the logic through the stock flow, with its default core margin of 1 um, left six metal3 spacing violations that detailed routing never cleared. Output pins of code on the right edge sat beside the via stacks of a fourth-metal VSS stripe, and 27 iterations took 18 minutes without moving the count below six. With a core margin of 4 um the stripes stay clear of the pins, and routing ends with no violation after five iterations in under 3 minutes. The figures come from the stock flow as the flow bench runs it, where no analog corner applies.

@@ -99,21 +99,46 @@ The `model` bench prints the code and its error at 0.5 and 3.5 pF (row `error_mo
 
 The mismatch bench evaluates the same terms with `converter.error_terms` over 64 charges across one coarse unit at 2 pF, takes each at its worst, and stacks them with the same sign, because their relative signs are not known.
 
+## Code results
+
+Model figures from the `model` and `agreement` benches at each corner in the last `.ci/run`, with the extracted core and schematic comparator, excitation and bias. Terms are in codes at 2 pF, positive where the code reads high.
+
+| figure | tt | ss_hot | ss_cold | ff_hot |
+|---|---|---|---|---|
+| error at 0.5 and 3.5 pF, % FS (row `error_model`, at most 0.2) | 0.027, 0.091 | 0.013, 0.073 | 0.041, 0.106 | 0.055, 0.044 |
+| model code at 0.5 and 3.5 pF | 257, 1797 | 300.5, 2103 | 275.5, 1924.5 | 239, 1679.5 |
+| model code at 2 pF | 1027.5 | 1202 | 1100 | 960 |
+| transistor code at 2 pF, extracted core (ideal) | 1026.5 (1025.76) | 1202 (1200.58) | 1099.5 (1098.31) | 961 (960.16) |
+| agreement, % FS (row `model_agreement`, at most 0.1) | 0.049 | 0 | 0.023 | 0.052 |
+| finite gain-bandwidth | 0.66 | 0.71 | 0.77 | 0.61 |
+| coarse to fine ratio | 0.09 | 0.15 | 0.09 | 0.06 |
+| charge injection | 0.92 | 0.33 | 0.50 | -0.92 |
+| fine paths' capacitance | 0 | 0 | 0 | 0.05 |
+| finite gain over the swing | -0.001 | -0.004 | -0.002 | -0.039 |
+| leakage | 0 | 0 | 0 | 0 |
+| estimator's residue | 0.05 | 0.09 | 0.25 | 0.05 |
+| offsets through the taps and the threshold | below 0.001 | below 0.001 | below 0.001 | below 0.001 |
+| overrange at 4 pF, last coarse cycle | no, 144 | no, 166 | no, 153 | no, 135 |
+| loop gain-bandwidth, MHz | 15.0 | 12.3 | 11.4 | 18.1 |
+
+The switch deck gives -0.92 fC for a connection of cp and 0.79 fC for one of cn at tt, and about 0.8 fC for each fine path. The coarse pair alone therefore adds 0.49 code, and the rest of the injection term comes from the fine connections that the two halves do not share. The leakage at the summing node (56 pA at ff_hot) is the same at every output voltage to the ten digits that ngspice prints, because the reset switch's open middle node is held at vcm, so it cancels between the halves. Coarse ends by cycle 166 at 4 pF at ss_hot, 20 cycles before it is cut at cycle 186.
+
 ## Mismatch results
 
 Model figures from the `mismatch` bench, 12 fixed-seed samples at tt in the last `.ci/run` (row `error_mismatch`, at most 0.2% FS), with the extracted core and schematic comparator and bias.
 
 | figure | range over the 12 samples | sigma |
 |---|---|---|
-| conversion error at 2 pF, % FS | 0.048 to 0.086 | 0.010 |
-| conversion error at 2 pF, codes | 0.99 to 1.76 | 0.21 |
+| conversion error at 2 pF, % FS | 0.105 to 0.196 | 0.031 |
+| conversion error at 2 pF, codes | 2.16 to 4.02 | 0.62 |
 | amplifier offset at the summing node, mV | -2.03 to 1.20 | 0.84 |
 | comparator offset, mV | -4.84 to 3.75 | 2.6 |
 | coarse to fine ratio error, % | 0.05 to 0.27 | 0.07 |
-| connection charge C_x, fF | 164 to 174 | 3.3 |
+| connection charge C_x, fF | 163 to 176 | 4.1 |
 | difference of connections between halves | -10 to 8 | |
+| charge injection term, codes | -0.92 to 2.25 | |
 | finite gain-bandwidth term, codes | 0.62 to 0.67 | |
 | estimator residue, codes | -0.44 to 0.40 | |
-| fine paths' capacitance term, codes | -0.50 to 0.42 | |
+| fine paths' capacitance term, codes | -0.51 to 0.40 | |
 
-The finite gain-bandwidth term dominates and agrees in size and sign with the `convert` bench, which reads 0.74 code high at tt. The drawn fine path takes about 170 fF a volt from the summing node at each connection, more than twice the schematic's 74 fF, because of its wiring across the resistor array. The comparator offset is about three times its budget of 3 mV at 3 sigma, and the amplifier offset about 1.7 times its 1.5 mV, but both leave less than 0.1 code through the taps and the threshold once the halves are combined.
+Each term is taken at its worst over the 64 charges and the terms are stacked, so the figure is larger than the error of any one charge. Charge injection is the largest term. Its worst over the sweep reaches 2.25 codes because the halves' fine connections differ at some charges, and the coarse pair alone gives about half a code. The finite gain-bandwidth term agrees in size and sign with the `convert` bench, which reads 0.74 code high at tt. The drawn fine path takes about 170 fF a volt from the summing node at each connection, more than twice the schematic's 74 fF, because of its wiring across the resistor array. The comparator offset is about three times its budget of 3 mV at 3 sigma, and the amplifier offset about 1.7 times its 1.5 mV, but both leave less than 0.1 code through the taps and the threshold once the halves are combined. The worst sample, 9, has the largest offsets of both and leaves 0.196% FS, close to the row's limit.
