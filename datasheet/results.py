@@ -37,6 +37,7 @@ SOURCES = {
 EXTRACTED_MARK = re.compile(r"^\* tutis_core, extracted by (the project|Magic)\s*$", re.MULTILINE)
 
 VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
+TABLE_HEADER = ["Row", "Limit", "Worst", "Unit", "Where", "Least", "Greatest", "Status"]
 SWEEP_HEADER = ["cx_pf", "code", "ideal_code", "error_pct_fs", "noise_ff"]
 WAVE_SIGNALS = ["out", "vcm", "rst", "exc_hi", "cp", "cn", "fp", "fn", "cmp", "valid"]
 
@@ -165,25 +166,39 @@ def pending_reason(pending, config, row):
     return None
 
 
-def margin(spec, value):
-    """Distance inside the nearest bound, negative outside it."""
-    distances = []
-    if "max" in spec:
-        distances.append(spec["max"] - value)
-    if "min" in spec:
-        distances.append(value - spec["min"])
-    return min(distances)
+def read_table(path):
+    """signoff's own table of a run, row description to its worst, unit, corner and status."""
+    path = Path(path)
+    if not path.is_file():
+        raise FileNotFoundError(f"{path} is missing")
+    lines = [line for line in path.read_text().splitlines() if line.startswith("|")]
+    cells = [[cell.strip() for cell in line.strip().strip("|").split("|")] for line in lines]
+    if len(cells) < 2 or cells[0] != TABLE_HEADER:
+        raise ValueError(f"{path}: header is not {' | '.join(TABLE_HEADER)}")
+    table = {}
+    for number, row in enumerate(cells[2:], start=3):
+        if len(row) != len(TABLE_HEADER):
+            raise ValueError(f"{path}, table line {number}: {len(row)} cells")
+        about, _, worst, unit, where, _, _, status = row
+        if about in table:
+            raise ValueError(f"{path}: two rows are described as {about!r}")
+        try:
+            value = float(worst) if worst else None
+        except ValueError:
+            raise ValueError(f"{path}, table line {number}: worst {worst!r} is not a number") from None
+        table[about] = {"worst": value, "unit": unit, "where": where or None, "met": verdict_of(status, path)}
+    return table
 
 
-def worst(spec, values):
-    """The (where, value) nearest its bound: the largest for a max row, the smallest for a min row."""
-    if not values:
-        raise ValueError(f"row {spec['name']} has no values")
-    return min(((where, value) for where, value, *_ in values), key=lambda item: margin(spec, item[1]))
-
-
-def meets(spec, value):
-    return margin(spec, value) >= 0
+def verdict_of(status, path):
+    """met, missed or not measured, as signoff words a row's status."""
+    if status.startswith("met"):
+        return True
+    if status.startswith("missed"):
+        return False
+    if status.startswith("not measured"):
+        return None
+    raise ValueError(f"{path}: status {status!r} is not met, missed or not measured")
 
 
 def limit_text(spec):
@@ -225,8 +240,10 @@ def judged(spec, wheres, corners, once):
 
 
 def summarize(config, build, pending):
+    """Every row with the worst figure, its corner and its status as signoff's own table gives them."""
     spec_folder = Path(build) / "signoff" / config.name / "spec"
     values = read_values(spec_folder / "values.csv")
+    table = read_table(spec_folder / "table.md")
     names = {spec["name"] for spec in config.specs}
     unknown = sorted(set(values) - names)
     if unknown:
@@ -241,16 +258,17 @@ def summarize(config, build, pending):
                   limit=limit_text(spec), unit=spec.get("unit", ""), stretch=bool(spec.get("stretch", False)),
                   source=source(spec["figure"]), once=bench in once,
                   open_reason=pending_reason(pending, config.name, spec["name"]))
+        if row.about not in table:
+            raise ValueError(f"{spec_folder / 'table.md'} has no row {row.about!r}")
+        entry = table[row.about]
         found = values.get(spec["name"], [])
-        for where, _, unit in found:
-            if unit != row.unit:
-                raise ValueError(f"row {row.name} at {where} is in {unit!r}, the configuration says {row.unit!r}")
+        if entry["worst"] is not None and entry["unit"] != row.unit:
+            raise ValueError(f"row {row.name} is in {entry['unit']!r}, the configuration says {row.unit!r}")
         if found:
             if "extracted layout" in row.source:
                 check_extracted(spec_folder, bench, [where for where, *_ in found])
-            row.where, row.worst = worst(spec, found)
-            row.met = meets(spec, row.worst)
             row.judged = judged(spec, [where for where, *_ in found], corners, row.once)
+        row.worst, row.where, row.met = entry["worst"], entry["where"], entry["met"]
         rows.append(row)
     return rows
 

@@ -1,4 +1,4 @@
-# one corner a session, so no corner's slews or latencies leak into the other
+# one corner an OpenSTA run, so no corner's slews or latencies leak into the other
 read_liberty $::env(TIMING_LIB)
 read_verilog $::env(TIMING_NETLIST)
 link_design tutis_logic

@@ -23,6 +23,7 @@ def project(tmp_path, cells=EXTRACTED):
     spec = tmp_path / "build" / "signoff" / "tutis" / "spec"
     spec.mkdir(parents=True)
     shutil.copy(CASES / "values.csv", spec / "values.csv")
+    shutil.copy(CASES / "table.md", spec / "table.md")
     for corner in ("tt", "ss_hot", "ff_hot"):
         (spec / "convert" / corner).mkdir(parents=True)
         (spec / "convert" / corner / "cells.spice").write_text(cells)
@@ -50,7 +51,6 @@ def test_known_rows(tmp_path):
     assert rows["gain"].limit == "at least 75 dB"
     assert rows["gain"].source == "schematic"
 
-    # 0.15 V is 0.05 V inside its lower bound, 0.9 V is 0.1 V inside its upper one
     assert (rows["window"].worst, rows["window"].where) == (0.15, "ff_hot")
     assert rows["window"].limit == "at least 0.1 V, at most 1 V"
 
@@ -62,23 +62,37 @@ def test_known_rows(tmp_path):
     assert rows["agreement"].source == "model against extracted layout"
 
 
-@pytest.mark.parametrize("spec, low, high, expected", [
-    ({"name": "a", "max": 1.0}, 0.3, 0.7, 0.7),
-    ({"name": "a", "min": 45.0}, 50.0, 70.0, 50.0),
-    ({"name": "a", "min": 0.0, "max": 10.0}, 1.0, 7.0, 1.0),
-    ({"name": "a", "min": 0.0, "max": 10.0}, 8.5, 3.0, 8.5),
+def test_status_is_signoffs_own(tmp_path):
+    root = project(tmp_path)
+    table = root / "build" / "signoff" / "tutis" / "spec" / "table.md"
+    table.write_text(table.read_text().replace("| 0.12 | % FS | ss_hot | 0.05 | 0.12 | met on the schematic |",
+                                               "| 0.12 | % FS | ss_hot | 0.05 | 0.12 | missed on the schematic |"))
+    assert summary(root)["error"].status == "missed"
+
+
+@pytest.mark.parametrize("old, new", [
+    ("| Row | Limit |", "| Name | Limit |"),
+    ("| 77.25 | dB | ss_cold |", "| high | dB | ss_cold |"),
+    ("| 44 | deg | ss_hot | 44 | 52 | missed on the schematic |", "| 44 | deg | ss_hot | 44 | 52 | unclear |"),
+    ("| Loop phase margin | at least 45 | 44 | deg | ss_hot | 44 | 52 | missed on the schematic |\n", ""),
+    ("| Open-loop DC gain | at least 75 | 77.25 | dB | ss_cold | 77.25 | 81.5 |",
+     "| Open-loop DC gain | at least 75 | 77.25 | V | ss_cold | 77.25 | 81.5 |"),
 ])
-def test_worst_in_both_orders(spec, low, high, expected):
-    assert results.worst(spec, [("x", low), ("y", high)])[1] == expected
-    assert results.worst(spec, [("y", high), ("x", low)])[1] == expected
+def test_garbled_table_fails(tmp_path, old, new):
+    root = project(tmp_path)
+    table = root / "build" / "signoff" / "tutis" / "spec" / "table.md"
+    text = table.read_text()
+    assert old in text
+    table.write_text(text.replace(old, new))
+    with pytest.raises(ValueError):
+        summary(root)
 
 
-def test_worst_keeps_its_corner():
-    spec = {"name": "a", "max": 0.2}
-    assert results.worst(spec, [("tt", 0.05), ("ss_hot", 0.3), ("ff_hot", 0.1)]) == ("ss_hot", 0.3)
-    assert not results.meets(spec, 0.3)
-    assert results.meets({"name": "a", "min": 45}, 45.0)
-    assert not results.meets({"name": "a", "min": 45}, 44.9)
+def test_missing_table_fails(tmp_path):
+    root = project(tmp_path)
+    (root / "build" / "signoff" / "tutis" / "spec" / "table.md").unlink()
+    with pytest.raises(FileNotFoundError):
+        summary(root)
 
 
 def test_missing_values_fail(tmp_path):
@@ -108,14 +122,6 @@ def test_values_of_another_configuration_fail(tmp_path):
     path = root / "build" / "signoff" / "tutis" / "spec" / "values.csv"
     path.write_text(path.read_text() + "slack,tt,0.3,ns,schematic\n")
     with pytest.raises(ValueError, match="slack"):
-        summary(root)
-
-
-def test_unit_disagreement_fails(tmp_path):
-    root = project(tmp_path)
-    path = root / "build" / "signoff" / "tutis" / "spec" / "values.csv"
-    path.write_text(path.read_text().replace("81.5,dB", "81.5,V"))
-    with pytest.raises(ValueError, match="gain"):
         summary(root)
 
 

@@ -15,9 +15,9 @@ def text(name):
 
 def run(capsys, **overrides):
     paths = {
-        "route-log": "route_clean.log",
+        "route-log": "route_clean.txt",
         "drc-report": "drc_empty.rpt",
-        "antenna-report": "antenna_empty.log",
+        "antenna-report": "antenna_empty.txt",
         "slow": "timing_hold_worse.rpt",
         "fast": "timing_setup_worse.rpt",
     }
@@ -32,20 +32,20 @@ def run(capsys, **overrides):
 # routing and antennas
 
 def test_clean_route_has_no_violation():
-    assert figures.route_violations(text("route_clean.log"), text("drc_empty.rpt")) == 0
-    assert figures.antenna_violations(text("route_clean.log")) == 0
+    assert figures.route_violations(text("route_clean.txt"), text("drc_empty.rpt")) == 0
+    assert figures.antenna_violations(text("route_clean.txt")) == 0
 
 
 def test_last_iteration_and_last_antenna_check_count():
-    assert figures.route_violations(text("route_dirty.log"), text("drc_six.rpt")) == 6
-    assert figures.antenna_violations(text("route_dirty.log")) == 2
+    assert figures.route_violations(text("route_dirty.txt"), text("drc_six.rpt")) == 6
+    assert figures.antenna_violations(text("route_dirty.txt")) == 2
 
 
 def test_route_count_must_match_drc_report():
     with pytest.raises(figures.ReportError):
-        figures.route_violations(text("route_clean.log"), text("drc_six.rpt"))
+        figures.route_violations(text("route_clean.txt"), text("drc_six.rpt"))
     with pytest.raises(figures.ReportError):
-        figures.route_violations(text("route_dirty.log"), text("drc_empty.rpt"))
+        figures.route_violations(text("route_dirty.txt"), text("drc_empty.rpt"))
 
 
 def test_log_without_counts_fails():
@@ -102,8 +102,8 @@ def test_corners_are_not_swapped(capsys):
 
 
 def test_routing_and_antennas_add(capsys):
-    status, output = run(capsys, route_log="route_dirty.log", drc_report="drc_six.rpt",
-                         antenna_report="antenna_two.log")
+    status, output = run(capsys, route_log="route_dirty.txt", drc_report="drc_six.rpt",
+                         antenna_report="antenna_two.txt")
     assert status == 0
     assert output.out.splitlines()[0] == "violations = 8"
 
@@ -111,9 +111,9 @@ def test_routing_and_antennas_add(capsys):
 @pytest.mark.parametrize("overrides", [
     {"slow": "missing.rpt"},
     {"drc_report": "missing.rpt"},
-    {"antenna_report": "missing.log"},
+    {"antenna_report": "missing.txt"},
     {"fast": "timing_cut.rpt"},
-    {"antenna_report": "antenna_two.log"},
+    {"antenna_report": "antenna_two.txt"},
 ])
 def test_bad_input_prints_no_figure(capsys, overrides):
     status, output = run(capsys, **overrides)

@@ -57,7 +57,7 @@ Rows judged on fixed-seed mismatch samples at the typical corner: error_mismatch
 
 ## Results
 
-The figures come from the last `signoff run` of signoff/tutis.toml (PASS) and signoff/core.toml (PASS), with the run's verdict in parentheses. The worst figure is the one nearest its limit over the row's corners or samples. Extracted layout means the extraction of the drawn tutis_core with the comparator, excitation and bias as schematics. Schematic means transistors with junction areas. Model means the Python model of errors and noise, with parameters from block simulations of the extracted core at the same corner, and its noise is an estimate from `.noise`. Stretch rows gate nothing.
+The figures come from the last `signoff run` of signoff/tutis.toml (PASS) and signoff/core.toml (PASS), with the run's verdict in parentheses. The worst figure, its corner and the status are those of the run's own table. Extracted layout means the extraction of the drawn tutis_core with the comparator, excitation and bias as schematics. Schematic means transistors with junction areas. Model means the Python model of errors and noise, with parameters from block simulations of the extracted core at the same corner, and its noise is an estimate from `.noise`. Stretch rows gate nothing.
 
 | row | description | limit | worst | at | judged over | status | source |
 |---|---|---|---|---|---|---|---|
@@ -74,7 +74,7 @@ The figures come from the last `signoff run` of signoff/tutis.toml (PASS) and si
 | noise | Noise at 2 pF (model, estimate from .noise) | at most 2 fF | 0.7718 fF | ff_hot | every corner | met | model |
 | noise_stretch | Noise at 2 pF (model), stretch | at most 1 fF | 0.7718 fF | ff_hot | every corner | met (stretch) | model |
 | error_model | Conversion error at 0.5 and 3.5 pF (model) | at most 0.2% FS | 0.1062% FS | ss_cold | every corner | met | model |
-| model_agreement | Model code against the transistors at 2 pF | at most 0.1% FS | 0.05207% FS | ff_hot | every corner | met | model against extracted layout |
+| model_agreement | Model code against the transistors at 2 pF | at most 0.1% FS | 0.05208% FS | ff_hot | every corner | met | model against extracted layout |
 | error_mismatch | Conversion error with mismatch offsets and resistor ratio (model) | at most 0.2% FS | 0.1959% FS | tt sample 9 | 12 samples | met | model |
 | logic_bench | Self-checking bench failures | at most 0 | 0 |  | once | met | Icarus |
 | logic_reset | Unknown outputs after reset in Icarus | at most 0 | 0 |  | once | met | Icarus |
