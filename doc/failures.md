@@ -116,3 +116,9 @@ The first run of the logic through the stock flow, with its default core margin 
 
 ## LVS of the logic stopped by the platform's CDL
 The flow's `make lvs` fails as installed, on any design. KLayout's LVS script stops with a pin count mismatch (6 expected, got 7) at the conb_1 instance of the platform's spare-cell macro, and that macro's instances are the only lines of the CDL that put a slash before the subcircuit's name. The error lies in the platform's cell CDL that the flow appends to the design's netlist, so nothing of the logic is compared. The flow bench leaves `make lvs` out, and the logic has no LVS.
+
+## Switch charge counted from a clean dwell
+The model's first injection term multiplied each path's charge by the connections of a dwell run without it. At ff_hot that dwell gave 17 fine connections in the first half and 11 in the second at 2 pF, so the term came to 2.44 codes and the model code to 963 against 961 from the transistors (extracted core), about 0.1% FS apart. A fine connection carries about two thirds of a fine unit there, so the dwell answers it and its connections change. The charges now land in the behavioural dwell's own loop as each path connects, and the model gives 960 at ff_hot and 1027.5 against 1026.5 at tt.
+
+## Mismatch samples stopped by the transfer table's range
+In the first CI run with the model's full code, two of the 12 mismatch samples stopped because the transfer table of the model_swing deck did not start at 0.15 V. The servo holds the output at its set level plus the amplifier's offset, 1.2 mV higher in sample 5. The table now has to cover 0.2 to 1.0 V, the output's excursion at 4 pF with Cf down to 9 pF, and a known-answer test with a 2 mV offset passes.
