@@ -77,7 +77,7 @@ The figures below come from one `.ci/run` on a clean clone, which runs `signoff 
 
 The stretch row of 0.05% FS is missed at ss_hot (0.059% FS) and ss_cold (0.054% FS). The stretch noise row of 1 fF is met at every corner. doc/model.md gives the model's terms at each corner.
 
-With the model's code, the agreement bench and the logic's flow, a `.ci/run` on a clean clone took 1098 s on this 8-core machine, core, converter and datasheet together. The agreement bench, one transistor conversion and the model at each corner, takes about 6 minutes a corner, and the flow bench about 5 minutes on two threads. One conversion of the extracted core takes 4 min 14 s to 5 min on one thread, and the linearity run, the longest, 13 min 56 s. The convert bench's budget of 4 minutes is therefore missed and stays in `signoff/pending`.
+With the model's code, the agreement bench and the logic's flow, two `.ci/run`s on a clean clone took 1098 and 1069 s on this 8-core machine, core, converter and datasheet together, and gave the same figures and the same datasheet. The agreement bench, one transistor conversion and the model at each corner, takes about 6 minutes a corner, and the flow bench about 5 minutes on two threads. One conversion of the extracted core takes 4 min 14 s to 5 min on one thread, and the linearity run, the longest, 13 min 56 s. The convert bench's budget of 4 minutes is therefore missed and stays in `signoff/pending`.
 
 ### Runs outside CI
 
