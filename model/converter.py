@@ -8,6 +8,13 @@ VCM = 0.6
 SETTLE_CYCLES = dwell.COARSE_START - dwell.STEP_CYCLE
 
 
+def loop(block, tclk=conversion.TCLK):
+    """The loop's lag in clock cycles and its threshold charge Cf (Vos - Vcmp) in fine units."""
+    lag = (block["loop_lag"] + block["preamp_lag"]) / tclk
+    threshold = block["cf"] * (block["vos"] - block["vcmp"]) / conversion.code_charge(block["rc"])
+    return lag, threshold
+
+
 def halves(charge, block, injected=False, tclk=conversion.TCLK):
     """Both halves at the charges given, in fine units, with the block's threshold.
 
@@ -16,9 +23,7 @@ def halves(charge, block, injected=False, tclk=conversion.TCLK):
     thresholds in fine units. With injected, each connection of a path also
     puts its switches' charge on the summing node.
     """
-    unit = conversion.code_charge(block["rc"])
-    lag = (block["loop_lag"] + block["preamp_lag"]) / tclk
-    threshold = block["cf"] * (block["vos"] - block["vcmp"]) / unit
+    lag, threshold = loop(block, tclk)
     first_kicks, second_kicks = kicks(block) if injected else (None, None)
     first = dwell.simulate(charge, lag, threshold=threshold, kicks=first_kicks)
     second = dwell.simulate(charge, lag, threshold=-threshold, kicks=second_kicks)
@@ -118,9 +123,7 @@ def convert(cx, block):
 def overrange(cx, block, tclk=conversion.TCLK):
     """Overrange flag and the last coarse cycle of the slower half at one sensor capacitance."""
     ideal = conversion.ideal_code(cx, block["rc"])
-    unit = conversion.code_charge(block["rc"])
-    lag = (block["loop_lag"] + block["preamp_lag"]) / tclk
-    threshold = block["cf"] * (block["vos"] - block["vcmp"]) / unit
+    lag, threshold = loop(block, tclk)
     flags, last = [], []
     for sign in (1, -1):
         half = dwell.simulate([ideal], lag, threshold=sign * threshold, strict=False)
