@@ -94,6 +94,13 @@ def swing_figures(transfer, leakage, switches):
     return tables
 
 
+def worst_injection(injection):
+    """The largest net charge of one connection of a fine path and of a coarse path, either sign."""
+    fine = max(abs(injection["fp"]), abs(injection["fn"]))
+    coarse = max(abs(injection["cp"]), abs(injection["cn"]))
+    return fine, coarse
+
+
 def run(place, vdd):
     """Runs the four block decks at one corner and returns the figures that the code needs."""
     folder = place["folder"]

@@ -219,6 +219,9 @@ def main():
         "last_coarse_4pf": last_coarse,
     }
     lines.update({f"error_{name}_codes": value for name, value in terms_2pf.items()})
+    fine, coarse = blocks.worst_injection(converting["injection"])
+    lines["injection_fine_fc"] = fine * 1e15
+    lines["injection_coarse_fc"] = coarse * 1e15
     lines["noise_ff"] = noise.total(terms) * 1e15
     lines.update({f"noise_{name}_ff": value * 1e15 for name, value in terms.items()})
     lines.update({

@@ -37,9 +37,10 @@ vs7 s7 0 0.6
 set num_threads=1
 
 * charge of each connection, against a quiet window as long
-* the path capacitance takes and returns about 8 fC at the edges, so a step of 0.5 ns
-* left errors of 0.3 fC in the net charge and the step is held to 0.1 ns
-tran 0.1n 1015n 0 0.1n
+* the path capacitance takes and returns about 8 fC at the edges and the overlap of the
+* phases is 0.25 ns, so a step of 0.1 ns left errors of 0.5 fC in the net charge and the
+* step is held to 10 ps, within 0.02 fC of a run at 5 ps
+tran 0.01n 1015n 0 0.01n
 meas tran charge_cp integ i(vsum3) from=15n to=215n
 meas tran charge_cn integ i(vsum3) from=215n to=415n
 meas tran charge_fp integ i(vsum3) from=415n to=615n

@@ -20,7 +20,8 @@ xmp y a vdda vdda sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.974 as=0.974 pd=7.4
 xmn y a vssa vssa sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=4.0 ps=4.0
 .ends tutis_buffer_x4
 
-.subckt tutis_excitation vdda vssa vexc exc exc_hi
+* one electrode, to vexc or vssa
+.subckt tutis_electrode vdda vssa vexc exc exc_hi
 * break-before-make phases
 xinv1 vdda vssa exc_hi exc_lo tutis_inverter
 xnorh vdda vssa exc_lo lo_fb hi_on tutis_nor2
@@ -56,4 +57,10 @@ cw8 exc_lo vssa 1f
 cw9 pgate vssa 5f
 cw10 ngate vssa 3f
 cw11 exc vssa 10f
+.ends tutis_electrode
+
+* exc and exc_b, each with its own break-before-make pair and switches
+.subckt tutis_excitation vdda vssa vexc exc exc_hi exc_b exc_b_hi
+xa vdda vssa vexc exc exc_hi tutis_electrode
+xb vdda vssa vexc exc_b exc_b_hi tutis_electrode
 .ends tutis_excitation

@@ -81,7 +81,8 @@ AMP_ROWS = [
 
 # steering and reset switches: w, l
 SWITCH = {
-    "driver_n": (0.42, 0.15), "driver_p": (0.84, 0.15), "steer": (0.84, 0.35),
+    "driver_n": (0.42, 0.15), "driver_p": (0.84, 0.15), "nand_n": (0.84, 0.15),
+    "delay_n": (0.42, 0.5), "delay_p": (0.84, 0.5), "steer": (0.84, 0.35),
     "reset_driver_n": (0.5, 0.15), "reset_driver_p": (1.0, 0.15),
     "reset_series": (2.0, 0.35), "reset_shunt": (1.0, 0.35),
 }
@@ -190,6 +191,8 @@ def mosfet(cv, x, y, dev):
             cv.square("mcon", centre, cut_first + 0.085 + k * 0.36, 0.17)
         bottom, top = cut_first - 0.06, cut_first + cut_span + 0.06
         cv.rect("met1", centre - 0.115, bottom, centre + 0.115, top)
+        if net in dev["local"]:
+            continue
         side = sides[net]
         pins.append((net, side, centre, top if side == "top" else bottom, 0.23))
 
@@ -337,9 +340,10 @@ class Row:
         self.trunks_of = trunks_of
         self.items = []
 
-    def mos(self, dtype, lvt, length, wf, columns, gates, sides):
+    def mos(self, dtype, lvt, length, wf, columns, gates, sides, local=()):
+        """One diffusion; a local column is contacted but joins no track, as inside a stack."""
         self.items.append(("mos", dict(type=dtype, lvt=lvt, l=length, wf=snap(wf), columns=columns,
-                                       gates=gates, sides=sides)))
+                                       gates=gates, sides=sides, local=set(local))))
 
     def device(self, dtype, lvt, w, length, nf, d, g, s, gate_side="top", sd_sides=("top", "bottom")):
         """A plain transistor with alternating source and drain columns."""
@@ -364,7 +368,8 @@ class Row:
         for kind, item in self.items:
             if kind == "mos":
                 for net in item["columns"] + item["gates"]:
-                    (top if item["sides"][net] == "top" else bottom).append(net)
+                    if net not in item["local"]:
+                        (top if item["sides"][net] == "top" else bottom).append(net)
             else:
                 top.append(item["top"])
                 bottom.append(item["bottom"])
@@ -565,7 +570,8 @@ def draw(caps, reserve, keep=False):
     tracks = Tracks()
 
     # charge generator on the left
-    left = Trunks("left", 0, 1, first=["vssa", "vdda"])
+    # the path ends sit between static nets, away from every clocked trunk
+    left = Trunks("left", 0, 1, first=["vssa", "vdda", "vtp", "ecp", "ecn", "efp", "efn", "vtn"])
     miller = [c[3] for c in AMP_CAP]
     right = Trunks("right", 0, 1, first=["sum"], last=miller + ["out"])
     ra_right, ra_top = resistor_array(cv, tracks, left, 0.0, 0.0)
@@ -584,18 +590,39 @@ def draw(caps, reserve, keep=False):
     facing_down = dict(gate_side="bottom", sd_sides=("top", "top"))
     facing_up = dict(gate_side="top", sd_sides=("bottom", "bottom"))
     for ctl in ("cp", "cn", "fp", "fn"):
-        path, inv, dly = "e" + ctl, ctl + "_b", ctl + "_d"
+        path = "e" + ctl
+        inv, sum_gate, dump_gate = ctl + "_b", ctl + "_gs", ctl + "_gd"
+        sum_gate_b, dump_gate_b, sum_late, dump_late = ctl + "_gsb", ctl + "_gdb", ctl + "_sfb", ctl + "_dfb"
         w, length = SWITCH["driver_n"]
         drivers_n.device("n", False, w, length, 1, inv, ctl, "vssa")
-        drivers_n.device("n", False, w, length, 1, dly, inv, "vssa")
+        w, length = SWITCH["nand_n"]
+        for out, first, second, inner in ((sum_gate, inv, dump_late, ctl + "_sa"),
+                                          (dump_gate, ctl, sum_late, ctl + "_da")):
+            drivers_n.mos("n", False, length, w, [out, inner, "vssa"], [first, second],
+                          {out: "top", "vssa": "bottom", first: "top", second: "bottom"}, local=[inner])
+        w, length = SWITCH["driver_n"]
+        drivers_n.device("n", False, w, length, 1, sum_gate_b, sum_gate, "vssa")
+        drivers_n.device("n", False, w, length, 1, dump_gate_b, dump_gate, "vssa")
+        w, length = SWITCH["delay_n"]
+        drivers_n.device("n", False, w, length, 1, sum_late, sum_gate_b, "vssa")
+        drivers_n.device("n", False, w, length, 1, dump_late, dump_gate_b, "vssa")
+
         w, length = SWITCH["driver_p"]
         drivers_p.device("p", False, w, length, 1, inv, ctl, "vdda")
-        drivers_p.device("p", False, w, length, 1, dly, inv, "vdda")
+        for out, first, second in ((sum_gate, inv, dump_late), (dump_gate, ctl, sum_late)):
+            drivers_p.mos("p", False, length, w, ["vdda", out, "vdda"], [first, second],
+                          {out: "top", "vdda": "bottom", first: "top", second: "bottom"})
+        drivers_p.device("p", False, w, length, 1, sum_gate_b, sum_gate, "vdda")
+        drivers_p.device("p", False, w, length, 1, dump_gate_b, dump_gate, "vdda")
+        w, length = SWITCH["delay_p"]
+        drivers_p.device("p", False, w, length, 1, sum_late, sum_gate_b, "vdda")
+        drivers_p.device("p", False, w, length, 1, dump_late, dump_gate_b, "vdda")
+
         w, length = SWITCH["steer"]
-        gates_p.device("p", True, w, length, 1, path, inv, "sum", **facing_down)
-        gates_p.device("p", True, w, length, 1, path, dly, "vdump", **facing_down)
-        gates_n.device("n", True, w, length, 1, path, dly, "sum", **facing_up)
-        gates_n.device("n", True, w, length, 1, path, inv, "vdump", **facing_up)
+        gates_p.device("p", True, w, length, 1, path, dump_gate_b, "vdump", **facing_down)
+        gates_p.device("p", True, w, length, 1, path, sum_gate_b, "sum", **facing_down)
+        gates_n.device("n", True, w, length, 1, path, sum_gate, "sum", **facing_up)
+        gates_n.device("n", True, w, length, 1, path, dump_gate, "vdump", **facing_up)
     w, length = SWITCH["reset_driver_n"]
     drivers_n.device("n", False, w, length, 1, "rstb", "rst", "vssa")
     drivers_n.device("n", False, w, length, 1, "rstd", "rstb", "vssa")
@@ -628,6 +655,11 @@ def draw(caps, reserve, keep=False):
         height = row.build(cv, tracks, x0, y)
         y = snap(y + height + 2.2)
     rows_top = y
+
+    # the tap trunks run on beside the path ends as shields
+    path_top = max(max(left.hits[net]) for net in ("ecp", "ecn", "efp", "efn"))
+    for net in ("vtp", "vtn"):
+        left.reach(net, path_top)
 
     right.x0 = snap(row_right + 2.0)
     left.assign()

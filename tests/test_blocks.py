@@ -102,3 +102,17 @@ def test_missing_switch_figure_fails():
     del switches["injection_fp_c"]
     with pytest.raises(KeyError):
         blocks.swing_figures(TRANSFER, LEAKAGE, switches)
+
+
+@pytest.mark.parametrize("injection, fine, coarse", [
+    ({"cp": -0.92e-15, "cn": 0.79e-15, "fp": 0.05e-15, "fn": -0.08e-15}, 0.08e-15, 0.92e-15),
+    ({"cp": 0.79e-15, "cn": -0.92e-15, "fp": -0.08e-15, "fn": 0.05e-15}, 0.08e-15, 0.92e-15),
+    ({"cp": 0.1e-15, "cn": 0.2e-15, "fp": 0.4e-15, "fn": 0.3e-15}, 0.4e-15, 0.2e-15),
+])
+def test_worst_injection_takes_the_largest_of_either_sign(injection, fine, coarse):
+    assert blocks.worst_injection(injection) == pytest.approx((fine, coarse))
+
+
+def test_worst_injection_without_a_path_fails():
+    with pytest.raises(KeyError):
+        blocks.worst_injection({"cp": 0.1e-15, "cn": 0.2e-15, "fp": 0.4e-15})
