@@ -122,3 +122,12 @@ The model's first injection term multiplied each path's charge by the connection
 
 ## Mismatch samples stopped by the transfer table's range
 In the first CI run with the model's full code, two of the 12 mismatch samples stopped because the transfer table of the model_swing deck did not start at 0.15 V. The servo holds the output at its set level plus the amplifier's offset, 1.2 mV higher in sample 5. The table now has to cover 0.2 to 1.0 V, the output's excursion at 4 pF with Cf down to 9 pF, and a known-answer test with a 2 mV offset passes.
+
+## Clock guard discharge pulses too short
+In the first clock guard each clock edge's discharge pulse lasted about 1 ns at tt in the clockguard testbench, and each edge took the timing capacitor only from 0.36 to 0.19 V. A source resistor in the delay inverters was meant to lengthen the pulses, but with it the capacitor fell only from 0.75 to 0.63 V at each edge, so the guard tripped 64 ns after the clock stopped and 16 times with the clock running. The gate capacitor of each delay inverter had been connected by its drain, so it added no load. With its gate on the delayed node and 100 kohm in the inverter's source, a pulse lasted about 4.5 ns at tt and left the capacitor at 13 mV.
+
+## Clock guard released one edge late at the slow corners
+At ss_hot and ss_cold the gated charge-path lines came back 55 ns after the clock returned, at its second edge, in the clockguard testbench. While the guard is tripped the weak pull-up holds the timing capacitor at vdda, and one pulse through the 1 um discharge stack took it only to 0.75 V at ss_cold, above the sense inverter's threshold there. The stack devices are now 2 um wide and the delay resistors 150 kohm instead of 100 kohm, which gives pulses of 4.7 ns (ff_hot) to 7.7 ns (ss_cold), and the lines come back 1.8 to 4.0 ns after the first edge at every corner.
+
+## Flag check of the running clocks
+The first flag check of the clockguard testbench reported three errors at tt while every flag was right. One loop ran over the four flag nodes, and an `if` that compared the loop's node name was meant to expect a low flag from the two running-clock instances, but it did not select them. The running instances now have a loop of their own.
