@@ -15,9 +15,11 @@ module tutis_counter #(
     input  logic              tail,
     input  logic              half_last,
     input  logic              overrange,
+    input  logic              clock_stopped,
     output logic [WIDTH-1:0]  code,
     output logic              valid,
-    output logic              ovr
+    output logic              ovr,
+    output logic              err
 );
 
     localparam int SUM_WIDTH = WIDTH + $clog2(TAIL_CYCLES) + 1;
@@ -82,6 +84,7 @@ module tutis_counter #(
             code       <= '0;
             valid      <= 1'b0;
             ovr        <= 1'b0;
+            err        <= 1'b0;
         end else begin
             valid <= 1'b0;
             if (!active) begin
@@ -96,6 +99,7 @@ module tutis_counter #(
                     code  <= WIDTH'(rounded);
                     valid <= 1'b1;
                     ovr   <= overrange;
+                    err   <= clock_stopped;
                 end
             end else begin
                 count      <= count_next;

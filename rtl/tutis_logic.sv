@@ -5,16 +5,20 @@ module tutis_logic (
     input  logic        rst_n,
     input  logic        en,
     input  logic        cmp,
+    input  logic        diff,
+    input  logic        clk_lost,
     output logic        pd_n,
     output logic        rst,
     output logic        exc_hi,
+    output logic        exc_b_hi,
     output logic        cp,
     output logic        cn,
     output logic        fp,
     output logic        fn,
     output logic [15:0] code,
     output logic        valid,
-    output logic        ovr
+    output logic        ovr,
+    output logic        err
 );
 
     localparam int TAIL_CYCLES = 12;
@@ -24,6 +28,7 @@ module tutis_logic (
     logic tail;
     logic half_last;
     logic overrange;
+    logic clock_stopped;
 
     tutis_sequencer #(
         .TAIL_CYCLES(TAIL_CYCLES)
@@ -32,9 +37,12 @@ module tutis_logic (
         .rst_n,
         .en,
         .cmp,
+        .diff,
+        .clk_lost,
         .pd_n,
         .rst,
         .exc_hi,
+        .exc_b_hi,
         .cp,
         .cn,
         .fp,
@@ -43,7 +51,8 @@ module tutis_logic (
         .half,
         .tail,
         .half_last,
-        .overrange
+        .overrange,
+        .clock_stopped
     );
 
     tutis_counter #(
@@ -61,9 +70,11 @@ module tutis_logic (
         .tail,
         .half_last,
         .overrange,
+        .clock_stopped,
         .code,
         .valid,
-        .ovr
+        .ovr,
+        .err
     );
 
 endmodule

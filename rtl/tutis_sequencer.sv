@@ -14,9 +14,12 @@ module tutis_sequencer #(
     input  logic rst_n,
     input  logic en,
     input  logic cmp,
+    input  logic diff,
+    input  logic clk_lost,
     output logic pd_n,
     output logic rst,
     output logic exc_hi,
+    output logic exc_b_hi,
     output logic cp,
     output logic cn,
     output logic fp,
@@ -25,7 +28,8 @@ module tutis_sequencer #(
     output logic half,
     output logic tail,
     output logic half_last,
-    output logic overrange
+    output logic overrange,
+    output logic clock_stopped
 );
 
     typedef enum logic [1:0] {
@@ -45,7 +49,9 @@ module tutis_sequencer #(
     logic       dwell, dwell_next;
     logic       reversed, reversed_next;
     logic       overrange_next;
-    logic       pd_n_next, rst_next, exc_hi_next;
+    logic       differential, differential_next;
+    logic       clock_stopped_next;
+    logic       pd_n_next, rst_next, exc_hi_next, exc_b_hi_next;
     logic       cp_next, cn_next, fp_next, fn_next;
     logic       active_next, tail_next, half_last_next;
 
@@ -61,10 +67,13 @@ module tutis_sequencer #(
         dwell_next       = 1'b0;
         reversed_next    = reversed;
         overrange_next   = overrange;
+        differential_next  = differential;
+        clock_stopped_next = clock_stopped;
 
         pd_n_next      = 1'b0;
         rst_next       = 1'b1;
         exc_hi_next    = 1'b0;
+        exc_b_hi_next  = 1'b0;
         active_next    = 1'b0;
         tail_next      = 1'b0;
         half_last_next = 1'b0;
@@ -106,8 +115,21 @@ module tutis_sequencer #(
             rst_next       = (cycle_next < 8'(RESET_END));
             exc_hi_next    = (cycle_next < 8'(STEP_CYCLE)) ? half_next : ~half_next;
             half_last_next = (cycle_next == 8'(HALF_CYCLES - 1));
-            if (cycle_next == '0 && !half_next)
-                overrange_next = 1'b0;
+
+            // mode and guard flag of a conversion
+            // diff is read only in the first cycle, under reset, so no conversion mixes the modes.
+            // clk_lost changes only while the clock is stopped or a few ns after the edge that raises rst,
+            // so it is steady at every rising edge and is sampled without a synchroniser. The sample
+            // taken with the first cycle belongs to the last cycle of the conversion before, whose code
+            // is complete by then, so it is dropped.
+            if (cycle_next == '0 && !half_next) begin
+                overrange_next     = 1'b0;
+                differential_next  = diff;
+                clock_stopped_next = 1'b0;
+            end else if (clk_lost && !rst) begin
+                clock_stopped_next = 1'b1;
+            end
+            exc_b_hi_next = differential_next & ~exc_hi_next;
 
             if (cycle_next == 8'(COARSE_START)) begin
                 coarse_next     = 1'b1;
@@ -159,9 +181,12 @@ module tutis_sequencer #(
             dwell       <= 1'b0;
             reversed    <= 1'b0;
             overrange   <= 1'b0;
+            differential <= 1'b0;
+            clock_stopped <= 1'b0;
             pd_n        <= 1'b0;
             rst         <= 1'b1;
             exc_hi      <= 1'b0;
+            exc_b_hi    <= 1'b0;
             cp          <= 1'b0;
             cn          <= 1'b0;
             fp          <= 1'b0;
@@ -181,9 +206,12 @@ module tutis_sequencer #(
             dwell       <= dwell_next;
             reversed    <= reversed_next;
             overrange   <= overrange_next;
+            differential <= differential_next;
+            clock_stopped <= clock_stopped_next;
             pd_n        <= pd_n_next;
             rst         <= rst_next;
             exc_hi      <= exc_hi_next;
+            exc_b_hi    <= exc_b_hi_next;
             cp          <= cp_next;
             cn          <= cn_next;
             fp          <= fp_next;

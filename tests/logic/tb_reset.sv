@@ -6,7 +6,9 @@ module tb_reset;
     logic        rst_n;
     logic        en;
     logic        cmp;
-    logic        pd_n, rst, exc_hi, cp, cn, fp, fn, valid, ovr;
+    logic        diff;
+    logic        clk_lost;
+    logic        pd_n, rst, exc_hi, exc_b_hi, cp, cn, fp, fn, valid, ovr, err;
     logic [15:0] code;
     int          unknowns = 0;
     int          checks = 0;
@@ -14,10 +16,10 @@ module tb_reset;
     tutis_logic dut (.*);
 
     task automatic check_outputs(input string name);
-        logic [24:0] outputs;
-        outputs = {pd_n, rst, exc_hi, cp, cn, fp, fn, code, valid, ovr};
+        logic [26:0] outputs;
+        outputs = {pd_n, rst, exc_hi, exc_b_hi, cp, cn, fp, fn, code, valid, ovr, err};
         checks++;
-        for (int bit_index = 0; bit_index < 25; bit_index++) begin
+        for (int bit_index = 0; bit_index < 27; bit_index++) begin
             if ($isunknown(outputs[bit_index])) begin
                 $display("UNKNOWN: %s output bit %0d is %b", name, bit_index, outputs[bit_index]);
                 unknowns++;
@@ -32,7 +34,7 @@ module tb_reset;
         #1;
         check_outputs("reset with unknown clock and inputs");
 
-        // clock runs under reset while en and cmp stay unknown
+        // clock runs under reset while the inputs stay unknown
         clk = 1'b0;
         repeat (4) begin
             #50 clk = 1'b1;
@@ -43,6 +45,8 @@ module tb_reset;
         // release into power-down
         en = 1'b0;
         cmp = 1'b0;
+        diff = 1'b0;
+        clk_lost = 1'b0;
         #20 rst_n = 1'b1;
         repeat (10) begin
             #30 clk = 1'b1;
@@ -50,12 +54,14 @@ module tb_reset;
             #69 clk = 1'b0;
         end
 
-        // two conversions with a toggling comparator
+        // two conversions with a toggling comparator and mode, the guard raised in the first
         en = 1'b1;
         for (int count = 0; count < 1200; count++) begin
             #50 clk = 1'b1;
             #1 check_outputs($sformatf("converting, cycle %0d", count));
             #9 cmp = (count % 7) < 3;
+            diff = (count % 11) < 5;
+            clk_lost = count >= 300 && count < 320;
             #40 clk = 1'b0;
         end
 

@@ -11,20 +11,42 @@ module tb_tutis;
     localparam real CX_COARSE = Q_COARSE / VEXC;
     localparam int  SWEEP_STEPS = 41;
     localparam int  CYCLE_LIMIT = 400000;
+    localparam real GUARD_TIME  = 300.0;
+    localparam real GUARD_CLEAR = 5.0;
 
     logic        clk = 1'b0;
     logic        rst_n = 1'b0;
     logic        en = 1'b0;
     logic        cmp = 1'b0;
-    logic        pd_n, rst, exc_hi, cp, cn, fp, fn, valid, ovr;
+    logic        diff = 1'b0;
+    logic        clk_lost = 1'b0;
+    logic        pd_n, rst, exc_hi, exc_b_hi, cp, cn, fp, fn, valid, ovr, err;
     logic [15:0] code;
 
     tutis_logic dut (.*);
 
-    always #(PERIOD / 2.0) clk = ~clk;
+    logic clock_running = 1'b1;
+
+    always #(PERIOD / 2.0) if (clock_running) clk = ~clk;
+
+    // clock guard, tripped once the clock has held its level for GUARD_TIME
+    always begin : guard_timer
+        #(GUARD_TIME) clk_lost = 1'b1;
+        @(clk);
+    end
+
+    always @(clk) disable guard_timer;
+
+    // the guard clears a few ns after a rising edge that leaves rst high
+    always @(posedge clk) begin
+        #(GUARD_CLEAR);
+        if (rst)
+            clk_lost = 1'b0;
+    end
 
     // behavioural front end, charge in fC, capacitance in fF
     real     cx = 0.0;
+    real     cb = 0.0;
     real     feedthrough = 0.0;
     real     offset_mv = 0.0;
     real     charge = 0.0;
@@ -32,6 +54,7 @@ module tb_tutis;
     real     current = 0.0;
     realtime last_time = 0.0;
     logic    exc_last = 1'b0;
+    logic    exc_b_last = 1'b0;
     logic    coarse_last = 1'b0;
     real     residue [2];
     int      span [2];
@@ -54,14 +77,22 @@ module tb_tutis;
         end
     endfunction
 
-    always @(cp or cn or fp or fn or rst or exc_hi) begin
+    // a tripped guard steers every path to the dump node
+    always @(cp or cn or fp or fn or rst or exc_hi or exc_b_hi or clk_lost) begin
         advance();
         current = ((cp ? Q_COARSE : 0.0) - (cn ? Q_COARSE : 0.0)
                    + (fp ? Q_FINE : 0.0) - (fn ? Q_FINE : 0.0)) / PERIOD;
+        if (clk_lost)
+            current = 0.0;
         if (exc_hi !== exc_last) begin
             if (!rst)
                 charge += (exc_hi ? 1.0 : -1.0) * (cx * VEXC + feedthrough);
             exc_last = exc_hi;
+        end
+        if (exc_b_hi !== exc_b_last) begin
+            if (!rst)
+                charge += (exc_b_hi ? 1.0 : -1.0) * cb * VEXC;
+            exc_b_last = exc_b_hi;
         end
         if (!coarse_last && (cp || cn))
             coarse_start = $realtime;
@@ -113,8 +144,31 @@ module tb_tutis;
         return real'($signed(code)) / 2.0;
     endfunction
 
+    // exc_b moves against exc or under reset, and never while exc is high
+    int   exc_b_misses = 0;
+    logic exc_hi_seen = 1'b0;
+    logic exc_b_hi_seen = 1'b0;
+
+    always @(posedge clk) begin
+        #1;
+        if ((exc_b_hi !== exc_b_hi_seen
+             && (exc_hi !== exc_hi_seen ? exc_b_hi !== ~exc_hi : rst !== 1'b1))
+            || (exc_b_hi === 1'b1 && exc_hi !== 1'b0)) begin
+            if (exc_b_misses == 0)
+                $display("FAIL: exc_b_hi %b after %b with exc_hi %b after %b, rst %b, at edge %0d",
+                         exc_b_hi, exc_b_hi_seen, exc_hi, exc_hi_seen, rst, edges);
+            exc_b_misses++;
+        end
+        exc_hi_seen = exc_hi;
+        exc_b_hi_seen = exc_b_hi;
+    end
+
+    function automatic real mode_code(input logic differential);
+        return ((cx - (differential ? cb : 0.0)) * VEXC + feedthrough) / Q_FINE;
+    endfunction
+
     function automatic real ideal_code();
-        return (cx * VEXC + feedthrough) / Q_FINE;
+        return mode_code(diff);
     endfunction
 
     // waits for the end of the running conversion and sets up the next sensor value
@@ -141,13 +195,43 @@ module tb_tutis;
     endtask
 
     task automatic check_powerdown(input string name, input logic [15:0] held);
-        if (pd_n !== 1'b0 || rst !== 1'b1 || exc_hi !== 1'b0 || cp !== 1'b0 || cn !== 1'b0
-            || fp !== 1'b0 || fn !== 1'b0 || valid !== 1'b0 || code !== held) begin
-            $display("FAIL: %s pd_n %b rst %b exc_hi %b cp %b cn %b fp %b fn %b valid %b code %0d",
-                     name, pd_n, rst, exc_hi, cp, cn, fp, fn, valid, $signed(code));
+        if (pd_n !== 1'b0 || rst !== 1'b1 || exc_hi !== 1'b0 || exc_b_hi !== 1'b0 || cp !== 1'b0
+            || cn !== 1'b0 || fp !== 1'b0 || fn !== 1'b0 || valid !== 1'b0 || code !== held) begin
+            $display("FAIL: %s pd_n %b rst %b exc_hi %b exc_b_hi %b cp %b cn %b fp %b fn %b valid %b code %0d",
+                     name, pd_n, rst, exc_hi, exc_b_hi, cp, cn, fp, fn, valid, $signed(code));
             failures++;
         end
     endtask
+
+    task automatic expect_flags(input string name, input logic over, input logic stopped);
+        if (ovr !== over || err !== stopped) begin
+            $display("FAIL: %s ovr %b err %b, expected %b and %b", name, ovr, err, over, stopped);
+            failures++;
+        end
+    endtask
+
+    // stops the clock low for a number of periods in a cycle of the conversion that started last
+    task automatic stop_clock(input int cycle, input int periods);
+        repeat (cycle) @(posedge clk);
+        @(negedge clk);
+        #1;
+        clock_running = 1'b0;
+        #(periods * PERIOD);
+        if (clk_lost !== 1'b1) begin
+            $display("FAIL: guard not tripped by a stop in cycle %0d", cycle);
+            failures++;
+        end
+        clock_running = 1'b1;
+    endtask
+
+    // diff toggled between edges, except in the first cycle of each conversion
+    logic toggling = 1'b0;
+
+    always @(posedge clk) begin
+        #10;
+        if (toggling && !valid)
+            diff = ~diff;
+    end
 
     // raises en between edges and checks pd_n, the reset release and the step by edge count
     task automatic wake_up(input string name);
@@ -179,9 +263,25 @@ module tb_tutis;
     logic overflow;
     real  bases [4] = '{500.0, 2000.0, 3500.0, 4000.0};
 
+    // differential pairs (Ca, Cb) in fF, and whether each overranges
+    localparam int PAIRS = 12;
+    real  pair_a [PAIRS] = '{1000.0, 3000.0, 2000.0, 0.0, 4000.0, 0.0, 4000.0, 3500.0, 6000.0, 2000.0, 500.0, 1000.0};
+    real  pair_b [PAIRS] = '{3000.0, 1000.0, 2000.0, 0.0, 0.0, 4000.0, 4000.0, 500.0, 500.0, 2000.0, 6000.0, 3000.0};
+    logic pair_over [PAIRS] = '{0, 0, 0, 0, 0, 0, 0, 0, 1, 0, 1, 0};
+
+    // clock stops: cycle of the conversion, and whether err must follow
+    localparam int STOPS = 6;
+    int    stop_cycle [STOPS] = '{100, 280, 4, 254, 249, 499};
+    logic  stop_flagged [STOPS] = '{1, 1, 0, 0, 1, 0};
+    string stop_name [STOPS] = '{"first half's dwell", "second half's coarse phase", "first half's reset",
+                                 "second half's reset", "first half's last cycle", "second half's last cycle"};
+
     initial begin
         real worst_low, worst_high, worst_error, sweep_error;
+        real single_error, differential_error;
+        int singles, differentials;
         logic [15:0] held;
+        string name;
 
         #130;
         rst_n = 1'b1;
@@ -303,6 +403,97 @@ module tb_tutis;
         expect_code("first conversion after power-down", result, ideal_code());
         finish_conversion(result, overflow, low, high);
         expect_code("continuous conversion", result, ideal_code());
+
+        // differential pairs, with diff raised in the conversion before, which stays single-ended
+        cx = 3000.0;
+        cb = 1000.0;
+        diff = 1'b1;
+        finish_conversion(result, overflow, low, high);
+        expect_code("3 pF with diff raised after the start", result, mode_code(1'b0));
+        for (int pair = 0; pair < PAIRS; pair++) begin
+            cx = pair_a[pair];
+            cb = pair_b[pair];
+            name = $sformatf("differential (%0.1f, %0.1f) pF", cx / 1000.0, cb / 1000.0);
+            ideal = ideal_code();
+            finish_conversion(result, overflow, low, high);
+            $display("%s: code %0.1f, ideal %0.3f, ovr %b", name, result, ideal, overflow);
+            if (!pair_over[pair])
+                expect_code(name, result, ideal);
+            else if (span[0] != 172 || span[1] != 172) begin
+                $display("FAIL: %s coarse ran %0d and %0d cycles, expected 172", name, span[0], span[1]);
+                failures++;
+            end
+            expect_flags(name, pair_over[pair], 1'b0);
+        end
+
+        // back to single-ended with Cb still on the sense electrode
+        cx = 3000.0;
+        cb = 1000.0;
+        diff = 1'b0;
+        finish_conversion(result, overflow, low, high);
+        expect_code("(3, 1) pF with diff dropped after the start", result, mode_code(1'b1));
+        finish_conversion(result, overflow, low, high);
+        expect_code("3 pF single-ended beside 1 pF", result, mode_code(1'b0));
+        expect_flags("3 pF single-ended beside 1 pF", 1'b0, 1'b0);
+
+        // diff toggled at every cycle, so each conversion must hold one mode
+        singles = 0;
+        differentials = 0;
+        toggling = 1'b1;
+        for (int index = 0; index < 8; index++) begin
+            if (index == 7) begin
+                toggling = 1'b0;
+                diff = 1'b0;
+            end
+            finish_conversion(result, overflow, low, high);
+            single_error = result - mode_code(1'b0);
+            differential_error = result - mode_code(1'b1);
+            if (single_error <= 1.0 && single_error >= -1.0)
+                singles++;
+            else if (differential_error <= 1.0 && differential_error >= -1.0)
+                differentials++;
+            else begin
+                $display("FAIL: toggled diff, conversion %0d code %0.1f, single-ended %0.3f, differential %0.3f",
+                         index, result, mode_code(1'b0), mode_code(1'b1));
+                failures++;
+            end
+            expect_flags($sformatf("toggled diff, conversion %0d", index), 1'b0, 1'b0);
+        end
+        $display("toggled diff: %0d single-ended and %0d differential codes", singles, differentials);
+        if (singles == 0 || differentials == 0) begin
+            $display("FAIL: toggled diff did not give both modes");
+            failures++;
+        end
+
+        // clock stops of 2 us, each followed by a clean conversion
+        cx = 2000.0;
+        cb = 0.0;
+        finish_conversion(result, overflow, low, high);
+        for (int stop = 0; stop < STOPS; stop++) begin
+            name = $sformatf("stop in the %s", stop_name[stop]);
+            ideal = ideal_code();
+            stop_clock(stop_cycle[stop], 20);
+            finish_conversion(result, overflow, low, high);
+            $display("%s: code %0.1f, ideal %0.3f, ovr %b, err %b", name, result, ideal, overflow, err);
+
+            // a guard that trips while rst is low dumps the rest of that half, so only err is defined
+            if (stop_flagged[stop] && err !== 1'b1) begin
+                $display("FAIL: %s err %b, expected 1", name, err);
+                failures++;
+            end
+            if (!stop_flagged[stop]) begin
+                expect_code(name, result, ideal);
+                expect_flags(name, 1'b0, 1'b0);
+            end
+            finish_conversion(result, overflow, low, high);
+            expect_code({"conversion after the ", name}, result, ideal);
+            expect_flags({"conversion after the ", name}, 1'b0, 1'b0);
+        end
+
+        if (exc_b_misses > 0) begin
+            $display("FAIL: exc_b_hi moved out of turn %0d times", exc_b_misses);
+            failures += exc_b_misses;
+        end
 
         $display("dwell_error_codes = %0.3f", sweep_error);
         $display("failures = %0d", failures);
