@@ -20,7 +20,7 @@ It converts by multi-slope charge balancing with chopped excitation. Each conver
           | exc                    | sense
           +------------ Cx --------+          (20 pF of cable on each electrode)
 
-  tutis_logic (rtl/): clk rst_n en cmp -> pd_n rst exc_hi cp cn fp fn code[15:0] valid ovr
+  tutis_logic (rtl/): clk rst_n en cmp diff clk_lost -> pd_n rst exc_hi exc_b_hi cp cn fp fn code[15:0] valid ovr err
 ```
 
 ## Ports
@@ -36,12 +36,18 @@ It converts by multi-slope charge balancing with chopped excitation. Each conver
 | sense | input | vcm | sense electrode, the summing node |
 | en | digital in | | enable of the analog blocks, driven by the sequencer's pd_n |
 | clk | digital in | 10 MHz | comparator clock |
-| rst, exc_hi, cp, cn, fp, fn | digital in | | reset, excitation level and the four charge paths, from the sequencer |
+| rst, exc_hi, exc_b_hi, cp, cn, fp, fn | digital in | | reset, levels of the two excitation electrodes and the four charge paths, from the sequencer |
 | cmp | digital out | | decision, high when the integrator output is above vcm |
+| clk_lost | digital out | | clock guard tripped, held until rst is high with the clock running |
+| diff | digital in | | differential mode, read by the sequencer at the start of each conversion |
 | code[15:0] | digital out | | result, two's complement with one fractional bit (LSB 0.5 code) |
-| valid, ovr | digital out | | one-cycle pulse at each new code, overrange of that conversion |
+| valid, ovr, err | digital out | | one-cycle pulse at each new code, overrange of that conversion, clock guard tripped during that conversion |
 
 After en rises the sequencer waits 70 cycles for the bias and the amplifier, so the first conversion starts 7 us after enable, and then converts continuously. A sensor near 0 pF can give a small negative code, which must be read as signed.
+
+With diff high a conversion is differential. exc_b_hi is then the complement of exc_hi, registered on the same edge, so exc_b steps opposite to exc and the code is 16 (Ca - Cb) Vexc Rc / (Vtap Tclk) for a sensor Ca on exc and Cb on exc_b, with ovr as in single-ended mode. diff is read only in the first cycle of a conversion, while the integrator is in reset, and holds for the whole conversion. With diff low exc_b_hi stays low.
+
+err is set for a conversion in which clk_lost was high at the end of a cycle with rst low, and it is presented and held with code and ovr. The last cycle of the second half is the exception. A stop there is seen only at the edge that presents the code, which rests on decisions already taken, and the next conversion starts in reset, so neither conversion is flagged. With err high the code and ovr carry no meaning.
 
 ## Results
 
@@ -137,7 +143,7 @@ The sequencer and counter go through the stock OpenROAD-flow-scripts flow of the
 | slow corner | sky130_fd_sc_hd__ss_100C_1v60 |
 | fast corner | sky130_fd_sc_hd__ff_n40C_1v95 |
 | cmp | 25 ns after the falling edge at most, 1 ns at least |
-| en, rst_n | 20 ns after the rising edge at most, 1 ns at least |
+| en, rst_n, diff, clk_lost | 20 ns after the rising edge at most, 1 ns at least |
 | outputs | 20 ns before the rising edge, 10 fF each |
 | uncertainty | 0.2 ns setup, 0.05 ns hold |
 | repair margins | 0.1 ns setup and hold |
@@ -145,17 +151,17 @@ The sequencer and counter go through the stock OpenROAD-flow-scripts flow of the
 
 The port budgets count from the clk pin, not from the clock's arrival at the registers, because the comparator that drives cmp is clocked from the same pin. The flow therefore repairs timing in its own clock-tree step and does not read the SDC again after the tree. Both corners use the one extraction that the platform's rules give, because the flow carries no rules for minimum and maximum wire RC. The flow's own `make lvs` is left out because it fails as installed. KLayout stops with a pin count mismatch (6 expected, got 7) while it reads the platform's cell CDL, which the flow appends to the design's netlist, before anything is compared, so the logic has no LVS.
 
-The figures below come from `signoff sim signoff/tutis.toml flow` on this machine, and the flow bench of `.ci/run` gave the same violations and slack.
+The figures below come from `signoff sim signoff/tutis.toml flow` on this machine, with the differential mode and the clock guard flag in the logic.
 
 | figure | result |
 |---|---|
-| cells, without taps and fill | 1,828, of them 123 flip-flops |
-| die | 212.2 x 212.2 um, 39% utilisation |
+| cells, without taps and fill | 1,703, of them 127 flip-flops |
+| die | 208.6 x 208.6 um, 39% utilisation |
 | detailed routing | 0 violations after 5 iterations |
 | check_antennas | 0 violating nets |
-| slow corner, setup and hold slack | 23.116 ns, 0.639 ns |
-| fast corner, setup and hold slack | 24.359 ns, 0.236 ns |
-| run time | 4 min 49 s on two threads |
+| slow corner, setup and hold slack | 23.284 ns, 0.583 ns |
+| fast corner, setup and hold slack | 24.411 ns, 0.235 ns |
+| run time | 3 min 54 s on two threads |
 
 The flow's `make drc`, KLayout with the platform's deck, found no violation in the same GDS in one run outside the bench.
 
@@ -172,7 +178,7 @@ Check the noise model against whole conversions with a seeded noise source at th
 
     make noise-check
 
-Run the tests (measurement and report readers, logic testbench and reset test):
+Run the tests (measurement and report readers, logic testbench and reset test). The logic testbench drives the sequencer and counter with a behavioural integrator, comparator and clock guard. It sweeps the sensor across one coarse unit at 0.5, 2, 3.5 and 4 pF, and converts near 0 pF, with comparator offset, past the range and across a power-down. It also converts differential pairs from (4, 0) to (0, 4) pF and past the range in both directions, toggles diff at every cycle, and stops the clock for 2 us in the coarse phase, the dwell, the reset and the last cycle of each half:
 
     make test
 
