@@ -122,3 +122,6 @@ The model's first injection term multiplied each path's charge by the connection
 
 ## Mismatch samples stopped by the transfer table's range
 In the first CI run with the model's full code, two of the 12 mismatch samples stopped because the transfer table of the model_swing deck did not start at 0.15 V. The servo holds the output at its set level plus the amplifier's offset, 1.2 mV higher in sample 5. The table now has to cover 0.2 to 1.0 V, the output's excursion at 4 pF with Cf down to 9 pF, and a known-answer test with a 2 mV offset passes.
+
+## Overrange beside err after a clock stop
+The first clock-stop cases of the logic testbench expected ovr low beside err, and the two stops while rst was low failed on ovr. A guard that trips while rst is low holds every path at the dump node until the next reset, so the rest of that half moves no charge, the dwell never reverses and ovr is set as well. A 2 pF sensor stopped for 2 us in the first half's dwell ended with code 1019, and in the second half's coarse phase with 1917.5. With err high neither code nor ovr carries meaning, so the testbench checks only err for those conversions, and both flags and the code for the conversion after them.
