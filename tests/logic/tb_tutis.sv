@@ -468,7 +468,6 @@ module tb_tutis;
         // clock stops of 2 us, each followed by a clean conversion
         cx = 2000.0;
         cb = 0.0;
-        finish_conversion(result, overflow, low, high);
         for (int stop = 0; stop < STOPS; stop++) begin
             name = $sformatf("stop in the %s", stop_name[stop]);
             ideal = ideal_code();
