@@ -131,3 +131,7 @@ At ss_hot and ss_cold the gated charge-path lines came back 55 ns after the cloc
 
 ## Flag check of the running clocks
 The first flag check of the clockguard testbench reported three errors at tt while every flag was right. One loop ran over the four flag nodes, and an `if` that compared the loop's node name was meant to expect a low flag from the two running-clock instances, but it did not select them. The running instances now have a loop of their own.
+
+## Overrange beside err after a clock stop
+The first clock-stop cases of the logic testbench expected ovr low beside err, and the two stops while rst was low failed on ovr, because the testbench's guard then kept every path dumped until the next reset and the dwell never reversed. The testbench's guard now gates only while it is tripped, as the circuit does, and a 2 pF sensor stopped for 2 us ends with code 1025.5 in the first half's dwell and 1004 in the second half's coarse phase. With err high neither code nor ovr carries meaning, so the testbench checks only err for those conversions, and both flags and the code for the conversion after them.
+
