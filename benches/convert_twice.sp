@@ -2,6 +2,8 @@ TUTIS two conversions of a 2 pF sensor from power-down
 
 .param cx=2p
 .param vdump_offset=0
+.param cb=0 diff=0
+.param t_stop=1 t_gap=0 clk_hold_level=1
 .param t_enable=1u
 .include $ROOT/circuits/tutis_analog.spice
 .include $ROOT/benches/converter.spice

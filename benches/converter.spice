@@ -21,7 +21,10 @@ rref_exc vexc_src vexc 10
 cref_exc vexc 0 100n
 
 * 10 MHz clock, enable and logic reset with 1 ns edges
-vclock clk_src 0 pulse(0 {vdd} 50n 1n 1n 49n 100n)
+* a run can hold the clock at its level from t_stop for t_gap
+vclock clk_run 0 pulse(0 {vdd} 50n 1n 1n 49n 100n)
+bclock clk_src 0 v = (time > t_stop && time < t_stop + t_gap) ? v(clk_hold) : v(clk_run)
+vclock_hold clk_hold 0 {clk_hold_level * vdd}
 rclock clk_src clk 50
 vreset rstn_src 0 pwl(0 0 200n 0 201n {vdd})
 rreset rstn_src rst_n 1k
@@ -29,24 +32,29 @@ creset rst_n 0 20f
 venable en_src 0 pwl(0 0 {t_enable} 0 {t_enable + 1n} {vdd})
 renable en_src en 1k
 cenable en 0 20f
+vdiff diff_src 0 {diff * vdd}
+rdiff diff_src diff 1k
+cdiff diff 0 20f
 
-* sensor with its cable
+* sensor pair with its cables, cb from the second electrode
 cx exc sense {cx}
+cxb exc_b sense {cb}
 ccable_exc exc 0 20p
+ccable_exc_b exc_b 0 20p
 ccable_sense sense 0 20p
 
 * sequencer and counter under icarus
 .model tutis_cosim d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/tutis_logic.vvp"]
 .model to_logic adc_bridge in_low={0.5 * vdd} in_high={0.5 * vdd} rise_delay=100p fall_delay=100p
 .model to_analog dac_bridge out_low=0 out_high={vdd} out_undef={vdd / 2} input_load=1f t_rise=1n t_fall=1n
-ain [clk rst_n en cmp] [clk_d rst_n_d en_d cmp_d] to_logic
-alogic [clk_d rst_n_d en_d cmp_d]
-+ [pd_n_d rst_d exc_hi_d cp_d cn_d fp_d fn_d
+ain [clk rst_n en cmp diff clk_lost] [clk_d rst_n_d en_d cmp_d diff_d clk_lost_d] to_logic
+alogic [clk_d rst_n_d en_d cmp_d diff_d clk_lost_d]
++ [pd_n_d rst_d exc_hi_d exc_b_hi_d cp_d cn_d fp_d fn_d
 +  code15_d code14_d code13_d code12_d code11_d code10_d code9_d code8_d
 +  code7_d code6_d code5_d code4_d code3_d code2_d code1_d code0_d
-+  valid_d ovr_d] tutis_cosim
-aout [pd_n_d rst_d exc_hi_d cp_d cn_d fp_d fn_d valid_d ovr_d]
-+ [pd_n_o rst_o exc_hi_o cp_o cn_o fp_o fn_o valid ovr] to_analog
++  valid_d ovr_d err_d] tutis_cosim
+aout [pd_n_d rst_d exc_hi_d exc_b_hi_d cp_d cn_d fp_d fn_d valid_d ovr_d err_d]
++ [pd_n_o rst_o exc_hi_o exc_b_hi_o cp_o cn_o fp_o fn_o valid ovr err] to_analog
 acode [code15_d code14_d code13_d code12_d code11_d code10_d code9_d code8_d
 +  code7_d code6_d code5_d code4_d code3_d code2_d code1_d code0_d]
 + [code15 code14 code13 code12 code11 code10 code9 code8
@@ -56,6 +64,7 @@ acode [code15_d code14_d code13_d code12_d code11_d code10_d code9_d code8_d
 rpd pd_n_o pd_n 500
 rrst rst_o rst 500
 rexc exc_hi_o exc_hi 500
+rexc_b exc_b_hi_o exc_b_hi 500
 rcp cp_o cp 500
 rcn cn_o cn 500
 rfp fp_o fp 500
@@ -65,4 +74,6 @@ rfn fn_o fn 500
 vtap_p vtp vtp_pin 0
 vtap_n vtn vtn_pin 0
 
-xtutis vdda 0 vcm vdump vtp_pin vtn_pin vexc exc sense pd_n clk rst exc_hi cp cn fp fn cmp tutis_analog
+xtutis vdda 0 vcm vdump vtp_pin vtn_pin vexc exc exc_b sense pd_n clk rst exc_hi exc_b_hi cp cn fp fn cmp clk_lost
++ tutis_analog
+cguard_flag clk_lost 0 5f

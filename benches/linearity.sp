@@ -2,6 +2,8 @@ TUTIS conversions of 0.5, 2 and 3.5 pF in a row
 
 .param cx=0.5p
 .param vdump_offset=0
+.param cb=0 diff=0
+.param t_stop=1 t_gap=0 clk_hold_level=1
 .param t_enable=1u
 .include $ROOT/circuits/tutis_analog.spice
 .include $ROOT/benches/converter.spice

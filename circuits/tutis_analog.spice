@@ -3,12 +3,16 @@
 .include tutis_comparator.spice
 .include tutis_excitation.spice
 .include tutis_bias.spice
+.include tutis_clockguard.spice
 
-.subckt tutis_analog vdda vssa vcm vdump vtp vtn vexc exc sense en clk rst exc_hi cp cn fp fn cmp
-xcore vdda vssa vcm vdump vtp vtn sense out rst cp cn fp fn en iamp tutis_core
+.subckt tutis_analog vdda vssa vcm vdump vtp vtn vexc exc exc_b sense en clk rst exc_hi exc_b_hi cp cn fp fn cmp clk_lost
+xcore vdda vssa vcm vdump vtp vtn sense out rst cp_g cn_g fp_g fn_g en iamp tutis_core
 xcomparator vdda vssa out vcm clk en cmp icmp tutis_comparator
-xexcitation vdda vssa vexc exc exc_hi tutis_excitation
+xexcitation vdda vssa vexc exc exc_hi exc_b exc_b_hi tutis_excitation
 xbias vdda vssa en iamp icmp tutis_bias
+
+* the guard gates the paths ahead of the drawn core, which keeps its ports
+xguard vdda vssa en clk rst cp cn fp fn cp_g cn_g fp_g fn_g clk_lost tutis_clockguard
 
 * wire loads
 cw1 out vssa 25f
@@ -16,4 +20,9 @@ cw2 iamp vssa 20f
 cw3 icmp vssa 20f
 cw4 sense vssa 30f
 cw5 exc vssa 30f
+cw6 exc_b vssa 30f
+cw7 cp_g vssa 5f
+cw8 cn_g vssa 5f
+cw9 fp_g vssa 5f
+cw10 fn_g vssa 5f
 .ends tutis_analog
