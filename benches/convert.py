@@ -67,6 +67,37 @@ def repeat(path, cx, vdd):
             "error_second_pct_fs": measure.error_pct_fs(second, cx, run["rc"]), "rc_mohm": run["rc"] / 1e6}
 
 
+def differential(path, ca, cb, vdd):
+    """One conversion of a sensor pair, judged against the ideal code of the difference."""
+    figures = conversion(path, ca - cb, vdd)
+    figures["code_magnitude"] = abs(figures["code"])
+    return figures
+
+
+def stopped(path, flags_path, cx, vdd):
+    """A conversion whose clock stopped, flagged by err, and the clean conversion after it."""
+    run = read_run(path, vdd)
+    if len(run["codes"]) < 2:
+        raise ValueError(f"{len(run['codes'])} conversion in the run, two are needed")
+    time, columns = measure.read_table(flags_path, 3)
+    if abs(time[-1] - run["time"][-1]) > 1e-9:
+        raise ValueError("the flags and the conversions do not cover the same run")
+    valid, err, lost = columns.T
+    ends = measure.crossings(time, valid, vdd / 2)
+    if len(ends) != len(run["valids"]):
+        raise ValueError(f"{len(ends)} valid pulses in the flags against {len(run['valids'])} in the run")
+    flags = [int(np.interp(end + 50e-9, time, err) > vdd / 2) for end in ends[:2]]
+    return {
+        "err_stopped": flags[0],
+        "err_next": flags[1],
+        "guard_trips": len(measure.crossings(time, lost, vdd / 2)),
+        "code_stopped": run["codes"][0],
+        "code_next": run["codes"][1],
+        "error_next_pct_fs": measure.error_pct_fs(run["codes"][1], cx, run["rc"]),
+        "rc_mohm": run["rc"] / 1e6,
+    }
+
+
 def linearity(path, cxs, vdd):
     run = read_run(path, vdd)
     if len(run["codes"]) < len(cxs):
@@ -86,6 +117,10 @@ def main():
     vdd = float(os.environ["SIGNOFF_VDD"])
     if mode == "convert":
         figures = conversion(folder / "convert.txt", capacitances[0], vdd)
+    elif mode == "diff":
+        figures = differential(folder / "convert.txt", capacitances[0], capacitances[1], vdd)
+    elif mode == "stop":
+        figures = stopped(folder / "convert_stop.txt", folder / "convert_stop_flags.txt", capacitances[0], vdd)
     elif mode == "repeat":
         figures = repeat(folder / "convert_twice.txt", capacitances[0], vdd)
     elif mode == "linearity":

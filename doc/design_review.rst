@@ -212,3 +212,57 @@ and stands in ``signoff/pending``.
        terms for that source alone.
      - ``make noise-check``, 24 conversions at tt, recorded in
        doc/noise_check.md (spread 1.12 times the model's, within 30%)
+   * - U1
+     - Both circuit faults patch the bias netlist, which no bench reaches once
+       the bias is simulated from its extraction.
+     - serious
+     - A fault in a drawn block patches its drawing script, and its netlist
+       where LVS must still match, and is built with ``make layout extracted``.
+     - Not run yet. The bias is still a schematic, so both faults still reach
+       the ``startup`` and ``model`` rows through its netlist.
+   * - U2
+     - Run one after another, the macro's conversions and the leaves' checks
+       push CI past 30 minutes.
+     - serious
+     - The macro is judged by one conversion at tt, and the configurations run
+       side by side.
+     - Not run yet, because the leaves and the macro are not drawn. The
+       differential and clock-stop conversions of signoff/tutis.toml already
+       run beside the linearity run, and ``.ci/run`` prints its time.
+   * - U3
+     - A change of diff inside a conversion mixes the modes and gives a wrong
+       code flagged valid.
+     - serious
+     - diff is registered only in the first cycle of a conversion, while reset
+       is closed.
+     - ``logic`` bench, diff changed at every cycle of eight conversions; the
+       planted fault ``logic_diff_immediate``
+   * - U4
+     - The steering PMOS is off at vcm, so sizing it cannot balance the
+       NMOS's charge, and the drive breaks before it makes at connect but
+       makes before it breaks at release.
+     - serious
+     - Both edges of a steering pair make before they break, so every gate
+       moves while the same switch holds the path end. The path ends' trunks
+       sit between static nets, and each path's dump transistors come first in
+       their rows, so the complementary lines couple equally to the path end.
+     - ``model`` bench, ``injection_fine`` and ``injection_coarse`` at every
+       corner; ``mismatch`` bench, ``error_mismatch_margin``; ``convert``,
+       ``error_margin``
+   * - U5
+     - The comparator's row decides about vcm, so a harmless systematic offset
+       of the drawn latch would fail a good comparator.
+     - moderate
+     - Find the threshold by bisection and decide at +-50 uV about it, and
+       print the systematic offset.
+     - Not run yet. The comparator is still a schematic, and its row still
+       decides about vcm.
+   * - U6
+     - A clock that stops inside a conversion leaves the steered path
+       integrating, and the code is wrong but flagged valid.
+     - serious
+     - A clock guard (tutis_clockguard) steers every path to the dump node
+       while no edge has come for about 300 ns, and holds clk_lost until the
+       next reset, and the logic ends that conversion with err high.
+     - ``clockguard`` bench at every corner; ``convert_stop`` at tt; the
+       clock-stop cases of the ``logic`` bench

@@ -155,3 +155,61 @@ def test_repeat_with_one_conversion_fails(tmp_path):
     write_run(tmp_path / "convert_twice.txt", 2048)
     with pytest.raises(ValueError):
         convert.repeat(tmp_path / "convert_twice.txt", 2e-12, 1.8)
+
+
+def test_differential_code_of_a_pair(tmp_path):
+    write_run(tmp_path / "convert.txt", (1 << 16) - 2048)
+    figures = convert.differential(tmp_path / "convert.txt", 1e-12, 3e-12, 1.8)
+    assert figures["code"] == pytest.approx(-1024.0)
+    assert figures["error_pct_fs"] == pytest.approx(0.0, abs=1e-9)
+    assert figures["code_magnitude"] == pytest.approx(1024.0)
+    swapped = convert.differential(tmp_path / "convert.txt", 3e-12, 1e-12, 1.8)
+    assert swapped["error_pct_fs"] == pytest.approx(100.0)
+
+
+def test_differential_code_of_an_equal_pair(tmp_path):
+    write_run(tmp_path / "convert.txt", (1 << 16) - 2)
+    figures = convert.differential(tmp_path / "convert.txt", 2e-12, 2e-12, 1.8)
+    assert figures["code"] == pytest.approx(-1.0)
+    assert figures["code_magnitude"] == pytest.approx(1.0)
+
+
+def write_flags(path, errors, vdd=1.8, lost=(20.07e-6, 22.08e-6)):
+    time = np.linspace(0, 158.6e-6, round(158.6e-6 / 10e-9) + 1)
+    valid = np.zeros_like(time)
+    err = np.zeros_like(time)
+    for end, flag in zip((58.05e-6, 108.05e-6, 158.05e-6), errors):
+        valid[(time >= end) & (time < end + 100e-9)] = vdd
+        err[time >= end] = vdd if flag else 0.0
+    guard = np.where((time >= lost[0]) & (time < lost[1]), vdd, 0.0)
+    np.savetxt(path, np.column_stack([time, valid, time, err, time, guard]))
+
+
+def test_stopped_clock_flags_the_first_conversion(tmp_path):
+    write_three(tmp_path / "convert_stop.txt", [2048 + 40, 2048, 2048])
+    write_flags(tmp_path / "flags.txt", [1, 0, 0])
+    figures = convert.stopped(tmp_path / "convert_stop.txt", tmp_path / "flags.txt", 2e-12, 1.8)
+    assert (figures["err_stopped"], figures["err_next"], figures["guard_trips"]) == (1, 0, 1)
+    assert figures["code_stopped"] == pytest.approx(1044.0)
+    assert figures["error_next_pct_fs"] == pytest.approx(0.0, abs=1e-9)
+
+
+def test_stopped_clock_with_the_flag_on_the_wrong_conversion(tmp_path):
+    write_three(tmp_path / "convert_stop.txt", [2048, 2048 + 40, 2048])
+    write_flags(tmp_path / "flags.txt", [0, 1, 0])
+    figures = convert.stopped(tmp_path / "convert_stop.txt", tmp_path / "flags.txt", 2e-12, 1.8)
+    assert (figures["err_stopped"], figures["err_next"]) == (0, 1)
+    assert figures["error_next_pct_fs"] == pytest.approx(100 * 20 / 2048)
+
+
+def test_stopped_clock_with_missing_or_garbled_flags_fails(tmp_path):
+    write_three(tmp_path / "convert_stop.txt", [2048, 2048, 2048])
+    with pytest.raises(OSError):
+        convert.stopped(tmp_path / "convert_stop.txt", tmp_path / "absent.txt", 2e-12, 1.8)
+    (tmp_path / "flags.txt").write_text("0 0 0\n1e-9 garbled 1\n")
+    with pytest.raises(ValueError):
+        convert.stopped(tmp_path / "convert_stop.txt", tmp_path / "flags.txt", 2e-12, 1.8)
+    write_run(tmp_path / "one.txt", 2048)
+    write_flags(tmp_path / "flags.txt", [1, 0, 0])
+    with pytest.raises(ValueError):
+        convert.stopped(tmp_path / "one.txt", tmp_path / "flags.txt", 2e-12, 1.8)

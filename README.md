@@ -11,14 +11,18 @@ It converts by multi-slope charge balancing with chopped excitation. Each conver
   |  +---------------------------------------------------------+                |
   |  | tutis_chargegen                 tutis_integrator        |                |
   |  |  vtp,vtn -> Rc, Rf -> steering   9.9 pF, 8 k T reset    |  tutis_        |
-  |  |  cp cn fp fn  ---> sum or vdump  tutis_opamp    out ----+-> comparator --+--> cmp
-  |  +-----------------------------+---------------------------+   clk, en      |
+  |  |  paths   ---> sum or vdump       tutis_opamp    out ----+-> comparator --+--> cmp
+  |  +-------^---------------------+---------------------------+   clk, en      |
+  |          | gated paths         |                                            |
+  |  tutis_clockguard              |                             tutis_bias     |
+  |  cp cn fp fn, clk, rst ------> clk_lost                      en -> iamp,icmp|
   |                                |                                            |
-  |  tutis_excitation              | sense                       tutis_bias     |
-  |  exc_hi -> vexc or vssa        |                             en -> iamp,icmp|
-  +-------+------------------------+--------------------------------------------+
-          | exc                    | sense
-          +------------ Cx --------+          (20 pF of cable on each electrode)
+  |  tutis_excitation              | sense                                      |
+  |  exc_hi, exc_b_hi -> vexc or vssa                                           |
+  +-------+---------------+--------+--------------------------------------------+
+          | exc           | exc_b  | sense
+          +---- Ca -------|--------+
+                          +-- Cb --+          (20 pF of cable on each electrode)
 
   tutis_logic (rtl/): clk rst_n en cmp diff clk_lost -> pd_n rst exc_hi exc_b_hi cp cn fp fn code[15:0] valid ovr err
 ```
@@ -32,7 +36,7 @@ It converts by multi-slope charge balancing with chopped excitation. Each conver
 | vdump | input | 0.6 V | dump node for unused charge-generator current |
 | vtp, vtn | input | 1.05 V, 0.15 V | reference taps, vcm plus and minus 0.45 V |
 | vexc | input | 0.9 V | excitation level |
-| exc | output | 0 or vexc | excitation electrode |
+| exc, exc_b | output | 0 or vexc | excitation electrodes; exc_b stays at vssa in single-ended mode |
 | sense | input | vcm | sense electrode, the summing node |
 | en | digital in | | enable of the analog blocks, driven by the sequencer's pd_n |
 | clk | digital in | 10 MHz | comparator clock |
@@ -46,6 +50,8 @@ It converts by multi-slope charge balancing with chopped excitation. Each conver
 After en rises the sequencer waits 70 cycles for the bias and the amplifier, so the first conversion starts 7 us after enable, and then converts continuously. A sensor near 0 pF can give a small negative code, which must be read as signed.
 
 With diff high a conversion is differential. exc_b_hi is then the complement of exc_hi, registered on the same edge, so exc_b steps opposite to exc and the code is 16 (Ca - Cb) Vexc Rc / (Vtap Tclk) for a sensor Ca on exc and Cb on exc_b, with ovr as in single-ended mode. diff is read only in the first cycle of a conversion, while the integrator is in reset, and holds for the whole conversion. With diff low exc_b_hi stays low.
+
+The clock guard (tutis_clockguard) watches clk. A capacitor is charged by a current from a poly resistor and discharged at every clock edge, so when no edge has come for about 300 ns (230 to 430 ns over the corners) the guard trips, whether the clock stopped high or low. While it is tripped, cp, cn, fp and fn are held low ahead of the drawn core, so every path is steered to the dump node, and they follow the logic again within a few ns of the next edge. clk_lost is set by the trip and held until rst is high with the clock running. en low clears it and stops the guard.
 
 err is set for a conversion in which clk_lost was high at the end of a cycle with rst low, and it is presented and held with code and ovr. The last cycle of the second half is the exception. A stop there is seen only at the edge that presents the code, which rests on decisions already taken, and the next conversion starts in reset, so neither conversion is flagged. With err high the code and ovr carry no meaning.
 
@@ -107,11 +113,13 @@ The floorplan follows the signal from left to right.
 | region | contents |
 |---|---|
 | resistor array | 272 res_high_po_0p35 units of 200 um in one row direction, the 16 coarse units spread evenly among the 256 fine ones, two dummies at each end tied to vssa, series links by metal jumpers |
-| left trunks | one vertical third-metal line a net, for every net but the four below |
-| switch rows | drivers of the four steering switches and of the reset switch, the PMOS and NMOS transmission gates, the T reset switch and its 8 kohm resistor |
+| left trunks | one vertical third-metal line a net, for every net but the four below, with the four path ends between the two tap trunks |
+| switch rows | drivers of the four steering pairs (input inverter, the two NAND gates of the overlapping phases, the PMOS gates' inverters and the delay inverters) and of the reset switch, the PMOS and NMOS transmission gates with each path's dump transistors first, the T reset switch and its 8 kohm resistor |
 | amplifier rows | input pair as a common-centroid quad (ABBA over BAAB) with dummies, folding sinks interdigitated ABBA over BAAB in islands (their sources are degenerated separately) and top mirror interdigitated on one diffusion, each with dummies, bias, output and power-down devices, bias and nulling resistors, and a row of the two sinks' 32 source resistor strips, interleaved |
 | right trunks | sum, zp, zn and out |
 | capacitors | feedback array of 2 by 3 units in a ring of 14 dummies, top plates on sum and bottom plates on out, and the two Miller capacitors above it |
+
+Each steering pair is driven make-before-break at both edges. At connect the summing transistor closes before the dump transistor opens, and at release the dump transistor closes before the summing one opens, with an overlap of about 0.25 ns held by a delayed copy of each phase. Every gate line therefore moves while the same switch holds the path end, and the channel and overlap charge that it draws at one edge returns to the same side at the other. The drive that it replaced broke before it made at connect and made before it broke at release, and left 0.3 to 0.9 fC a connection on the schematic. The cancellation also needs the lines that move in mid-transition (the PMOS gates and the delayed copies) to couple equally to the path end, so the path ends' trunks run between the two tap trunks, away from every clocked trunk, and each path's dump transistors are drawn ahead of its summing ones. With the summing PMOS first in its row, that one transistor's gate coupled 1.7 fF to its path end and the coarse path put -1.0 fC on the summing node a connection.
 
 Each row has second-metal tracks above and below its devices, one a net, and every terminal reaches its track on first metal. The tracks run to the trunks beside the rows. The switch rows are flush with the right trunks, so the summing node runs only in the channel between the two transmission-gate rows, the short sum trunk and a fourth-metal run to the top plates. The gates of the transmission gates face the other channels, so no clocked line (rst, cp, cn, fp, fn or their buffered phases) runs beside the summing node, and the lines that cross it do so at right angles on another metal. Every row has a substrate or well tap along both edges, and fingers are split so that no diffusion is more than 13 um tall.
 
@@ -119,13 +127,13 @@ Each row has second-metal tracks above and below its devices, one a net, and eve
 
 | figure | result |
 |---|---|
-| size | 596.7 x 374.6 um (223,560 um2) |
+| size | 618.7 x 408.6 um (252,800 um2) |
 | DRC, KLayout and Magic's full rules | 0 errors |
 | LVS, netgen | match |
 | `signoff extract` | 3.6 s |
-| extracted devices | 354 MOSFETs (10 of them shorted dummies), 314 resistors (4 dummies), 22 MIM units (14 dummies) |
-| extracted wiring capacitors | 1,812 |
-| summing node to ground and other nets, out excluded | 134 fF, 53 fF of it to the tail through the input pair's gate bar |
+| extracted devices | 410 MOSFETs (10 of them shorted dummies), 314 resistors (4 dummies), 22 MIM units (14 dummies) |
+| extracted wiring capacitors | 2,413 |
+| summing node to ground and other nets, out excluded | 136 fF, 53 fF of it to the tail through the input pair's gate bar |
 
 Magic reports the metal3 to metal4 overlap of each MIM unit as a wiring capacitor between its plates, 72 fF for a 28.57 um unit, besides the device itself. The extracted netlist therefore carries 448 fF between sum and out on top of the 9.9 pF feedback capacitor, and about 180 fF across each 45.5 um Miller capacitor. In silicon the capm top plate lies between the two metals, so the extracted netlist overstates each of these capacitors by about 4.5%.
 
