@@ -83,22 +83,31 @@ def summing_rise(block, swing):
 
 
 def error_terms(cx, block, first, second):
-    """The code error's terms that act outside the dwell, in codes, positive when the code reads high."""
+    """The code error's terms that act outside the dwell, in codes, positive when the code reads high.
+
+    cx may be negative, as a differential pair's Ca - Cb is. A half whose coarse
+    phase runs negative counts its fine residue, its path's share of the offset
+    and the summing node's rise with the other sign, so those terms take each
+    half's direction.
+    """
     rc, cf, vos = block["rc"], block["cf"], block["vos"]
     ideal = conversion.ideal_code(cx, rc)
     swing = conversion.step_swing(cx, cf)
+    first_direction, second_direction = first["direction"], second["direction"]
     difference = first["connections"] - second["connections"]
-    residue = (first["overshoot"] + second["overshoot"]) / 2
+    residue = (first_direction * first["overshoot"] + second_direction * second["overshoot"]) / 2
     first_rise, second_rise = summing_rise(block, swing)
     first_leak, second_leak = leaked_charge(block, swing, (first["coarse_cycles"], second["coarse_cycles"]))
+    comparator = conversion.comparator_offset_error(vos, block["vcmp"], cf, rc)
     return {
         "bandwidth": conversion.bandwidth_error(cx, rc, cf, block["gbw"]),
         "ratio": conversion.ratio_error(rc, block["rf"], residue),
         "tap": conversion.tap_offset_error(cx, rc, vos),
-        "comparator": conversion.comparator_offset_error(vos, block["vcmp"], cf, rc),
+        "comparator": comparator * (first_direction + second_direction) / 2,
         "exchange": conversion.path_exchange_error(vos, 0.0, block["exchange"], difference, rc),
         "leakage": conversion.unbalanced_charge_error(first_leak, second_leak, rc),
-        "finite_gain": conversion.finite_gain_error(ideal, first_rise, second_rise),
+        "finite_gain": conversion.finite_gain_error(ideal, first_direction * first_rise,
+                                                    second_direction * second_rise),
     }
 
 

@@ -127,6 +127,7 @@ def simulate(charge, lag, noise=None, threshold=0.0, steps=20, estimator="mean",
         "dwell_start": dwell_start,
         "overshoot": overshoot,
         "connections": connections,
+        "direction": coarse_dir,
         "overrange": overrange,
     }
 

@@ -124,7 +124,7 @@ def test_summing_node_that_follows_the_output_reads_low():
     terms, _, _ = terms_at(3.5e-12, block)
     ideal = conversion.ideal_code(3.5e-12, RC)
     swing = conversion.step_swing(3.5e-12, 9.9e-12)
-    assert float(terms["finite_gain"]) == pytest.approx(-ideal * swing / gain / (2 * 0.45), rel=1e-3)
+    assert terms["finite_gain"].item() == pytest.approx(-ideal * swing / gain / (2 * 0.45), rel=1e-3)
 
 
 def test_convert_adds_the_terms_to_the_ideal_code():
