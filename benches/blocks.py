@@ -27,6 +27,16 @@ def phase_lag(phase, low_frequency_real):
     return (reference - phase + math.pi) % (2 * math.pi) - math.pi
 
 
+def loop_figures(gain, phase):
+    """Lag and gain-bandwidth of the integrating loop from its gain at 5 kHz and its phase at 200 kHz."""
+    if not 1 < gain < 20:
+        raise ValueError(f"noise gain {gain:.4g} is not plausible")
+    loop_lag = math.tan(phase_lag(phase, gain)) / (2 * math.pi * LOOP_PHASE_FREQUENCY)
+    if not 0 < loop_lag < 1e-6:
+        raise ValueError(f"a loop lag of {loop_lag:.3g} s is not a first-order lag")
+    return {"loop_lag": loop_lag, "gbw": gain / (2 * math.pi * loop_lag)}
+
+
 def block_figures(dc, cmp):
     """Offsets, paths and loop in SI units, checked for plausibility."""
     for name in ["rcp_ohm", "rcn_ohm", "rfp_ohm", "rfn_ohm"]:
@@ -45,11 +55,11 @@ def block_figures(dc, cmp):
     if not 0 < cmp["vcmp_bracket_mv"] < 0.01:
         raise ValueError(f"bisection bracket {cmp['vcmp_bracket_mv']:.4g} mV")
 
-    loop_lag = math.tan(phase_lag(dc["loop_phase"], dc["loop_gain"])) / (2 * math.pi * LOOP_PHASE_FREQUENCY)
+    loop = loop_figures(dc["loop_gain"], dc["loop_phase"])
     preamp_lag = math.tan(phase_lag(cmp["preamp_phase_rad"], cmp["preamp_real"])) \
         / (2 * math.pi * PREAMP_PHASE_FREQUENCY)
-    if not 0 < loop_lag < 1e-6 or not 0 < preamp_lag < 1e-6:
-        raise ValueError(f"lags of {loop_lag:.3g} s and {preamp_lag:.3g} s are not first-order lags")
+    if not 0 < preamp_lag < 1e-6:
+        raise ValueError(f"a preamplifier lag of {preamp_lag:.3g} s is not a first-order lag")
     return {
         "vos": dc["vos_mv"] * 1e-3,
         "vcmp": cmp["vcmp_mv"] * 1e-3,
@@ -58,9 +68,9 @@ def block_figures(dc, cmp):
         "rc": (dc["rcp_ohm"] + dc["rcn_ohm"]) / 2,
         "rf": (dc["rfp_ohm"] + dc["rfn_ohm"]) / 2,
         "exchange": dc["exchange_f"],
-        "loop_lag": loop_lag,
+        "loop_lag": loop["loop_lag"],
         "preamp_lag": preamp_lag,
-        "gbw": dc["loop_gain"] / (2 * math.pi * loop_lag),
+        "gbw": loop["gbw"],
     }
 
 

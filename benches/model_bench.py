@@ -13,7 +13,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import blocks  # noqa: E402
 import spice  # noqa: E402
-from model import conversion, converter, dwell, noise  # noqa: E402
+from model import conversion, converter, differential, dwell, noise  # noqa: E402
 
 BENCHES = Path(__file__).resolve().parent
 GAIN_FREQUENCY = 5e3
@@ -23,6 +23,15 @@ CF_BAND = (1e3, 100e3)
 RESISTANCES = ["rcp_ohm", "rcn_ohm", "rfp_ohm", "rfn_ohm"]
 ERROR_POINTS = (0.5e-12, 3.5e-12)
 SWEEP_POINTS = [0.25e-12 * step for step in range(17)]
+SPECTRA = {"integrating": ("model_noise_int.txt", 2), "comparator": ("model_noise_cmp.txt", 1),
+           "reset": ("model_noise_reset.txt", 2)}
+PAIR_SPECTRA = {"integrating": ("model_pair_noise_int.txt", 2), "reset": ("model_pair_noise_reset.txt", 2)}
+PAIR_FIGURES = ["pair_noise_gain", "pair_loop_phase"]
+DIFF_ERROR_PAIRS = [(3e-12, 1e-12), (1e-12, 3e-12)]
+DIFF_ZERO_POINTS = [0.5e-12, 1e-12, 2e-12, 3e-12, 4e-12]
+DIFF_OVERRANGE_PAIRS = [(4e-12, 0.0), (0.0, 4e-12)]
+# the pair's csum may differ from the single-ended csum plus the added 6 pF by this share
+CSUM_TOLERANCE = 0.05
 
 
 def interpolate(freq, values, at):
@@ -55,10 +64,9 @@ def read_responses(folder):
     return freq, loop, preamp, current
 
 
-def read_spectra(folder, freq):
+def read_spectra(folder, freq, files=SPECTRA):
     spectra = {}
-    for name, file, columns in [("integrating", "model_noise_int.txt", 2), ("comparator", "model_noise_cmp.txt", 1),
-                                ("reset", "model_noise_reset.txt", 2)]:
+    for name, (file, columns) in files.items():
         data = spice.read_columns(folder / file, columns)
         if data.shape[0] != len(freq) or not np.allclose(data[:, 0], freq, rtol=1e-6):
             raise ValueError(f"{file} does not share the ac sweep's frequencies")
@@ -160,6 +168,29 @@ def estimate(freq, spectra, block, temperature, estimator="mean", tclk=conversio
     return terms, details
 
 
+def read_pair(folder, freq):
+    """The loop's response with the pair deck's sensors, on the single-ended sweep's frequencies."""
+    data = spice.read_columns(folder / "model_pair_ac.txt", 2)
+    if data.shape[0] != len(freq) or not np.allclose(data[:, 0], freq, rtol=1e-6):
+        raise ValueError("model_pair_ac.txt does not share the ac sweep's frequencies")
+    return data[:, 1] + 1j * data[:, 2]
+
+
+def pair_block(block, pair, freq, loop, preamp, current, printed):
+    """Noise figures of the loop with the pair deck's sensors, checked against the single-ended csum.
+
+    The noise gain, the lag and the spectra are measured with 4 + 4 pF on the
+    summing node, and csum is computed from that noise gain as it is single-ended.
+    """
+    loaded = parameters(freq, loop, preamp, current, dict(printed, noise_gain=pair["pair_noise_gain"]))
+    added = loaded["csum"] - block["csum"]
+    expected = sum(differential.PAIR) - differential.SINGLE_LOAD
+    if abs(added - expected) > CSUM_TOLERANCE * expected:
+        raise ValueError(f"the pair adds {added * 1e12:.3g} pF to csum, not {expected * 1e12:.3g} pF")
+    loaded["preamp_response"] = preamp
+    return loaded
+
+
 def code_error(block, cx):
     """The model's code at cx, its error in % FS and its terms in codes."""
     code, terms = converter.convert(cx, block)
@@ -195,6 +226,18 @@ def main():
     terms, details = estimate(freq, spectra, block, temperature)
     midpoint, _ = estimate(freq, spectra, block, temperature, estimator="midpoint")
 
+    # sensor pair
+    deck = spice.write_deck(BENCHES / "model_pair_ac.sp", place["header"], place["netlist"],
+                            folder / "model_pair_ac.sp")
+    pair = spice.figures(spice.run(deck, folder), PAIR_FIGURES)
+    deck = spice.write_deck(BENCHES / "model_pair_reset.sp", place["header"], place["netlist"],
+                            folder / "model_pair_reset.sp", {"NOISE_GAIN": f"{pair['pair_noise_gain']:.7g}"})
+    spice.run(deck, folder)
+    loaded = pair_block(block, pair, freq, read_pair(folder, freq), preamp, current, printed)
+    pair_spectra = dict(spectra, **read_spectra(folder, freq, PAIR_SPECTRA))
+    pair_terms, pair_details = estimate(freq, pair_spectra, loaded, temperature,
+                                        cx=differential.charge_capacitance(*differential.PAIR))
+
     # code
     converting = blocks.run(place, vdd)
     errors = {cx: code_error(converting, cx) for cx in ERROR_POINTS}
@@ -207,6 +250,11 @@ def main():
         rows.append((cx * 1e12, code, conversion.ideal_code(cx, converting["rc"]), error,
                      noise.total(noise_terms) * 1e15))
     write_sweep(folder / "model_sweep.csv", rows)
+
+    pair_loop = blocks.loop_figures(pair["pair_noise_gain"], pair["pair_loop_phase"])
+    diff_error, diff_rows = differential.worst_error(DIFF_ERROR_PAIRS, converting, pair_loop)
+    diff_zero, diff_zero_rows = differential.zero_codes(DIFF_ZERO_POINTS, converting, pair_loop)
+    diff_ovr = [differential.overrange(ca, cb, converting, pair_loop) for ca, cb in DIFF_OVERRANGE_PAIRS]
 
     lines = {
         "error_pct_fs": max(error for _, error, _ in errors.values()),
@@ -239,6 +287,30 @@ def main():
     })
     lines.update(details)
     lines["noise_midpoint_ff"] = noise.total(midpoint) * 1e15
+
+    positive, negative = DIFF_ERROR_PAIRS
+    lines.update({
+        "diff_error_pct_fs": diff_error,
+        "diff_error_3_1_pct_fs": diff_rows[positive][1],
+        "diff_error_1_3_pct_fs": diff_rows[negative][1],
+        "diff_code_3_1": diff_rows[positive][0],
+        "diff_code_1_3": diff_rows[negative][0],
+        "diff_ideal_3_1": differential.ideal_code(*positive, converting["rc"]),
+        "diff_zero_codes": diff_zero,
+        "diff_code_4_4": diff_zero_rows[4e-12],
+        "diff_ovr_4pf": max(flag for flag, _ in diff_ovr),
+        "diff_last_coarse_4pf": max(last for _, last in diff_ovr),
+        "diff_noise_ff": noise.total(pair_terms) * 1e15,
+    })
+    lines.update({f"diff_noise_{name}_ff": value * 1e15 for name, value in pair_terms.items()})
+    lines.update({
+        "diff_csum_pf": loaded["csum"] * 1e12,
+        "diff_noise_gain": loaded["noise_gain"],
+        "diff_loop_lag_ns": loaded["loop_lag"] * 1e9,
+        "diff_gbw_mhz": pair_loop["gbw"] / 1e6,
+        "diff_averaging_gain": pair_details["averaging_gain"],
+        "diff_amp_white_nv": pair_details["amp_white_nv"],
+    })
     spice.print_figures(lines)
 
 

@@ -189,3 +189,56 @@ def test_estimate_reads_flicker_below_the_white_band(tmp_path):
     block["preamp_response"] = preamp
     terms, _ = model_bench.estimate(FREQ, spectra, block, 27.0)
     assert 0.1e-15 < terms["flicker"] < 2e-15
+
+
+# sensor pair
+
+def write_pair(folder, loop, freq=FREQ):
+    rows = np.column_stack([freq, loop.real, loop.imag])
+    text = "frequency v(out2) v(out2)\n" + "\n".join(" ".join(f"{x:.12e}" for x in row) for row in rows) + "\n"
+    (folder / "model_pair_ac.txt").write_text(text)
+
+
+def test_pair_block_adds_six_picofarads_to_csum(tmp_path):
+    loop, preamp, current = responses()
+    block = model_bench.parameters(FREQ, loop, preamp, current, PRINTED)
+    gain = K + 6e-12 / CF
+    write_pair(tmp_path, responses(k=gain, tau=TAU * gain / K)[0])
+    pair_loop = model_bench.read_pair(tmp_path, FREQ)
+    loaded = model_bench.pair_block(block, {"pair_noise_gain": gain}, FREQ, pair_loop, preamp, current, PRINTED)
+    assert loaded["csum"] - block["csum"] == pytest.approx(6e-12, rel=1e-3)
+    assert loaded["loop_lag"] == pytest.approx(TAU * gain / K, rel=1e-3)
+    assert loaded["gbw"] == pytest.approx(block["gbw"], rel=2e-3)
+
+
+def test_pair_block_fails_on_a_load_that_is_not_the_pair(tmp_path):
+    loop, preamp, current = responses()
+    block = model_bench.parameters(FREQ, loop, preamp, current, PRINTED)
+    # one sensor of 4 pF where the pair has two
+    gain = K + 2e-12 / CF
+    pair_loop = responses(k=gain)[0]
+    with pytest.raises(ValueError):
+        model_bench.pair_block(block, {"pair_noise_gain": gain}, FREQ, pair_loop, preamp, current, PRINTED)
+    with pytest.raises(ValueError):
+        model_bench.pair_block(block, {"pair_noise_gain": K + 6e-12 / CF}, FREQ, pair_loop, preamp, current, PRINTED)
+
+
+def test_pair_response_must_share_the_sweep(tmp_path):
+    write_pair(tmp_path, responses()[0], FREQ * 1.1)
+    with pytest.raises(ValueError):
+        model_bench.read_pair(tmp_path, FREQ)
+    (tmp_path / "model_pair_ac.txt").unlink()
+    with pytest.raises(FileNotFoundError):
+        model_bench.read_pair(tmp_path, FREQ)
+
+
+def test_pair_spectra_replace_the_loop_and_keep_the_comparator(tmp_path):
+    write_flat_spectra(tmp_path)
+    spectra = model_bench.read_spectra(tmp_path, FREQ)
+    ones = np.ones_like(FREQ)
+    write_spectrum(tmp_path / "model_pair_noise_int.txt", 2 * 90e-9 * ones, 28e-9 * ones)
+    write_spectrum(tmp_path / "model_pair_noise_reset.txt", 3 * 10e-9 * ones, ones)
+    pair = dict(spectra, **model_bench.read_spectra(tmp_path, FREQ, model_bench.PAIR_SPECTRA))
+    assert pair["integrating"][0, 0] == pytest.approx(180e-9)
+    assert pair["reset"][0, 0] == pytest.approx(30e-9)
+    assert pair["comparator"] is spectra["comparator"]
