@@ -33,6 +33,7 @@ It converts by multi-slope charge balancing with chopped excitation. Each conver
 | vtp, vtn | input | 1.05 V, 0.15 V | reference taps, vcm plus and minus 0.45 V |
 | vexc | input | 0.9 V | excitation level |
 | exc | output | 0 or vexc | excitation electrode |
+| exc_b | output | 0 or vexc | second excitation electrode, opposite to exc in differential mode and at vssa otherwise |
 | sense | input | vcm | sense electrode, the summing node |
 | en | digital in | | enable of the analog blocks, driven by the sequencer's pd_n |
 | clk | digital in | 10 MHz | comparator clock |
