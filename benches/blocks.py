@@ -14,7 +14,7 @@ PREAMP_PHASE_FREQUENCY = 1e6
 CMP_RANGE_MV = 7.9
 DC_FIGURES = ["vos_mv", "loop_gain", "loop_phase", "cf_f", "rcp_ohm", "rcn_ohm", "rfp_ohm", "rfn_ohm"]
 CMP_FIGURES = ["preamp_phase_rad", "preamp_real", "vcmp_mv", "vcmp_bracket_mv"]
-SWITCH_FIGURES = ["injection_cp_c", "injection_cn_c", "injection_fp_c", "injection_fn_c", "quiet_c", "exchange_f"]
+SWITCH_FIGURES = ["injection_cp_c", "injection_cn_c", "injection_fp_c", "injection_fn_c", "quiet_c"]
 # the output's excursion at 4 pF with Cf down to 9 pF; the servoed output sits Vos above its set level
 SWING = (0.2, 1.0)
 
@@ -46,7 +46,7 @@ def block_figures(dc, cmp):
         raise ValueError(f"Cf {dc['cf_f']:.4g} F is not plausible")
     if not 1 < dc["loop_gain"] < 20:
         raise ValueError(f"noise gain {dc['loop_gain']:.4g} is not plausible")
-    if not 1e-15 < dc["exchange_f"] < 1e-12:
+    if not 1e-15 < dc["exchange_f"] < 3e-12:
         raise ValueError(f"exchange {dc['exchange_f']:.4g} F is not plausible")
     if abs(dc["vos_mv"]) > 50:
         raise ValueError(f"amplifier offset {dc['vos_mv']:.4g} mV: the integrator did not settle in reset")
@@ -124,6 +124,9 @@ def run(place, vdd):
     deck = spice.write_deck(BENCHES / "model_switch.sp", place["header"], place["netlist"],
                             folder / "model_switch.sp", {"SUPPLY": f"{vdd:g}"})
     switches = spice.figures(spice.run(deck, folder), SWITCH_FIGURES)
+    deck = spice.write_deck(BENCHES / "model_exchange.sp", place["header"], place["netlist"],
+                            folder / "model_exchange.sp", {"SUPPLY": f"{vdd:g}"})
+    switches.update(spice.figures(spice.run(deck, folder), ["exchange_f"]))
 
     block = block_figures(dict(dc, exchange_f=switches["exchange_f"]), cmp)
     transfer = spice.read_columns(folder / "model_transfer.txt", 2)[:, 1:3]

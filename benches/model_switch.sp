@@ -1,4 +1,4 @@
-TUTIS model parameters: charge that each path's switches put on the summing node, and a fine path's exchange
+TUTIS model parameters: charge that each path's switches put on the summing node
 
 vdd vdda 0 {vdd}
 
@@ -25,14 +25,6 @@ rfn3 fn3_src fn3 500
 xc3 vdda 0 vcm vdump vcm vcm sum3 out3 0 cp3 cn3 fp3 fn3 0 nb3 tutis_core
 cl3 out3 0 30f
 
-* one connection of a fine path, to a summing node 50 mV above vdump and to one at vdump
-vctl ctl_src 0 pwl(0 0 100n 0 101n SUPPLY 200n SUPPLY 201n 0)
-rctl ctl_src ctl 500
-xc6 vdda 0 vcm vdump vtp vtn s6 o6 0 0 0 ctl 0 0 nb6 tutis_core
-vs6 s6 0 0.65
-xc7 vdda 0 vcm vdump vtp vtn s7 o7 0 0 0 ctl 0 0 nb7 tutis_core
-vs7 s7 0 0.6
-
 .control
 set num_threads=1
 
@@ -52,10 +44,5 @@ echo "injection_fp_c = $&charge_fp"
 echo "injection_fn_c = $&charge_fn"
 echo "quiet_c = $&charge_quiet"
 
-* charge that the connection takes from the summing node, per volt above vdump
-meas tran charge_raised integ i(vs6) from=100n to=250n
-meas tran charge_level integ i(vs7) from=100n to=250n
-let exchange = abs(charge_raised - charge_level) / 0.05
-echo "exchange_f = $&exchange"
 .endc
 .end
