@@ -88,6 +88,24 @@ The figures below come from one `.ci/run` on a clean clone, which runs `signoff 
 | logic worst setup or hold slack, 5% derate | at least 0 ns | 0.639 ns slow, 0.236 ns fast | slow and fast Liberty | OpenROAD | flow |
 | DRC (KLayout and Magic), LVS | 0 errors, match | 0 errors, match | | layout | signoff/core.toml |
 
+The rows below are new with the differential mode, the clock guard and the injection repair. Their figures come from `signoff sim signoff/tutis.toml BENCH --corner tt` on the present design (the conversions), from runs of the model bench's script at each corner with the files that `signoff sim` wrote for it (the model rows), and from `signoff sim` of the clockguard bench at each corner, because the `.ci/run` of this design had not finished when they were written.
+
+| figure | limit | result | corners | source | bench |
+|---|---|---|---|---|---|
+| net charge of one connection, fine and coarse paths | at most 0.1 and 0.2 fC | 0.015 to 0.068 fC, every path | every corner | extracted layout | model |
+| differential conversion, (Ca, Cb) = (1, 3) pF | at most 0.2% FS | 0.036% FS (code -1026.5) | tt | extracted layout | convert_diff |
+| differential conversion, Ca = Cb = 2 pF | within 1 code of 0 | 0 | tt | extracted layout | convert_common |
+| differential error at (3, 1) and (1, 3) pF | at most 0.2% FS | 0.033 to 0.068% FS | every corner | model | model |
+| differential code at Ca = Cb, 0.5 to 4 pF | within 1 code of 0 | 0 | every corner | model | model |
+| differential noise at Ca = Cb = 4 pF, estimate | at most 2 fF rms | 0.76 to 0.84 fF | every corner | model | model |
+| clock guard trip after the last edge, stopped high or low | at most 500 ns | 230 ns (ff_hot) to 431 ns (ss_hot) | every corner | schematic | clockguard |
+| clock guard trips with a running clock at 40% and 60% duty | 0 | 0 | every corner | schematic | clockguard |
+| clock guard power-down current | at most 0.2 uA | 1.2 nA at worst (ff_hot) | every corner | schematic | clockguard |
+| clock held 2 us in a conversion: err of that conversion, of the next, error of the next | 1, 0, at most 0.2% FS | 1, 0, 0.061% FS | tt | extracted layout | convert_stop |
+| conversion error at 2 pF, held to 0.05% FS | at most 0.05% FS | 0.061% FS at tt, missed | every corner | extracted layout | convert |
+
+The error at 2 pF on the extracted core at tt moved from 0.036 to 0.061% FS (code 1027 against an ideal 1025.8) with the new switch rows, although each connection's charge fell from about 0.9 fC to under 0.07 fC. The fine path's exchange with the summing node grew at the same time (doc/failures.md, Exchange of the drawn fine path), which is the first suspect. The mismatch bench's margin row (0.15% FS) had not been run to its end on the present design.
+
 The stretch row of 0.05% FS is missed at ss_hot (0.059% FS) and ss_cold (0.054% FS). The stretch noise row of 1 fF is met at every corner. doc/model.md gives the model's terms at each corner.
 
 With the model's code, the agreement bench and the logic's flow, two `.ci/run`s on a clean clone took 1098 and 1069 s on this 8-core machine, core, converter and datasheet together, and gave the same figures and the same datasheet. The agreement bench, one transistor conversion and the model at each corner, takes about 6 minutes a corner, and the flow bench about 5 minutes on two threads. One conversion of the extracted core takes 4 min 14 s to 5 min on one thread, and the linearity run, the longest, 13 min 56 s. The convert bench's budget of 4 minutes is therefore missed and stays in `signoff/pending`.
