@@ -82,7 +82,7 @@ AMP_ROWS = [
 # steering and reset switches: w, l
 SWITCH = {
     "driver_n": (0.42, 0.15), "driver_p": (0.84, 0.15), "nand_n": (0.84, 0.15),
-    "delay_n": (0.42, 0.5), "delay_p": (0.84, 0.5), "steer": (0.84, 0.35),
+    "phase_n": (0.84, 0.15), "phase_p": (1.68, 0.15), "steer": (0.84, 0.35),
     "reset_driver_n": (0.5, 0.15), "reset_driver_p": (1.0, 0.15),
     "reset_series": (2.0, 0.35), "reset_shunt": (1.0, 0.35),
 }
@@ -600,10 +600,9 @@ def draw(caps, reserve, keep=False):
                                           (dump_gate, ctl, sum_late, ctl + "_da")):
             drivers_n.mos("n", False, length, w, [out, inner, "vssa"], [first, second],
                           {out: "top", "vssa": "bottom", first: "top", second: "bottom"}, local=[inner])
-        w, length = SWITCH["driver_n"]
+        w, length = SWITCH["phase_n"]
         drivers_n.device("n", False, w, length, 1, sum_gate_b, sum_gate, "vssa")
         drivers_n.device("n", False, w, length, 1, dump_gate_b, dump_gate, "vssa")
-        w, length = SWITCH["delay_n"]
         drivers_n.device("n", False, w, length, 1, sum_late, sum_gate_b, "vssa")
         drivers_n.device("n", False, w, length, 1, dump_late, dump_gate_b, "vssa")
 
@@ -612,9 +611,9 @@ def draw(caps, reserve, keep=False):
         for out, first, second in ((sum_gate, inv, dump_late), (dump_gate, ctl, sum_late)):
             drivers_p.mos("p", False, length, w, ["vdda", out, "vdda"], [first, second],
                           {out: "top", "vdda": "bottom", first: "top", second: "bottom"})
+        w, length = SWITCH["phase_p"]
         drivers_p.device("p", False, w, length, 1, sum_gate_b, sum_gate, "vdda")
         drivers_p.device("p", False, w, length, 1, dump_gate_b, dump_gate, "vdda")
-        w, length = SWITCH["delay_p"]
         drivers_p.device("p", False, w, length, 1, sum_late, sum_gate_b, "vdda")
         drivers_p.device("p", False, w, length, 1, dump_late, dump_gate_b, "vdda")
 

@@ -92,7 +92,7 @@ The rows below are new with the differential mode, the clock guard and the injec
 
 | figure | limit | result | corners | source | bench |
 |---|---|---|---|---|---|
-| net charge of one connection, fine and coarse paths | at most 0.1 and 0.2 fC | 0.015 to 0.068 fC, every path | every corner | extracted layout | model |
+| net charge of one connection, fine and coarse paths | at most 0.1 and 0.2 fC | 0.015 to 0.068 fC, every path (first cut of the switch rows) | every corner | extracted layout | model_switch.sp deck |
 | differential conversion, (Ca, Cb) = (1, 3) pF | at most 0.2% FS | 0.036% FS (code -1026.5) | tt | extracted layout | convert_diff |
 | differential conversion, Ca = Cb = 2 pF | within 1 code of 0 | 0 | tt | extracted layout | convert_common |
 | differential error at (3, 1) and (1, 3) pF | at most 0.2% FS | 0.033 to 0.068% FS | every corner | model | model |
@@ -104,7 +104,7 @@ The rows below are new with the differential mode, the clock guard and the injec
 | clock held 2 us in a conversion: err of that conversion, of the next, error of the next | 1, 0, at most 0.2% FS | 1, 0, 0.061% FS | tt | extracted layout | convert_stop |
 | conversion error at 2 pF, held to 0.05% FS | at most 0.05% FS | 0.061% FS at tt, missed | every corner | extracted layout | convert |
 
-The error at 2 pF on the extracted core at tt moved from 0.036 to 0.061% FS (code 1027 against an ideal 1025.8) with the new switch rows, although each connection's charge fell from about 0.9 fC to under 0.07 fC. The fine path's exchange with the summing node grew at the same time (doc/failures.md, Exchange of the drawn fine path), which is the first suspect. The mismatch bench's margin row (0.15% FS) had not been run to its end on the present design.
+The error at 2 pF on the extracted core at tt moved from 0.036 to 0.061% FS (code 1027 against an ideal 1025.8) with the first cut of the new switch rows, although each connection's charge fell from about 0.9 fC to under 0.07 fC. The fine path's exchange with the summing node grew at the same time, from 0.17 to 1.49 pF per volt, which is the first suspect. Stronger phase inverters then brought the exchange to 0.39 pF per volt (doc/failures.md, Exchange of the drawn fine path), and the conversions above were not run again on that version. The mismatch bench's margin row (0.15% FS) had not been run to its end on the present design.
 
 The stretch row of 0.05% FS is missed at ss_hot (0.059% FS) and ss_cold (0.054% FS). The stretch noise row of 1 fF is met at every corner. doc/model.md gives the model's terms at each corner.
 
@@ -138,7 +138,7 @@ The floorplan follows the signal from left to right.
 | right trunks | sum, zp, zn and out |
 | capacitors | feedback array of 2 by 3 units in a ring of 14 dummies, top plates on sum and bottom plates on out, and the two Miller capacitors above it |
 
-Each steering pair is driven make-before-break at both edges. At connect the summing transistor closes before the dump transistor opens, and at release the dump transistor closes before the summing one opens, with an overlap of about 0.25 ns held by a delayed copy of each phase. Every gate line therefore moves while the same switch holds the path end, and the channel and overlap charge that it draws at one edge returns to the same side at the other. The drive that it replaced broke before it made at connect and made before it broke at release, and left 0.3 to 0.9 fC a connection on the schematic. The cancellation also needs the lines that move in mid-transition (the PMOS gates and the delayed copies) to couple equally to the path end, so the path ends' trunks run between the two tap trunks, away from every clocked trunk, and each path's dump transistors are drawn ahead of its summing ones. With the summing PMOS first in its row, that one transistor's gate coupled 1.7 fF to its path end and the coarse path put -1.0 fC on the summing node a connection.
+Each steering pair is driven make-before-break at both edges. At connect the summing transistor closes before the dump transistor opens, and at release the dump transistor closes before the summing one opens, with an overlap held by a delayed copy of each phase (about 0.25 ns on the schematic). Every gate line therefore moves while the same switch holds the path end, and the channel and overlap charge that it draws at one edge returns to the same side at the other. The drive that it replaced broke before it made at connect and made before it broke at release, and left 0.3 to 0.9 fC a connection on the schematic. The cancellation also needs the lines that move in mid-transition (the PMOS gates and the delayed copies) to couple equally to the path end, so the path ends' trunks run between the two tap trunks, away from every clocked trunk, and each path's dump transistors are drawn ahead of its summing ones. With the summing PMOS first in its row, that one transistor's gate coupled 1.7 fF to its path end and the coarse path put -1.0 fC on the summing node a connection.
 
 Each row has second-metal tracks above and below its devices, one a net, and every terminal reaches its track on first metal. The tracks run to the trunks beside the rows. The switch rows are flush with the right trunks, so the summing node runs only in the channel between the two transmission-gate rows, the short sum trunk and a fourth-metal run to the top plates. The gates of the transmission gates face the other channels, so no clocked line (rst, cp, cn, fp, fn or their buffered phases) runs beside the summing node, and the lines that cross it do so at right angles on another metal. Every row has a substrate or well tap along both edges, and fingers are split so that no diffusion is more than 13 um tall.
 
@@ -146,7 +146,7 @@ Each row has second-metal tracks above and below its devices, one a net, and eve
 
 | figure | result |
 |---|---|
-| size | 618.7 x 408.6 um (252,800 um2) |
+| size | 618.7 x 409.3 um (253,220 um2) |
 | DRC, KLayout and Magic's full rules | 0 errors |
 | LVS, netgen | match |
 | `signoff extract` | 3.6 s |
