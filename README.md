@@ -104,7 +104,7 @@ The rows below are new with the differential mode, the clock guard and the injec
 | clock held 2 us in a conversion: err of that conversion, of the next, error of the next | 1, 0, at most 0.2% FS | 1, 0, 0.061% FS | tt | extracted layout | convert_stop |
 | conversion error at 2 pF, held to 0.05% FS | at most 0.05% FS | 0.061% FS at tt, missed | every corner | extracted layout | convert |
 
-The error at 2 pF on the extracted core at tt moved from 0.036 to 0.061% FS (code 1027 against an ideal 1025.8) with the first cut of the new switch rows, although each connection's charge fell from about 0.9 fC to under 0.07 fC. The fine path's exchange with the summing node grew at the same time, from 0.17 to 1.49 pF per volt, which is the first suspect. Stronger phase inverters then brought the exchange to 0.39 pF per volt (doc/failures.md, Exchange of the drawn fine path), and the conversions above were not run again on that version. The mismatch bench's margin row (0.15% FS) had not been run to its end on the present design.
+The error at 2 pF on the extracted core at tt moved from 0.036 to 0.061% FS (code 1027 against an ideal 1025.8) with the first cut of the new switch rows, although each connection's charge fell from about 0.9 fC to under 0.07 fC. The fine path's exchange with the summing node grew at the same time, from 0.17 to 1.49 pF per volt, which is the first suspect. Stronger phase inverters then brought the exchange to 0.39 pF per volt but raised the fine connection's charge to 0.110 fC at tt and 0.159 fC at ss_cold, above its 0.1 fC row (doc/failures.md, Exchange of the drawn fine path), and the conversions above were not run again on that version. The mismatch bench's margin row (0.15% FS) had not been run to its end on the present design.
 
 The stretch row of 0.05% FS is missed at ss_hot (0.059% FS) and ss_cold (0.054% FS). The stretch noise row of 1 fF is met at every corner. doc/model.md gives the model's terms at each corner.
 
