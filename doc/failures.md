@@ -143,4 +143,4 @@ The switch deck integrated each connection's charge with a 0.1 ns step. With the
 With the make-before-break drive the extracted core gave -1.0 fC a connection on cp and +3.2 fC on fn at tt, against 0.02 to 0.06 fC on cn and fp. The lines that move in mid-transition (the PMOS gates and the delayed phases) had unequal coupling to the path ends: 2.35 fF from fn's delayed phase, whose trunk ran beside efn's where the short vtn trunk left a gap, and 1.66 fF from cp's summing PMOS gate, the first transistor of its row. Removing those two capacitors from the extracted netlist brought every path under 0.09 fC. The tap trunks now run the whole length of the path ends' trunks, and each path's dump transistors are drawn first, which gives 0.015 to 0.068 fC at the four corners.
 
 ## Exchange of the drawn fine path
-The charge that a fine connection takes from a summing node 50 mV above vdump grew from 0.17 pF per volt on the previous drawn core to 1.49 pF per volt at tt with the new switch rows, against 0.12 pF per volt on the schematic with the same drive. It flowed in the 20 ns after both edges. In the drawn core each phase line carries 110 to 140 fF of track and trunk, and the minimum and 0.5 um delay inverters stretched the overlap of the two phases from 0.25 ns to several ns, while the summing node was tied to vdump through both switches. The phase and delay inverters are now 0.84/1.68 um at 0.15 um, which gives 0.39 pF per volt at tt. The rest is not yet explained, and the model carries the measured figure, with the plausibility bound of its block figures raised from 1 to 3 pF per volt. The same change raised the net charge of a fine connection to 0.110 fC at tt and 0.159 fC at ss_cold (0.061 fC at ff_hot), above the 0.1 fC row, because the shorter overlap leaves less of each phase edge under the same holding switch.
+The charge that a fine connection takes from a summing node 50 mV above vdump grew from 0.17 pF per volt on the previous drawn core to 1.49 pF per volt at tt with the new switch rows, against 0.12 pF per volt on the schematic with the same drive. It flowed in the 20 ns after both edges. In the drawn core each phase line carries 110 to 140 fF of track and trunk, and the minimum and 0.5 um delay inverters stretched the overlap of the two phases from 0.25 ns to several ns, while the summing node was tied to vdump through both switches. The phase and delay inverters are now 0.84/1.68 um at 0.15 um, which gives 0.39 pF per volt at tt. The rest is not yet explained, and the model carries the measured figure, with the plausibility bound of its block figures raised from 1 to 3 pF per volt. The same change raised the net charge of a fine connection to 0.110 fC at tt and 0.159 fC at ss_cold (0.061 fC at ff_hot), above the 0.1 fC row. Why a shorter overlap raises the charge is not yet found.
