@@ -6,23 +6,14 @@ import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "tests"))
 from model import conversion, converter, differential  # noqa: E402
+from test_converter import quiet_block  # noqa: E402
 
 RC = 1.6e6
-VOLTAGE = np.linspace(0.15, 1.05, 91)
 PAIR_LOOP = {"loop_lag": 70e-9, "gbw": 14e6}
 
 
-def quiet_block(**change):
-    block = {
-        "rc": RC, "rf": 16 * RC, "cf": 9.9e-12, "gbw": 1e15, "vos": 0.0, "vcmp": 0.0, "exchange": 74e-15,
-        "loop_lag": 40e-9, "preamp_lag": 10e-9,
-        "transfer": (VOLTAGE, np.full(VOLTAGE.shape, 0.6)),
-        "leakage": (VOLTAGE, np.full(VOLTAGE.shape, 3e-12)),
-        "injection": {"cp": 0.0, "cn": 0.0, "fp": 0.0, "fn": 0.0},
-    }
-    block.update(change)
-    return block
 
 
 # ideal code and load
