@@ -8,7 +8,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "tests"))
 from model import conversion, converter, differential  # noqa: E402
-from test_converter import quiet_block  # noqa: E402
+from test_converter import VOLTAGE, quiet_block  # noqa: E402
 
 RC = 1.6e6
 PAIR_LOOP = {"loop_lag": 70e-9, "gbw": 14e6}
