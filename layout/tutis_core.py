@@ -79,10 +79,10 @@ AMP_ROWS = [
     ("n", [f"rn{side}_{k}" for k in range(1, 17) for side in (1, 2)]),
 ]
 
-# steering and reset switches: w, l
+# steering and reset switches: w, l; the driver p are 0.18 um long, which leaks 27 times less than 0.15 um at ff and 125 C
 SWITCH = {
-    "driver_n": (0.42, 0.15), "driver_p": (0.84, 0.15), "nand_n": (0.84, 0.15),
-    "phase_n": (0.84, 0.15), "phase_p": (1.68, 0.15), "steer": (0.84, 0.35),
+    "driver_n": (0.42, 0.15), "driver_p": (1.0, 0.18), "nand_n": (0.84, 0.15),
+    "phase_n": (0.84, 0.15), "phase_p": (2.0, 0.18), "steer": (0.84, 0.35),
     "reset_driver_n": (0.5, 0.15), "reset_driver_p": (1.0, 0.15),
     "reset_series": (2.0, 0.35), "reset_shunt": (1.0, 0.35),
 }
@@ -334,10 +334,12 @@ class Tracks:
 
 
 class Row:
-    def __init__(self, well, body, trunks_of):
+    def __init__(self, well, body, trunks_of, track_order=None):
+        """track_order, if given, sorts each channel's nets behind the body's; else they keep the devices' order."""
         self.well = well
         self.body = body
         self.trunks_of = trunks_of
+        self.track_order = track_order
         self.items = []
 
     def mos(self, dtype, lvt, length, wf, columns, gates, sides, local=()):
@@ -373,9 +375,12 @@ class Row:
             else:
                 top.append(item["top"])
                 bottom.append(item["bottom"])
-        top = [n for n in dict.fromkeys(top) if n != self.body] + [self.body]
-        bottom = [n for n in dict.fromkeys(bottom) if n != self.body] + [self.body]
-        return top, bottom
+        top = [n for n in dict.fromkeys(top) if n != self.body]
+        bottom = [n for n in dict.fromkeys(bottom) if n != self.body]
+        if self.track_order is not None:
+            # the body's track runs next to the devices, between them and the sorted tracks
+            return [self.body] + sorted(top, key=self.track_order), [self.body] + sorted(bottom, key=self.track_order)
+        return top + [self.body], bottom + [self.body]
 
     def height_of(self, kind, item):
         return item["wf"] if kind == "mos" else item["l"] + 4.16
@@ -580,16 +585,27 @@ def draw(caps, reserve, keep=False):
     def side_of(net):
         return right if net in ["sum", "out"] + miller else left
 
-    # switch rows, then the amplifier rows above them
+    # switch rows, then the amplifier rows above them; a channel holds each phase of the four
+    # pairs side by side, so that no track runs beside another phase of its own pair, which
+    # moves at the same edge and, coupled, made connect and release differ (0.1 fC a connection)
+    switches = ("cp", "cn", "fp", "fn")
+    phases = ("", "b", "gd", "gs", "gdb", "gsb", "dfb", "sfb")
+
+    def phase_first(net):
+        ctl, _, phase = net.partition("_")
+        if ctl not in switches or phase not in phases:
+            return (len(phases), 0, net)
+        return (phases.index(phase), switches.index(ctl), net)
+
     rows = []
-    drivers_n = Row("n", "vssa", side_of)
-    drivers_p = Row("p", "vdda", side_of)
-    gates_p = Row("p", "vdda", side_of)
-    gates_n = Row("n", "vssa", side_of)
+    drivers_n = Row("n", "vssa", side_of, phase_first)
+    drivers_p = Row("p", "vdda", side_of, phase_first)
+    gates_p = Row("p", "vdda", side_of, phase_first)
+    gates_n = Row("n", "vssa", side_of, phase_first)
     # the transmission gates take their gates from the far channel, away from sum
     facing_down = dict(gate_side="bottom", sd_sides=("top", "top"))
     facing_up = dict(gate_side="top", sd_sides=("bottom", "bottom"))
-    for ctl in ("cp", "cn", "fp", "fn"):
+    for ctl in switches:
         path = "e" + ctl
         inv, sum_gate, dump_gate = ctl + "_b", ctl + "_gs", ctl + "_gd"
         sum_gate_b, dump_gate_b, sum_late, dump_late = ctl + "_gsb", ctl + "_gdb", ctl + "_sfb", ctl + "_dfb"
