@@ -1,5 +1,9 @@
 * converter testbench: supply, references, clock, sensor, logic and the macro
 
+* KLU factors the extracted core's matrix in half the time of the default solver;
+* no deck that includes this file runs .noise, which KLU breaks
+.option klu
+
 * supply and references, each through its pin's source impedance
 vsupply vdda_src 0 {vdd}
 rsupply vdda_src vdda 0.5
