@@ -17,6 +17,9 @@ import measure  # noqa: E402
 SOURCES = {
     "convert": "extracted layout",
     "linearity": "extracted layout",
+    "convert_diff": "extracted layout",
+    "convert_common": "extracted layout",
+    "convert_stop": "extracted layout",
     "powerdown": "extracted layout",
     "core_loop": "extracted layout",
     "agreement": "model against extracted layout",
@@ -31,6 +34,7 @@ SOURCES = {
     "startup": "schematic",
     "switches": "schematic",
     "comparator": "schematic",
+    "clockguard": "schematic",
 }
 
 # signoff names the extracted core in the cells it hands a run, by the project's netlist or by Magic's
