@@ -144,3 +144,12 @@ With the make-before-break drive the extracted core gave -1.0 fC a connection on
 
 ## Exchange of the drawn fine path
 The charge that a fine connection takes from a summing node 50 mV above vdump grew from 0.17 pF per volt on the previous drawn core to 1.49 pF per volt at tt with the new switch rows, against 0.12 pF per volt on the schematic with the same drive. It flowed in the 20 ns after both edges. In the drawn core each phase line carries 110 to 140 fF of track and trunk, and the minimum and 0.5 um delay inverters stretched the overlap of the two phases from 0.25 ns to several ns, while the summing node was tied to vdump through both switches. The phase and delay inverters are now 0.84/1.68 um at 0.15 um, which gives 0.39 pF per volt at tt. The rest is not yet explained, and the model carries the measured figure, with the plausibility bound of its block figures raised from 1 to 3 pF per volt. The same change raised the net charge of a fine connection to 0.110 fC at tt and 0.159 fC at ss_cold (0.061 fC at ff_hot), above the 0.1 fC row. Why a shorter overlap raises the charge is not yet found.
+
+## Power-down current of the switch drivers at ff_hot
+The first `.ci/run` of the make-before-break drive gave 5.07 uA in power-down at ff_hot against the 5 uA row (powerdown testbench, extracted core). A 0 V source in each block's supply showed 0.95 uA in each of the four steering drivers and 0.90 uA in the two electrodes' drivers, and the operating point of one steering switch put it all in the off PMOS: pfet_01v8 at 0.15 um leaks 224 nA/um at ff, 1.98 V, 125 C, and at 0.18 um 8.2 nA/um, where the NMOS of the same length leaks 0.2 nA/um. Every PMOS of the steering drivers and of the excitation's gates is now 0.18 um long and 1.2 times as wide, and the same testbench gives 0.70 uA.
+
+## Switch charge from the phase tracks beside each other
+After the stronger phase inverters a fine connection still put 0.10 fC on the summing node at tt and 0.145 fC at ss_cold, each path with the same sign (switch deck, extracted core). Moving single groups of wiring capacitors to ground in a copy of the extracted netlist found the cause: with every coupling between a pair's own phase lines moved, the charges fell to -0.03 to +0.01 fC, and with only the gs-gd, gsb-gdb and gd-gsb couplings (41 to 50 fF each, second-metal tracks beside each other over the width of the core) -0.04 to +0.004 fC. These lines move within a nanosecond of each other at both edges, and their coupling evidently upsets the mirror image of connect and release; the waveforms were not traced further. The driver and gate rows now sort their tracks by phase, so that each track runs beside the same phase of another pair; this left a pair's own couplings at 2 to 4 fF. It moved the trouble to whichever track ran next to the devices in the row of the PMOS switches: that track coupled 1.7 fF to cn's path end, and cp read +0.21 fC, then -0.18 fC with the dump phases sorted first. The body's track now runs next to the devices in these rows, and the switch deck gives 0.001 to 0.012 fC a fine connection and 0.020 to 0.045 fC a coarse one at the four corners, with the fine path's exchange at 0.32 to 0.41 pF per volt.
+
+## Conversions three times slower with the new switch rows
+One conversion of the extracted core at tt took 10 min 48 s on one thread with the make-before-break rows and the clock guard, against about 4.5 min before, and the linearity run of three conversions set CI at 75 minutes. A 16 us transient of the same deck took 124 s with the guard and 98 s with its gates bypassed, and ngspice's own statistics put 47 of those seconds in factoring and solving the matrix with its default solver. With `.option klu` in the converter testbench the same 16 us took 84 s, and the whole conversion took 7 min 46 s with the same code (1027). The switch deck simulated 1015 ns at 10 ps; its connections now last 20 ns in 50 ns windows, which gives the same charges within 0.001 fC at tt in 43 s.
