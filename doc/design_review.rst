@@ -226,9 +226,10 @@ and stands in ``signoff/pending``.
      - serious
      - The macro is judged by one conversion at tt, and the configurations run
        side by side.
-     - Not run yet, because the leaves and the macro are not drawn. The
-       differential and clock-stop conversions of signoff/tutis.toml already
-       run beside the linearity run, and ``.ci/run`` prints its time.
+     - Not run yet, because the leaves and the macro are not drawn.
+       ``.ci/run`` already runs signoff/core.toml and signoff/tutis.toml side
+       by side, the differential and clock-stop conversions run beside the
+       linearity run, and ``.ci/run`` prints its time.
    * - U3
      - A change of diff inside a conversion mixes the modes and gives a wrong
        code flagged valid.
@@ -246,6 +247,8 @@ and stands in ``signoff/pending``.
        moves while the same switch holds the path end. The path ends' trunks
        sit between static nets, and each path's dump transistors come first in
        their rows, so the complementary lines couple equally to the path end.
+       The switch rows' tracks are sorted by phase behind the body's track, so
+       that no phase line runs beside another of its own pair.
      - ``model`` bench, ``injection_fine`` and ``injection_coarse`` at every
        corner; ``mismatch`` bench, ``error_mismatch_margin``; ``convert``,
        ``error_margin``

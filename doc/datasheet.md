@@ -12,16 +12,20 @@ It converts by multi-slope charge balancing with chopped excitation. Each conver
   |  +---------------------------------------------------------+                |
   |  | tutis_chargegen                 tutis_integrator        |                |
   |  |  vtp,vtn -> Rc, Rf -> steering   9.9 pF, 8 k T reset    |  tutis_        |
-  |  |  cp cn fp fn  ---> sum or vdump  tutis_opamp    out ----+-> comparator --+--> cmp
-  |  +-----------------------------+---------------------------+   clk, en      |
+  |  |  paths   ---> sum or vdump       tutis_opamp    out ----+-> comparator --+--> cmp
+  |  +-------^---------------------+---------------------------+   clk, en      |
+  |          | gated paths         |                                            |
+  |  tutis_clockguard              |                             tutis_bias     |
+  |  cp cn fp fn, clk, rst ------> clk_lost                      en -> iamp,icmp|
   |                                |                                            |
-  |  tutis_excitation              | sense                       tutis_bias     |
-  |  exc_hi -> vexc or vssa        |                             en -> iamp,icmp|
-  +-------+------------------------+--------------------------------------------+
-          | exc                    | sense
-          +------------ Cx --------+          (20 pF of cable on each electrode)
+  |  tutis_excitation              | sense                                      |
+  |  exc_hi, exc_b_hi -> vexc or vssa                                           |
+  +-------+---------------+--------+--------------------------------------------+
+          | exc           | exc_b  | sense
+          +---- Ca -------|--------+
+                          +-- Cb --+          (20 pF of cable on each electrode)
 
-  tutis_logic (rtl/): clk rst_n en cmp -> pd_n rst exc_hi cp cn fp fn code[15:0] valid ovr
+  tutis_logic (rtl/): clk rst_n en cmp diff clk_lost -> pd_n rst exc_hi exc_b_hi cp cn fp fn code[15:0] valid ovr err
 ```
 
 ## Ports
@@ -34,13 +38,16 @@ It converts by multi-slope charge balancing with chopped excitation. Each conver
 | vtp, vtn | input | 1.05 V, 0.15 V | reference taps, vcm plus and minus 0.45 V |
 | vexc | input | 0.9 V | excitation level |
 | exc | output | 0 or vexc | excitation electrode |
+| exc_b | output | 0 or vexc | second excitation electrode, opposite to exc in differential mode and at vssa otherwise |
 | sense | input | vcm | sense electrode, the summing node |
 | en | digital in | | enable of the analog blocks, driven by the sequencer's pd_n |
 | clk | digital in | 10 MHz | comparator clock |
-| rst, exc_hi, cp, cn, fp, fn | digital in | | reset, excitation level and the four charge paths, from the sequencer |
+| rst, exc_hi, exc_b_hi, cp, cn, fp, fn | digital in | | reset, levels of the two excitation electrodes and the four charge paths, from the sequencer |
 | cmp | digital out | | decision, high when the integrator output is above vcm |
+| clk_lost | digital out | | clock guard tripped, held until rst is high with the clock running |
+| diff | digital in | | differential mode, read by the sequencer at the start of each conversion |
 | code[15:0] | digital out | | result, two's complement with one fractional bit (LSB 0.5 code) |
-| valid, ovr | digital out | | one-cycle pulse at each new code, overrange of that conversion |
+| valid, ovr, err | digital out | | one-cycle pulse at each new code, overrange of that conversion, clock guard tripped during that conversion |
 
 ## Operating conditions
 
@@ -53,42 +60,65 @@ Every row of the results is judged at each of these corners unless it names fewe
 | ss_cold | slow | 1.62 V | -40 C | high |
 | ff_hot | fast | 1.98 V | 125 C | low |
 
-Rows judged on fixed-seed mismatch samples at the typical corner: error_mismatch (12 samples).
+Rows judged on fixed-seed mismatch samples at the typical corner: error_mismatch (12 samples), error_mismatch_margin (12 samples).
 
 ## Results
 
-The figures come from the last `signoff run` of signoff/tutis.toml (PASS) and signoff/core.toml (PASS), with the run's verdict in parentheses. The worst figure, its corner and the status are those of the run's own table. Extracted layout means the extraction of the drawn tutis_core with the comparator, excitation and bias as schematics. Schematic means transistors with junction areas. Model means the Python model of errors and noise, with parameters from block simulations of the extracted core at the same corner, and its noise is an estimate from `.noise`. Stretch rows gate nothing.
+The figures come from the last `signoff run` of signoff/tutis.toml (OPEN) and signoff/core.toml (PASS), with the run's verdict in parentheses. The worst figure, its corner and the status are those of the run's own table. Extracted layout means the extraction of the drawn tutis_core with the comparator, excitation, bias and clock guard as schematics. Schematic means transistors with junction areas. Model means the Python model of errors and noise, with parameters from block simulations of the extracted core at the same corner, and its noise is an estimate from `.noise`. Stretch rows gate nothing.
 
 | row | description | limit | worst | at | judged over | status | source |
 |---|---|---|---|---|---|---|---|
-| function_typical | Conversion error at 2 pF, typical corner | at most 0.2% FS | 0.03629% FS | tt | tt | met | extracted layout |
-| error_2pF | Conversion error at 2 pF, every corner (main function at every corner) | at most 0.2% FS | 0.05913% FS | ss_hot | every corner | met | extracted layout |
-| error_stretch | Conversion error at 2 pF, stretch | at most 0.05% FS | 0.05913% FS | ss_hot | every corner | missed (stretch) | extracted layout |
+| function_typical | Conversion error at 2 pF, typical corner | at most 0.2% FS | 0.03648% FS | tt | tt | met | extracted layout |
+| error_2pF | Conversion error at 2 pF, every corner (main function at every corner) | at most 0.2% FS | 0.05404% FS | ss_cold | every corner | met | extracted layout |
+| error_stretch | Conversion error at 2 pF, stretch | at most 0.05% FS | 0.05404% FS | ss_cold | every corner | missed (stretch) | extracted layout |
 | wakeup | Enable to start of the first conversion that meets the error row | at most 10 us | 7.052 us | ss_cold | every corner | met | extracted layout |
-| power | Active power while converting, 1.8 V | at most 0.75 mW | 0.6483 mW | tt | tt | met | extracted layout |
+| power | Active power while converting, 1.8 V | at most 0.75 mW | 0.6552 mW | tt | tt | met | extracted layout |
 | inl | Integral nonlinearity over 0.5, 2 and 3.5 pF | at most 0.1% FS | 0.01219% FS | tt | tt | met | extracted layout |
-| powerdown_current | Supply current of the analog blocks in power-down | at most 5 uA | 1.471 uA | ff_hot | ff_hot | met | extracted layout |
+| powerdown_current | Supply current of the analog blocks in power-down | at most 5 uA | 0.7026 uA | ff_hot | ff_hot | met | extracted layout |
 | gain | Integrator amplifier open-loop DC gain | at least 75 dB | 93.83 dB | ss_hot | ss_hot, ss_cold | met | schematic |
 | phase_margin | Integrator loop phase margin, integrating and in reset | at least 45 deg | 66.58 deg | ff_hot | every corner | met | schematic |
 | startup | Bias start-up from zero current, enable to 95% of final current | at most 5 us | 0.5446 us | ss_hot | every corner | met | schematic |
-| noise | Noise at 2 pF (model, estimate from .noise) | at most 2 fF | 0.7718 fF | ff_hot | every corner | met | model |
-| noise_stretch | Noise at 2 pF (model), stretch | at most 1 fF | 0.7718 fF | ff_hot | every corner | met (stretch) | model |
-| error_model | Conversion error at 0.5 and 3.5 pF (model) | at most 0.2% FS | 0.1062% FS | ss_cold | every corner | met | model |
-| model_agreement | Model code against the transistors at 2 pF | at most 0.1% FS | 0.05208% FS | ff_hot | every corner | met | model against extracted layout |
-| error_mismatch | Conversion error with mismatch offsets and resistor ratio (model) | at most 0.2% FS | 0.1959% FS | tt sample 9 | 12 samples | met | model |
+| noise | Noise at 2 pF (model, estimate from .noise) | at most 2 fF | 0.7741 fF | ff_hot | every corner | met | model |
+| noise_stretch | Noise at 2 pF (model), stretch | at most 1 fF | 0.7741 fF | ff_hot | every corner | met (stretch) | model |
+| error_model | Conversion error at 0.5 and 3.5 pF (model) | at most 0.2% FS | 0.06649% FS | tt | every corner | met | model |
+| model_agreement | Model code against the transistors at 2 pF | at most 0.1% FS | 0% FS | tt | every corner | met | model against extracted layout |
+| error_mismatch | Conversion error with mismatch offsets and resistor ratio (model) | at most 0.2% FS | 0.1361% FS | tt sample 10 | 12 samples | met | model |
 | logic_bench | Self-checking bench failures | at most 0 | 0 |  | once | met | Icarus |
 | logic_reset | Unknown outputs after reset in Icarus | at most 0 | 0 |  | once | met | Icarus |
 | flow_violations | Routing, DRC and antenna violations of the logic block | at most 0 | 0 |  | once | met | OpenROAD |
-| slack_slow | Worst setup and hold slack at the slow corner, 5% derate | at least 0 ns | 0.639 ns |  | once | met | OpenROAD |
-| slack_fast | Worst setup and hold slack at the fast corner, 5% derate | at least 0 ns | 0.236 ns |  | once | met | OpenROAD |
+| slack_slow | Worst setup and hold slack at the slow corner, 5% derate | at least 0 ns | 0.583 ns |  | once | met | OpenROAD |
+| slack_fast | Worst setup and hold slack at the fast corner, 5% derate | at least 0 ns | 0.235 ns |  | once | met | OpenROAD |
 | ron_steer | Steering switch on-resistance, under 0.5% of the coarse path | at most 8000 ohm | 4608 ohm | ss_cold | ss_cold, ff_hot | met | schematic |
 | ron_exc | Excitation switch on-resistance to vexc | at most 2000 ohm | 833.5 ohm | ss_cold | ss_cold, ff_hot | met | schematic |
+| guard_trip | Clock guard trip time from the last clock edge, clock stopped high or low | at most 500 ns | 430.5 ns | ss_hot | every corner | met | schematic |
+| guard_false_trips | Clock guard trips with a running 10 MHz clock at 40% and 60% duty, at enable and in power-down | at most 0 | 0 | tt | every corner | met | schematic |
+| guard_gating | Gated charge-path lines at the wrong level, before, during and after a trip and in power-down | at most 0 | 0 | tt | every corner | met | schematic |
+| guard_held | Clock guard flag at the wrong level, held through rst while tripped and after the clock returns, cleared by rst and by en | at most 0 | 0 | tt | every corner | met | schematic |
+| guard_powerdown | Clock guard supply current in power-down, clock running, stopped high and stopped low | at most 0.2 uA | 0.001244 uA | ff_hot | every corner | met | schematic |
 | dwell_error | Worst code error left by the fine dwell, swept across one coarse unit at 0.5, 2, 3.5 and 4 pF | at most 0.5 | 0.427 |  | once | met | Icarus |
 | amplifier_powerdown | Integrator share of the power-down current | at most 1.5 uA | 0.4914 uA | ff_hot | ff_hot | met | schematic |
 | input_noise | Integrator amplifier noise density at the input, 100 kHz, integrating | at most 15 nV/rtHz | 11.93 nV/rtHz | ss_hot | every corner | met | schematic |
 | slew_rate | Integrator amplifier slew rate, 0.4 to 0.8 V of a 0.8 V output step, the slower edge | at least 5 V/us | 5.559 V/us | ss_cold | every corner | met | schematic |
 | comparator_decisions | Comparator decisions right at +-50 uV, with alternating signs and after 100 mV of overdrive | at least 12 | 12 | tt | every corner | met | schematic |
-| core_phase_margin | Extracted core's loop phase margin from its closed-loop response, integrating and in reset | at least 45 deg | 66.36 deg | ss_cold | every corner | met | extracted layout |
+| injection_fine | Net charge on the summing node of one connection of a fine path, either sign | at most 0.1 fC | 0.01172 fC | tt | every corner | met | model |
+| injection_coarse | Net charge on the summing node of one connection of a coarse path, either sign | at most 0.2 fC | 0.04494 fC | ff_hot | every corner | met | model |
+| diff_error_model | Differential conversion error at Ca, Cb of 3, 1 pF and 1, 3 pF, the worse of the two (model) | at most 0.2% FS | 0.05095% FS | ss_cold | every corner | met | model |
+| diff_zero_model | Largest differential code with Ca = Cb, at 0.5, 1, 2, 3 and 4 pF (model) | at most 1 codes | 0 codes | tt | every corner | met | model |
+| diff_noise | Differential noise at Ca = Cb = 4 pF (model, estimate from .noise) | at most 2 fF | 0.8404 fF | tt | every corner | met | model |
+| error_mismatch_margin | Conversion error with mismatch, stacked worst of the terms (model), with margin under the 0.2% FS row | at most 0.15% FS | 0.1361% FS | tt sample 10 | 12 samples | met | model |
+| error_margin | Conversion error at 2 pF on the extracted core, held to the stretch figure at every corner | at most 0.05% FS | 0.05404% FS | ss_cold | every corner | missed, open | extracted layout |
+| diff_error | Differential conversion of 1 pF against 3 pF, 20 pF of cable on each electrode, error against the ideal code of the difference | at most 0.2% FS | 0.03648% FS | tt | tt | met | extracted layout |
+| diff_common | Differential conversion of two equal 2 pF electrodes, magnitude of the code | at most 1 codes | 0.5 codes | tt | tt | met | extracted layout |
+| stop_flagged | Conversion whose clock is held for 2 us in its first half's dwell ends with err high | at least 1 | 1 | tt | tt | met | extracted layout |
+| stop_next_clean | The conversion after a stopped clock ends with err low | at most 0 | 0 | tt | tt | met | extracted layout |
+| stop_next_error | Error at 2 pF of the conversion after a stopped clock | at most 0.2% FS | 0.03662% FS | tt | tt | met | extracted layout |
+| core_phase_margin | Extracted core's loop phase margin from its closed-loop response, integrating and in reset | at least 45 deg | 66.22 deg | ss_cold | every corner | met | extracted layout |
+
+### Open rows
+
+These rows stand in the list of open items, for the reason given.
+
+- error_margin: 0.054% FS at 2 pF at ss_cold on the extracted core (code 1099.5 against 1098.3; signoff sim convert, ss_cold), against 0.05; met at tt (0.036), ss_hot (0.039) and ff_hot (0.044); the model puts 0.77 code of it in the amplifier's gain-bandwidth of 11.4 MHz at ss_cold; two attempts (doc/failures.md)
 
 ## Area
 
@@ -96,7 +126,7 @@ The drawn core is measured by the bounding box of build/gds/tutis_core.gds.
 
 | cell | width | height | area |
 |---|---|---|---|
-| tutis_core | 596.7 um | 374.6 um | 223,562 um2 |
+| tutis_core | 618.7 um | 409.6 um | 253,423 um2 |
 
 ## Plots
 

@@ -153,3 +153,6 @@ After the stronger phase inverters a fine connection still put 0.10 fC on the su
 
 ## Conversions three times slower with the new switch rows
 One conversion of the extracted core at tt took 10 min 48 s on one thread with the make-before-break rows and the clock guard, against about 4.5 min before, and the linearity run of three conversions set CI at 75 minutes. A 16 us transient of the same deck took 124 s with the guard and 98 s with its gates bypassed, and ngspice's own statistics put 47 of those seconds in factoring and solving the matrix with its default solver. With `.option klu` in the converter testbench the same 16 us took 84 s, and the whole conversion took 7 min 46 s with the same code (1027). The switch deck simulated 1015 ns at 10 ps; its connections now last 20 ns in 50 ns windows, which gives the same charges within 0.001 fC at tt in 43 s.
+
+## Stretch error at 2 pF still missed at ss_cold
+The margin row holds the error at 2 pF to 0.05% FS at every corner on the extracted core. The first cut of the make-before-break rows gave 0.060% FS at tt (code 1027 against 1025.8) in the first `.ci/run` of that cut, and 3 of the 4 corners missed the row. With the phase tracks sorted and the driver PMOS at 0.18 um, `signoff sim ... convert` gives 0.036% FS at tt (1026.5), 0.039% at ss_hot (1201.5 against 1200.6), 0.044% at ff_hot (961 against 960.15) and 0.054% at ss_cold (1099.5 against 1098.3). The model bench at ss_cold gives 0.051% FS, of which 0.77 code is the amplifier's finite gain-bandwidth (11.4 MHz there), 0.25 code the estimator's residue and 0.09 code the coarse to fine ratio. The gain-bandwidth term is Cx's code over 2 pi GBW Rc Cf, so it is 0.07% of the code at every corner, and the poly and MIM corners largely cancel in it. By estimate, not by a run, another 20% of amplifier current would buy about 13% of gain-bandwidth at gm/ID 14, about 0.1 code, and would take the 0.655 mW of active power at tt past its 0.75 mW row, because the amplifier draws most of the 364 uA. The row therefore stays open after these two attempts.

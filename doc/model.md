@@ -15,11 +15,11 @@ The noise figure is an estimate from `.noise`. ngspice has no periodic noise ana
 | `benches/model_reset.sp` | tutis_core in reset, Cx 2 pF | noise of (1 + Csum/Cf) v_sum - v_out |
 | `benches/model_dc.sp` | tutis_core in reset, then integrating | summing-node offset Vos, loop gain and lag, Cf |
 | | tutis_core as above | the four path resistances |
-| | two tutis_core copies with one fine path steered for 100 ns | charge that the connection takes from a summing node 50 mV above vdump |
 | `benches/model_cmp.sp` | tutis_comparator, clock running | input offset by a 16-step bisection over +-8 mV, one transient of two decisions a step |
 | `benches/model_swing.sp` | tutis_core integrating, the summing node servoed by a bench source so that the output follows a swept level | summing node against the output from 0.15 to 1.05 V |
 | | tutis_core with reset open and the amplifier off, summing node held at vcm, output driven from 0.15 to 1.05 V | current into the summing node against the output |
-| `benches/model_switch.sp` | tutis_core with both taps at vcm, summing node held at vcm, each of cp, cn, fp and fn on for 100 ns in turn | net charge that one connection of each path puts on the summing node, less that of a quiet window as long |
+| `benches/model_switch.sp` | tutis_core with both taps at vcm, summing node held at vcm, each of cp, cn, fp and fn on for 20 ns in turn, in windows of 50 ns, at a 10 ps step | net charge that one connection of each path puts on the summing node, less that of a quiet window as long |
+| `benches/model_exchange.sp` | two tutis_core copies with one fine path steered for 100 ns, at a 0.1 ns step | charge that the connection takes from a summing node 50 mV above vdump |
 
 tutis_core is the drawn core's extraction wherever signoff/tutis.toml gives it, so Cf, the paths and the connection charge are the drawn ones. Every tutis_core and tutis_comparator copy has its own tutis_bias. Bias noise therefore reaches the spectra, while the references are noiseless bench sources.
 
@@ -63,13 +63,13 @@ Model figures from the `model` bench at each corner in the last `.ci/run`, with 
 | comparator | 0.24 | 0.26 | 0.24 | 0.27 |
 | resistor currents | 0.15 | 0.17 | 0.13 | 0.17 |
 | quantisation | 0.35 | 0.42 | 0.51 | 0.39 |
-| noise with the midpoint estimator | 0.80 | 0.91 | 0.86 | 0.98 |
+| noise with the midpoint estimator | 0.80 | 0.91 | 0.86 | 0.99 |
 | reset resistor's kT Cf, inside the reset term | 0.16 | 0.20 | 0.15 | 0.18 |
 | amplifier input-referred white floor, nV/rtHz | 8.97 | 10.9 | 8.35 | 10.8 |
 | Cf, pF | 10.35 | 11.56 | 11.56 | 9.20 |
 | Csum, pF | 22.1 | 22.1 | 22.1 | 22.1 |
 | loop lag and preamplifier lag, ns | 33.3, 17.7 | 37.6, 22.4 | 40.7, 24.0 | 29.9, 12.4 |
-| averaging gain | 1.83 | 2.15 | 1.64 | 2.05 |
+| averaging gain | 1.83 | 2.17 | 1.64 | 2.05 |
 
 The stretch row of 1 fF is met at every corner. Cf includes the 0.45 pF that Magic reports between the plates of the feedback units (README, Drawn core). With the amplifier's input noise at 9 to 11 nV/rtHz, quantisation and the decisions now set most of the total. The estimate was checked against whole conversions at tt with a seeded source at the amplifier input (doc/noise_check.md).
 
@@ -101,44 +101,47 @@ The mismatch bench evaluates the same terms with `converter.error_terms` over 64
 
 ## Code results
 
-Model figures from the `model` and `agreement` benches at each corner in the last `.ci/run`, with the extracted core and schematic comparator, excitation and bias. Terms are in codes at 2 pF, positive where the code reads high.
+Model figures from the `model` and `agreement` benches at each corner in the last `.ci/run`, with the extracted core and schematic comparator, excitation, bias and clock guard. Terms are in codes at 2 pF, positive where the code reads high.
 
 | figure | tt | ss_hot | ss_cold | ff_hot |
 |---|---|---|---|---|
-| error at 0.5 and 3.5 pF, % FS (row `error_model`, at most 0.2) | 0.027, 0.091 | 0.013, 0.073 | 0.041, 0.106 | 0.055, 0.044 |
-| model code at 0.5 and 3.5 pF | 257, 1797 | 300.5, 2103 | 275.5, 1924.5 | 239, 1679.5 |
-| model code at 2 pF | 1027.5 | 1202 | 1100 | 960 |
-| transistor code at 2 pF, extracted core (ideal) | 1026.5 (1025.76) | 1202 (1200.58) | 1099.5 (1098.31) | 961 (960.16) |
-| agreement, % FS (row `model_agreement`, at most 0.1) | 0.049 | 0 | 0.023 | 0.052 |
+| error at 0.5 and 3.5 pF, % FS (row `error_model`, at most 0.2) | 0.003, 0.066 | 0.013, 0.052 | 0.004, 0.061 | 0.024, 0.061 |
+| model code at 0.5 and 3.5 pF | 256.5, 1796.5 | 300.5, 2102.5 | 274.5, 1923.5 | 240.5, 1681.5 |
+| model code at 2 pF | 1026.5 | 1201.5 | 1099.5 | 961 |
+| transistor code at 2 pF, extracted core (ideal) | 1026.5 (1025.75) | 1201.5 (1200.57) | 1099.5 (1098.31) | 961 (960.15) |
+| agreement, % FS (row `model_agreement`, at most 0.1) | 0 | 0 | 0 | 0 |
 | finite gain-bandwidth | 0.66 | 0.71 | 0.77 | 0.61 |
 | coarse to fine ratio | 0.09 | 0.15 | 0.09 | 0.06 |
-| charge injection | 0.92 | 0.33 | 0.50 | -0.92 |
-| fine paths' capacitance | 0 | 0 | 0 | 0.05 |
+| charge injection | 0 | 0 | 0 | 0 |
+| fine paths' capacitance | 0 | 0 | 0 | 0.11 |
 | finite gain over the swing | -0.001 | -0.004 | -0.002 | -0.039 |
 | leakage | 0 | 0 | 0 | 0 |
-| estimator's residue | 0.05 | 0.09 | 0.25 | 0.05 |
+| estimator's residue | -0.03 | -0.08 | 0.25 | 0.07 |
 | offsets through the taps and the threshold | below 0.001 | below 0.001 | below 0.001 | below 0.001 |
 | overrange at 4 pF, last coarse cycle | no, 144 | no, 166 | no, 153 | no, 135 |
 | loop gain-bandwidth, MHz | 15.0 | 12.3 | 11.4 | 18.1 |
+| worst net charge of a fine and of a coarse connection, fC (rows `injection_fine`, `injection_coarse`) | 0.012, 0.034 | 0.006, 0.030 | 0.009, 0.020 | 0.011, 0.045 |
+| fine path's exchange, pF per volt | 0.40 | 0.32 | 0.34 | 0.41 |
 
-The switch deck gives -0.92 fC for a connection of cp and 0.79 fC for one of cn at tt, and about 0.8 fC for each fine path. The coarse pair alone therefore adds 0.49 code, and the rest of the injection term comes from the fine connections that the two halves do not share. The leakage at the summing node (56 pA at ff_hot) is the same at every output voltage to the ten digits that ngspice prints, because the reset switch's open middle node is held at vcm, so it cancels between the halves. Coarse ends by cycle 166 at 4 pF at ss_hot, 20 cycles before it is cut at cycle 186.
+The switch deck gives at most 0.012 fC for a fine connection and 0.045 fC for a coarse one at the four corners, against 0.8 to 0.9 fC with the drive that broke before it made at connect. Those charges no longer change a connection of the behavioural dwell at 2 pF, so the injection term is 0 at every corner. The finite gain-bandwidth term is the largest: Cx's code over 2 pi GBW Rc Cf, 0.07% of the code at every corner. The leakage at the summing node is the same at every output voltage to the ten digits that ngspice prints, because the reset switch's open middle node is held at vcm, so it cancels between the halves. Coarse ends by cycle 166 at 4 pF at ss_hot, 20 cycles before it is cut at cycle 186.
 
 ## Mismatch results
 
-Model figures from the `mismatch` bench, 12 fixed-seed samples at tt in the last `.ci/run` (row `error_mismatch`, at most 0.2% FS), with the extracted core and schematic comparator and bias.
+Model figures from the `mismatch` bench, 12 fixed-seed samples at tt in the last `.ci/run` (rows `error_mismatch`, at most 0.2% FS, and `error_mismatch_margin`, at most 0.15% FS), with the extracted core and schematic comparator and bias.
 
 | figure | range over the 12 samples | sigma |
 |---|---|---|
-| conversion error at 2 pF, % FS | 0.105 to 0.196 | 0.031 |
-| conversion error at 2 pF, codes | 2.16 to 4.02 | 0.62 |
-| amplifier offset at the summing node, mV | -2.03 to 1.20 | 0.84 |
+| conversion error at 2 pF, % FS | 0.054 to 0.136 | 0.022 |
+| conversion error at 2 pF, codes | 1.12 to 2.79 | 0.46 |
+| amplifier offset at the summing node, mV | -1.52 to 1.48 | 0.71 |
 | comparator offset, mV | -4.84 to 3.75 | 2.6 |
-| coarse to fine ratio error, % | 0.05 to 0.27 | 0.07 |
-| connection charge C_x, fF | 163 to 176 | 4.1 |
-| difference of connections between halves | -10 to 8 | |
-| charge injection term, codes | -0.92 to 2.25 | |
-| finite gain-bandwidth term, codes | 0.62 to 0.67 | |
-| estimator residue, codes | -0.44 to 0.40 | |
-| fine paths' capacitance term, codes | -0.51 to 0.40 | |
+| coarse to fine ratio error, % | 0.10 to 0.28 | 0.05 |
+| connection charge C_x, fF | 388 to 418 | 11 |
+| difference of connections between halves | -9 to 11 | |
+| charge injection term, codes | -0.25 to 0.25 | |
+| finite gain-bandwidth term, codes | 0.61 to 0.68 | |
+| estimator residue, codes | -0.47 to 0.42 | |
+| fine paths' capacitance term, codes | -0.55 to 1.35 | |
 
-Each term is taken at its worst over the 64 charges and the terms are stacked, so the figure is larger than the error of any one charge. Charge injection is the largest term. Its worst over the sweep reaches 2.25 codes because the halves' fine connections differ at some charges, and the coarse pair alone gives about half a code. The finite gain-bandwidth term agrees in size and sign with the `convert` bench, which reads 0.74 code high at tt. The drawn fine path takes about 170 fF a volt from the summing node at each connection, more than twice the schematic's 74 fF, because of its wiring across the resistor array. The comparator offset is about three times its budget of 3 mV at 3 sigma, and the amplifier offset about 1.7 times its 1.5 mV, but both leave less than 0.1 code through the taps and the threshold once the halves are combined. The worst sample, 9, has the largest offsets of both and leaves 0.196% FS, close to the row's limit.
+Each term is taken at its worst over the 64 charges and the terms are stacked, so the figure is larger than the error of any one charge. With the injection repair the fine paths' capacitance is the largest term: the drawn fine path takes about 400 fF a volt from the summing node at each connection, and the halves' fine connections differ by up to 11 at some charges. The worst sample, 10, leaves 0.136% FS.
+
