@@ -105,7 +105,7 @@ The rows below belong to the differential mode, the clock guard and the margins,
 | clock guard power-down current | at most 0.2 uA | 1.2 nA at worst (ff_hot) | every corner | schematic | clockguard |
 | clock held 2 us in a conversion: err of that conversion, of the next, error of the next | 1, 0, at most 0.2% FS | 1, 0, 0.037% FS | tt | extracted layout | convert_stop |
 
-The margin row of 0.05% FS at 2 pF (error_margin, with the stretch row error_stretch on the same figure) is missed only at ss_cold, by one output step: 1099.5 against 1099 that would meet it. The model gives 0.051% FS there, 0.77 code of it from the amplifier's finite gain-bandwidth (doc/failures.md, Stretch error at 2 pF still missed at ss_cold), and the row stays in `signoff/pending`. The stretch noise row of 1 fF is met at every corner. doc/model.md gives the model's terms at each corner.
+The margin row of 0.05% FS at 2 pF (error_margin, with the stretch row error_stretch on the same figure) is missed only at ss_cold, by one output step: 1099.5 against 1099 that would meet it. The model gives 0.051% FS there, 0.77 code of it from the amplifier's finite gain-bandwidth, but a trial with 20% less Miller capacitance cut that term to 0.62 code and left the transistor code at 1099.5 (doc/failures.md, Stretch error at 2 pF still missed at ss_cold). The row stays in `signoff/pending` after three attempts. The stretch noise row of 1 fF is met at every corner. doc/model.md gives the model's terms at each corner.
 
 The run took 2475 s on this 8-core machine: the tutis configuration's rows 2078 s and its planted faults 352 s, with signoff/core.toml (about 3 minutes) beside it. One conversion of the extracted core takes about 8 to 9.5 minutes on one thread beside the other runs, and the linearity run of three conversions 25 min 22 s, the longest. The 20 minutes that TUTIS architecture (Verification) gives that run, so that CI stays within 30 minutes, are therefore missed, and stays in `signoff/pending` (convert_runtime).
 

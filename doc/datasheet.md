@@ -118,7 +118,7 @@ The figures come from the last `signoff run` of signoff/tutis.toml (OPEN) and si
 
 These rows stand in the list of open items, for the reason given.
 
-- error_margin: 0.054% FS at 2 pF at ss_cold on the extracted core (code 1099.5 against 1098.3; signoff sim convert, ss_cold), against 0.05; met at tt (0.036), ss_hot (0.039) and ff_hot (0.044); the model puts 0.77 code of it in the amplifier's gain-bandwidth of 11.4 MHz at ss_cold; two attempts (doc/failures.md)
+- error_margin: 0.054% FS at 2 pF at ss_cold on the extracted core (code 1099.5 against 1098.3; signoff sim convert, ss_cold), against 0.05; met at tt (0.036), ss_hot (0.039) and ff_hot (0.044); the model puts 0.77 code of it in the amplifier's gain-bandwidth of 11.4 MHz at ss_cold, but Miller capacitors cut by 20% (14.2 MHz) left the transistor code at 1099.5; three attempts (doc/failures.md)
 
 ## Area
 
