@@ -152,7 +152,7 @@ The first `.ci/run` of the make-before-break drive gave 5.07 uA in power-down at
 After the stronger phase inverters a fine connection still put 0.10 fC on the summing node at tt and 0.145 fC at ss_cold, each path with the same sign (switch deck, extracted core). Moving single groups of wiring capacitors to ground in a copy of the extracted netlist found the cause: with every coupling between a pair's own phase lines moved, the charges fell to -0.03 to +0.01 fC, and with only the gs-gd, gsb-gdb and gd-gsb couplings (41 to 50 fF each, second-metal tracks beside each other over the width of the core) -0.04 to +0.004 fC. These lines move within a nanosecond of each other at both edges, and their coupling evidently upsets the mirror image of connect and release; the waveforms were not traced further. The driver and gate rows now sort their tracks by phase, so that each track runs beside the same phase of another pair; this left a pair's own couplings at 2 to 4 fF. It moved the trouble to whichever track ran next to the devices in the row of the PMOS switches: that track coupled 1.7 fF to cn's path end, and cp read +0.21 fC, then -0.18 fC with the dump phases sorted first. The body's track now runs next to the devices in these rows, and the switch deck gives 0.001 to 0.012 fC a fine connection and 0.020 to 0.045 fC a coarse one at the four corners, with the fine path's exchange at 0.32 to 0.41 pF per volt.
 
 ## Conversions three times slower with the new switch rows
-One conversion of the extracted core at tt took 10 min 48 s on one thread with the make-before-break rows and the clock guard, against about 4.5 min before, and the linearity run of three conversions set CI at 75 minutes. A 16 us transient of the same deck took 124 s with the guard and 98 s with its gates bypassed, and ngspice's own statistics put 47 of those seconds in factoring and solving the matrix with its default solver. With `.option klu` in the converter testbench the same 16 us took 84 s, and the whole conversion took 7 min 46 s with the same code (1027). The switch deck simulated 1015 ns at 10 ps; its connections now last 20 ns in 50 ns windows, which gives the same charges within 0.001 fC at tt in 43 s.
+One conversion of the extracted core at tt took 10 min 48 s on one thread with the make-before-break rows and the clock guard, against about 4.5 min before, and the linearity run of three conversions set CI at 75 minutes. A 16 us transient of the same deck took 124 s with the guard and 98 s with its gates bypassed, and ngspice's own statistics put 47 of those seconds in factoring and solving the matrix with its default solver. With `.option klu` in the converter testbench the same 16 us took 84 s, and the whole conversion took 7 min 46 s with the same code (1027). With KLU, the 16 us run took 97 s and 19476 time points with the guard and 80 s and 16776 time points with its gates bypassed, both on a quiet machine, so the guard's discharge pulses, whose ends fall between the clock's edges, cost about a sixth of the time. The switch deck simulated 1015 ns at 10 ps; its connections now last 20 ns in 50 ns windows, which gives the same charges within 0.001 fC at tt in 43 s.
 
 ## Stretch error at 2 pF still missed at ss_cold
 The margin row holds the error at 2 pF to 0.05% FS at every corner on the extracted core. The first cut of the make-before-break rows gave 0.060% FS at tt (code 1027 against 1025.8) in the first `.ci/run` of that cut, and 3 of the 4 corners missed the row. With the phase tracks sorted and the driver PMOS at 0.18 um, `signoff sim ... convert` gives 0.036% FS at tt (1026.5), 0.039% at ss_hot (1201.5 against 1200.6), 0.044% at ff_hot (961 against 960.15) and 0.054% at ss_cold (1099.5 against 1098.3). The model bench at ss_cold gives 0.051% FS, of which 0.77 code is the amplifier's finite gain-bandwidth (11.4 MHz there), 0.25 code the estimator's residue and 0.09 code the coarse to fine ratio. The gain-bandwidth term is Cx's code over 2 pi GBW Rc Cf, so it is 0.07% of the code at every corner, and the poly and MIM corners largely cancel in it. By estimate, not by a run, another 20% of amplifier current would buy about 13% of gain-bandwidth at gm/ID 14, about 0.1 code, and would take the 0.655 mW of active power at tt past its 0.75 mW row, because the amplifier draws most of the 364 uA. The row therefore stays open after these two attempts.
