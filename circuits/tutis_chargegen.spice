@@ -46,7 +46,7 @@ x16 n15 b vssa tutis_resistor_octet
 .subckt tutis_steer_switch vdda vssa path sum dump ctl
 * input
 xmin ctlb ctl vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum
-xmip ctlb ctl vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.18 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ twice n, 0.18 um long, for equal edges
+xmip ctlb ctl vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.18 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ twice n at 0.15 um, widened for 0.18 um, for equal edges
 
 * overlapping phases, gs = nand(ctlb, dfb) and gd = nand(ctl, sfb)
 xmsa1 gs ctlb vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.18 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as the inverter p

@@ -4,7 +4,7 @@
 
 * two-input nor, minimum size
 .subckt tutis_nor2 vdda vssa a b y
-xmpa mid a vdda vdda sky130_fd_pr__pfet_01v8 w=1.5 l=0.18 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ stacked pair, three times n
+xmpa mid a vdda vdda sky130_fd_pr__pfet_01v8 w=1.5 l=0.18 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ stacked pair, three times n at 0.15 um, widened for 0.18 um
 xmpb y b mid vdda sky130_fd_pr__pfet_01v8 w=1.5 l=0.18 ad=0.435 as=0.435 pd=3.58 ps=3.58
 xmna y a vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum
 xmnb y b vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
@@ -12,13 +12,13 @@ cw1 mid vssa 0.5f
 .ends tutis_nor2
 
 .subckt tutis_inverter vdda vssa a y
-xmp y a vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.18 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ twice n for equal edges
+xmp y a vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.18 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ twice n at 0.15 um, widened for 0.18 um, for equal edges
 xmn y a vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum
 .ends tutis_inverter
 
 * gate buffer for the large switches
 .subckt tutis_buffer_x4 vdda vssa a y
-xmp y a vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=0.18 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ four times, 10 um switch gates in 1 ns
+xmp y a vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=0.18 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ four times the inverter, 10 um switch gates in 1 ns
 xmn y a vssa vssa sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=4.0 ps=4.0
 .ends tutis_buffer_x4
 

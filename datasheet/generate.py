@@ -80,8 +80,8 @@ def render(root, build, out):
     lines += [f"The figures come from the last `signoff run` of {' and '.join(verdicts)}, with the run's verdict in "
               "parentheses. The worst figure, its corner and the status are those of the run's own table. "
               "Extracted layout means the extraction of the drawn tutis_core with the comparator, excitation, "
-              "bias and clock guard as schematics. Schematic means transistors with junction areas. Model means the Python model "
-              "of errors and noise, with parameters from block simulations of the extracted core at the same "
+              "bias and clock guard as schematics. Schematic means transistors with junction areas. "
+              "Model means the Python model of errors and noise, with parameters from block simulations of the extracted core at the same "
               "corner, and its noise is an estimate from `.noise`. Stretch rows gate nothing.", ""]
     lines += results_table(rows) + [""]
 

@@ -586,8 +586,8 @@ def draw(caps, reserve, keep=False):
         return right if net in ["sum", "out"] + miller else left
 
     # switch rows, then the amplifier rows above them; a channel holds each phase of the four
-    # pairs side by side, so that no track runs beside another phase of its own pair, which
-    # moves at the same edge and, coupled, made connect and release differ (0.1 fC a connection)
+    # pairs side by side, so that no track runs beside another phase of its own pair: coupled
+    # over the core's width, a pair's own phases left 0.1 fC a fine connection (doc/failures.md)
     switches = ("cp", "cn", "fp", "fn")
     phases = ("", "b", "gd", "gs", "gdb", "gsb", "dfb", "sfb")
 
