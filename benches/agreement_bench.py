@@ -10,32 +10,9 @@ ROOT = BENCHES.parent
 sys.path.insert(0, str(ROOT))
 import blocks  # noqa: E402
 import convert  # noqa: E402
+import converter_runs  # noqa: E402
 import spice  # noqa: E402
 from model import conversion, converter  # noqa: E402
-
-
-def macro_without_cells(source, path):
-    """tutis_analog without its includes, so that the corner's netlist supplies the leaf cells."""
-    lines = Path(source).read_text().splitlines()
-    kept = [line for line in lines if not line.lower().startswith(".include")]
-    if len(kept) == len(lines) or not any(line.lower().startswith(".subckt tutis_analog") for line in kept):
-        raise ValueError(f"{source} is not the macro with its cell includes")
-    Path(path).write_text("\n".join(kept) + "\n")
-    return Path(path)
-
-
-def conversion_deck(place):
-    """The convert bench's deck, with the corner's cells in place of the macro's includes."""
-    folder = place["folder"]
-    macro = macro_without_cells(ROOT / "circuits" / "tutis_analog.spice", folder / "tutis_analog.spice")
-    testbench = folder / "converter.spice"
-    testbench.write_text((BENCHES / "converter.spice").read_text().replace("$ROOT", str(ROOT)))
-    deck = spice.write_deck(BENCHES / "convert.sp", place["header"], place["netlist"], folder / "convert.sp",
-                            {"$ROOT/circuits/tutis_analog.spice": str(macro),
-                             "$ROOT/benches/converter.spice": str(testbench)})
-    if "$ROOT" in deck.read_text():
-        raise ValueError(f"{deck} still names $ROOT")
-    return deck
 
 
 def agreement(transistor_code, model_code, rc):
@@ -48,7 +25,7 @@ def main():
     folder = place["folder"]
     vdd = blocks.supply()
 
-    spice.run(conversion_deck(place), folder, limit_s=1800)
+    spice.run(converter_runs.conversion_deck(place), folder, limit_s=converter_runs.RUN_LIMIT_S)
     run = convert.conversion(folder / "convert.txt", conversion.CX, vdd)
 
     block = blocks.run(place, vdd)

@@ -18,35 +18,6 @@ def test_agreement_in_percent_of_full_scale_either_way():
     assert agreement_bench.agreement(1026.5, 1026.5, rc) == 0.0
 
 
-def test_macro_keeps_its_subcircuit_and_drops_its_includes(tmp_path):
-    macro = agreement_bench.macro_without_cells(ROOT / "circuits" / "tutis_analog.spice", tmp_path / "macro.spice")
-    text = macro.read_text().lower()
-    assert ".include" not in text
-    assert ".subckt tutis_analog" in text and ".ends" in text
-
-
-def test_macro_without_includes_or_subcircuit_fails(tmp_path):
-    bare = tmp_path / "bare.spice"
-    bare.write_text(".subckt tutis_analog a b\n.ends\n")
-    with pytest.raises(ValueError):
-        agreement_bench.macro_without_cells(bare, tmp_path / "out.spice")
-    other = tmp_path / "other.spice"
-    other.write_text(".include x.spice\n.subckt other a b\n.ends\n")
-    with pytest.raises(ValueError):
-        agreement_bench.macro_without_cells(other, tmp_path / "out.spice")
-
-
-def test_conversion_deck_names_the_project_and_the_corner(tmp_path):
-    header, netlist = tmp_path / "header.spice", tmp_path / "cells.spice"
-    header.write_text("* corner\n")
-    netlist.write_text("* cells\n")
-    deck = agreement_bench.conversion_deck({"header": header, "netlist": netlist, "folder": tmp_path})
-    text = deck.read_text()
-    assert "$ROOT" not in text and "$ROOT" not in (tmp_path / "converter.spice").read_text()
-    assert f".include {header}" in text and f".include {tmp_path / 'tutis_analog.spice'}" in text
-    assert str(ROOT / "build" / "rtl" / "tutis_logic.vvp") in (tmp_path / "converter.spice").read_text()
-
-
 def test_model_sweep_file(tmp_path):
     model_bench.write_sweep(tmp_path / "sweep.csv", [(0.5, 257.5, 256.448, 0.0512775, 0.636166)])
     lines = (tmp_path / "sweep.csv").read_text().splitlines()
