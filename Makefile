@@ -5,7 +5,7 @@ SIGNOFF  ?= signoff
 BUILD    ?= build
 CONFIG   := signoff/tutis.toml
 
-RTL := rtl/tutis_sequencer.sv rtl/tutis_counter.sv rtl/tutis_logic.sv
+RTL := rtl/tutis_sequencer.sv rtl/tutis_counter.sv rtl/tutis_ratio.sv rtl/tutis_logic.sv
 LOGIC_BUILD := $(BUILD)/logic
 
 .PHONY: all rtl logic logic-plain flow test convert noise-check tables layout layout-plot extracted signoff signoff-core crossings overrange second-conversion vdump-offset datasheet clean

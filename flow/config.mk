@@ -6,6 +6,7 @@ TUTIS_FLOW := $(TUTIS_ROOT)/flow
 
 export VERILOG_FILES = $(TUTIS_ROOT)/rtl/tutis_sequencer.sv \
                        $(TUTIS_ROOT)/rtl/tutis_counter.sv \
+                       $(TUTIS_ROOT)/rtl/tutis_ratio.sv \
                        $(TUTIS_ROOT)/rtl/tutis_logic.sv
 export SDC_FILE = $(TUTIS_FLOW)/tutis_logic.sdc
 export SYNTH_HDL_FRONTEND = slang

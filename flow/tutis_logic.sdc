@@ -17,8 +17,8 @@ set_load 0.01 [all_outputs]
 set_input_delay -clock clk -clock_fall -max 25.0 [get_ports cmp]
 set_input_delay -clock clk -clock_fall -min 1.0 [get_ports cmp]
 
-set_input_delay -clock clk -max 20.0 [get_ports {en rst_n diff}]
-set_input_delay -clock clk -min 1.0 [get_ports {en rst_n diff}]
+set_input_delay -clock clk -max 20.0 [get_ports {en rst_n diff ratiometric}]
+set_input_delay -clock clk -min 1.0 [get_ports {en rst_n diff ratiometric}]
 
 # the clock guard clears a few ns after the rising edge that raises rst, and sets only with the clock stopped
 set_input_delay -clock clk -max 20.0 [get_ports clk_lost]

@@ -6,6 +6,7 @@ module tutis_logic (
     input  logic        en,
     input  logic        cmp,
     input  logic        diff,
+    input  logic        ratiometric,
     input  logic        clk_lost,
     output logic        pd_n,
     output logic        rst,
@@ -16,9 +17,11 @@ module tutis_logic (
     output logic        fp,
     output logic        fn,
     output logic [15:0] code,
+    output logic [15:0] ratio,
     output logic        valid,
     output logic        ovr,
-    output logic        err
+    output logic        err,
+    output logic        den
 );
 
     localparam int TAIL_CYCLES = 12;
@@ -29,6 +32,15 @@ module tutis_logic (
     logic half_last;
     logic overrange;
     logic clock_stopped;
+    logic differential;
+    logic ratiometric_mode;
+    logic choose;
+    logic second;
+
+    logic [15:0] count_code;
+    logic        count_valid;
+    logic        count_ovr;
+    logic        count_err;
 
     tutis_sequencer #(
         .TAIL_CYCLES(TAIL_CYCLES)
@@ -38,7 +50,9 @@ module tutis_logic (
         .en,
         .cmp,
         .diff,
+        .ratiometric,
         .clk_lost,
+        .second,
         .pd_n,
         .rst,
         .exc_hi,
@@ -52,7 +66,10 @@ module tutis_logic (
         .tail,
         .half_last,
         .overrange,
-        .clock_stopped
+        .clock_stopped,
+        .differential,
+        .ratiometric_mode,
+        .choose
     );
 
     tutis_counter #(
@@ -71,10 +88,30 @@ module tutis_logic (
         .half_last,
         .overrange,
         .clock_stopped,
+        .code(count_code),
+        .valid(count_valid),
+        .ovr(count_ovr),
+        .err(count_err)
+    );
+
+    tutis_ratio ratio_stage (
+        .clk,
+        .rst_n,
+        .active,
+        .choose,
+        .ratiometric_mode,
+        .differential,
+        .count_code,
+        .count_valid,
+        .count_ovr,
+        .count_err,
+        .second,
         .code,
+        .ratio,
         .valid,
         .ovr,
-        .err
+        .err,
+        .den
     );
 
 endmodule

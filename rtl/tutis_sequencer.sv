@@ -5,6 +5,7 @@ module tutis_sequencer #(
     parameter int HALF_CYCLES  = 250,
     parameter int RESET_END    = 10,
     parameter int STEP_CYCLE   = 11,
+    parameter int CHOOSE_CYCLE = 1,
     parameter int COARSE_START = 14,
     parameter int COARSE_LIMIT = 186,
     parameter int DWELL_CYCLES = 64,
@@ -15,7 +16,9 @@ module tutis_sequencer #(
     input  logic en,
     input  logic cmp,
     input  logic diff,
+    input  logic ratiometric,
     input  logic clk_lost,
+    input  logic second,
     output logic pd_n,
     output logic rst,
     output logic exc_hi,
@@ -29,7 +32,10 @@ module tutis_sequencer #(
     output logic tail,
     output logic half_last,
     output logic overrange,
-    output logic clock_stopped
+    output logic clock_stopped,
+    output logic differential,
+    output logic ratiometric_mode,
+    output logic choose
 );
 
     typedef enum logic [1:0] {
@@ -49,7 +55,9 @@ module tutis_sequencer #(
     logic       dwell, dwell_next;
     logic       reversed, reversed_next;
     logic       overrange_next;
-    logic       differential, differential_next;
+    logic       differential_next, ratiometric_mode_next;
+    logic       choose_next;
+    logic       step_level;
     logic       clock_stopped_next;
     logic       pd_n_next, rst_next, exc_hi_next, exc_b_hi_next;
     logic       cp_next, cn_next, fp_next, fn_next;
@@ -68,12 +76,15 @@ module tutis_sequencer #(
         reversed_next    = reversed;
         overrange_next   = overrange;
         differential_next  = differential;
+        ratiometric_mode_next = ratiometric_mode;
         clock_stopped_next = clock_stopped;
+        choose_next        = 1'b0;
 
         pd_n_next      = 1'b0;
         rst_next       = 1'b1;
         exc_hi_next    = 1'b0;
         exc_b_hi_next  = 1'b0;
+        step_level     = 1'b0;
         active_next    = 1'b0;
         tail_next      = 1'b0;
         half_last_next = 1'b0;
@@ -113,11 +124,12 @@ module tutis_sequencer #(
         if (mode_next == CONVERT) begin
             active_next    = 1'b1;
             rst_next       = (cycle_next < 8'(RESET_END));
-            exc_hi_next    = (cycle_next < 8'(STEP_CYCLE)) ? half_next : ~half_next;
+            step_level     = (cycle_next < 8'(STEP_CYCLE)) ? half_next : ~half_next;
             half_last_next = (cycle_next == 8'(HALF_CYCLES - 1));
+            choose_next    = (cycle_next == 8'(CHOOSE_CYCLE) && !half_next);
 
             // mode and guard flag of a conversion
-            // diff is read only in the first cycle, under reset, so no conversion mixes the modes.
+            // diff and ratiometric are read only in the first cycle, under reset, so no conversion mixes the modes.
             // clk_lost changes only while the clock is stopped or a few ns after the edge that raises rst,
             // so it is steady at every rising edge and is sampled without a synchroniser. The sample
             // taken with the first cycle belongs to the last cycle of the conversion before, whose code
@@ -125,11 +137,20 @@ module tutis_sequencer #(
             if (cycle_next == '0 && !half_next) begin
                 overrange_next     = 1'b0;
                 differential_next  = diff;
+                ratiometric_mode_next = ratiometric;
                 clock_stopped_next = 1'b0;
             end else if (clk_lost && !rst) begin
                 clock_stopped_next = 1'b1;
             end
-            exc_b_hi_next = differential_next & ~exc_hi_next;
+
+            // a ratiometric conversion steps one electrode, chosen while both are low in the first reset
+            if (ratiometric_mode_next) begin
+                exc_hi_next   = step_level & ~second;
+                exc_b_hi_next = step_level & second;
+            end else begin
+                exc_hi_next   = step_level;
+                exc_b_hi_next = differential_next & ~step_level;
+            end
 
             if (cycle_next == 8'(COARSE_START)) begin
                 coarse_next     = 1'b1;
@@ -182,7 +203,9 @@ module tutis_sequencer #(
             reversed    <= 1'b0;
             overrange   <= 1'b0;
             differential <= 1'b0;
+            ratiometric_mode <= 1'b0;
             clock_stopped <= 1'b0;
+            choose      <= 1'b0;
             pd_n        <= 1'b0;
             rst         <= 1'b1;
             exc_hi      <= 1'b0;
@@ -207,7 +230,9 @@ module tutis_sequencer #(
             reversed    <= reversed_next;
             overrange   <= overrange_next;
             differential <= differential_next;
+            ratiometric_mode <= ratiometric_mode_next;
             clock_stopped <= clock_stopped_next;
+            choose      <= choose_next;
             pd_n        <= pd_n_next;
             rst         <= rst_next;
             exc_hi      <= exc_hi_next;

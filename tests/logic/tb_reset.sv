@@ -7,19 +7,20 @@ module tb_reset;
     logic        en;
     logic        cmp;
     logic        diff;
+    logic        ratiometric;
     logic        clk_lost;
-    logic        pd_n, rst, exc_hi, exc_b_hi, cp, cn, fp, fn, valid, ovr, err;
-    logic [15:0] code;
+    logic        pd_n, rst, exc_hi, exc_b_hi, cp, cn, fp, fn, valid, ovr, err, den;
+    logic [15:0] code, ratio;
     int          unknowns = 0;
     int          checks = 0;
 
     tutis_logic dut (.*);
 
     task automatic check_outputs(input string name);
-        logic [26:0] outputs;
-        outputs = {pd_n, rst, exc_hi, exc_b_hi, cp, cn, fp, fn, code, valid, ovr, err};
+        logic [43:0] outputs;
+        outputs = {pd_n, rst, exc_hi, exc_b_hi, cp, cn, fp, fn, code, ratio, valid, ovr, err, den};
         checks++;
-        for (int bit_index = 0; bit_index < 27; bit_index++) begin
+        for (int bit_index = 0; bit_index < 44; bit_index++) begin
             if ($isunknown(outputs[bit_index])) begin
                 $display("UNKNOWN: %s output bit %0d is %b", name, bit_index, outputs[bit_index]);
                 unknowns++;
@@ -46,6 +47,7 @@ module tb_reset;
         en = 1'b0;
         cmp = 1'b0;
         diff = 1'b0;
+        ratiometric = 1'b0;
         clk_lost = 1'b0;
         #20 rst_n = 1'b1;
         repeat (10) begin
@@ -61,6 +63,7 @@ module tb_reset;
             #1 check_outputs($sformatf("converting, cycle %0d", count));
             #9 cmp = (count % 7) < 3;
             diff = (count % 11) < 5;
+            ratiometric = (count % 13) < 6;
             clk_lost = count >= 300 && count < 320;
             #40 clk = 1'b0;
         end
