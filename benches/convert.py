@@ -27,8 +27,7 @@ def read_run(path, vdd):
     flags = [int(np.interp(valid + 50e-9, time, wave["ovr"]) > half) for valid in valids]
 
     # rc of the drawn paths, over the first conversion
-    stop = valids[0]
-    start = stop - measure.CONVERSION_CYCLES * measure.TCLK
+    start, stop = measure.conversion_window(valids[0])
     mean = {name: measure.window_mean(time, wave[name], start, stop) for name in ("vtp", "vtn", "vcm", "itap_p", "itap_n")}
     rc_p = measure.coarse_resistance(mean["vtp"], mean["vcm"], mean["itap_p"])
     rc_n = measure.coarse_resistance(mean["vtn"], mean["vcm"], mean["itap_n"])
@@ -44,7 +43,7 @@ def conversion(path, cx, vdd):
     run = read_run(path, vdd)
     code, valid = run["codes"][0], run["valids"][0]
     error = measure.error_pct_fs(code, cx, run["rc"])
-    start = valid - measure.CONVERSION_CYCLES * measure.TCLK
+    start, end = measure.conversion_window(valid)
     meets = error <= ERROR_LIMIT_PCT_FS
     return {
         "code": code,
@@ -53,7 +52,7 @@ def conversion(path, cx, vdd):
         "rc_mohm": run["rc"] / 1e6,
         "error_pct_fs": error,
         "wakeup_us": measure.wakeup_us(run["enable"], run["release"], meets, run["time"][-1]),
-        "power_mw": measure.average_power_mw(run["time"], -run["isupply"], vdd, start, valid),
+        "power_mw": measure.average_power_mw(run["time"], -run["isupply"], vdd, start, end),
     }
 
 

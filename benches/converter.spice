@@ -39,6 +39,9 @@ cenable en 0 20f
 vdiff diff_src 0 {diff * vdd}
 rdiff diff_src diff 1k
 cdiff diff 0 20f
+vratio ratio_src 0 {ratiometric * vdd}
+rratio ratio_src ratiometric 1k
+cratio ratiometric 0 20f
 
 * sensor pair with its cables, cb from the second electrode
 cx exc sense {cx}
@@ -51,18 +54,24 @@ ccable_sense sense 0 20p
 .model tutis_cosim d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/tutis_logic.vvp"]
 .model to_logic adc_bridge in_low={0.5 * vdd} in_high={0.5 * vdd} rise_delay=100p fall_delay=100p
 .model to_analog dac_bridge out_low=0 out_high={vdd} out_undef={vdd / 2} input_load=1f t_rise=1n t_fall=1n
-ain [clk rst_n en cmp diff clk_lost] [clk_d rst_n_d en_d cmp_d diff_d clk_lost_d] to_logic
-alogic [clk_d rst_n_d en_d cmp_d diff_d clk_lost_d]
+ain [clk rst_n en cmp diff ratiometric clk_lost] [clk_d rst_n_d en_d cmp_d diff_d ratiometric_d clk_lost_d] to_logic
+alogic [clk_d rst_n_d en_d cmp_d diff_d ratiometric_d clk_lost_d]
 + [pd_n_d rst_d exc_hi_d exc_b_hi_d cp_d cn_d fp_d fn_d
 +  code15_d code14_d code13_d code12_d code11_d code10_d code9_d code8_d
 +  code7_d code6_d code5_d code4_d code3_d code2_d code1_d code0_d
-+  valid_d ovr_d err_d] tutis_cosim
-aout [pd_n_d rst_d exc_hi_d exc_b_hi_d cp_d cn_d fp_d fn_d valid_d ovr_d err_d]
-+ [pd_n_o rst_o exc_hi_o exc_b_hi_o cp_o cn_o fp_o fn_o valid ovr err] to_analog
++  ratio15_d ratio14_d ratio13_d ratio12_d ratio11_d ratio10_d ratio9_d ratio8_d
++  ratio7_d ratio6_d ratio5_d ratio4_d ratio3_d ratio2_d ratio1_d ratio0_d
++  valid_d ovr_d err_d den_d] tutis_cosim
+aout [pd_n_d rst_d exc_hi_d exc_b_hi_d cp_d cn_d fp_d fn_d valid_d ovr_d err_d den_d]
++ [pd_n_o rst_o exc_hi_o exc_b_hi_o cp_o cn_o fp_o fn_o valid ovr err den] to_analog
 acode [code15_d code14_d code13_d code12_d code11_d code10_d code9_d code8_d
 +  code7_d code6_d code5_d code4_d code3_d code2_d code1_d code0_d]
 + [code15 code14 code13 code12 code11 code10 code9 code8
 +  code7 code6 code5 code4 code3 code2 code1 code0] to_analog
+aratio [ratio15_d ratio14_d ratio13_d ratio12_d ratio11_d ratio10_d ratio9_d ratio8_d
++  ratio7_d ratio6_d ratio5_d ratio4_d ratio3_d ratio2_d ratio1_d ratio0_d]
++ [ratio15 ratio14 ratio13 ratio12 ratio11 ratio10 ratio9 ratio8
++  ratio7 ratio6 ratio5 ratio4 ratio3 ratio2 ratio1 ratio0] to_analog
 
 * logic outputs reach the macro through the output resistance of their cells
 rpd pd_n_o pd_n 500

@@ -7,6 +7,7 @@ VTAP = 0.45
 TCLK = 100e-9
 FULL_SCALE = 4e-12
 CONVERSION_CYCLES = 500
+LATENCY_CYCLES = 16
 RESET_CYCLES = 10
 FINE_SHARE = 17 / 16
 
@@ -63,6 +64,16 @@ def code_at(time, bits, when, threshold):
     if word >= 1 << (width - 1):
         word -= 1 << width
     return word / 2
+
+
+def conversion_window(valid_time):
+    """Start and end of the conversion whose word rises on valid at valid_time.
+
+    The logic presents a word LATENCY_CYCLES after the conversion's end, once its
+    quotient is divided.
+    """
+    end = valid_time - LATENCY_CYCLES * TCLK
+    return end - CONVERSION_CYCLES * TCLK, end
 
 
 def window_mean(time, signal, start, stop):

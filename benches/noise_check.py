@@ -90,7 +90,7 @@ def prepare(folder, header, values, stop):
         f".include {header}\n"
         ".param cx=2p\n"
         ".param vdump_offset=0\n"
-        ".param cb=0 diff=0\n"
+        ".param cb=0 diff=0 ratiometric=0\n"
         ".param t_stop=1 t_gap=0 clk_hold_level=1\n"
         f".param t_enable={T_ENABLE:g}\n"
         f".include {folder / 'circuits' / 'tutis_analog.spice'}\n"

@@ -2,7 +2,7 @@ TUTIS power-down current with the clock running
 
 .param cx=2p
 .param vdump_offset=0
-.param cb=0 diff=0
+.param cb=0 diff=0 ratiometric=0
 .param t_stop=1 t_gap=0 clk_hold_level=1
 .param t_enable=1
 .include $ROOT/circuits/tutis_analog.spice

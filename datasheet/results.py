@@ -323,8 +323,7 @@ def read_wave(path, vdd):
     ends = measure.crossings(time, wave["valid"], vdd / 2)
     if len(ends) == 0:
         raise ValueError(f"{path}: no conversion ends in the run")
-    stop = float(ends[0])
-    start = stop - measure.CONVERSION_CYCLES * measure.TCLK
+    start, stop = (float(value) for value in measure.conversion_window(ends[0]))
     if start < time[0]:
         raise ValueError(f"{path}: the first conversion starts before the record")
     return time, wave, start, stop

@@ -8,16 +8,21 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 import convert
 import measure
 
+# ends of the first three conversions, and the word of each 16 cycles later
+ENDS = (58.05e-6, 108.05e-6, 158.05e-6)
+LATENCY = 16 * 100e-9
+WORDS = tuple(end + LATENCY for end in ENDS)
 
-def write_run(path, word, supply_current=300e-6, vdd=1.8, duration=58.6e-6, overrange=False):
+
+def write_run(path, word, supply_current=300e-6, vdd=1.8, duration=60.2e-6, overrange=False):
     time = np.linspace(0, duration, round(duration / 10e-9) + 1)
     step = lambda at: np.where(time >= at, vdd, 0.0)
     columns = [
         np.full_like(time, -supply_current),
         step(1e-6),
         vdd - step(9.05e-6),
-        step(58.05e-6),
-        step(58.05e-6) if overrange else np.zeros_like(time),
+        step(WORDS[0]),
+        step(WORDS[0]) if overrange else np.zeros_like(time),
         np.full_like(time, 1.05),
         np.full_like(time, 0.15),
         np.full_like(time, 0.6),
@@ -81,17 +86,17 @@ def test_missing_and_garbled_runs_fail(tmp_path):
 
 
 def write_three(path, words, vdd=1.8):
-    write_run(path, words[0], vdd=vdd, duration=158.6e-6)
+    write_run(path, words[0], vdd=vdd, duration=160.2e-6)
     table = np.loadtxt(path)
     time = table[:, 0]
     valid = np.zeros_like(time)
-    for end in (58.05e-6, 108.05e-6, 158.05e-6):
-        valid[(time >= end) & (time < end + 100e-9)] = vdd
+    for at in WORDS:
+        valid[(time >= at) & (time < at + 100e-9)] = vdd
     table[:, 7] = valid
     for bit in range(16):
         column = np.zeros_like(time)
-        for end, word in zip((58.05e-6, 108.05e-6, 158.05e-6), words):
-            column[time >= end] = vdd if (word >> bit) & 1 else 0.0
+        for at, word in zip(WORDS, words):
+            column[time >= at] = vdd if (word >> bit) & 1 else 0.0
         table[:, 21 + 2 * bit] = column
     np.savetxt(path, table)
 
@@ -175,12 +180,12 @@ def test_differential_code_of_an_equal_pair(tmp_path):
 
 
 def write_flags(path, errors, vdd=1.8, lost=(20.07e-6, 22.08e-6)):
-    time = np.linspace(0, 158.6e-6, round(158.6e-6 / 10e-9) + 1)
+    time = np.linspace(0, 160.2e-6, round(160.2e-6 / 10e-9) + 1)
     valid = np.zeros_like(time)
     err = np.zeros_like(time)
-    for end, flag in zip((58.05e-6, 108.05e-6, 158.05e-6), errors):
-        valid[(time >= end) & (time < end + 100e-9)] = vdd
-        err[time >= end] = vdd if flag else 0.0
+    for at, flag in zip(WORDS, errors):
+        valid[(time >= at) & (time < at + 100e-9)] = vdd
+        err[time >= at] = vdd if flag else 0.0
     guard = np.where((time >= lost[0]) & (time < lost[1]), vdd, 0.0)
     np.savetxt(path, np.column_stack([time, valid, time, err, time, guard]))
 
@@ -213,3 +218,31 @@ def test_stopped_clock_with_missing_or_garbled_flags_fails(tmp_path):
     write_flags(tmp_path / "flags.txt", [1, 0, 0])
     with pytest.raises(ValueError):
         convert.stopped(tmp_path / "one.txt", tmp_path / "flags.txt", 2e-12, 1.8)
+
+
+def write_windowed(path, outside=10.0):
+    """A run whose supply and tap currents hold their conversion values only between its start and end."""
+    write_run(path, 2048)
+    table = np.loadtxt(path)
+    time = table[:, 0]
+    inside = (time >= ENDS[0] - 50e-6) & (time <= ENDS[0])
+    for column in (1, 17, 19):
+        table[:, column] = np.where(inside, table[:, column], outside * table[:, column])
+    np.savetxt(path, table)
+
+
+def test_window_ends_the_latency_before_valid(tmp_path):
+    write_windowed(tmp_path / "convert.txt")
+    figures = convert.conversion(tmp_path / "convert.txt", 2e-12, 1.8)
+    assert figures["power_mw"] == pytest.approx(0.54, rel=1e-3)
+    assert figures["rc_mohm"] == pytest.approx(1.6, rel=1e-3)
+    assert measure.conversion_window(WORDS[0]) == pytest.approx((ENDS[0] - 50e-6, ENDS[0]), abs=1e-12)
+
+
+@pytest.mark.parametrize("latency", [measure.LATENCY_CYCLES - 1, measure.LATENCY_CYCLES + 1, 0])
+def test_window_shifted_or_taken_from_valid_is_caught(tmp_path, monkeypatch, latency):
+    write_windowed(tmp_path / "convert.txt")
+    monkeypatch.setattr(measure, "LATENCY_CYCLES", latency)
+    figures = convert.conversion(tmp_path / "convert.txt", 2e-12, 1.8)
+    assert figures["power_mw"] != pytest.approx(0.54, rel=1e-3)
+    assert figures["rc_mohm"] != pytest.approx(1.6, rel=1e-3)

@@ -197,8 +197,8 @@ def test_missing_sweep_corner_fails(tmp_path):
         plots.model_sweeps(tmp_path, ["tt", "ss_hot"])
 
 
-def write_wave(path, valid_at, vdd=1.8, duration=58.6e-6):
-    time = np.linspace(0, duration, 5861)
+def write_wave(path, valid_at, vdd=1.8, duration=60.2e-6):
+    time = np.linspace(0, duration, 6021)
     columns = [np.full_like(time, 0.7), np.full_like(time, 0.6)]
     columns += [np.zeros_like(time)] * 7
     columns.append(np.where((time >= valid_at) & (time < valid_at + 100e-9), vdd, 0.0))
@@ -206,7 +206,7 @@ def write_wave(path, valid_at, vdd=1.8, duration=58.6e-6):
 
 
 def test_wave_window(tmp_path):
-    write_wave(tmp_path / "convert_wave.txt", 58.05e-6)
+    write_wave(tmp_path / "convert_wave.txt", 59.65e-6)
     time, wave, start, stop = results.read_wave(tmp_path / "convert_wave.txt", 1.8)
     assert stop == pytest.approx(58.05e-6, abs=10e-9)
     assert start == pytest.approx(8.05e-6, abs=10e-9)
@@ -223,7 +223,7 @@ def test_wave_without_a_conversion_fails(tmp_path):
 
 
 def test_wave_with_a_column_missing_fails(tmp_path):
-    write_wave(tmp_path / "convert_wave.txt", 58.05e-6)
+    write_wave(tmp_path / "convert_wave.txt", 59.65e-6)
     table = np.loadtxt(tmp_path / "convert_wave.txt")
     np.savetxt(tmp_path / "convert_wave.txt", table[:, :-2])
     with pytest.raises(ValueError):
