@@ -1,4 +1,4 @@
-"""Figures of whole-converter runs: codes, error, wake-up, power and linearity."""
+"""Figures of whole-converter runs: codes, error, wake-up, power and ratio."""
 
 import os
 import sys
@@ -97,17 +97,40 @@ def stopped(path, flags_path, cx, vdd):
     }
 
 
-def linearity(path, cxs, vdd):
+def ratio(path, word_path, numerator, reference, vdd):
+    """A denominator and then a numerator of a / Cref, and the quotient that the logic presents."""
     run = read_run(path, vdd)
-    if len(run["codes"]) < len(cxs):
-        raise ValueError(f"{len(run['codes'])} conversions for {len(cxs)} capacitances")
-    codes = run["codes"][:len(cxs)]
-    figures = {"inl_pct_fs": measure.inl_pct_fs(cxs, codes, run["rc"]), "rc_mohm": run["rc"] / 1e6}
-    for cx, code in zip(cxs, codes):
-        label = f"{cx * 1e12:g}".replace(".", "p")
-        figures[f"code_{label}"] = code
-        figures[f"error_{label}_pct_fs"] = measure.error_pct_fs(code, cx, run["rc"])
-    return figures
+    if len(run["codes"]) < 2:
+        raise ValueError(f"{len(run['codes'])} conversion in the run, two are needed")
+    time, columns = measure.read_table(word_path, 3 + measure.RATIO_BITS)
+    if abs(time[-1] - run["time"][-1]) > 1e-9:
+        raise ValueError("the ratio words and the conversions do not cover the same run")
+    half = vdd / 2
+    ends = measure.crossings(time, columns[:, 0], half)
+    if len(ends) != len(run["valids"]):
+        raise ValueError(f"{len(ends)} valid pulses in the ratio words against {len(run['valids'])} in the run")
+    sample = [end + 50e-9 for end in ends[:2]]
+    dens = [int(np.interp(at, time, columns[:, 1]) > half) for at in sample]
+    if dens != [1, 0]:
+        raise ValueError(f"den reads {dens}, a denominator and then a numerator were expected")
+    errs = [int(np.interp(at, time, columns[:, 2]) > half) for at in sample]
+    quotients = [measure.ratio_at(time, columns[:, 3:], at, half) for at in sample]
+    denominator, numerator_code = run["codes"][:2]
+    expected = numerator / reference
+    return {
+        "ratio": quotients[1],
+        "ratio_error_pct": 100 * abs(quotients[1] - expected) / expected,
+        "ratio_denominator": quotients[0],
+        "code_denominator": denominator,
+        "code_numerator": numerator_code,
+        "ratio_of_codes": numerator_code / denominator,
+        "divide_lsb": (numerator_code / denominator - quotients[1]) / measure.RATIO_LSB,
+        "ovr_denominator": run["flags"][0],
+        "ovr_numerator": run["flags"][1],
+        "err_denominator": errs[0],
+        "err_numerator": errs[1],
+        "rc_mohm": run["rc"] / 1e6,
+    }
 
 
 def main():
@@ -122,8 +145,9 @@ def main():
         figures = stopped(folder / "convert_stop.txt", folder / "convert_stop_flags.txt", capacitances[0], vdd)
     elif mode == "repeat":
         figures = repeat(folder / "convert_twice.txt", capacitances[0], vdd)
-    elif mode == "linearity":
-        figures = linearity(folder / "linearity.txt", capacitances, vdd)
+    elif mode == "ratio":
+        figures = ratio(folder / "convert_ratio.txt", folder / "convert_ratio_word.txt",
+                        capacitances[0], capacitances[1], vdd)
     else:
         raise SystemExit(f"unknown mode {mode}")
     for name, value in figures.items():

@@ -8,6 +8,8 @@ TCLK = 100e-9
 FULL_SCALE = 4e-12
 CONVERSION_CYCLES = 500
 LATENCY_CYCLES = 16
+RATIO_BITS = 16
+RATIO_LSB = 2.0 ** -13
 RESET_CYCLES = 10
 FINE_SHARE = 17 / 16
 
@@ -48,11 +50,8 @@ def first_crossing(time, signal, level, rising=True):
     return found[0]
 
 
-def code_at(time, bits, when, threshold):
-    """Two's-complement code with one fractional bit, sampled from analog bit levels.
-
-    bits holds one column per bit, least significant first.
-    """
+def word_at(time, bits, when, threshold):
+    """Two's-complement word sampled from analog bit levels, one column per bit, least significant first."""
     index = np.searchsorted(time, when)
     if index >= len(time):
         raise ValueError("sample time beyond the waveform")
@@ -63,7 +62,19 @@ def code_at(time, bits, when, threshold):
     width = np.asarray(bits).shape[1]
     if word >= 1 << (width - 1):
         word -= 1 << width
-    return word / 2
+    return word
+
+
+def code_at(time, bits, when, threshold):
+    """The code, with its one fractional bit."""
+    return word_at(time, bits, when, threshold) / 2
+
+
+def ratio_at(time, bits, when, threshold):
+    """The quotient on ratio[15:0]."""
+    if np.asarray(bits).shape[1] != RATIO_BITS:
+        raise ValueError(f"the ratio has {RATIO_BITS} bits")
+    return word_at(time, bits, when, threshold) * RATIO_LSB
 
 
 def conversion_window(valid_time):

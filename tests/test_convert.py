@@ -101,20 +101,6 @@ def write_three(path, words, vdd=1.8):
     np.savetxt(path, table)
 
 
-def test_linearity_of_three_conversions(tmp_path):
-    write_three(tmp_path / "linearity.txt", [512, 2048 + 8, 3584])
-    figures = convert.linearity(tmp_path / "linearity.txt", [0.5e-12, 2e-12, 3.5e-12], 1.8)
-    assert figures["code_2"] == pytest.approx(1028.0)
-    assert figures["code_0p5"] == pytest.approx(256.0)
-    assert figures["inl_pct_fs"] == pytest.approx(100 * 4 / 2048)
-
-
-def test_linearity_with_too_few_conversions_fails(tmp_path):
-    write_run(tmp_path / "linearity.txt", 2048)
-    with pytest.raises(ValueError):
-        convert.linearity(tmp_path / "linearity.txt", [0.5e-12, 2e-12, 3.5e-12], 1.8)
-
-
 def test_coarse_resistance_from_the_tap_current():
     current = 0.45 / 1.6e6 * 17 / 16
     assert measure.coarse_resistance(1.05, 0.6, current) == pytest.approx(1.6e6)
@@ -246,3 +232,68 @@ def test_window_shifted_or_taken_from_valid_is_caught(tmp_path, monkeypatch, lat
     figures = convert.conversion(tmp_path / "convert.txt", 2e-12, 1.8)
     assert figures["power_mw"] != pytest.approx(0.54, rel=1e-3)
     assert figures["rc_mohm"] != pytest.approx(1.6, rel=1e-3)
+
+
+def write_words(path, quotients, dens, errors=(0, 0, 0), vdd=1.8, duration=160.2e-6):
+    """valid, den, err and ratio[15:0] of the first words, each quotient in units of 2^-13."""
+    time = np.linspace(0, duration, round(duration / 10e-9) + 1)
+    columns = [np.zeros_like(time) for _ in range(19)]
+    for at, quotient, den, err in zip(WORDS, quotients, dens, errors):
+        columns[0][(time >= at) & (time < at + 100e-9)] = vdd
+        columns[1][time >= at] = vdd if den else 0.0
+        columns[2][time >= at] = vdd if err else 0.0
+        for bit in range(16):
+            columns[3 + bit][time >= at] = vdd if ((quotient & 0xffff) >> bit) & 1 else 0.0
+    np.savetxt(path, np.column_stack([value for column in columns for value in (time, column)]))
+
+
+def test_ratio_of_a_numerator_over_its_denominator(tmp_path):
+    write_three(tmp_path / "convert_ratio.txt", [2048, 3072, 3072])
+    write_words(tmp_path / "words.txt", [8192, 12288, 12288], [1, 0, 0])
+    figures = convert.ratio(tmp_path / "convert_ratio.txt", tmp_path / "words.txt", 3e-12, 2e-12, 1.8)
+    assert figures["ratio"] == pytest.approx(1.5)
+    assert figures["ratio_error_pct"] == pytest.approx(0.0, abs=1e-12)
+    assert figures["ratio_denominator"] == pytest.approx(1.0)
+    assert (figures["code_denominator"], figures["code_numerator"]) == (1024.0, 1536.0)
+    assert figures["divide_lsb"] == pytest.approx(0.0, abs=1e-9)
+    assert (figures["ovr_numerator"], figures["err_numerator"]) == (0, 0)
+
+
+def test_ratio_off_by_a_factor_of_two_or_by_its_lsb(tmp_path):
+    write_three(tmp_path / "convert_ratio.txt", [2048, 3072, 3072])
+    write_words(tmp_path / "words.txt", [8192, 24576, 12288], [1, 0, 0])
+    figures = convert.ratio(tmp_path / "convert_ratio.txt", tmp_path / "words.txt", 3e-12, 2e-12, 1.8)
+    assert figures["ratio_error_pct"] == pytest.approx(100.0)
+    write_words(tmp_path / "words.txt", [8192, 12300, 12288], [1, 0, 0])
+    figures = convert.ratio(tmp_path / "convert_ratio.txt", tmp_path / "words.txt", 3e-12, 2e-12, 1.8)
+    assert figures["ratio_error_pct"] == pytest.approx(100 * 12 / 12288)
+    assert figures["divide_lsb"] == pytest.approx(-12.0)
+
+
+def test_negative_quotient_reads_signed(tmp_path):
+    write_three(tmp_path / "convert_ratio.txt", [2048, 3072, 3072])
+    write_words(tmp_path / "words.txt", [8192, -12288, 12288], [1, 0, 0])
+    figures = convert.ratio(tmp_path / "convert_ratio.txt", tmp_path / "words.txt", 3e-12, 2e-12, 1.8)
+    assert figures["ratio"] == pytest.approx(-1.5)
+
+
+def test_ratio_with_the_denominator_second_fails(tmp_path):
+    write_three(tmp_path / "convert_ratio.txt", [3072, 2048, 3072])
+    write_words(tmp_path / "words.txt", [12288, 8192, 12288], [0, 1, 0])
+    with pytest.raises(ValueError):
+        convert.ratio(tmp_path / "convert_ratio.txt", tmp_path / "words.txt", 3e-12, 2e-12, 1.8)
+    write_words(tmp_path / "words.txt", [8192, 12288, 12288], [1, 1, 0])
+    with pytest.raises(ValueError):
+        convert.ratio(tmp_path / "convert_ratio.txt", tmp_path / "words.txt", 3e-12, 2e-12, 1.8)
+
+
+def test_ratio_with_missing_or_garbled_words_fails(tmp_path):
+    write_three(tmp_path / "convert_ratio.txt", [2048, 3072, 3072])
+    with pytest.raises(OSError):
+        convert.ratio(tmp_path / "convert_ratio.txt", tmp_path / "absent.txt", 3e-12, 2e-12, 1.8)
+    (tmp_path / "words.txt").write_text("0 0\n1e-9 garbled\n")
+    with pytest.raises(ValueError):
+        convert.ratio(tmp_path / "convert_ratio.txt", tmp_path / "words.txt", 3e-12, 2e-12, 1.8)
+    write_words(tmp_path / "words.txt", [8192, 12288, 12288], [1, 0, 0], duration=120e-6)
+    with pytest.raises(ValueError):
+        convert.ratio(tmp_path / "convert_ratio.txt", tmp_path / "words.txt", 3e-12, 2e-12, 1.8)
