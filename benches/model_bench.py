@@ -5,6 +5,7 @@ import math
 import os
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -13,7 +14,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import blocks  # noqa: E402
 import spice  # noqa: E402
-from model import conversion, converter, differential, dwell, noise  # noqa: E402
+import temperatures  # noqa: E402
+from model import conversion, converter, differential, dwell, noise, ratio  # noqa: E402
 
 BENCHES = Path(__file__).resolve().parent
 GAIN_FREQUENCY = 5e3
@@ -30,6 +32,10 @@ PAIR_FIGURES = ["pair_noise_gain", "pair_loop_phase"]
 DIFF_ERROR_PAIRS = [(3e-12, 1e-12), (1e-12, 3e-12)]
 DIFF_ZERO_POINTS = [0.5e-12, 1e-12, 2e-12, 3e-12, 4e-12]
 DIFF_OVERRANGE_PAIRS = [(4e-12, 0.0), (0.0, 4e-12)]
+RATIO_REFERENCE_PAIR = (3e-12, 2e-12)
+RATIO_DIFFERENTIAL_PAIR = (2.5e-12, 1.5e-12)
+RATIO_NAMES = {"reference": "ref", "differential": "diff"}
+DRIFT_CORNER = "tt"
 # the pair's csum may differ from the single-ended csum plus the added 6 pF by this share
 CSUM_TOLERANCE = 0.05
 
@@ -205,11 +211,98 @@ def write_sweep(path, rows):
     Path(path).write_text("\n".join(lines) + "\n")
 
 
+def ratio_figures(found):
+    """Both ratios at one corner, their errors and the worse error's size, with the checks of the injection term."""
+    lines = {"ratio_error": max(abs(case["error"]) for case in found.values())}
+    for check in ("plain", "dithered"):
+        lines[f"ratio_error_{check}"] = max(abs(case[check] - case["ideal"]) for case in found.values())
+    for name, short in RATIO_NAMES.items():
+        case = found[name]
+        lines[f"ratio_{short}"] = case["ratio"]
+        lines[f"ratio_{short}_ideal"] = case["ideal"]
+        lines[f"ratio_{short}_error"] = case["error"]
+        lines[f"ratio_{short}_codes"] = case["codes"][0]
+        lines[f"ratio_{short}_other_codes"] = case["codes"][1]
+        lines[f"ratio_{short}_injection_codes"] = case["injection"][0]
+        lines[f"ratio_{short}_other_injection_codes"] = case["injection"][1]
+        lines[f"ratio_{short}_plain"] = case["plain"]
+        lines[f"ratio_{short}_dithered"] = case["dithered"]
+    return lines
+
+
+def worst_size(drifts):
+    """The largest size of a drift over the cases and temperatures."""
+    return abs(ratio.worst({f"{name} {value:g}": drift for name, by in drifts.items() for value, drift in by.items()}))
+
+
+def drift_figures(runs, units):
+    """Ratios and codes at each temperature, their drift against the corner's own, and Rc and a resistor unit.
+
+    runs maps each temperature to its block figures and the pair's loop, and
+    units to one res_high_po_0p35 unit's resistance.
+    """
+    temperatures.check_rising({value: block["rc"] for value, (block, _) in runs.items()})
+    found = {value: ratio.cases(RATIO_REFERENCE_PAIR, RATIO_DIFFERENTIAL_PAIR, block, loop)
+             for value, (block, loop) in runs.items()}
+    ratio_drifts, code_drifts = ratio.drifts(found, temperatures.REFERENCE)
+    plain_drifts, _ = ratio.drifts(found, temperatures.REFERENCE, "plain")
+    dithered_drifts, _ = ratio.drifts(found, temperatures.REFERENCE, "dithered")
+    lines = {
+        "ratio_drift_ppm_k": worst_size(ratio_drifts),
+        "code_drift_ppm_k": abs(ratio.worst({f"{value:g}": drift for value, drift in code_drifts.items()})),
+        "ratio_drift_plain_ppm_k": worst_size(plain_drifts),
+        "ratio_drift_dithered_ppm_k": worst_size(dithered_drifts),
+    }
+    for value in sorted(runs):
+        label = temperatures.label(value)
+        for name, short in RATIO_NAMES.items():
+            case = found[value][name]
+            lines[f"ratio_{short}_{label}"] = case["ratio"]
+            lines[f"ratio_{short}_injection_{label}_codes"] = case["injection"][0]
+            lines[f"ratio_{short}_other_injection_{label}_codes"] = case["injection"][1]
+            if value in ratio_drifts[name]:
+                lines[f"ratio_{short}_drift_{label}_ppm_k"] = ratio_drifts[name][value]
+                lines[f"ratio_{short}_plain_drift_{label}_ppm_k"] = plain_drifts[name][value]
+                lines[f"ratio_{short}_dithered_drift_{label}_ppm_k"] = dithered_drifts[name][value]
+        lines[f"code_{label}"] = found[value]["reference"]["codes"][0]
+        if value in code_drifts:
+            lines[f"code_drift_{label}_ppm_k"] = code_drifts[value]
+        lines[f"rc_{label}_mohm"] = runs[value][0]["rc"] / 1e6
+        lines[f"res_unit_{label}_kohm"] = units[value] / 1e3
+    return lines
+
+
 def main():
     place = spice.environment()
-    folder = place["folder"]
     vdd = float(os.environ["SIGNOFF_VDD"])
     temperature = float(os.environ["SIGNOFF_TEMP"])
+    drift = os.environ.get("SIGNOFF_CORNER") == DRIFT_CORNER
+    if drift and temperature != temperatures.REFERENCE:
+        raise ValueError(f"{DRIFT_CORNER} runs at {temperature:g} C, not at {temperatures.REFERENCE:g} C")
+
+    # other temperatures beside the corner's own, two ngspice runs at a time in all
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        others = {value: pool.submit(temperatures.run, place, vdd, value)
+                  for value in temperatures.TEMPERATURES if value != temperature} if drift else {}
+        # the corner's own decks and arithmetic hold one slot throughout, so the others share the second
+        with spice.slot():
+            lines, converting, pair_loop = corner_figures(place, vdd, temperature)
+            if drift:
+                unit = temperatures.resistor_unit(place)
+                temperatures.check_logs(place["folder"], temperature)
+        if drift:
+            runs = {temperature: (converting, pair_loop)}
+            units = {temperature: unit}
+            for value, future in others.items():
+                block, loop, units[value] = future.result()
+                runs[value] = (block, loop)
+            lines.update(drift_figures(runs, units))
+    spice.print_figures(lines)
+
+
+def corner_figures(place, vdd, temperature):
+    """Every figure of the corner, with the block figures and the pair's loop behind the code."""
+    folder = place["folder"]
 
     # noise
     deck = spice.write_deck(BENCHES / "model_ac.sp", place["header"], place["netlist"], folder / "model_ac.sp",
@@ -311,7 +404,8 @@ def main():
         "diff_averaging_gain": pair_details["averaging_gain"],
         "diff_amp_white_nv": pair_details["amp_white_nv"],
     })
-    spice.print_figures(lines)
+    lines.update(ratio_figures(ratio.cases(RATIO_REFERENCE_PAIR, RATIO_DIFFERENTIAL_PAIR, converting, pair_loop)))
+    return lines, converting, pair_loop
 
 
 if __name__ == "__main__":
