@@ -122,7 +122,8 @@ def test_drift_size_and_sign_on_either_side():
 
 def test_rc_alone_gives_no_ratio_drift_and_the_code_its_own():
     runs = rc_only_runs()
-    found = {value: ratio.cases(REFERENCE_PAIR, DIFFERENTIAL_PAIR, block, loop) for value, (block, loop) in runs.items()}
+    found = {value: ratio.cases(REFERENCE_PAIR, DIFFERENTIAL_PAIR, block, loop)
+             for value, (block, loop) in runs.items()}
     ratios, code = ratio.drifts(found, 27.0)
     for by in ratios.values():
         assert set(by) == {-40.0, 125.0}
