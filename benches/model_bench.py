@@ -214,7 +214,7 @@ def write_sweep(path, rows):
 def ratio_figures(found):
     """Both ratios at one corner, their errors and the worse error's size, with the checks of the injection term."""
     lines = {"ratio_error": max(abs(case["error"]) for case in found.values())}
-    for check in ("plain", "dithered"):
+    for check in ("plain", "undithered"):
         lines[f"ratio_error_{check}"] = max(abs(case[check] - case["ideal"]) for case in found.values())
     for name, short in RATIO_NAMES.items():
         case = found[name]
@@ -226,7 +226,7 @@ def ratio_figures(found):
         lines[f"ratio_{short}_injection_codes"] = case["injection"][0]
         lines[f"ratio_{short}_other_injection_codes"] = case["injection"][1]
         lines[f"ratio_{short}_plain"] = case["plain"]
-        lines[f"ratio_{short}_dithered"] = case["dithered"]
+        lines[f"ratio_{short}_undithered"] = case["undithered"]
     return lines
 
 
@@ -246,12 +246,12 @@ def drift_figures(runs, units):
              for value, (block, loop) in runs.items()}
     ratio_drifts, code_drifts = ratio.drifts(found, temperatures.REFERENCE)
     plain_drifts, _ = ratio.drifts(found, temperatures.REFERENCE, "plain")
-    dithered_drifts, _ = ratio.drifts(found, temperatures.REFERENCE, "dithered")
+    undithered_drifts, _ = ratio.drifts(found, temperatures.REFERENCE, "undithered")
     lines = {
         "ratio_drift_ppm_k": worst_size(ratio_drifts),
         "code_drift_ppm_k": abs(ratio.worst({f"{value:g}": drift for value, drift in code_drifts.items()})),
         "ratio_drift_plain_ppm_k": worst_size(plain_drifts),
-        "ratio_drift_dithered_ppm_k": worst_size(dithered_drifts),
+        "ratio_drift_undithered_ppm_k": worst_size(undithered_drifts),
     }
     for value in sorted(runs):
         label = temperatures.label(value)
@@ -263,7 +263,7 @@ def drift_figures(runs, units):
             if value in ratio_drifts[name]:
                 lines[f"ratio_{short}_drift_{label}_ppm_k"] = ratio_drifts[name][value]
                 lines[f"ratio_{short}_plain_drift_{label}_ppm_k"] = plain_drifts[name][value]
-                lines[f"ratio_{short}_dithered_drift_{label}_ppm_k"] = dithered_drifts[name][value]
+                lines[f"ratio_{short}_undithered_drift_{label}_ppm_k"] = undithered_drifts[name][value]
         lines[f"code_{label}"] = found[value]["reference"]["codes"][0]
         if value in code_drifts:
             lines[f"code_drift_{label}_ppm_k"] = code_drifts[value]

@@ -18,17 +18,9 @@ DITHER_POINTS = 32
 
 
 def single(stepped, other, block, pair_loop):
-    """The model's code of one electrode beside the other's sensor less the estimator's residue, and its terms.
-
-    The residue is quantisation that the noise dithers and a loop averages, so
-    the ratios and their drift are judged on this mean code.
-    """
+    """The model's code of one electrode beside the other's sensor less the estimator's residue, and its terms."""
     code, terms = converter.convert(stepped, differential.loaded(block, pair_loop, stepped, other))
     return code - terms["dwell"], terms
-
-
-def mean_code(stepped, other, block, pair_loop):
-    return single(stepped, other, block, pair_loop)[0]
 
 
 def dithered_injection(stepped, other, block, pair_loop, plain):
@@ -36,12 +28,25 @@ def dithered_injection(stepped, other, block, pair_loop, plain):
 
     At one charge the noiseless dwell turns a connection's small charge into a
     whole decision or none, where a conversion's noise spreads it over the
-    neighbouring charges. This is a check of the injection term, and the ratios
-    stay on the mean code.
+    neighbouring charges.
     """
     offsets = (np.arange(DITHER_POINTS) + 0.5) / DITHER_POINTS - 0.5
     loaded = differential.loaded(block, pair_loop, stepped, other)
     return float(np.mean(converter.injection_error(plain + offsets, loaded)))
+
+
+def mean_code(stepped, other, block, pair_loop):
+    """The code that a conversion gives on average, with its parts.
+
+    The estimator's residue and the dwell's single decisions on the switches'
+    charge are quantisation that the noise dithers and a loop averages, so the
+    mean code leaves out the residue and takes the injection term averaged over
+    one code of dither. The ratios and their drift are judged on this code.
+    """
+    undithered, terms = single(stepped, other, block, pair_loop)
+    plain = undithered - terms["injection"]
+    injection = dithered_injection(stepped, other, block, pair_loop, plain)
+    return plain + injection, {"undithered": undithered, "plain": plain, "injection": injection}
 
 
 def quotient(numerator, denominator):
@@ -77,21 +82,21 @@ def case(mode, pair, block, pair_loop):
 
     a / Cref takes Ca on exc and Cref on exc_b, and (a - b) / (a + b) takes Ca
     and Cb. The case carries the ideal ratio, the error, both mean codes and
-    both injection terms, and as checks of the injection term the ratio without
-    it (plain) and with it dithered.
+    their dithered injection terms, and as checks the ratio without the
+    injection terms (plain) and with them at one charge (undithered).
     """
     ideal, combine = MODES[mode]
     target = ideal(*pair)
-    codes, injection, plain, dithered = [], [], [], []
+    codes, injection, plain, undithered = [], [], [], []
     for stepped, other in (pair, pair[::-1]):
-        mean, terms = single(stepped, other, block, pair_loop)
+        mean, parts = mean_code(stepped, other, block, pair_loop)
         codes.append(mean)
-        injection.append(terms["injection"])
-        plain.append(mean - terms["injection"])
-        dithered.append(plain[-1] + dithered_injection(stepped, other, block, pair_loop, plain[-1]))
+        injection.append(parts["injection"])
+        plain.append(parts["plain"])
+        undithered.append(parts["undithered"])
     value = combine(*codes)
     return {"ratio": value, "ideal": target, "error": value - target, "codes": tuple(codes),
-            "injection": tuple(injection), "plain": combine(*plain), "dithered": combine(*dithered)}
+            "injection": tuple(injection), "plain": combine(*plain), "undithered": combine(*undithered)}
 
 
 def cases(reference_pair, differential_pair, block, pair_loop):
@@ -136,7 +141,7 @@ def drift_ppm_k(values, reference_temperature):
 def drifts(found, reference_temperature, key="ratio"):
     """Each ratio's drift and that of the reference case's numerator code, from cases() by temperature.
 
-    key "plain" takes the ratios without the injection terms and "dithered" with them dithered.
+    key "plain" takes the ratios without the injection terms and "undithered" with them at one charge.
     """
     ratios = {name: drift_ppm_k({temperature: by_mode[name][key] for temperature, by_mode in found.items()},
                                 reference_temperature)

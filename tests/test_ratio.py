@@ -77,7 +77,7 @@ def test_a_constant_offset_moves_the_ratios_by_hand():
 def test_the_mean_code_leaves_out_the_estimator():
     block = quiet_block()
     # 2.001 pF lies off the code grid, so the output code carries a residue
-    assert ratio.mean_code(2.001e-12, 1e-12, block, PAIR_LOOP) == pytest.approx(1024.512, abs=1e-6)
+    assert ratio.mean_code(2.001e-12, 1e-12, block, PAIR_LOOP)[0] == pytest.approx(1024.512, abs=1e-6)
 
 
 @pytest.mark.parametrize("pair", [(3e-12, 0.0), (5e-12, 2e-12), (float("nan"), 2e-12), ("3p", 2e-12)])
@@ -102,14 +102,18 @@ def test_dithered_injection_of_one_coarse_kick():
     assert ratio.dithered_injection(2e-12, 1e-12, quiet_block(), PAIR_LOOP, 1024.0) == 0.0
 
 
-def test_a_case_carries_its_injection_terms_and_the_dithered_ratio():
+def test_a_case_is_judged_on_the_dithered_injection_term():
     block = quiet_block(injection={"cp": 0.0, "cn": 0.2 * conversion.code_charge(RC), "fp": 0.0, "fn": 0.0})
     found = ratio.case("reference", REFERENCE_PAIR, block, PAIR_LOOP)
-    # the noiseless dwell moves the mean of the halves in steps of a 24th of a code
-    assert all(abs(24 * value - round(24 * value)) < 1e-6 for value in found["injection"])
-    assert found["injection"][0] != pytest.approx(0.1, abs=0.01)
-    assert found["dithered"] == pytest.approx((1536.1) / (1024.1), abs=2e-5)
+    assert found["injection"] == pytest.approx((0.1, 0.1), abs=0.01)
+    assert found["ratio"] == pytest.approx(1536.1 / 1024.1, abs=2e-5)
+    assert found["error"] == pytest.approx(1536.1 / 1024.1 - 1.5, abs=2e-5)
     assert found["plain"] == pytest.approx(1.5, abs=1e-9)
+    # at one charge the noiseless dwell moves the mean of the halves in steps of a 24th of a code
+    single = [ratio.single(stepped, other, block, PAIR_LOOP)[1]["injection"]
+              for stepped, other in (REFERENCE_PAIR, REFERENCE_PAIR[::-1])]
+    assert all(abs(24 * value - round(24 * value)) < 1e-6 for value in single)
+    assert found["undithered"] == pytest.approx((1536 + single[0]) / (1024 + single[1]), abs=1e-9)
 
 
 # drift
@@ -156,16 +160,16 @@ def test_worst_keeps_the_sign_of_the_largest_in_either_order():
 def test_ratio_error_is_the_larger_size_in_either_order():
     for first, second in [(-3e-4, 1e-4), (1e-4, -3e-4)]:
         found = {"reference": {"ratio": 1.5 + first, "ideal": 1.5, "error": first, "codes": (1536.0, 1024.0),
-                               "injection": (0.0, 0.25), "plain": 1.5 - 2 * first, "dithered": 1.5},
+                               "injection": (0.0, 0.25), "plain": 1.5 - 2 * first, "undithered": 1.5},
                  "differential": {"ratio": 0.25 + second, "ideal": 0.25, "error": second, "codes": (1280.0, 768.0),
-                                  "injection": (-0.25, 0.0), "plain": 0.25, "dithered": 0.25 + second / 2}}
+                                  "injection": (-0.25, 0.0), "plain": 0.25, "undithered": 0.25 + second / 2}}
         lines = model_bench.ratio_figures(found)
         assert lines["ratio_error"] == pytest.approx(3e-4)
         assert lines["ratio_ref_error"] == first and lines["ratio_diff_error"] == second
         assert lines["ratio_ref_codes"] == 1536.0 and lines["ratio_diff_other_codes"] == 768.0
         assert lines["ratio_ref_other_injection_codes"] == 0.25 and lines["ratio_diff_injection_codes"] == -0.25
         assert lines["ratio_error_plain"] == pytest.approx(2 * abs(first))
-        assert lines["ratio_error_dithered"] == pytest.approx(abs(second) / 2)
+        assert lines["ratio_error_undithered"] == pytest.approx(abs(second) / 2)
 
 
 def test_drift_figures_of_rc_alone():
@@ -177,7 +181,7 @@ def test_drift_figures_of_rc_alone():
     assert lines["rc_m40_mohm"] == pytest.approx(1.557) and lines["rc_125_mohm"] == pytest.approx(1.702)
     assert lines["res_unit_m40_kohm"] == pytest.approx(194.3) and lines["res_unit_27_kohm"] == pytest.approx(200.0)
     assert lines["ratio_ref_125"] == pytest.approx(1.5) and lines["code_27"] == pytest.approx(1536 * 1.603 / 1.6)
-    assert lines["ratio_drift_dithered_ppm_k"] < 1e-6 and lines["ratio_drift_plain_ppm_k"] < 1e-6
+    assert lines["ratio_drift_undithered_ppm_k"] < 1e-6 and lines["ratio_drift_plain_ppm_k"] < 1e-6
 
 
 def test_drift_figures_pick_the_worst_case_and_temperature_in_either_order():

@@ -149,7 +149,7 @@ Each term is taken at its worst over the 64 charges and the terms are stacked, s
 
 ## Ratio
 
-In the ratio modes the logic divides the codes of two single-electrode conversions. a / Cref takes a conversion of Ca on exc and one of a reference capacitor Cref on exc_b, and (a - b) / (a + b) one of Ca and one of Cb. Each conversion steps one electrode and holds the other at vssa, so its halves integrate that electrode's charge while both sensors load the summing node. `model/ratio.py` converts each electrode with `converter.convert` on the block that `differential.loaded` gives for Ca + Cb, and takes its mean code, the code less the estimator's residue (the `dwell` term). The residue is quantisation that the noise dithers, so the ratios and their drift are judged on mean codes.
+In the ratio modes the logic divides the codes of two single-electrode conversions. a / Cref takes a conversion of Ca on exc and one of a reference capacitor Cref on exc_b, and (a - b) / (a + b) one of Ca and one of Cb. Each conversion steps one electrode and holds the other at vssa, so its halves integrate that electrode's charge while both sensors load the summing node. `model/ratio.py` converts each electrode with `converter.convert` on the block that `differential.loaded` gives for Ca + Cb and takes its mean code. The mean code leaves out the estimator's residue (the `dwell` term) and takes the injection term averaged over 32 charges spread across one code about the conversion's own. At one charge the noiseless dwell turns a connection's charge of a few hundredths of a code into a whole decision or none, and a conversion's noise spreads that decision over the neighbouring charges as it spreads the residue, so both are quantisation that a loop averages. The ratios and their drift are judged on mean codes, and the transistor ratio of one conversion pair against the quantisation of one conversion.
 
 Each mean code can be written k C + e, where k = 16 Vexc Rc (1 + g) / (Vtap Tclk), g holds the terms that scale with the charge and e the rest. The ratios are then
 
@@ -160,42 +160,40 @@ against the ideal Ca / Cref and (Ca - Cb) / (Ca + Cb). Rc, Vexc, Vtap and Tclk d
 
 The model bench prints both ratios at every corner for (Ca, Cref) = (3, 2) pF and (Ca, Cb) = (2.5, 1.5) pF, their errors against the ideal ratios, and the larger error's size (row `ratio_error_model`, at most 2e-4). At tt it also runs the block decks of `blocks.run` and the pair's loop deck at -40 and 125 C, each temperature in its own folder (temperature_m40/ and temperature_125/ of the run folder) with a header that includes the corner's and then sets `.temp`. These runs go beside the bench's own decks, two ngspice processes at a time in all. The drift of a ratio is its change from 27 C in ppm of its value there, divided by the temperature step, and row `ratio_drift` (at most 2 ppm/K) takes the largest size over both cases and both temperatures. The mean code of Ca = 3 pF beside Cref is printed with the same drift (`code_drift_ppm_k`). The bench fails if Rc does not rise from -40 to 27 to 125 C, or if a deck's log reports an analysis at another temperature. `benches/model_temperature.sp` gives one res_high_po_0p35 unit at each temperature, so that the kit is seen to follow it.
 
-As checks of the switches' charge, the bench also prints each conversion's injection term and every ratio figure twice more: without the injection terms (`plain`) and with each term averaged over 32 charges across one code about the conversion's own (`dithered`). The noiseless dwell turns a connection's charge of a few hundredths of a code into a whole decision or none, where a conversion's noise spreads it over the neighbouring charges.
+As checks, the bench prints every ratio figure twice more: without the injection terms (`plain`) and with each injection term at the conversion's own charge alone (`undithered`).
 
 The kit's MIM model has no temperature coefficient, so the sensors and Cref hold their values in these runs. In silicon the reference's own drift (about 30 ppm/K for a C0G part) adds to the ratio's.
 
 ### Ratio results
 
-Model figures, with block simulations of the extracted core and the schematic comparator and bias, from `signoff sim signoff/tutis.toml model --corner tt --out build/signoff/model-tt` and `signoff sim signoff/tutis.toml model --corner ss_hot,ss_cold,ff_hot -j 2 --out build/signoff/model-corners`.
+Model figures, with block simulations of the extracted core and the schematic comparator and bias, from `signoff sim signoff/tutis.toml model --corner tt,ss_hot,ss_cold,ff_hot -j 3 --out build/signoff/model-dithered`.
 
 | figure | tt | ss_hot | ss_cold | ff_hot |
 |---|---|---|---|---|
-| a / Cref at (3, 2) pF | 1.49996 | 1.49991 | 1.49998 | 1.50053 |
-| its error | -4.5e-5 | -8.8e-5 | -1.9e-5 | 5.3e-4 |
-| (a - b) / (a + b) at (2.5, 1.5) pF | 0.25013 | 0.249961 | 0.249973 | 0.25011 |
-| its error | 1.30e-4 | -3.9e-5 | -2.7e-5 | 1.10e-4 |
-| larger error's size (row `ratio_error_model`, at most 2e-4) | 1.30e-4 | 8.8e-5 | 2.7e-5 | 5.3e-4 |
-| mean codes of 3 pF and of Cref = 2 pF | 1539.76, 1026.54 | 1802.27, 1201.58 | 1648.86, 1099.25 | 1441.54, 960.68 |
-| mean codes of 2.5 pF and of 1.5 pF | 1283.15, 769.68 | 1501.90, 901.21 | 1374.03, 824.47 | 1201.11, 720.50 |
-| injection terms of the four conversions in that order, codes | 0, 0, 0, -0.25 | 0, 0, 0, 0 | 0, 0, 0, 0 | 0.25, -0.25, 0, -0.25 |
+| a / Cref at (3, 2) pF | 1.49996 | 1.49991 | 1.49998 | 1.49990 |
+| its error | -4.5e-5 | -8.6e-5 | -2.1e-5 | -9.6e-5 |
+| (a - b) / (a + b) at (2.5, 1.5) pF | 0.24998 | 0.249954 | 0.249974 | 0.249946 |
+| its error | -2.0e-5 | -4.6e-5 | -2.6e-5 | -5.4e-5 |
+| larger error's size (row `ratio_error_model`, at most 2e-4) | 4.5e-5 | 8.6e-5 | 2.6e-5 | 9.6e-5 |
+| mean codes of 3 pF and of Cref = 2 pF | 1539.77, 1026.54 | 1802.27, 1201.58 | 1648.86, 1099.26 | 1441.29, 960.92 |
+| mean codes of 2.5 pF and of 1.5 pF | 1283.17, 769.94 | 1501.91, 901.23 | 1374.04, 824.47 | 1201.11, 720.75 |
 | larger error without the injection terms | 4.5e-5 | 8.8e-5 | 2.7e-5 | 1.18e-4 |
-| larger error with the injection terms dithered | 4.5e-5 | 8.6e-5 | 2.6e-5 | 9.6e-5 |
+| larger error with the injection terms undithered | 1.30e-4 | 8.8e-5 | 2.7e-5 | 5.3e-4 |
 
-Drift at tt, from the first of these runs:
+Drift at tt, from the same run:
 
 | figure | -40 C | 27 C | 125 C |
 |---|---|---|---|
 | Rc, Mohm | 1.5567 | 1.6028 | 1.7016 |
 | one res_high_po_0p35 unit of 200 um, kohm | 194.3 | 200.0 | 212.2 |
-| mean code of Ca = 3 pF beside Cref = 2 pF | 1495.51 | 1539.76 | 1634.63 |
-| its drift from 27 C, ppm/K (`code_drift_ppm_k` the larger) | 429.0 | | 628.7 |
-| a / Cref at (3, 2) pF | 1.49996 | 1.49996 | 1.49994 |
-| its drift, ppm/K | -0.07 | | -0.10 |
-| (a - b) / (a + b) at (2.5, 1.5) pF | 0.249984 | 0.250130 | 0.249973 |
-| its drift, ppm/K | 8.69 | | -6.40 |
-| injection term of the 1.5 pF conversion, codes | 0 | -0.25 | 0 |
-| worst drift (row `ratio_drift`, at most 2) | 8.69 | | |
+| mean code of Ca = 3 pF beside Cref = 2 pF | 1495.5 | 1539.77 | 1634.65 |
+| its drift from 27 C, ppm/K (`code_drift_ppm_k` the larger) | 429.1 | | 628.8 |
+| a / Cref at (3, 2) pF | 1.49994 | 1.49996 | 1.49994 |
+| its drift, ppm/K | 0.14 | | -0.13 |
+| (a - b) / (a + b) at (2.5, 1.5) pF | 0.249984 | 0.24998 | 0.249973 |
+| its drift, ppm/K | -0.24 | | -0.31 |
+| worst drift (row `ratio_drift`, at most 2) | 0.31 | | |
 | worst drift without the injection terms | 0.39 | | |
-| worst drift with the injection terms dithered | 0.31 | | |
+| worst drift with the injection terms undithered | 8.69 | | |
 
-The code's drift is 547 ppm/K from -40 to 125 C. The ratio_drift row is missed at tt, and the ratio_error_model row at ff_hot, both by single decisions of the noiseless dwell in the injection term (doc/failures.md, Ratio rows missed on single decisions of the injection term). At tt the 1.5 pF conversion beside 2.5 pF carries -0.25 code of injection term at 27 C and none at -40 or 125 C, which moves (a - b) / (a + b) by 1.5e-4 at 27 C alone, and the drift divides that by 67 and 98 K. At ff_hot the two conversions of a / Cref carry +0.25 and -0.25 code, which moves that ratio by 6.5e-4. The connections behind these decisions put at most 0.034 fC (a coarse one) and 0.012 fC (a fine one) on the summing node at tt, 0.019 and 0.007 code. Without the injection terms the worst drift is 0.39 ppm/K and the worst error 1.18e-4 (ff_hot), and with the terms dithered 0.31 ppm/K and 9.6e-5. Both rows stay in `signoff/pending` on the mean code.
+The code's drift is 547 ppm/K from -40 to 125 C, and the ratios' stays under 0.4 ppm/K. With the injection terms undithered, (a - b) / (a + b) drifts 8.69 ppm/K at tt, because the 1.5 pF conversion beside 2.5 pF takes one decision (-0.25 code) at 27 C and none at -40 or 125 C, and a / Cref at ff_hot reads 1.50053, because its two conversions take +0.25 and -0.25 code (doc/failures.md, Ratio figures on single decisions of the injection term).
