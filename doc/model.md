@@ -20,6 +20,7 @@ The noise figure is an estimate from `.noise`. ngspice has no periodic noise ana
 | | tutis_core with reset open and the amplifier off, summing node held at vcm, output driven from 0.15 to 1.05 V | current into the summing node against the output |
 | `benches/model_switch.sp` | tutis_core with both taps at vcm, summing node held at vcm, each of cp, cn, fp and fn on for 20 ns in turn, in windows of 50 ns, at a 10 ps step | net charge that one connection of each path puts on the summing node, less that of a quiet window as long |
 | `benches/model_exchange.sp` | two tutis_core copies with one fine path steered for 100 ns, at a 0.1 ns step | charge that the connection takes from a summing node 50 mV above vdump |
+| `benches/model_temperature.sp` | one res_high_po_0p35 unit of 200 um with 0.1 V across it | its resistance at the header's temperature |
 
 tutis_core is the drawn core's extraction wherever signoff/tutis.toml gives it, so Cf, the paths and the connection charge are the drawn ones. Every tutis_core and tutis_comparator copy has its own tutis_bias. Bias noise therefore reaches the spectra, while the references are noiseless bench sources.
 
@@ -145,3 +146,54 @@ Model figures from the `mismatch` bench, 12 fixed-seed samples at tt in the last
 
 Each term is taken at its worst over the 64 charges and the terms are stacked, so the figure is larger than the error of any one charge. With the injection repair the fine paths' capacitance is the largest term: the drawn fine path takes about 400 fF a volt from the summing node at each connection, and the halves' fine connections differ by up to 11 at some charges. The worst sample, 10, leaves 0.136% FS.
 
+
+## Ratio
+
+In the ratio modes the logic divides the codes of two single-electrode conversions. a / Cref takes a conversion of Ca on exc and one of a reference capacitor Cref on exc_b, and (a - b) / (a + b) one of Ca and one of Cb. Each conversion steps one electrode and holds the other at vssa, so its halves integrate that electrode's charge while both sensors load the summing node. `model/ratio.py` converts each electrode with `converter.convert` on the block that `differential.loaded` gives for Ca + Cb and takes its mean code. The mean code leaves out the estimator's residue (the `dwell` term) and takes the injection term averaged over 32 charges spread across one code about the conversion's own. At one charge the noiseless dwell turns a connection's charge of a few hundredths of a code into a whole decision or none, and a conversion's noise spreads that decision over the neighbouring charges as it spreads the residue, so both are quantisation that a loop averages. The ratios and their drift are judged on mean codes, and the transistor ratio of one conversion pair against the quantisation of one conversion.
+
+Each mean code can be written k C + e, where k = 16 Vexc Rc (1 + g) / (Vtap Tclk), g holds the terms that scale with the charge and e the rest. The ratios are then
+
+    a / Cref          = (Ca + ea / k) / (Cref + er / k)
+    (a - b) / (a + b) = (Ca - Cb + (ea - eb) / k) / (Ca + Cb + (ea + eb) / k)
+
+against the ideal Ca / Cref and (Ca - Cb) / (Ca + Cb). Rc, Vexc, Vtap and Tclk divide out, and so do the finite gain-bandwidth and the taps' offset, because both conversions of a ratio load the summing node alike. What stays is e: the coarse to fine ratio term (the fine residue, which depends on where the charge falls in a coarse unit), the switches' charge, the fine paths' exchange, the comparator's remainder, the finite gain over the swing, which does not follow the charge linearly, and leakage. The logic truncates each quotient to an LSB of 2^-13 (1.2e-4), and the model gives the exact quotient.
+
+The model bench prints both ratios at every corner for (Ca, Cref) = (3, 2) pF and (Ca, Cb) = (2.5, 1.5) pF, their errors against the ideal ratios, and the larger error's size (row `ratio_error_model`, at most 2e-4). At tt it also runs the block decks of `blocks.run` and the pair's loop deck at -40 and 125 C, each temperature in its own folder (temperature_m40/ and temperature_125/ of the run folder) with a header that includes the corner's and then sets `.temp`. These runs go beside the bench's own decks, two ngspice processes at a time in all. The drift of a ratio is its change from 27 C in ppm of its value there, divided by the temperature step, and row `ratio_drift` (at most 2 ppm/K) takes the largest size over both cases and both temperatures. The mean code of Ca = 3 pF beside Cref is printed with the same drift (`code_drift_ppm_k`). The bench fails if Rc does not rise from -40 to 27 to 125 C, or if a deck's log reports an analysis at another temperature. `benches/model_temperature.sp` gives one res_high_po_0p35 unit at each temperature, so that the kit is seen to follow it.
+
+As checks, the bench prints every ratio figure twice more: without the injection terms (`plain`) and with each injection term at the conversion's own charge alone (`undithered`).
+
+The kit's MIM model has no temperature coefficient, so the sensors and Cref hold their values in these runs. In silicon the reference's own drift (about 30 ppm/K for a C0G part) adds to the ratio's.
+
+### Ratio results
+
+Model figures, with block simulations of the extracted core and the schematic comparator and bias, from `signoff sim signoff/tutis.toml model --corner tt,ss_hot,ss_cold,ff_hot -j 3 --out build/signoff/model-dithered`.
+
+| figure | tt | ss_hot | ss_cold | ff_hot |
+|---|---|---|---|---|
+| a / Cref at (3, 2) pF | 1.49996 | 1.49991 | 1.49998 | 1.49990 |
+| its error | -4.5e-5 | -8.6e-5 | -2.1e-5 | -9.6e-5 |
+| (a - b) / (a + b) at (2.5, 1.5) pF | 0.24998 | 0.249954 | 0.249974 | 0.249946 |
+| its error | -2.0e-5 | -4.6e-5 | -2.6e-5 | -5.4e-5 |
+| larger error's size (row `ratio_error_model`, at most 2e-4) | 4.5e-5 | 8.6e-5 | 2.6e-5 | 9.6e-5 |
+| mean codes of 3 pF and of Cref = 2 pF | 1539.77, 1026.54 | 1802.27, 1201.58 | 1648.86, 1099.26 | 1441.29, 960.92 |
+| mean codes of 2.5 pF and of 1.5 pF | 1283.17, 769.94 | 1501.91, 901.23 | 1374.04, 824.47 | 1201.11, 720.75 |
+| larger error without the injection terms | 4.5e-5 | 8.8e-5 | 2.7e-5 | 1.18e-4 |
+| larger error with the injection terms undithered | 1.30e-4 | 8.8e-5 | 2.7e-5 | 5.3e-4 |
+
+Drift at tt, from the same run:
+
+| figure | -40 C | 27 C | 125 C |
+|---|---|---|---|
+| Rc, Mohm | 1.5567 | 1.6028 | 1.7016 |
+| one res_high_po_0p35 unit of 200 um, kohm | 194.3 | 200.0 | 212.2 |
+| mean code of Ca = 3 pF beside Cref = 2 pF | 1495.5 | 1539.77 | 1634.65 |
+| its drift from 27 C, ppm/K (`code_drift_ppm_k` the larger) | 429.1 | | 628.8 |
+| a / Cref at (3, 2) pF | 1.49994 | 1.49996 | 1.49994 |
+| its drift, ppm/K | 0.14 | | -0.13 |
+| (a - b) / (a + b) at (2.5, 1.5) pF | 0.249984 | 0.24998 | 0.249973 |
+| its drift, ppm/K | -0.24 | | -0.31 |
+| worst drift (row `ratio_drift`, at most 2) | 0.31 | | |
+| worst drift without the injection terms | 0.39 | | |
+| worst drift with the injection terms undithered | 8.69 | | |
+
+The code's drift is 547 ppm/K from -40 to 125 C, and the ratios' stays under 0.4 ppm/K. With the injection terms undithered, (a - b) / (a + b) drifts 8.69 ppm/K at tt, because the 1.5 pF conversion beside 2.5 pF takes one decision (-0.25 code) at 27 C and none at -40 or 125 C, and a / Cref at ff_hot reads 1.50053, because its two conversions take +0.25 and -0.25 code (doc/failures.md, Ratio figures on single decisions of the injection term).
