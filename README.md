@@ -24,7 +24,8 @@ It converts by multi-slope charge balancing with chopped excitation. Each conver
           +---- Ca -------|--------+
                           +-- Cb --+          (20 pF of cable on each electrode)
 
-  tutis_logic (rtl/): clk rst_n en cmp diff clk_lost -> pd_n rst exc_hi exc_b_hi cp cn fp fn code[15:0] valid ovr err
+  tutis_logic (rtl/): clk rst_n en cmp diff ratiometric clk_lost
+                      -> pd_n rst exc_hi exc_b_hi cp cn fp fn code[15:0] ratio[15:0] valid ovr err den
 ```
 
 ## Ports
@@ -45,8 +46,13 @@ It converts by multi-slope charge balancing with chopped excitation. Each conver
 | cmp | digital out | | decision, high when the integrator output is above vcm |
 | clk_lost | digital out | | clock guard tripped, held until rst is high with the clock running |
 | diff | digital in | | differential mode, read by the sequencer at the start of each conversion |
+| ratiometric | digital in | | ratio modes, read with diff at the start of each conversion |
 | code[15:0] | digital out | | result, two's complement with one fractional bit (LSB 0.5 code) |
-| valid, ovr, err | digital out | | one-cycle pulse at each new code, overrange of that conversion, clock guard tripped during that conversion |
+| ratio[15:0] | digital out | | quotient, two's complement with LSB 2^-13 (-4 to +4), 0 with ratiometric low |
+| valid | digital out | | one-cycle pulse at each new word, 16 cycles after the end of its conversion |
+| ovr | digital out | | overrange of that conversion, or its ratio saturated |
+| err | digital out | | clock guard tripped during that conversion, or during its partner in the (a - b) / (a + b) mode |
+| den | digital out | | the word is a denominator of a / Cref, or b in the (a - b) / (a + b) mode |
 
 After en rises the sequencer waits 70 cycles for the bias and the amplifier, so the first conversion starts 7 us after enable, and then converts continuously. A sensor near 0 pF can give a small negative code, which must be read as signed.
 
@@ -54,7 +60,24 @@ With diff high a conversion is differential. exc_b_hi is then the complement of 
 
 The clock guard (tutis_clockguard) watches clk. A capacitor is charged by a current from a poly resistor and discharged at every clock edge, so when no edge has come for about 300 ns (230 to 430 ns over the corners) the guard trips, whether the clock stopped high or low. While it is tripped, cp, cn, fp and fn are held low ahead of the drawn core, so every path is steered to the dump node, and they follow the logic again within a few ns of the next edge. clk_lost is set by the trip and held until rst is high with the clock running. en low clears it and stops the guard.
 
-err is set for a conversion in which clk_lost was high at the end of a cycle with rst low, and it is presented and held with code and ovr. The last cycle of the second half is the exception. A stop there is seen only at the edge that presents the code, which rests on decisions already taken, and the next conversion starts in reset, so neither conversion is flagged. With err high the code and ovr carry no meaning.
+err is set for a conversion in which clk_lost was high at the end of a cycle with rst low, and it is presented and held with code and ovr. The last cycle of the second half is the exception. A stop there is seen only at the edge that completes the code, which rests on decisions already taken, and the next conversion starts in reset, so neither conversion is flagged. With err high the code and ovr carry no meaning.
+
+### Ratio modes
+
+The code follows the coarse path's poly resistor, about 550 ppm/K. A ratio of two conversions by the same macro divides Rc, Vexc, Vtap and Tclk out, so with ratiometric high the logic presents a quotient on ratio[15:0] beside the code. The mode is registered with diff in the first cycle of a conversion, and the electrode that a ratio conversion steps is chosen in its second cycle, while both electrodes are low. No conversion steps both electrodes in the same direction, so each half carries one electrode of at most 4 pF.
+
+| ratiometric | diff | mode | conversions | ratio |
+|---|---|---|---|---|
+| 0 | 0 | single-ended | exc steps, exc_b at vssa | 0 |
+| 0 | 1 | differential | exc_b steps opposite to exc | 0 |
+| 1 | 0 | a / Cref | a numerator steps exc alone, a denominator steps exc_b alone in the same way | numerator over the mean of the denominators |
+| 1 | 1 | (a - b) / (a + b) | a alone and b alone in turn, a first | from the conversion and the one before it |
+
+In the a / Cref mode a reference capacitor Cref is connected from exc_b to sense (a C0G part, or the reference electrode of the sensor head). The first conversion after enable or after a mode change is a denominator, and after an accepted denominator 15 numerators follow before the next one. A numerator presents its code over the mean of the last four accepted denominator codes. A denominator is rejected if its code is below 256 codes, if it has ovr or err, or if it lies more than 4 codes from that mean, and the next conversion is then a denominator again. Two rejected denominators in a row that agree within 4 codes, each at least 256 codes and without a flag, restart the mean with those two, because the reference has really changed. An accepted denominator presents its code over the mean that includes it, and a rejected one presents a saturated ratio with ovr. Enable low and a mode change empty the mean, and while it is empty a numerator presents a saturated ratio with ovr.
+
+In the (a - b) / (a + b) mode each ratio comes from its own conversion and the one before it, 50 us apart, so a gap sensor that moves is never divided by a stale sum. The ratio carries ovr or err when either conversion does, and a + b below 256 codes saturates it with ovr. The first conversion after enable or a mode change has no partner and presents a saturated ratio with ovr.
+
+A quotient of 4 or more in size saturates to 0x7fff or 0x8000, by its sign, with ovr, decided before the divide, and a ratio without a valid denominator saturates to 0x7fff. Otherwise the quotient is truncated toward zero. The divider produces one bit a cycle, so code, ratio, ovr, err and den are presented together with valid 16 cycles (1.6 us) after the edge that ends the conversion, in every mode.
 
 ## Results
 
@@ -161,7 +184,7 @@ The core's loop cannot be broken once drawn, so the core_loop bench drives the e
 
 ## Logic flow
 
-The sequencer and counter go through the stock OpenROAD-flow-scripts flow of the sky130hd platform (`$FLOW_HOME`), driven by flow/run.sh with the design's config.mk and SDC beside it. Every run starts from the RTL in build/flow/ and goes through synthesis in Yosys with its built-in read_slang frontend, floorplan, placement, clock tree, timing repair at the slow and fast corners, routing, and the final report with the platform's OpenRCX extraction. OpenSTA then times the routed netlist with those parasitics once for each corner, with only that corner's Liberty loaded and a 5% derate early and late on cells and nets. The recovery and removal checks of the asynchronous reset count with setup and hold. flow/figures.py reads the detailed router's violation count and DRC report, the last check_antennas result and the two timing reports, and prints violations, slack_slow_ns and slack_fast_ns. A missing or unreadable report, a warning from the timer or a failed step stops the bench with no figure.
+The sequencer, counter and ratio stage go through the stock OpenROAD-flow-scripts flow of the sky130hd platform (`$FLOW_HOME`), driven by flow/run.sh with the design's config.mk and SDC beside it. Every run starts from the RTL in build/flow/ and goes through synthesis in Yosys with its built-in read_slang frontend, floorplan, placement, clock tree, timing repair at the slow and fast corners, routing, and the final report with the platform's OpenRCX extraction. OpenSTA then times the routed netlist with those parasitics once for each corner, with only that corner's Liberty loaded and a 5% derate early and late on cells and nets. The recovery and removal checks of the asynchronous reset count with setup and hold. flow/figures.py reads the detailed router's violation count and DRC report, the last check_antennas result and the two timing reports, and prints violations, slack_slow_ns and slack_fast_ns. A missing or unreadable report, a warning from the timer or a failed step stops the bench with no figure.
 
     make flow
 
@@ -171,7 +194,7 @@ The sequencer and counter go through the stock OpenROAD-flow-scripts flow of the
 | slow corner | sky130_fd_sc_hd__ss_100C_1v60 |
 | fast corner | sky130_fd_sc_hd__ff_n40C_1v95 |
 | cmp | 25 ns after the falling edge at most, 1 ns at least |
-| en, rst_n, diff, clk_lost | 20 ns after the rising edge at most, 1 ns at least |
+| en, rst_n, diff, ratiometric, clk_lost | 20 ns after the rising edge at most, 1 ns at least |
 | outputs | 20 ns before the rising edge, 10 fF each |
 | uncertainty | 0.2 ns setup, 0.05 ns hold |
 | repair margins | 0.1 ns setup and hold |
@@ -179,17 +202,17 @@ The sequencer and counter go through the stock OpenROAD-flow-scripts flow of the
 
 The port budgets count from the clk pin, not from the clock's arrival at the registers, because the comparator that drives cmp is clocked from the same pin. The flow therefore repairs timing in its own clock-tree step and does not read the SDC again after the tree. Both corners use the one extraction that the platform's rules give, because the flow carries no rules for minimum and maximum wire RC. The flow's own `make lvs` is left out because it fails as installed. KLayout stops with a pin count mismatch (6 expected, got 7) while it reads the platform's cell CDL, which the flow appends to the design's netlist, before anything is compared, so the logic has no LVS.
 
-The figures below come from `signoff sim signoff/tutis.toml flow` on this machine, with the differential mode and the clock guard flag in the logic.
+The figures below come from `signoff sim signoff/tutis.toml flow` on this machine, with the ratio stage and its divider in the logic.
 
 | figure | result |
 |---|---|
-| cells, without taps and fill | 1,703, of them 127 flip-flops |
-| die | 208.6 x 208.6 um, 39% utilisation |
+| cells, without taps and fill | 4,385, of them 340 flip-flops |
+| die | 328.6 x 328.6 um, 39% utilisation |
 | detailed routing | 0 violations after 5 iterations |
 | check_antennas | 0 violating nets |
-| slow corner, setup and hold slack | 23.284 ns, 0.583 ns |
-| fast corner, setup and hold slack | 24.411 ns, 0.235 ns |
-| run time | 3 min 54 s on two threads |
+| slow corner, setup and hold slack | 23.965 ns, 0.264 ns |
+| fast corner, setup and hold slack | 24.637 ns, 0.226 ns |
+| run time | 8 min 1 s on two threads |
 
 The flow's `make drc`, KLayout with the platform's deck, found no violation in the same GDS in one run outside the bench.
 
@@ -206,7 +229,7 @@ Check the noise model against whole conversions with a seeded noise source at th
 
     make noise-check
 
-Run the tests (measurement and report readers, logic testbench and reset test). The logic testbench drives the sequencer and counter with a behavioural integrator, comparator and clock guard. It sweeps the sensor across one coarse unit at 0.5, 2, 3.5 and 4 pF, and converts near 0 pF, with comparator offset, past the range and across a power-down. It also converts differential pairs from (4, 0) to (0, 4) pF and past the range in both directions, toggles diff at every cycle, and stops the clock for 2 us in the coarse phase, the dwell, the reset and the last cycle of each half:
+Run the tests (measurement and report readers, logic testbench and reset test). The logic testbench drives the sequencer and counter with a behavioural integrator, comparator and clock guard. It sweeps the sensor across one coarse unit at 0.5, 2, 3.5 and 4 pF, and converts near 0 pF, with comparator offset, past the range and across a power-down. It also converts differential pairs from (4, 0) to (0, 4) pF and past the range in both directions, toggles diff at every cycle, and stops the clock for 2 us in the coarse phase, the dwell, the reset and the last cycle of each half. It converts in every ratio mode, changes ratiometric and diff at every cycle, opens the reference, sets it below 256 codes, overranges it, stops the clock in a denominator and steps the reference by 10%. It checks quotients of 2, 3.99 and past 4, and a gap sensor that moves at every conversion. A reference model in the testbench checks every word, its latency and the electrode that stepped:
 
     make test
 
@@ -222,7 +245,7 @@ Build the datasheet, doc/datasheet.md, and its plots from the last `signoff run`
 |---|---|
 | circuits/ | one SPICE subcircuit a block |
 | layout/ | the drawing script of tutis_core, its plot, and the finger merge of its extraction |
-| rtl/ | sequencer, counter and their top, tutis_logic |
+| rtl/ | sequencer, counter, ratio stage and their top, tutis_logic |
 | flow/ | the OpenROAD flow of the logic, its SDC, the timing script and the report reader |
 | benches/ | ngspice testbenches and the Python measurements that read their waveforms |
 | model/ | Python model of errors and noise |
