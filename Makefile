@@ -8,7 +8,7 @@ CONFIG   := signoff/tutis.toml
 RTL := rtl/tutis_sequencer.sv rtl/tutis_counter.sv rtl/tutis_logic.sv
 LOGIC_BUILD := $(BUILD)/logic
 
-.PHONY: all rtl logic logic-plain flow test convert noise-check tables layout layout-plot extracted signoff signoff-core crossings overrange second-conversion vdump-offset datasheet clean
+.PHONY: all rtl logic logic-plain flow test convert noise-check tables layout layout-plot extracted signoff signoff-core crossings guard-fastest stretch overrange second-conversion vdump-offset datasheet clean
 .DELETE_ON_ERROR:
 
 all: rtl
@@ -72,6 +72,14 @@ CROSSING_BENCHES := gain stability slew core_loop swing supply switches comparat
 # each block's shortest benches at the crossings of the specification's ranges
 crossings: rtl
 	$(SIGNOFF) sim $(SWEEPS) $(CROSSING_BENCHES) --corner $(subst $(space),$(comma),$(CROSSING_CORNERS)) -j 2 --out $(BUILD)/sweeps/crossings
+
+# the clock guard at its earliest trip
+guard-fastest:
+	$(SIGNOFF) sim $(SWEEPS) clockguard --corner ff_cold_plow --out $(BUILD)/sweeps/guard_fastest
+
+# one clock high phase stretched past the guard's trip and one stretched by 20 ns, two conversions each
+stretch: rtl
+	$(SIGNOFF) sim $(SWEEPS) convert_stretch_trip convert_stretch_short --corner tt -j 2 --out $(BUILD)/sweeps/stretch
 
 # a 4 pF sensor at the slow hot corner, where a coarse cycle moves the least charge
 overrange: rtl

@@ -104,9 +104,10 @@ clost_b lost_b 0 5f
 
 .control
 set num_threads=1
-save v(vdda_h) v(clk_h) v(clk_l) v(lost_h) v(lost_l) v(lost_a) v(lost_b) v(xguard_h.ramp) v(xguard_h.ok)
+save v(vdda_h) v(clk_h) v(clk_l) v(lost_h) v(lost_l) v(lost_a) v(lost_b)
++ v(xguard_h.ramp_high) v(xguard_h.ok) v(xguard_l.ramp_low) v(xguard_l.ok)
 + v(xguard_h.lost) v(xguard_l.lost) v(xguard_a.lost) v(xguard_b.lost)
-+ v(xguard_a.ramp) v(xguard_b.ramp)
++ v(xguard_a.ramp_high) v(xguard_a.ramp_low) v(xguard_b.ramp_high) v(xguard_b.ramp_low)
 + v(cpg_h) v(cng_h) v(fpg_h) v(fng_h) v(cpg_l) v(cng_l) v(fpg_l) v(fng_l)
 + v(cp_a) v(cn_a) v(fp_a) v(fn_a) v(cpg_a) v(cng_a) v(fpg_a) v(fng_a)
 + i(vsup_h) i(vsup_l) i(vsup_a) i(vsup_b)
@@ -123,20 +124,30 @@ meas tran flag_low when v(lost_l)=mid rise=1
 let trip_high_ns = (flag_high - last_high) * 1e9
 let trip_low_ns = (flag_low - last_low) * 1e9
 let trip_ns = trip_high_ns
+let trip_min_ns = trip_low_ns
 if trip_low_ns > trip_ns
   let trip_ns = trip_low_ns
+  let trip_min_ns = trip_high_ns
 end
 echo "trip_high_ns = $&trip_high_ns"
 echo "trip_low_ns = $&trip_low_ns"
 echo "trip_ns = $&trip_ns"
+echo "trip_min_ns = $&trip_min_ns"
 
 * margin: capacitor voltage at the trip against its peak with a running clock
-meas tran trip_level_v find v(xguard_h.ramp) when v(xguard_h.ok)=mid fall=1
-meas tran peak_40 max v(xguard_a.ramp) from=1u to=4u
-meas tran peak_60 max v(xguard_b.ramp) from=1u to=4u
-let ramp_peak_v = peak_40
-if peak_60 > ramp_peak_v
-  let ramp_peak_v = peak_60
+meas tran trip_level_high find v(xguard_h.ramp_high) when v(xguard_h.ok)=mid fall=1
+meas tran trip_level_low find v(xguard_l.ramp_low) when v(xguard_l.ok)=mid fall=1
+let trip_level_v = trip_level_high
+if trip_level_low < trip_level_v
+  let trip_level_v = trip_level_low
+end
+echo "trip_level_v = $&trip_level_v"
+let ramp_peak_v = 0
+foreach node xguard_a.ramp_high xguard_a.ramp_low xguard_b.ramp_high xguard_b.ramp_low
+  meas tran peak_$node max v($node) from=1u to=4u
+  if peak_$node > ramp_peak_v
+    let ramp_peak_v = peak_$node
+  end
 end
 echo "ramp_peak_v = $&ramp_peak_v"
 

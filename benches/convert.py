@@ -92,7 +92,9 @@ def stopped(path, flags_path, cx, vdd):
         "err_next": flags[1],
         "guard_trips": len(measure.crossings(time, lost, vdd / 2)),
         "code_stopped": run["codes"][0],
+        "error_stopped_pct_fs": measure.error_pct_fs(run["codes"][0], cx, run["rc"]),
         "code_next": run["codes"][1],
+        "ideal_code": measure.ideal_code(cx, run["rc"]),
         "error_next_pct_fs": measure.error_pct_fs(run["codes"][1], cx, run["rc"]),
         "rc_mohm": run["rc"] / 1e6,
     }

@@ -25,9 +25,13 @@ rref_exc vexc_src vexc 10
 cref_exc vexc 0 100n
 
 * 10 MHz clock, enable and logic reset with 1 ns edges
-* a run can hold the clock at its level from t_stop for t_gap
+* a run can hold the clock at its level from t_stop for t_gap, and the clock then runs t_stretch late
+* t_gap = t_stretch with the clock held high from inside a high phase stretches that phase by t_stretch
+* a deck sets t_stretch after including this file, because the last .param of a name wins
+.param t_stretch=0
 vclock clk_run 0 pulse(0 {vdd} 50n 1n 1n 49n 100n)
-bclock clk_src 0 v = (time > t_stop && time < t_stop + t_gap) ? v(clk_hold) : v(clk_run)
+vclock_late clk_late 0 pulse(0 {vdd} {50n + t_stretch} 1n 1n 49n 100n)
+bclock clk_src 0 v = (time > t_stop && time < t_stop + t_gap) ? v(clk_hold) : (time > t_stop ? v(clk_late) : v(clk_run))
 vclock_hold clk_hold 0 {clk_hold_level * vdd}
 rclock clk_src clk 50
 vreset rstn_src 0 pwl(0 0 200n 0 201n {vdd})

@@ -24,13 +24,26 @@ cw1 mid1 vssa 0.5f
 cw2 mid2 vssa 0.5f
 .ends tutis_guard_nand3
 
-* slow inverter, its falling edge sets the width of a discharge pulse
-.subckt tutis_guard_delay vdda vssa a y
-xmp y a vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ recovers within a clock phase
-xmn y a tail vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, the resistor sets the current
-xr tail vssa vssa sky130_fd_pr__res_high_po_0p35 l=150 $ 150 kohm with the gate capacitor, pulses of 4.7 ns (ff_hot) to 7.7 ns (ss_cold)
-xmc vssa y vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ gate capacitor, about 35 ff
-.ends tutis_guard_delay
+* one timer, charged through the poly while a is low and held empty while a is high
+* the poly's current flows on through the clearing device while a is high, so that the poly's nodes
+* hardly move at an edge, which costs whole conversions fewer time steps than switching the poly
+.subckt tutis_guard_timer vdda vssa en_b a ramp sensed
+xmfeed feed en_b vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ cuts the current in power-down, 1% of the resistor when on
+xr1 feed r1 vssa sky130_fd_pr__res_high_po_0p35 l=200
+xr2 r1 r2 vssa sky130_fd_pr__res_high_po_0p35 l=200
+xr3 r2 r3 vssa sky130_fd_pr__res_high_po_0p35 l=200
+xr4 r3 ramp vssa sky130_fd_pr__res_high_po_0p35 l=200
+xcramp ramp vssa sky130_fd_pr__cap_mim_m3_1 w=12.3 l=12.3 $ 0.31 pf, with 800 kohm a trip 126 ns after the edge at tt, centred in 80 to 200 ns over the corners
+xmclear ramp a vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ empties the capacitor within the clock's edge, and from vdda within 2 ns
+
+* threshold, with a weak pull-up once tripped
+xmsense_p sensed ramp vdda vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ the weak long pfet sets the threshold near 0.35 vdda, where the trip spreads least over the corners
+xmsense_n sensed ramp vssa vssa sky130_fd_pr__nfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ lvt, so that both devices conduct at the threshold even at ss_cold and the output follows the ramp
+xmlatch ramp sensed vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ weak against the clearing device
+cw1 feed vssa 1f
+cw2 ramp vssa 3f
+cw3 sensed vssa 1f
+.ends tutis_guard_timer
 
 * one charge-path line, passed by a transmission gate and pulled low while tripped
 .subckt tutis_guard_gate vdda vssa ok lost a y
@@ -43,31 +56,15 @@ xmd y lost vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=
 * enable
 xenable vdda vssa en en_b tutis_guard_inverter
 
-* clock phases, held in power-down
-xclock vdda vssa clk en clock_b tutis_guard_nand2
-xbuffer vdda vssa clock_b clock tutis_guard_inverter
-xdelay_b vdda vssa clock delayed_b tutis_guard_delay
-xdelay vdda vssa clock_b delayed tutis_guard_delay
+* clock phases, both high in power-down
+xclock_high vdda vssa clk en clock_high_b tutis_guard_nand2
+xclock_low vdda vssa clock_high_b en clock_low_b tutis_guard_nand2
 
-* discharge pulse after each edge
-xmrise_a ramp clock rise vssa sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 500 ohm stack, empties the capacitor from vdda within one pulse
-xmrise_b rise delayed_b vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmfall_a ramp clock_b fall vssa sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same as the rising edge
-xmfall_b fall delayed vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-
-* timing capacitor and its charging resistor
-xmfeed feed en_b vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ cuts the current in power-down, 3% of the resistor when on
-xr1 feed r1 vssa sky130_fd_pr__res_high_po_0p35 l=200
-xr2 r1 r2 vssa sky130_fd_pr__res_high_po_0p35 l=200
-xr3 r2 r3 vssa sky130_fd_pr__res_high_po_0p35 l=200
-xr4 r3 ramp vssa sky130_fd_pr__res_high_po_0p35 l=200
-xcramp ramp vssa sky130_fd_pr__cap_mim_m3_1 w=16.5 l=16.5 $ 0.55 pf, about 290 ns to the inverter threshold with 800 kohm
-xmclear ramp en_b vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ holds the capacitor empty in power-down
-
-* threshold, with a weak pull-up once tripped
-xsense vdda vssa ramp ok tutis_guard_inverter
-xlost vdda vssa ok lost tutis_guard_inverter
-xmlatch ramp ok vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ weak against the discharge stack
+* one timer for each level of a stopped clock
+xtimer_high vdda vssa en_b clock_high_b ramp_high sensed_high tutis_guard_timer
+xtimer_low vdda vssa en_b clock_low_b ramp_low sensed_low tutis_guard_timer
+xlost vdda vssa sensed_high sensed_low lost tutis_guard_nand2
+xok vdda vssa lost ok tutis_guard_inverter
 
 * charge-path lines
 xgate_cp vdda vssa ok lost cp cp_g tutis_guard_gate
@@ -82,17 +79,11 @@ xheld vdda vssa clk_lost clear_b en held_b tutis_guard_nand3
 
 * wire loads
 cw1 en_b vssa 2f
-cw2 clock_b vssa 2f
-cw3 clock vssa 2f
-cw4 delayed_b vssa 1f
-cw5 delayed vssa 1f
-cw6 rise vssa 0.5f
-cw7 fall vssa 0.5f
-cw8 feed vssa 1f
-cw9 ramp vssa 3f
-cw10 ok vssa 4f
-cw11 lost vssa 4f
-cw12 clear_b vssa 1f
-cw13 held_b vssa 1f
-cw14 clk_lost vssa 2f
+cw2 clock_high_b vssa 2f
+cw3 clock_low_b vssa 2f
+cw4 ok vssa 4f
+cw5 lost vssa 4f
+cw6 clear_b vssa 1f
+cw7 held_b vssa 1f
+cw8 clk_lost vssa 2f
 .ends tutis_clockguard

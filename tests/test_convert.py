@@ -191,6 +191,8 @@ def test_stopped_clock_flags_the_first_conversion(tmp_path):
     figures = convert.stopped(tmp_path / "convert_stop.txt", tmp_path / "flags.txt", 2e-12, 1.8)
     assert (figures["err_stopped"], figures["err_next"], figures["guard_trips"]) == (1, 0, 1)
     assert figures["code_stopped"] == pytest.approx(1044.0)
+    assert figures["error_stopped_pct_fs"] == pytest.approx(100 * 20 / 2048)
+    assert figures["ideal_code"] == pytest.approx(1024.0)
     assert figures["error_next_pct_fs"] == pytest.approx(0.0, abs=1e-9)
 
 
@@ -199,6 +201,7 @@ def test_stopped_clock_with_the_flag_on_the_wrong_conversion(tmp_path):
     write_flags(tmp_path / "flags.txt", [0, 1, 0])
     figures = convert.stopped(tmp_path / "convert_stop.txt", tmp_path / "flags.txt", 2e-12, 1.8)
     assert (figures["err_stopped"], figures["err_next"]) == (0, 1)
+    assert figures["error_stopped_pct_fs"] == pytest.approx(0.0, abs=1e-9)
     assert figures["error_next_pct_fs"] == pytest.approx(100 * 20 / 2048)
 
 

@@ -52,7 +52,9 @@ After en rises the sequencer waits 70 cycles for the bias and the amplifier, so 
 
 With diff high a conversion is differential. exc_b_hi is then the complement of exc_hi, registered on the same edge, so exc_b steps opposite to exc and the code is 16 (Ca - Cb) Vexc Rc / (Vtap Tclk) for a sensor Ca on exc and Cb on exc_b, with ovr as in single-ended mode. diff is read only in the first cycle of a conversion, while the integrator is in reset, and holds for the whole conversion. With diff low exc_b_hi stays low.
 
-The clock guard (tutis_clockguard) watches clk. A capacitor is charged by a current from a poly resistor and discharged at every clock edge, so when no edge has come for about 300 ns (230 to 430 ns over the corners) the guard trips, whether the clock stopped high or low. While it is tripped, cp, cn, fp and fn are held low ahead of the drawn core, so every path is steered to the dump node, and they follow the logic again within a few ns of the next edge. clk_lost is set by the trip and held until rst is high with the clock running. en low clears it and stops the guard.
+The clock guard (tutis_clockguard) watches clk with one timer for each clock level. Each timer's capacitor is charged from a poly resistor while the clock is at its level and held empty while the clock is at the other, so the guard trips once a phase has lasted 126 ns at tt, 95 ns (ff_hot) to 171 ns (ss_cold) over the four corners and 93 ns at ff, -40 C, 1.98 V with low passives, whether the clock stopped or one phase was stretched, high or low (schematic, `signoff sim signoff/tutis.toml clockguard --corner tt,ss_hot,ss_cold,ff_hot -j 2` and `make guard-fastest`). While it is tripped, cp, cn, fp and fn are held low ahead of the drawn core, so every path is steered to the dump node, and they follow the logic again within 4 ns of the next edge. clk_lost is set by the trip and held until rst is high with the clock running. en low clears it and stops the guard.
+
+The clock must keep each phase between 40 and 60 ns, with no missing edge. A longer phase that ends before the trip is not flagged. In the coarse phase each nanosecond by which a phase outlasts 50 ns lowers the code by about 0.075 code: one high phase stretched by 20 ns at tt gave 1025 against 1026.5 for the next conversion, with err low, and one stretched to 300 ns ended its conversion with err high and the next at 1026.5 with err low (extracted layout, `make stretch`). At that rate a phase just short of the trip at ss_cold would move the code by about 9 codes (0.44% FS).
 
 err is set for a conversion in which clk_lost was high at the end of a cycle with rst low, and it is presented and held with code and ovr. The last cycle of the second half is the exception. A stop there is seen only at the edge that presents the code, which rests on decisions already taken, and the next conversion starts in reset, so neither conversion is flagged. With err high the code and ovr carry no meaning.
 
@@ -100,7 +102,8 @@ The rows below belong to the differential mode, the clock guard and the margins,
 | differential error at (3, 1) and (1, 3) pF | at most 0.2% FS | 0.033 to 0.051% FS | every corner | model | model |
 | differential code at Ca = Cb, 0.5 to 4 pF | within 1 code of 0 | 0 | every corner | model | model |
 | differential noise at Ca = Cb = 4 pF, estimate | at most 2 fF rms | 0.76 to 0.84 fF | every corner | model | model |
-| clock guard trip after the last edge, stopped high or low | at most 500 ns | 230 ns (ff_hot) to 431 ns (ss_hot) | every corner | schematic | clockguard |
+| clock guard trip after the last edge, the later of stopped high and stopped low | at most 200 ns | 126.6 ns at tt, at most 170.7 ns (ss_cold) | every corner | schematic | clockguard, `signoff sim signoff/tutis.toml clockguard --corner tt,ss_hot,ss_cold,ff_hot -j 2` |
+| clock guard trip after the last edge, the earlier of stopped high and stopped low | at least 80 ns | 126.0 ns at tt, at least 95.0 ns (ff_hot) | every corner | schematic | clockguard, the same command |
 | clock guard trips with a running clock at 40% and 60% duty | 0 | 0 | every corner | schematic | clockguard |
 | clock guard power-down current | at most 0.2 uA | 1.2 nA at worst (ff_hot) | every corner | schematic | clockguard |
 | clock held 2 us in a conversion: err of that conversion, of the next, error of the next | 1, 0, at most 0.2% FS | 1, 0, 0.037% FS | tt | extracted layout | convert_stop |
