@@ -160,10 +160,10 @@ The margin row holds the error at 2 pF to 0.05% FS at every corner on the extrac
 A third attempt cut each Miller capacitor from 45.5 to 40.7 um square in a trial copy of the schematic and the drawn core (DRC and LVS clean). The model bench's gain-bandwidth at ss_cold rose from 11.4 to 14.2 MHz, its term fell from 0.77 to 0.62 code and the model's error at 2 pF to 0.028% FS, and the stability bench's worst phase margin was 63.1 deg (ff_hot). The transistor conversions did not move: 1099.5 at ss_cold (0.055% FS) and 1026.5 at tt (`signoff sim ... convert` of the trial copy). Whatever holds the transistor code at ss_cold an output step above the model's is not the gain-bandwidth alone, and the change was not kept.
 
 ## Clock guard blind to a stretched clock phase
-The pulse-discharged guard tripped 287 ns after the last edge at tt, 229.6 ns at ff_hot and 430.5 ns at ss_hot (`signoff sim signoff/tutis.toml clockguard`, schematic), so a phase stretched to 170 ns went unflagged. Each nanosecond by which a coarse-phase phase outlasts its 50 ns moves the code by about 0.08 code, so the guard must trip between 80 ns, above the 60 ns phase of a 40/60 clock, and 200 ns at every corner. The guard now has one timer for each clock level, so no discharge pulse is needed. Each timer's capacitor of 0.31 pF charges through 800 kohm of poly while the clock is at its level and is held empty while the clock is at the other level, and a sense inverter with a pull-up trips it. The clockguard testbench gives 95.0 ns (ff_hot) to 170.7 ns (ss_cold) at the four corners (`signoff sim signoff/tutis.toml clockguard --corner tt,ss_hot,ss_cold,ff_hot -j 2`) and 92.7 ns at ff, -40 C, 1.98 V with low passives (`make guard-fastest`), with no trip at 40 and 60% duty, no gating or flag error and at most 1.3 nA in power-down.
+The pulse-discharged guard tripped 287 ns after the last edge at tt, 229.6 ns at ff_hot and 430.5 ns at ss_hot (`signoff sim signoff/tutis.toml clockguard`, schematic), so a phase stretched to 170 ns went unflagged. Each nanosecond by which a coarse-phase phase outlasts its 50 ns moves the code by about 0.075 code (`make stretch`, extracted layout), so the guard must trip between 80 ns, above the 60 ns phase of a 40/60 clock, and 200 ns at every corner. The guard now has one timer for each clock level, so no discharge pulse is needed. Each timer's capacitor of 0.31 pF charges through 800 kohm of poly while the clock is at its level and is held empty while the clock is at the other level, and a sense inverter with a pull-up trips it. The clockguard testbench gives 95.0 ns (ff_hot) to 170.7 ns (ss_cold) at the four corners (`signoff sim signoff/tutis.toml clockguard --corner tt,ss_hot,ss_cold,ff_hot -j 2`) and 92.7 ns at ff, -40 C, 1.98 V with low passives (`make guard-fastest`), with no trip at 40 and 60% duty, no gating or flag error and at most 1.3 nA in power-down.
 
 ## Clock guard trip spread by its sense inverter
-The first timers sensed their capacitors with an inverter of two 0.42/1 um standard devices, and tripped 98.8 ns (ff, -40 C, 1.98 V, low passives) to 194.2 ns (ss_hot) in the clockguard testbench, a ratio of 1.97, where the poly and the MIM capacitor alone spread 1.77 over the same corners. The inverter's threshold rose with temperature from 0.37 to 0.40 vdda in a DC sweep, as the poly's resistance does, and at ss_cold the ramp ran 0.12 V past it before the guard tripped, because both standard devices barely conduct at the switching point at 1.62 V and -40 C. A strong NMOS against a weak PMOS holds the threshold flatter over temperature (DC sweeps of about 40 sizings at the five corners), and low-threshold-voltage devices conduct at the switching point at ss_cold. The sense inverter is now a 1/1 um nfet_01v8_lvt against a 0.42/2 um pfet_01v8_lvt, with its threshold near 0.35 vdda, the ramp overruns it by 37 mV at ss_cold, and the trip spreads 1.84 over the five corners.
+The first timers sensed their capacitors with an inverter of two 0.42/1 um standard devices, and tripped 98.8 ns (ff, -40 C, 1.98 V, low passives) to 194.2 ns (ss_hot) in the clockguard testbench, a ratio of 1.97, where the poly and the MIM capacitor alone spread 1.77 over the same corners. The inverter's threshold rose with temperature from 0.37 to 0.40 vdda in a DC sweep (a scratch deck under `signoff sim` at the five corners, not kept), as the poly's resistance does, and at ss_cold the ramp ran 0.12 V past it before the guard tripped, because both standard devices barely conduct at the switching point at 1.62 V and -40 C. In the same sweep of about 40 sizings a strong NMOS against a weak PMOS held the threshold flatter over temperature, and low-threshold-voltage devices conducted at the switching point at ss_cold. The sense inverter is now a 1/1 um nfet_01v8_lvt against a 0.42/2 um pfet_01v8_lvt, with its threshold near 0.35 vdda, the ramp overruns it by 36 mV at ss_cold, and the trip spreads 1.84 over the five corners.
 
 ## Switched poly of the clock guard's timers cost time steps
 The first timers switched their poly's supply with the clock, so the whole poly chain swung between vssa and vdda at every edge. A copy of the convert deck cut to 16 us (`signoff sim` at tt, extracted core) took 19494 time points, against 19038 with the pulse-discharged guard and 16882 with the timers removed. Each poly is now fed from vdda whenever en is high, and while its capacitor is held empty its current flows to vssa through the clearing device, so its nodes hardly move at an edge. The same 16 us take 18161 time points, 41% fewer for the timers than with the pulse-discharged guard, for about 1 uA more supply current at tt (4.5 uA in the clockguard testbench with the paths toggling, against 3.5 uA).
