@@ -161,3 +161,15 @@ A third attempt cut each Miller capacitor from 45.5 to 40.7 um square in a trial
 
 ## Ratio figures on single decisions of the injection term
 The first cut of the ratio figures took each mean code as the code less the estimator's residue, with the injection term at the conversion's own charge. At tt the differential ratio (a - b) / (a + b) at (2.5, 1.5) pF then drifted 8.69 ppm/K from 27 to -40 C, against the 2 ppm/K row, and at ff_hot a / Cref at (3, 2) pF read 1.50053, 5.3e-4 from 1.5 against 2e-4 (`signoff sim signoff/tutis.toml model`, block simulations of the extracted core). The injection term of each conversion showed the cause. At tt only the 1.5 pF conversion beside 2.5 pF carried one, -0.25 code at 27 C and none at -40 or 125 C, and at ff_hot the numerator and denominator of a / Cref carried +0.25 and -0.25 code. Each is one decision of the noiseless behavioural dwell, tipped by switch charge of a few hundredths of a code (0.034 fC at most a coarse connection at tt), so it is quantisation of the same kind as the residue, which a conversion's noise spreads over the neighbouring charges. Without the injection terms the worst drift was 0.39 ppm/K and the worst error 1.18e-4. The mean code now takes the injection term averaged over 32 charges across one code about the conversion's own, and the worst drift is 0.31 ppm/K and the worst error 9.6e-5 (ff_hot). The undithered figures are still printed beside them.
+
+## Clock guard blind to a stretched clock phase
+The pulse-discharged guard tripped 287 ns after the last edge at tt, 229.6 ns at ff_hot and 430.5 ns at ss_hot (`signoff sim signoff/tutis.toml clockguard`, schematic), so a phase stretched to 170 ns went unflagged. Each nanosecond by which a coarse-phase phase outlasts its 50 ns moves the code by about 0.075 code (`make stretch`, extracted layout), so the guard must trip between 80 ns, above the 60 ns phase of a 40/60 clock, and 200 ns at every corner. The guard now has one timer for each clock level, so no discharge pulse is needed. Each timer's capacitor of 0.31 pF charges through 800 kohm of poly while the clock is at its level and is held empty while the clock is at the other level, and a sense inverter with a pull-up trips it. The clockguard testbench gives 95.0 ns (ff_hot) to 170.7 ns (ss_cold) at the four corners (`signoff sim signoff/tutis.toml clockguard --corner tt,ss_hot,ss_cold,ff_hot -j 2`) and 92.7 ns at ff, -40 C, 1.98 V with low passives (`make guard-fastest`), with no trip at 40 and 60% duty, no gating or flag error and at most 1.3 nA in power-down.
+
+## Clock guard trip spread by its sense inverter
+The first timers sensed their capacitors with an inverter of two 0.42/1 um standard devices, and tripped 98.8 ns (ff, -40 C, 1.98 V, low passives) to 194.2 ns (ss_hot) in the clockguard testbench, a ratio of 1.97, where the poly and the MIM capacitor alone spread 1.77 over the same corners. The inverter's threshold rose with temperature from 0.37 to 0.40 vdda in a DC sweep (a scratch deck under `signoff sim` at the five corners, not kept), as the poly's resistance does, and at ss_cold the ramp ran 0.12 V past it before the guard tripped, because both standard devices barely conduct at the switching point at 1.62 V and -40 C. In the same sweep of about 40 sizings a strong NMOS against a weak PMOS held the threshold flatter over temperature, and low-threshold-voltage devices conducted at the switching point at ss_cold. The sense inverter is now a 1/1 um nfet_01v8_lvt against a 0.42/2 um pfet_01v8_lvt, with its threshold near 0.35 vdda, the ramp overruns it by 36 mV at ss_cold, and the trip spreads 1.84 over the five corners.
+
+## Switched poly of the clock guard's timers cost time steps
+The first timers switched their poly's supply with the clock, so the whole poly chain swung between vssa and vdda at every edge. A copy of the convert deck cut to 16 us (`signoff sim` at tt, extracted core) took 19494 time points, against 19038 with the pulse-discharged guard and 16882 with the timers removed. Each poly is now fed from vdda whenever en is high, and while its capacitor is held empty its current flows to vssa through the clearing device, so its nodes hardly move at an edge. The same 16 us take 18161 time points, 41% fewer for the timers than with the pulse-discharged guard, for about 1 uA more supply current at tt (4.5 uA in the clockguard testbench with the paths toggling, against 3.5 uA).
+
+## Clock guard power-down current not judged at tt
+At tt the clockguard testbench prints 0.00013 to 0.00017 uA in power-down, and `signoff sim` took the figure for one that lacks its unit's prefix and left the guard_powerdown row unmeasured there. The figure is printed in uA, and the bench now lists it in as_printed.
