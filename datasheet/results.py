@@ -20,6 +20,7 @@ SOURCES = {
     "convert_diff": "extracted layout",
     "convert_common": "extracted layout",
     "convert_stop": "extracted layout",
+    "convert_ratio": "extracted layout",
     "powerdown": "extracted layout",
     "core_loop": "extracted layout",
     "agreement": "model against extracted layout",
@@ -373,6 +374,14 @@ def read_description(text):
     if not paragraphs or not diagram.strip():
         raise ValueError("README.md's description or block diagram is empty")
     return paragraphs, diagram
+
+
+def read_subsection(text, heading):
+    """The text of one subsection of README.md, which must not be empty."""
+    body = "\n".join(readme_section(text, heading)).strip()
+    if not body:
+        raise ValueError(f"README.md's {heading!r} is empty")
+    return body
 
 
 def read_ports(text, subckt_line):

@@ -3,7 +3,9 @@ Design review
 
 The plan was reviewed before any design work, by reading and hand calculation.
 Findings T1 to T10 come from a later review of the first design and of the
-revised noise and layout plan. Each finding below is a failing case, with its
+revised noise and layout plan, U1 to U6 from a review of the plan beyond the
+specification, and V1 to V6 from a review of the ratio modes and the clock
+guard's window. Each finding below is a failing case, with its
 fix and the run that covers it. A run marked *not yet run* does not exist in the project yet
 and stands in ``signoff/pending``.
 
@@ -269,3 +271,63 @@ and stands in ``signoff/pending``.
        next reset, and the logic ends that conversion with err high.
      - ``clockguard`` bench at every corner; ``convert_stop`` at tt; the
        clock-stop cases of the ``logic`` bench
+   * - V1
+     - A high phase stretched from 50 to about 170 ns in the coarse phase ends
+       the conversion 0.35% FS off at tt and 0.37% at ff_hot, with err low,
+       because the guard tripped only after 230 to 431 ns.
+     - serious
+     - The guard has one timer for each clock level, charged from poly while
+       the clock holds that level, so it trips once a phase lasts 93 to
+       171 ns over the corners and the fastest crossing. The clock's phases
+       are specified at 40 to 60 ns with no missing edge, with the error per
+       nanosecond of a shorter stretch.
+     - ``clockguard`` bench at every corner (``guard_trip``,
+       ``guard_trip_min``, ``guard_false_trips``); ``make guard-fastest`` at
+       ff, -40 C, 1.98 V with low passives; ``make stretch`` at tt, a phase
+       stretched to 300 ns (err high, the next clean) and one by 20 ns
+   * - V2
+     - A differential gap sensor's sum a + b moves with the position, so a sum
+       converted one time in 16 and averaged over four reads 0.267 against 0.25
+       after a move from centre to (2.5, 1.5) pF.
+     - serious
+     - In the (a - b) / (a + b) mode the logic converts a alone and b alone in
+       turn, and each ratio comes from a conversion and the one before it.
+     - ``logic`` bench, the moving gap sensor, each ratio checked against its
+       two conversions; ``model`` bench, ``ratio_error_model`` and
+       ``ratio_drift`` for (2.5, 1.5) pF
+   * - V3
+     - An opened reference or a denominator that ended with err stays in the
+       mean of four, so numerators read up to four times high, unflagged.
+     - serious
+     - Each denominator is judged alone (below 256 codes, ovr, err, or more
+       than 4 codes from the mean) and kept out of the mean, the next
+       conversion is a denominator again, two rejected ones that agree restart
+       the mean, and a numerator without a mean saturates with ovr.
+     - ``logic`` bench, the opened, small, overranged, clock-stopped and
+       stepped references; the planted fault ``ratio_flagged_denominator``
+   * - V4
+     - With LSB 2^-14 a quotient of 2 or more wraps, so 3.5 pF over 1.5 pF
+       reads -1.67 with ovr low.
+     - serious
+     - ratio[15:0] has LSB 2^-13 (-4 to +4), and a quotient of 4 or more in
+       size saturates with ovr, decided before the divide.
+     - ``logic`` bench, quotients of 2, 3.99, 4.5 and 5
+   * - V5
+     - A conversion of a + b could step up to 8 pF, past the integrator's
+       rated swing, with ovr set only at the coarse cut.
+     - checked, not a fault for one electrode
+     - No conversion steps both electrodes together, so each half carries one
+       electrode of at most 4 pF.
+     - Conversions of the extracted core at that review, outside the project's
+       make targets: 4.5 and 5 pF at tt gave 0.090 and 0.065% FS, 5 pF at
+       ff_hot 0.075% FS, 4.7 and 5.2 pF at ff, 1.62 V, 125 C with resistors
+       and capacitors low 0.092 and 0.076% FS, each with ovr low. The
+       ``logic`` bench checks the electrode that every ratio conversion steps.
+   * - V6
+     - A transistor ratio at every corner adds about 70 minutes of conversions
+       to CI.
+     - serious
+     - The transistor ratio runs at tt only and the model judges the other
+       corners. The linearity bench runs its three conversions side by side.
+     - ``convert_ratio`` at tt (``ratio_transistors``); ``ci elapsed``
+       printed by .ci/run

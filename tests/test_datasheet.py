@@ -270,6 +270,19 @@ def test_description_of_the_readme():
         results.read_description("# TUTIS\n\nno diagram\n\n## Ports\n")
 
 
+def test_subsections_of_the_readme():
+    readme = (ROOT / "README.md").read_text()
+    for heading in generate.SUBSECTIONS:
+        assert results.read_subsection(readme, f"### {heading}")
+    assert "| ratiometric | diff |" in results.read_subsection(readme, "### Ratio modes")
+    text = "# TUTIS\n\n## Ports\n\n### Clock\n\n### Ratio modes\n\nmodes\n"
+    assert results.read_subsection(text, "### Ratio modes") == "modes"
+    with pytest.raises(ValueError, match="empty"):
+        results.read_subsection(text, "### Clock")
+    with pytest.raises(ValueError, match="no heading"):
+        results.read_subsection(text, "### Modes")
+
+
 def test_rendered_sheet(tmp_path):
     root = project(tmp_path)
     shutil.copy(ROOT / "README.md", root)
@@ -290,6 +303,7 @@ def test_rendered_sheet(tmp_path):
     assert "| tutis_core | 20.0 um | 30.0 um | 600 um2 |" in lines
     assert "- agreement: Model code against the transistors" in lines
     assert "signoff/tutis.toml (OPEN)" in text
+    assert "## Ratio modes" in lines and "## Clock" in lines
 
     (root / "doc" / plots.CONVERSION).unlink()
     with pytest.raises(FileNotFoundError):

@@ -173,3 +173,6 @@ The first timers switched their poly's supply with the clock, so the whole poly 
 
 ## Clock guard power-down current not judged at tt
 At tt the clockguard testbench prints 0.00013 to 0.00017 uA in power-down, and `signoff sim` took the figure for one that lacks its unit's prefix and left the guard_powerdown row unmeasured there. The figure is printed in uA, and the bench now lists it in as_printed.
+
+## Linearity runs' coarse paths apart by 1.2e-4
+The first cut of the linearity bench ran its three conversions side by side and refused runs whose Rc differed by more than 1e-4, taking them for runs of different netlists. At tt the three runs gave 1.60264, 1.60274 and 1.60283 Mohm for 0.5, 2 and 3.5 pF (`signoff sim signoff/tutis.toml linearity --corner tt`), because the tap currents follow the summing node's small excursion with the sensor's charge. The bound is now 1e-3 and the INL takes the mean Rc, which moves the full scale of the INL by under 1e-4 of itself. The codes were 257, 1026.5 and 1796.5, as in the one-run deck, and the INL 0.0122% FS.
