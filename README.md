@@ -58,9 +58,7 @@ After en rises the sequencer waits 70 cycles for the bias and the amplifier, so 
 
 With diff high a conversion is differential. exc_b_hi is then the complement of exc_hi, registered on the same edge, so exc_b steps opposite to exc and the code is 16 (Ca - Cb) Vexc Rc / (Vtap Tclk) for a sensor Ca on exc and Cb on exc_b, with ovr as in single-ended mode. diff is read only in the first cycle of a conversion, while the integrator is in reset, and holds for the whole conversion. With diff low exc_b_hi stays low.
 
-The clock guard (tutis_clockguard) watches clk with one timer for each clock level. Each timer's capacitor is charged from a poly resistor while the clock is at its level and held empty while the clock is at the other, so the guard trips once a phase has lasted 126 ns at tt, 95 ns (ff_hot) to 171 ns (ss_cold) over the four corners and 93 ns at ff, -40 C, 1.98 V with low passives, whether the clock stopped or one phase was stretched, high or low (schematic, `signoff sim signoff/tutis.toml clockguard --corner tt,ss_hot,ss_cold,ff_hot -j 2` and `make guard-fastest`). While it is tripped, cp, cn, fp and fn are held low ahead of the drawn core, so every path is steered to the dump node, and they follow the logic again within 4 ns of the next edge. clk_lost is set by the trip and held until rst is high with the clock running. en low clears it and stops the guard.
-
-The clock must keep each phase between 40 and 60 ns, with no missing edge. A longer phase that ends before the trip is not flagged. In the coarse phase each nanosecond by which a phase outlasts 50 ns lowers the code by about 0.075 code: one high phase stretched by 20 ns at tt gave 1025 against 1026.5 for the next conversion, with err low, and one stretched to 300 ns ended its conversion with err high and the next at 1026.5 with err low (extracted layout, `make stretch`). At that rate a phase just short of the trip at ss_cold would move the code by about 9 codes (0.44% FS).
+The clock guard (tutis_clockguard) watches clk with one timer for each clock level. Each timer's capacitor is charged from a poly resistor while the clock is at its level and held empty while the clock is at the other, so the guard trips once a phase has lasted 126 ns at tt, 95 ns (ff_hot) to 171 ns (ss_cold) over the four corners and 93 ns at ff, -40 C, 1.98 V with low passives, whether the clock stopped or one phase was stretched, high or low (schematic, clockguard bench and `make guard-fastest`). While it is tripped, cp, cn, fp and fn are held low ahead of the drawn core, so every path is steered to the dump node, and they follow the logic again within 4 ns of the next edge. clk_lost is set by the trip and held until rst is high with the clock running. en low clears it and stops the guard.
 
 err is set for a conversion in which clk_lost was high at the end of a cycle with rst low, and it is presented and held with code and ovr. The last cycle of the second half is the exception. A stop there is seen only at the edge that completes the code, which rests on decisions already taken, and the next conversion starts in reset, so neither conversion is flagged. With err high the code and ovr carry no meaning.
 
@@ -80,6 +78,16 @@ In the a / Cref mode a reference capacitor Cref is connected from exc_b to sense
 In the (a - b) / (a + b) mode each ratio comes from its own conversion and the one before it, 50 us apart, so a gap sensor that moves is never divided by a stale sum. The ratio carries ovr or err when either conversion does, and a + b below 256 codes saturates it with ovr. The first conversion after enable or a mode change has no partner and presents a saturated ratio with ovr.
 
 A quotient of 4 or more in size saturates to 0x7fff or 0x8000, by its sign, with ovr, decided before the divide, and a ratio without a valid denominator saturates to 0x7fff. Otherwise the quotient is truncated toward zero. The divider produces one bit a cycle, so code, ratio, ovr, err and den are presented together with valid 16 cycles (1.6 us) after the edge that ends the conversion, in every mode.
+
+### Clock
+
+| item | requirement |
+|---|---|
+| frequency | 10 MHz |
+| each phase | 40 to 60 ns |
+| edges | 1 ns, none missing |
+
+A phase longer than 60 ns that ends before the clock guard trips is not flagged, and it moves the code. The paths deliver charge for as long as they are steered while the counter counts cycles, so in the coarse phase each nanosecond by which a phase outlasts 50 ns lowers the code by about 0.075 code, and in the dwell by about 0.005 code. One high phase stretched by 20 ns in the coarse phase at tt gave 1025 against 1026.5 for the next conversion, with err low, and one stretched to 300 ns ended its conversion with err high and the next at 1026.5 with err low (extracted layout, `make stretch`). At that rate a phase just short of the trip at ss_cold (171 ns) would move the code by about 9 codes (0.44% FS), an estimate that was not run.
 
 ## Results
 
@@ -113,7 +121,7 @@ The figures below come from one `.ci/run` on a clean clone of commit 8e355f3, wh
 | logic worst setup or hold slack, 5% derate | at least 0 ns | 0.583 ns slow, 0.235 ns fast | slow and fast Liberty | OpenROAD | flow |
 | DRC (KLayout and Magic), LVS | 0 errors, match | 0 errors, match | | layout | signoff/core.toml |
 
-The rows below belong to the differential mode, the clock guard and the margins, and their figures come from the same run.
+The rows below belong to the differential mode, the ratio modes, the clock guard and the margins, and their figures come from the same run.
 
 | figure | limit | result | corners | source | bench |
 |---|---|---|---|---|---|
@@ -125,8 +133,11 @@ The rows below belong to the differential mode, the clock guard and the margins,
 | differential error at (3, 1) and (1, 3) pF | at most 0.2% FS | 0.033 to 0.051% FS | every corner | model | model |
 | differential code at Ca = Cb, 0.5 to 4 pF | within 1 code of 0 | 0 | every corner | model | model |
 | differential noise at Ca = Cb = 4 pF, estimate | at most 2 fF rms | 0.76 to 0.84 fF | every corner | model | model |
-| clock guard trip after the last edge, the later of stopped high and stopped low | at most 200 ns | 126.6 ns at tt, at most 170.7 ns (ss_cold) | every corner | schematic | clockguard, `signoff sim signoff/tutis.toml clockguard --corner tt,ss_hot,ss_cold,ff_hot -j 2` |
-| clock guard trip after the last edge, the earlier of stopped high and stopped low | at least 80 ns | 126.0 ns at tt, at least 95.0 ns (ff_hot) | every corner | schematic | clockguard, the same command |
+| ratio of 3 pF over a 2 pF reference, one numerator over one denominator | within 0.1% of 1.5 | 1.4998 (codes 1539.5 and 1026.5), 0.016% | tt | extracted layout | convert_ratio |
+| ratio drift, a / Cref at (3, 2) pF and (a - b) / (a + b) at (2.5, 1.5) pF, -40 and 125 C against 27 C | at most 2 ppm/K | 0.31 ppm/K | tt | model | model |
+| ratio against Ca / Cref and (Ca - Cb) / (Ca + Cb), the same pairs | within 2e-4 | 2.6e-5 (ss_cold) to 9.6e-5 (ff_hot) | every corner | model | model |
+| clock guard trip after the last edge, the later of stopped high and stopped low | at most 200 ns | 126.6 ns at tt, at most 170.7 ns (ss_cold) | every corner | schematic | clockguard |
+| clock guard trip after the last edge, the earlier of stopped high and stopped low | at least 80 ns | 126.0 ns at tt, at least 95.0 ns (ff_hot) | every corner | schematic | clockguard |
 | clock guard trips with a running clock at 40% and 60% duty | 0 | 0 | every corner | schematic | clockguard |
 | clock guard power-down current | at most 0.2 uA | 1.2 nA at worst (ff_hot) | every corner | schematic | clockguard |
 | clock held 2 us in a conversion: err of that conversion, of the next, error of the next | 1, 0, at most 0.2% FS | 1, 0, 0.037% FS | tt | extracted layout | convert_stop |
@@ -135,12 +146,30 @@ The margin row of 0.05% FS at 2 pF (error_margin, with the stretch row error_str
 
 The run took 2475 s on this 8-core machine: the tutis configuration's rows 2078 s and its planted faults 352 s, with signoff/core.toml (about 3 minutes) beside it. One conversion of the extracted core takes about 8 to 9.5 minutes on one thread beside the other runs, and the linearity run of three conversions 25 min 22 s, the longest. The 20 minutes that TUTIS architecture (Verification) gives that run, so that CI stays within 30 minutes, are therefore missed, and stays in `signoff/pending` (convert_runtime).
 
+### Scale over temperature
+
+The code follows the coarse path's res_high_po resistor, and the ratio divides it out. The transistor codes come from `signoff sim signoff/tutis.toml convert --corner tt --at temp=-40,125` and the convert bench of the CI run (extracted layout). The model's figures come from its bench at tt in the CI run, which repeats the block simulations at -40 and 125 C. Its codes and ratios are mean codes, without the estimator's residue.
+
+| figure | -40 C | 27 C | 125 C | drift |
+|---|---|---|---|---|
+| one res_high_po_0p35 unit of 200 um (kit model) | 194.3 kohm | 200.0 kohm | 212.2 kohm | |
+| Rc of the drawn paths (extracted layout) | 1.557 Mohm | 1.603 Mohm | 1.702 Mohm | |
+| code at 2 pF (extracted layout) | 997.5 | 1026.5 | 1090 | 546 ppm/K from -40 to 125 C |
+| mean code at 3 pF beside a 2 pF reference (model) | 1495.5 | 1539.77 | 1634.65 | 429 and 629 ppm/K from 27 C |
+| a / Cref at (3, 2) pF (model) | 1.49994 | 1.49996 | 1.49994 | 0.14 and -0.13 ppm/K |
+| (a - b) / (a + b) at (2.5, 1.5) pF (model) | 0.249984 | 0.249980 | 0.249973 | -0.24 and -0.31 ppm/K |
+
+The kit's MIM model has no temperature coefficient, so the sensors, the reference and the feedback capacitor hold their values in these runs. In silicon the reference's own drift, about 30 ppm/K for a C0G part, adds to the ratio's, and so does that of the sensor head.
+
 ### Runs outside CI
 
-These runs were made on the drawn core and drivers before the make-before-break switch rows, the clock guard and the second electrode, and have not been repeated on the present design.
+The first three rows below were run on the present design. The others were made on the drawn core and drivers before the make-before-break switch rows, the clock guard and the second electrode, and have not been repeated.
 
 | run | result | source | command |
 |---|---|---|---|
+| clock guard at the fastest crossing, ff, -40 C, 1.98 V, resistors and capacitors low | trip 92.7 ns stopped high and 93.3 ns stopped low, no false trip at 40% and 60% duty | schematic | `make guard-fastest` |
+| clock guard at the five crossings of the runs above | trip 102 to 176 ns (ff_cold_1v62 the slowest), no false trip | schematic | `signoff sim sweeps/sweeps.toml clockguard --corner ss_cold_plow,ss_hot_plow,ff_hot_1v62,ff_cold_1v62,ff_hot_phigh` |
+| one high phase in the coarse phase at tt stretched to 300 ns, and one stretched by 20 ns to 70 ns | 300 ns: err 1 on that conversion (code 1021), the next 1026.5 with err 0 (0.036% FS). 20 ns: 1025 with err 0 (0.037% FS against 1025.8), the next 1026.5, so -0.075 code a nanosecond of stretch | extracted layout | `make stretch` |
 | crossings of the operating ranges, each block's shortest benches | every row that holds there met, see doc/crossings.md | schematic, core_loop extracted | `make crossings` |
 | 4 pF at ss_hot | code 2403.5 against 2401.4, 0.089% FS, ovr low | extracted layout | `make overrange` |
 | second conversion at ss_cold after enable | 1099.5 and 1099.5 | extracted layout | `make second-conversion` |
