@@ -280,16 +280,14 @@ def main():
     if drift and temperature != temperatures.REFERENCE:
         raise ValueError(f"{DRIFT_CORNER} runs at {temperature:g} C, not at {temperatures.REFERENCE:g} C")
 
-    # other temperatures beside the corner's own, two ngspice runs at a time in all
+    # other temperatures beside the corner's own, each in its own folder
     with ThreadPoolExecutor(max_workers=2) as pool:
         others = {value: pool.submit(temperatures.run, place, vdd, value)
                   for value in temperatures.TEMPERATURES if value != temperature} if drift else {}
-        # the corner's own decks and arithmetic hold one slot throughout, so the others share the second
-        with spice.slot():
-            lines, converting, pair_loop = corner_figures(place, vdd, temperature)
-            if drift:
-                unit = temperatures.resistor_unit(place)
-                temperatures.check_logs(place["folder"], temperature)
+        lines, converting, pair_loop = corner_figures(place, vdd, temperature)
+        if drift:
+            unit = temperatures.resistor_unit(place)
+            temperatures.check_logs(place["folder"], temperature)
         if drift:
             runs = {temperature: (converting, pair_loop)}
             units = {temperature: unit}

@@ -3,16 +3,11 @@
 import os
 import re
 import subprocess
-import threading
-from contextlib import contextmanager
 from pathlib import Path
 
 import numpy as np
 
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
-# a bench that runs decks of other temperatures beside its own holds them to two processes at once
-SLOTS = threading.BoundedSemaphore(2)
-HOLDER = threading.local()
 
 
 def environment():
@@ -29,20 +24,6 @@ def environment():
             raise RuntimeError(f"{found[key]} is missing")
     found["folder"].mkdir(parents=True, exist_ok=True)
     return found
-
-
-@contextmanager
-def slot():
-    """Holds one of the two slots for this thread, so that its runs inside take no other."""
-    if getattr(HOLDER, "held", False):
-        yield
-        return
-    with SLOTS:
-        HOLDER.held = True
-        try:
-            yield
-        finally:
-            HOLDER.held = False
 
 
 def write_deck(template, header, netlist, path, replace=None):
@@ -68,9 +49,8 @@ def run(deck, folder, limit_s=1200):
     """
     deck = Path(deck)
     log = Path(folder) / (deck.stem + ".log")
-    with slot():
-        result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True,
-                                text=True, timeout=limit_s)
+    result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True,
+                            text=True, timeout=limit_s)
     output = result.stdout + result.stderr
     log.write_text(output)
     if result.returncode != 0:

@@ -1,6 +1,4 @@
 import sys
-import threading
-import time
 from pathlib import Path
 
 import pytest
@@ -285,27 +283,3 @@ def test_pair_loop_missing_from_the_deck_fails(tmp_path, monkeypatch):
     place = {"folder": tmp_path, "header": tmp_path / "header.spice", "netlist": tmp_path / "cells.spice"}
     with pytest.raises(ValueError):
         temperatures.pair_loop(place)
-
-
-# slots
-
-def test_no_more_than_two_holders_at_once_and_a_holder_takes_no_second():
-    active, peak, lock = [0], [0], threading.Lock()
-
-    def hold():
-        with spice.slot():
-            with spice.slot():
-                with lock:
-                    active[0] += 1
-                    peak[0] = max(peak[0], active[0])
-                time.sleep(0.05)
-                with lock:
-                    active[0] -= 1
-
-    workers = [threading.Thread(target=hold) for _ in range(4)]
-    for worker in workers:
-        worker.start()
-    for worker in workers:
-        worker.join(timeout=5)
-    assert not any(worker.is_alive() for worker in workers)
-    assert peak[0] == 2

@@ -25,7 +25,8 @@ It converts by multi-slope charge balancing with chopped excitation. Each conver
           +---- Ca -------|--------+
                           +-- Cb --+          (20 pF of cable on each electrode)
 
-  tutis_logic (rtl/): clk rst_n en cmp diff clk_lost -> pd_n rst exc_hi exc_b_hi cp cn fp fn code[15:0] valid ovr err
+  tutis_logic (rtl/): clk rst_n en cmp diff ratiometric clk_lost
+                      -> pd_n rst exc_hi exc_b_hi cp cn fp fn code[15:0] ratio[15:0] valid ovr err den
 ```
 
 ## Ports
@@ -46,8 +47,40 @@ It converts by multi-slope charge balancing with chopped excitation. Each conver
 | cmp | digital out | | decision, high when the integrator output is above vcm |
 | clk_lost | digital out | | clock guard tripped, held until rst is high with the clock running |
 | diff | digital in | | differential mode, read by the sequencer at the start of each conversion |
+| ratiometric | digital in | | ratio modes, read with diff at the start of each conversion |
 | code[15:0] | digital out | | result, two's complement with one fractional bit (LSB 0.5 code) |
-| valid, ovr, err | digital out | | one-cycle pulse at each new code, overrange of that conversion, clock guard tripped during that conversion |
+| ratio[15:0] | digital out | | quotient, two's complement with LSB 2^-13 (-4 to +4), 0 with ratiometric low |
+| valid | digital out | | one-cycle pulse at each new word, 16 cycles after the end of its conversion |
+| ovr | digital out | | overrange of that conversion, or its ratio saturated |
+| err | digital out | | clock guard tripped during that conversion, or during its partner in the (a - b) / (a + b) mode |
+| den | digital out | | the word is a denominator of a / Cref, or b in the (a - b) / (a + b) mode |
+
+## Ratio modes
+
+The code follows the coarse path's poly resistor, about 550 ppm/K. A ratio of two conversions by the same macro divides Rc, Vexc, Vtap and Tclk out, so with ratiometric high the logic presents a quotient on ratio[15:0] beside the code. The mode is registered with diff in the first cycle of a conversion, and the electrode that a ratio conversion steps is chosen in its second cycle, while both electrodes are low. No conversion steps both electrodes in the same direction, so each half carries one electrode of at most 4 pF.
+
+| ratiometric | diff | mode | conversions | ratio |
+|---|---|---|---|---|
+| 0 | 0 | single-ended | exc steps, exc_b at vssa | 0 |
+| 0 | 1 | differential | exc_b steps opposite to exc | 0 |
+| 1 | 0 | a / Cref | a numerator steps exc alone, a denominator steps exc_b alone in the same way | numerator over the mean of the denominators |
+| 1 | 1 | (a - b) / (a + b) | a alone and b alone in turn, a first | from the conversion and the one before it |
+
+In the a / Cref mode a reference capacitor Cref is connected from exc_b to sense (a C0G part, or the reference electrode of the sensor head). The first conversion after enable or after a mode change is a denominator, and after an accepted denominator 15 numerators follow before the next one. A numerator presents its code over the mean of the last four accepted denominator codes. A denominator is rejected if its code is below 256 codes, if it has ovr or err, or if it lies more than 4 codes from that mean, and the next conversion is then a denominator again. Two rejected denominators in a row that agree within 4 codes, each at least 256 codes and without a flag, restart the mean with those two, because the reference has really changed. An accepted denominator presents its code over the mean that includes it, and a rejected one presents a saturated ratio with ovr. Enable low and a mode change empty the mean, and while it is empty a numerator presents a saturated ratio with ovr.
+
+In the (a - b) / (a + b) mode each ratio comes from its own conversion and the one before it, 50 us apart, so a gap sensor that moves is never divided by a stale sum. The ratio carries ovr or err when either conversion does, and a + b below 256 codes saturates it with ovr. The first conversion after enable or a mode change has no partner and presents a saturated ratio with ovr.
+
+A quotient of 4 or more in size saturates to 0x7fff or 0x8000, by its sign, with ovr, decided before the divide, and a ratio without a valid denominator saturates to 0x7fff. Otherwise the quotient is truncated toward zero. The divider produces one bit a cycle, so code, ratio, ovr, err and den are presented together with valid 16 cycles (1.6 us) after the edge that ends the conversion, in every mode.
+
+## Clock
+
+| item | requirement |
+|---|---|
+| frequency | 10 MHz |
+| each phase | 40 to 60 ns |
+| edges | 1 ns, none missing |
+
+A phase longer than 60 ns that ends before the clock guard trips is not flagged, and it moves the code. The paths deliver charge for as long as they are steered while the counter counts cycles, so in the coarse phase each nanosecond by which a phase outlasts 50 ns lowers the code by about 0.075 code, and in the dwell by about 0.005 code. One high phase stretched by 20 ns in the coarse phase at tt gave 1025 against 1026.5 for the next conversion, with err low, and one stretched to 300 ns ended its conversion with err high and the next at 1026.5 with err low (extracted layout, `make stretch`). At that rate a phase just short of the trip at ss_cold (171 ns) would move the code by about 9 codes (0.44% FS), an estimate that was not run.
 
 ## Operating conditions
 
@@ -69,12 +102,12 @@ The figures come from the last `signoff run` of signoff/tutis.toml (OPEN) and si
 | row | description | limit | worst | at | judged over | status | source |
 |---|---|---|---|---|---|---|---|
 | function_typical | Conversion error at 2 pF, typical corner | at most 0.2% FS | 0.03648% FS | tt | tt | met | extracted layout |
-| error_2pF | Conversion error at 2 pF, every corner (main function at every corner) | at most 0.2% FS | 0.05404% FS | ss_cold | every corner | met | extracted layout |
-| error_stretch | Conversion error at 2 pF, stretch | at most 0.05% FS | 0.05404% FS | ss_cold | every corner | missed (stretch) | extracted layout |
+| error_2pF | Conversion error at 2 pF, every corner (main function at every corner) | at most 0.2% FS | 0.05403% FS | ss_cold | every corner | met | extracted layout |
+| error_stretch | Conversion error at 2 pF, stretch | at most 0.05% FS | 0.05403% FS | ss_cold | every corner | missed (stretch) | extracted layout |
 | wakeup | Enable to start of the first conversion that meets the error row | at most 10 us | 7.052 us | ss_cold | every corner | met | extracted layout |
-| power | Active power while converting, 1.8 V | at most 0.75 mW | 0.6552 mW | tt | tt | met | extracted layout |
+| power | Active power while converting, 1.8 V | at most 0.75 mW | 0.6571 mW | tt | tt | met | extracted layout |
 | inl | Integral nonlinearity over 0.5, 2 and 3.5 pF | at most 0.1% FS | 0.01219% FS | tt | tt | met | extracted layout |
-| powerdown_current | Supply current of the analog blocks in power-down | at most 5 uA | 0.7026 uA | ff_hot | ff_hot | met | extracted layout |
+| powerdown_current | Supply current of the analog blocks in power-down | at most 5 uA | 0.7025 uA | ff_hot | ff_hot | met | extracted layout |
 | gain | Integrator amplifier open-loop DC gain | at least 75 dB | 93.83 dB | ss_hot | ss_hot, ss_cold | met | schematic |
 | phase_margin | Integrator loop phase margin, integrating and in reset | at least 45 deg | 66.58 deg | ff_hot | every corner | met | schematic |
 | startup | Bias start-up from zero current, enable to 95% of final current | at most 5 us | 0.5446 us | ss_hot | every corner | met | schematic |
@@ -86,15 +119,16 @@ The figures come from the last `signoff run` of signoff/tutis.toml (OPEN) and si
 | logic_bench | Self-checking bench failures | at most 0 | 0 |  | once | met | Icarus |
 | logic_reset | Unknown outputs after reset in Icarus | at most 0 | 0 |  | once | met | Icarus |
 | flow_violations | Routing, DRC and antenna violations of the logic block | at most 0 | 0 |  | once | met | OpenROAD |
-| slack_slow | Worst setup and hold slack at the slow corner, 5% derate | at least 0 ns | 0.583 ns |  | once | met | OpenROAD |
-| slack_fast | Worst setup and hold slack at the fast corner, 5% derate | at least 0 ns | 0.235 ns |  | once | met | OpenROAD |
+| slack_slow | Worst setup and hold slack at the slow corner, 5% derate | at least 0 ns | 0.264 ns |  | once | met | OpenROAD |
+| slack_fast | Worst setup and hold slack at the fast corner, 5% derate | at least 0 ns | 0.226 ns |  | once | met | OpenROAD |
 | ron_steer | Steering switch on-resistance, under 0.5% of the coarse path | at most 8000 ohm | 4608 ohm | ss_cold | ss_cold, ff_hot | met | schematic |
 | ron_exc | Excitation switch on-resistance to vexc | at most 2000 ohm | 833.5 ohm | ss_cold | ss_cold, ff_hot | met | schematic |
-| guard_trip | Clock guard trip time from the last clock edge, clock stopped high or low | at most 500 ns | 430.5 ns | ss_hot | every corner | met | schematic |
+| guard_trip | Clock guard trip time from the last clock edge, clock stopped high or low | at most 200 ns | 170.7 ns | ss_cold | every corner | met | schematic |
+| guard_trip_min | Clock guard trip time from the last clock edge, the earlier of clock stopped high and stopped low | at least 80 ns | 95.03 ns | ff_hot | every corner | met | schematic |
 | guard_false_trips | Clock guard trips with a running 10 MHz clock at 40% and 60% duty, at enable and in power-down | at most 0 | 0 | tt | every corner | met | schematic |
 | guard_gating | Gated charge-path lines at the wrong level, before, during and after a trip and in power-down | at most 0 | 0 | tt | every corner | met | schematic |
 | guard_held | Clock guard flag at the wrong level, held through rst while tripped and after the clock returns, cleared by rst and by en | at most 0 | 0 | tt | every corner | met | schematic |
-| guard_powerdown | Clock guard supply current in power-down, clock running, stopped high and stopped low | at most 0.2 uA | 0.001244 uA | ff_hot | every corner | met | schematic |
+| guard_powerdown | Clock guard supply current in power-down, clock running, stopped high and stopped low | at most 0.2 uA | 0.001273 uA | ff_hot | every corner | met | schematic |
 | dwell_error | Worst code error left by the fine dwell, swept across one coarse unit at 0.5, 2, 3.5 and 4 pF | at most 0.5 | 0.427 |  | once | met | Icarus |
 | amplifier_powerdown | Integrator share of the power-down current | at most 1.5 uA | 0.4914 uA | ff_hot | ff_hot | met | schematic |
 | input_noise | Integrator amplifier noise density at the input, 100 kHz, integrating | at most 15 nV/rtHz | 11.93 nV/rtHz | ss_hot | every corner | met | schematic |
@@ -105,9 +139,12 @@ The figures come from the last `signoff run` of signoff/tutis.toml (OPEN) and si
 | diff_error_model | Differential conversion error at Ca, Cb of 3, 1 pF and 1, 3 pF, the worse of the two (model) | at most 0.2% FS | 0.05095% FS | ss_cold | every corner | met | model |
 | diff_zero_model | Largest differential code with Ca = Cb, at 0.5, 1, 2, 3 and 4 pF (model) | at most 1 codes | 0 codes | tt | every corner | met | model |
 | diff_noise | Differential noise at Ca = Cb = 4 pF (model, estimate from .noise) | at most 2 fF | 0.8404 fF | tt | every corner | met | model |
+| ratio_drift | Drift of a / Cref at (3, 2) pF and of (a - b) / (a + b) at (2.5, 1.5) pF, -40 and 125 C against 27 C, the worst, on mean codes (model) | at most 2 ppm/K | 0.3058 ppm/K | tt | tt | met | model |
+| ratio_error_model | Ratio against Ca / Cref at (3, 2) pF and against (Ca - Cb) / (Ca + Cb) at (2.5, 1.5) pF, the worse of the two, on mean codes (model) | at most 0.0002 | 9.647e-05 | ff_hot | every corner | met | model |
 | error_mismatch_margin | Conversion error with mismatch, stacked worst of the terms (model), with margin under the 0.2% FS row | at most 0.15% FS | 0.1361% FS | tt sample 10 | 12 samples | met | model |
-| error_margin | Conversion error at 2 pF on the extracted core, held to the stretch figure at every corner | at most 0.05% FS | 0.05404% FS | ss_cold | every corner | missed, open | extracted layout |
-| diff_error | Differential conversion of 1 pF against 3 pF, 20 pF of cable on each electrode, error against the ideal code of the difference | at most 0.2% FS | 0.03648% FS | tt | tt | met | extracted layout |
+| error_margin | Conversion error at 2 pF on the extracted core, held to the stretch figure at every corner | at most 0.05% FS | 0.05403% FS | ss_cold | every corner | missed, open | extracted layout |
+| ratio_transistors | Ratio of 3 pF over a 2 pF reference on exc_b, one denominator and one numerator conversion, 20 pF of cable on each electrode, error against 1.5 | at most 0.1% | 0.01628% | tt | tt | met | extracted layout |
+| diff_error | Differential conversion of 1 pF against 3 pF, 20 pF of cable on each electrode, error against the ideal code of the difference | at most 0.2% FS | 0.03647% FS | tt | tt | met | extracted layout |
 | diff_common | Differential conversion of two equal 2 pF electrodes, magnitude of the code | at most 1 codes | 0.5 codes | tt | tt | met | extracted layout |
 | stop_flagged | Conversion whose clock is held for 2 us in its first half's dwell ends with err high | at least 1 | 1 | tt | tt | met | extracted layout |
 | stop_next_clean | The conversion after a stopped clock ends with err low | at most 0 | 0 | tt | tt | met | extracted layout |

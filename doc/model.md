@@ -158,7 +158,7 @@ Each mean code can be written k C + e, where k = 16 Vexc Rc (1 + g) / (Vtap Tclk
 
 against the ideal Ca / Cref and (Ca - Cb) / (Ca + Cb). Rc, Vexc, Vtap and Tclk divide out, and so do the finite gain-bandwidth and the taps' offset, because both conversions of a ratio load the summing node alike. What stays is e: the coarse to fine ratio term (the fine residue, which depends on where the charge falls in a coarse unit), the switches' charge, the fine paths' exchange, the comparator's remainder, the finite gain over the swing, which does not follow the charge linearly, and leakage. The logic truncates each quotient to an LSB of 2^-13 (1.2e-4), and the model gives the exact quotient.
 
-The model bench prints both ratios at every corner for (Ca, Cref) = (3, 2) pF and (Ca, Cb) = (2.5, 1.5) pF, their errors against the ideal ratios, and the larger error's size (row `ratio_error_model`, at most 2e-4). At tt it also runs the block decks of `blocks.run` and the pair's loop deck at -40 and 125 C, each temperature in its own folder (temperature_m40/ and temperature_125/ of the run folder) with a header that includes the corner's and then sets `.temp`. These runs go beside the bench's own decks, two ngspice processes at a time in all. The drift of a ratio is its change from 27 C in ppm of its value there, divided by the temperature step, and row `ratio_drift` (at most 2 ppm/K) takes the largest size over both cases and both temperatures. The mean code of Ca = 3 pF beside Cref is printed with the same drift (`code_drift_ppm_k`). The bench fails if Rc does not rise from -40 to 27 to 125 C, or if a deck's log reports an analysis at another temperature. `benches/model_temperature.sp` gives one res_high_po_0p35 unit at each temperature, so that the kit is seen to follow it.
+The model bench prints both ratios at every corner for (Ca, Cref) = (3, 2) pF and (Ca, Cb) = (2.5, 1.5) pF, their errors against the ideal ratios, and the larger error's size (row `ratio_error_model`, at most 2e-4). At tt it also runs the block decks of `blocks.run` and the pair's loop deck at -40 and 125 C, each temperature in its own folder (temperature_m40/ and temperature_125/ of the run folder) with a header that includes the corner's and then sets `.temp`. These runs go beside the bench's own decks, one ngspice process for each temperature. The drift of a ratio is its change from 27 C in ppm of its value there, divided by the temperature step, and row `ratio_drift` (at most 2 ppm/K) takes the largest size over both cases and both temperatures. The mean code of Ca = 3 pF beside Cref is printed with the same drift (`code_drift_ppm_k`). The bench fails if Rc does not rise from -40 to 27 to 125 C, or if a deck's log reports an analysis at another temperature. `benches/model_temperature.sp` gives one res_high_po_0p35 unit at each temperature, so that the kit is seen to follow it.
 
 As checks, the bench prints every ratio figure twice more: without the injection terms (`plain`) and with each injection term at the conversion's own charge alone (`undithered`).
 
