@@ -2,6 +2,7 @@
 
 import math
 import os
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -112,21 +113,18 @@ def worst_injection(injection):
 
 
 def run(place, vdd):
-    """Runs the four block decks at one corner and returns the figures that the code needs."""
+    """Runs the five block decks at one corner side by side and returns the figures that the code needs."""
     folder = place["folder"]
-    deck = spice.write_deck(BENCHES / "model_dc.sp", place["header"], place["netlist"],
-                            folder / "model_dc.sp", {"SUPPLY": f"{vdd:g}"})
-    dc = spice.figures(spice.run(deck, folder), DC_FIGURES)
-    deck = spice.write_deck(BENCHES / "model_cmp.sp", place["header"], place["netlist"], folder / "model_cmp.sp")
-    cmp = spice.figures(spice.run(deck, folder), CMP_FIGURES)
-    deck = spice.write_deck(BENCHES / "model_swing.sp", place["header"], place["netlist"], folder / "model_swing.sp")
-    spice.run(deck, folder)
-    deck = spice.write_deck(BENCHES / "model_switch.sp", place["header"], place["netlist"],
-                            folder / "model_switch.sp", {"SUPPLY": f"{vdd:g}"})
-    switches = spice.figures(spice.run(deck, folder), SWITCH_FIGURES)
-    deck = spice.write_deck(BENCHES / "model_exchange.sp", place["header"], place["netlist"],
-                            folder / "model_exchange.sp", {"SUPPLY": f"{vdd:g}"})
-    switches.update(spice.figures(spice.run(deck, folder), ["exchange_f"]))
+    decks = [("model_dc.sp", {"SUPPLY": f"{vdd:g}"}), ("model_cmp.sp", None), ("model_swing.sp", None),
+             ("model_switch.sp", {"SUPPLY": f"{vdd:g}"}), ("model_exchange.sp", {"SUPPLY": f"{vdd:g}"})]
+    written = [spice.write_deck(BENCHES / name, place["header"], place["netlist"], folder / name, replace)
+               for name, replace in decks]
+    with ThreadPoolExecutor(max_workers=len(written)) as pool:
+        dc_out, cmp_out, _, switch_out, exchange_out = pool.map(lambda deck: spice.run(deck, folder), written)
+    dc = spice.figures(dc_out, DC_FIGURES)
+    cmp = spice.figures(cmp_out, CMP_FIGURES)
+    switches = spice.figures(switch_out, SWITCH_FIGURES)
+    switches.update(spice.figures(exchange_out, ["exchange_f"]))
 
     block = block_figures(dict(dc, exchange_f=switches["exchange_f"]), cmp)
     transfer = spice.read_columns(folder / "model_transfer.txt", 2)[:, 1:3]

@@ -298,17 +298,40 @@ def main():
     spice.print_figures(lines)
 
 
-def corner_figures(place, vdd, temperature):
-    """Every figure of the corner, with the block figures and the pair's loop behind the code."""
+def noise_decks(place, vdd):
+    """The loop's ac and noise deck, then the reset deck at its noise gain, and what the first printed."""
     folder = place["folder"]
-
-    # noise
     deck = spice.write_deck(BENCHES / "model_ac.sp", place["header"], place["netlist"], folder / "model_ac.sp",
                             {"SUPPLY": f"{vdd:g}"})
     printed = spice.figures(spice.run(deck, folder), RESISTANCES + ["noise_gain"])
     deck = spice.write_deck(BENCHES / "model_reset.sp", place["header"], place["netlist"],
                             folder / "model_reset.sp", {"NOISE_GAIN": f"{printed['noise_gain']:.7g}"})
     spice.run(deck, folder)
+    return printed
+
+
+def pair_decks(place):
+    """The same two decks with the sensor pair, and the pair's printed loop."""
+    folder = place["folder"]
+    deck = spice.write_deck(BENCHES / "model_pair_ac.sp", place["header"], place["netlist"],
+                            folder / "model_pair_ac.sp")
+    pair = spice.figures(spice.run(deck, folder), PAIR_FIGURES)
+    deck = spice.write_deck(BENCHES / "model_pair_reset.sp", place["header"], place["netlist"],
+                            folder / "model_pair_reset.sp", {"NOISE_GAIN": f"{pair['pair_noise_gain']:.7g}"})
+    spice.run(deck, folder)
+    return pair
+
+
+def corner_figures(place, vdd, temperature):
+    """Every figure of the corner, with the block figures and the pair's loop behind the code."""
+    folder = place["folder"]
+
+    # the loop's noise, the pair's loop and the blocks' figures side by side
+    with ThreadPoolExecutor(max_workers=3) as pool:
+        noise_run = pool.submit(noise_decks, place, vdd)
+        pair_run = pool.submit(pair_decks, place)
+        block_run = pool.submit(blocks.run, place, vdd)
+        printed, pair, converting = noise_run.result(), pair_run.result(), block_run.result()
 
     freq, loop, preamp, current = read_responses(folder)
     spectra = read_spectra(folder, freq)
@@ -318,19 +341,12 @@ def corner_figures(place, vdd, temperature):
     midpoint, _ = estimate(freq, spectra, block, temperature, estimator="midpoint")
 
     # sensor pair
-    deck = spice.write_deck(BENCHES / "model_pair_ac.sp", place["header"], place["netlist"],
-                            folder / "model_pair_ac.sp")
-    pair = spice.figures(spice.run(deck, folder), PAIR_FIGURES)
-    deck = spice.write_deck(BENCHES / "model_pair_reset.sp", place["header"], place["netlist"],
-                            folder / "model_pair_reset.sp", {"NOISE_GAIN": f"{pair['pair_noise_gain']:.7g}"})
-    spice.run(deck, folder)
     loaded = pair_block(block, pair, freq, read_pair(folder, freq), preamp, current, printed)
     pair_spectra = dict(spectra, **read_spectra(folder, freq, PAIR_SPECTRA))
     pair_terms, pair_details = estimate(freq, pair_spectra, loaded, temperature,
                                         cx=differential.charge_capacitance(*differential.PAIR))
 
     # code
-    converting = blocks.run(place, vdd)
     errors = {cx: code_error(converting, cx) for cx in ERROR_POINTS}
     _, error_2pf, terms_2pf = code_error(converting, conversion.CX)
     ovr, last_coarse = converter.overrange(conversion.FULL_SCALE, converting)
