@@ -176,3 +176,6 @@ At tt the clockguard testbench prints 0.00013 to 0.00017 uA in power-down, and `
 
 ## Linearity runs' coarse paths apart by 1.2e-4
 The first cut of the linearity bench ran its three conversions side by side and refused runs whose Rc differed by more than 1e-4, taking them for runs of different netlists. At tt the three runs gave 1.60264, 1.60274 and 1.60283 Mohm for 0.5, 2 and 3.5 pF (`signoff sim signoff/tutis.toml linearity --corner tt`), because the tap currents follow the summing node's small excursion with the sensor's charge. The bound is now 1e-3 and the INL takes the mean Rc, which moves the full scale of the INL by under 1e-4 of itself. The codes were 257, 1026.5 and 1796.5, as in the one-run deck, and the INL 0.0122% FS.
+
+## Linearity conversions held two at a time
+The model bench's first cut of its temperature runs held every ngspice run of the shared runner (benches/spice.py) to two at once, so that the tt bench would not take more cores than its own. The linearity bench goes through the same runner, so in the first clean-clone `.ci/run` of the ratio modes its three conversions ran two and then one, 21 min against about 10 min side by side, and the CI took 3396 s. The limit is removed. Each run keeps one thread, and the model bench now runs its noise, pair and block decks side by side as well, which brings one model bench at tt from about 4.3 min to 1 min 47 s and at ss_hot to 67 s with the same figures (`signoff sim signoff/tutis.toml model`).
