@@ -16,6 +16,7 @@ CMP_RANGE_MV = 7.9
 DC_FIGURES = ["vos_mv", "loop_gain", "loop_phase", "cf_f", "rcp_ohm", "rcn_ohm", "rfp_ohm", "rfn_ohm"]
 CMP_FIGURES = ["preamp_phase_rad", "preamp_real", "vcmp_mv", "vcmp_bracket_mv"]
 SWITCH_FIGURES = ["injection_cp_c", "injection_cn_c", "injection_fp_c", "injection_fn_c", "quiet_c"]
+PAIR_FIGURES = ["pair_noise_gain", "pair_loop_phase"]
 # the output's excursion at 4 pF with Cf down to 9 pF; the servoed output sits Vos above its set level
 SWING = (0.2, 1.0)
 
@@ -36,6 +37,18 @@ def loop_figures(gain, phase):
     if not 0 < loop_lag < 1e-6:
         raise ValueError(f"a loop lag of {loop_lag:.3g} s is not a first-order lag")
     return {"loop_lag": loop_lag, "gbw": gain / (2 * math.pi * loop_lag)}
+
+
+def pair_figures(place):
+    """The loop's noise gain and phase with the pair deck's sensors, as the deck prints them."""
+    deck = spice.write_deck(BENCHES / "model_pair_ac.sp", place["header"], place["netlist"],
+                            place["folder"] / "model_pair_ac.sp")
+    return spice.figures(spice.run(deck, place["folder"]), PAIR_FIGURES)
+
+
+def pair_loop(pair):
+    """Lag and gain-bandwidth of the loop with the pair's sensors."""
+    return loop_figures(pair["pair_noise_gain"], pair["pair_loop_phase"])
 
 
 def block_figures(dc, cmp):

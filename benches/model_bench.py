@@ -28,7 +28,6 @@ SWEEP_POINTS = [0.25e-12 * step for step in range(17)]
 SPECTRA = {"integrating": ("model_noise_int.txt", 2), "comparator": ("model_noise_cmp.txt", 1),
            "reset": ("model_noise_reset.txt", 2)}
 PAIR_SPECTRA = {"integrating": ("model_pair_noise_int.txt", 2), "reset": ("model_pair_noise_reset.txt", 2)}
-PAIR_FIGURES = ["pair_noise_gain", "pair_loop_phase"]
 DIFF_ERROR_PAIRS = [(3e-12, 1e-12), (1e-12, 3e-12)]
 DIFF_ZERO_POINTS = [0.5e-12, 1e-12, 2e-12, 3e-12, 4e-12]
 DIFF_OVERRANGE_PAIRS = [(4e-12, 0.0), (0.0, 4e-12)]
@@ -313,9 +312,7 @@ def noise_decks(place, vdd):
 def pair_decks(place):
     """The same two decks with the sensor pair, and the pair's printed loop."""
     folder = place["folder"]
-    deck = spice.write_deck(BENCHES / "model_pair_ac.sp", place["header"], place["netlist"],
-                            folder / "model_pair_ac.sp")
-    pair = spice.figures(spice.run(deck, folder), PAIR_FIGURES)
+    pair = blocks.pair_figures(place)
     deck = spice.write_deck(BENCHES / "model_pair_reset.sp", place["header"], place["netlist"],
                             folder / "model_pair_reset.sp", {"NOISE_GAIN": f"{pair['pair_noise_gain']:.7g}"})
     spice.run(deck, folder)
@@ -358,7 +355,7 @@ def corner_figures(place, vdd, temperature):
                      noise.total(noise_terms) * 1e15))
     write_sweep(folder / "model_sweep.csv", rows)
 
-    pair_loop = blocks.loop_figures(pair["pair_noise_gain"], pair["pair_loop_phase"])
+    pair_loop = blocks.pair_loop(pair)
     diff_error, diff_rows = differential.worst_error(DIFF_ERROR_PAIRS, converting, pair_loop)
     diff_zero, diff_zero_rows = differential.zero_codes(DIFF_ZERO_POINTS, converting, pair_loop)
     diff_ovr = [differential.overrange(ca, cb, converting, pair_loop) for ca, cb in DIFF_OVERRANGE_PAIRS]

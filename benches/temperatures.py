@@ -9,7 +9,6 @@ import spice
 BENCHES = Path(__file__).resolve().parent
 TEMPERATURES = (-40.0, 27.0, 125.0)
 REFERENCE = 27.0
-PAIR_FIGURES = ["pair_noise_gain", "pair_loop_phase"]
 ANALYSIS = re.compile(r"Doing analysis at TEMP\s*=\s*(\S+)")
 
 
@@ -74,19 +73,11 @@ def resistor_unit(place):
     return value
 
 
-def pair_loop(place):
-    """The loop's lag and gain-bandwidth with the pair deck's sensors."""
-    deck = spice.write_deck(BENCHES / "model_pair_ac.sp", place["header"], place["netlist"],
-                            place["folder"] / "model_pair_ac.sp")
-    pair = spice.figures(spice.run(deck, place["folder"]), PAIR_FIGURES)
-    return blocks.loop_figures(pair["pair_noise_gain"], pair["pair_loop_phase"])
-
-
 def run(place, vdd, temperature):
     """Block figures, the pair's loop and a resistor unit at one temperature, checked against it."""
     moved = place_at(place, temperature)
     block = blocks.run(moved, vdd)
-    loop = pair_loop(moved)
+    loop = blocks.pair_loop(blocks.pair_figures(moved))
     unit = resistor_unit(moved)
     check_logs(moved["folder"], temperature)
     return block, loop, unit

@@ -7,6 +7,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT / "tests"))
+import blocks  # noqa: E402
 import model_bench  # noqa: E402
 import spice  # noqa: E402
 import temperatures  # noqa: E402
@@ -282,4 +283,4 @@ def test_pair_loop_missing_from_the_deck_fails(tmp_path, monkeypatch):
     monkeypatch.setattr(spice, "run", lambda deck, folder: "pair_noise_gain = 3.7\n")
     place = {"folder": tmp_path, "header": tmp_path / "header.spice", "netlist": tmp_path / "cells.spice"}
     with pytest.raises(ValueError):
-        temperatures.pair_loop(place)
+        blocks.pair_figures(place)
