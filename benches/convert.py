@@ -73,18 +73,24 @@ def differential(path, ca, cb, vdd):
     return figures
 
 
+def beside(run, path, count, vdd):
+    """A table written beside a run of two conversions or more, with valid first, and the valid pulses in it."""
+    if len(run["codes"]) < 2:
+        raise ValueError(f"{len(run['codes'])} conversion in the run, two are needed")
+    time, columns = measure.read_table(path, count)
+    if abs(time[-1] - run["time"][-1]) > 1e-9:
+        raise ValueError(f"{path} and the conversions do not cover the same run")
+    ends = measure.crossings(time, columns[:, 0], vdd / 2)
+    if len(ends) != len(run["valids"]):
+        raise ValueError(f"{len(ends)} valid pulses in {path} against {len(run['valids'])} in the run")
+    return time, columns, ends
+
+
 def stopped(path, flags_path, cx, vdd):
     """A conversion whose clock stopped, flagged by err, and the clean conversion after it."""
     run = read_run(path, vdd)
-    if len(run["codes"]) < 2:
-        raise ValueError(f"{len(run['codes'])} conversion in the run, two are needed")
-    time, columns = measure.read_table(flags_path, 3)
-    if abs(time[-1] - run["time"][-1]) > 1e-9:
-        raise ValueError("the flags and the conversions do not cover the same run")
-    valid, err, lost = columns.T
-    ends = measure.crossings(time, valid, vdd / 2)
-    if len(ends) != len(run["valids"]):
-        raise ValueError(f"{len(ends)} valid pulses in the flags against {len(run['valids'])} in the run")
+    time, columns, ends = beside(run, flags_path, 3, vdd)
+    _, err, lost = columns.T
     flags = [int(np.interp(end + 50e-9, time, err) > vdd / 2) for end in ends[:2]]
     return {
         "err_stopped": flags[0],
@@ -102,15 +108,8 @@ def stopped(path, flags_path, cx, vdd):
 def ratio(path, word_path, numerator, reference, vdd):
     """A denominator and then a numerator of a / Cref, and the quotient that the logic presents."""
     run = read_run(path, vdd)
-    if len(run["codes"]) < 2:
-        raise ValueError(f"{len(run['codes'])} conversion in the run, two are needed")
-    time, columns = measure.read_table(word_path, 3 + measure.RATIO_BITS)
-    if abs(time[-1] - run["time"][-1]) > 1e-9:
-        raise ValueError("the ratio words and the conversions do not cover the same run")
+    time, columns, ends = beside(run, word_path, 3 + measure.RATIO_BITS, vdd)
     half = vdd / 2
-    ends = measure.crossings(time, columns[:, 0], half)
-    if len(ends) != len(run["valids"]):
-        raise ValueError(f"{len(ends)} valid pulses in the ratio words against {len(run['valids'])} in the run")
     sample = [end + 50e-9 for end in ends[:2]]
     dens = [int(np.interp(at, time, columns[:, 1]) > half) for at in sample]
     if dens != [1, 0]:
