@@ -37,13 +37,4 @@ xmsu3 sense enb su2 vdda sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.122 as=0.122 p
 xmsd sense nb vssa vssa sky130_fd_pr__nfet_01v8 w=0.52 l=4 ad=0.151 as=0.151 pd=1.62 ps=1.62 $ quarter of mn2, beats the pull-up above 15% of final current
 xmsc sense enb vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ clamps sense low in power-down
 xmst pb sense vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ start-up device, pulls pb low, never across the two diodes
-
-* wire loads
-cw1 pb vssa 5f
-cw2 nb vssa 8f
-cw3 ps vssa 3f
-cw4 enb vssa 2f
-cw5 sense vssa 2f
-cw6 su1 vssa 1f
-cw7 su2 vssa 1f
 .ends tutis_bias
