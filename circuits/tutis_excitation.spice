@@ -8,7 +8,6 @@ xmpa mid a vdda vdda sky130_fd_pr__pfet_01v8 w=1.5 l=0.18 ad=0.435 as=0.435 pd=3
 xmpb y b mid vdda sky130_fd_pr__pfet_01v8 w=1.5 l=0.18 ad=0.435 as=0.435 pd=3.58 ps=3.58
 xmna y a vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum
 xmnb y b vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-cw1 mid vssa 0.5f
 .ends tutis_nor2
 
 .subckt tutis_inverter vdda vssa a y
@@ -47,18 +46,6 @@ xmph4 exc pgate vexc vexc sky130_fd_pr__pfet_01v8_lvt w=5 l=0.35 nf=2 ad=0.725 a
 * switch to ground
 xmnl exc ngate vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ full gate drive, a few hundred ohms
 
-* wire loads
-cw1 hi_on vssa 1f
-cw2 lo_on vssa 1f
-cw3 hi_d1 vssa 1f
-cw4 lo_d1 vssa 1f
-cw5 hi_fb vssa 1f
-cw6 lo_fb vssa 1f
-cw7 lo_d2 vssa 1f
-cw8 exc_lo vssa 1f
-cw9 pgate vssa 5f
-cw10 ngate vssa 3f
-cw11 exc vssa 10f
 .ends tutis_electrode
 
 * exc and exc_b, each with its own break-before-make pair and switches
