@@ -37,6 +37,7 @@ RING = 0.41
 RING_SPACE = 0.4
 EXC_TRACK = 1.0
 EXC_TRUNK = 1.5
+SOURCE_EXTRA = 0.48
 STRAP = 1.2
 
 
@@ -117,14 +118,21 @@ def electrode():
     trunks.assign()
     finish(cv, tracks, trunks, [])
 
-    # wide exc, the tracks grown towards their switches
+    # the switches' current paths: exc's tracks and trunk widened and joined by five vias each,
+    # and each switch's source track grown towards its taps
+    xt = trunks.x("exc")
+    low, high = trunks.span("exc")
+    cv.rect("met3", xt - TRUNK / 2, low - 0.5, xt - TRUNK / 2 + EXC_TRUNK, high)
     for _, net, y, x0, x1 in tracks.items:
         if net == "exc":
-            xt = trunks.x(net)
-            cv.rect("met2", min(x0, xt) - 0.2, y + TRACK / 2 - EXC_TRACK, max(x1, xt) + 0.2, y + TRACK / 2)
-    low, high = trunks.span("exc")
-    xt = trunks.x("exc")
-    cv.rect("met3", xt - TRUNK / 2, low, xt - TRUNK / 2 + EXC_TRUNK, high)
+            cv.rect("met2", x0 - 0.2, y + TRACK / 2 - EXC_TRACK, xt - TRUNK / 2 + EXC_TRUNK, y + TRACK / 2)
+            for dx, dy in ((0, -0.45), (0.4, -0.45), (0.8, -0.45), (0.4, 0), (0.8, 0)):
+                cv.square("via2", xt + dx, y + dy, 0.2)
+    for net, floor in (("vexc", ring[1] + RING), ("vssa", ring[3])):
+        _, _, y, x0, x1 = min((item for item in tracks.items if item[1] == net and item[2] > floor),
+                              key=lambda item: item[2])
+        xs = trunks.x(net)
+        cv.rect("met2", min(x0, xs) - 0.2, y - TRACK / 2 - SOURCE_EXTRA, max(x1, xs) + 0.2, y + TRACK / 2)
     return cell, trunks, top
 
 

@@ -179,3 +179,6 @@ The first cut of the linearity bench ran its three conversions side by side and 
 
 ## Linearity conversions held two at a time
 The model bench's first cut of its temperature runs held every ngspice run of the shared runner (benches/spice.py) to two at once, so that the tt bench would not take more cores than its own. The linearity bench goes through the same runner, so in the first clean-clone `.ci/run` of the ratio modes its three conversions ran two and then one, 21 min against about 10 min side by side, and the CI took 3396 s. The limit is removed. Each run keeps one thread, and the model bench now runs its noise, pair and block decks side by side as well, which brings one model bench at tt from about 4.3 min to 1 min 47 s and at ss_hot to 67 s with the same figures (`signoff sim signoff/tutis.toml model`).
+
+## Guard ring corners too close in local interconnect
+The first drawing of the excitation block's guard ring failed li.3 at the ring's corners in KLayout's and Magic's DRC (`signoff run signoff/excitation.toml --only drc,lvs`). Each side's local interconnect was inset 0.04 um from its own tap, so the pieces of two sides met corner to corner 0.08 um apart. The sides now overlap at the corners in every layer, and only the top and bottom sides carry cuts there.
