@@ -115,6 +115,10 @@ def electrode():
     cv.via1(tie_x, tie_y)
     tracks.add(trunks, "vssa", snap(tie_y), [tie_x])
 
+    # exc leaves at the bottom edge and exc_hi at the top, where the macro's pins lie
+    trunks.reach("exc", ring[1] + 0.4)
+    trunks.reach("exc_hi", top - 0.4)
+
     trunks.assign()
     finish(cv, tracks, trunks, [])
 
