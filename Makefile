@@ -109,11 +109,8 @@ signoff: rtl
 # the drawn blocks, rebuilt before their own sign-off
 layout:
 	$(PYTHON) layout/tutis_core.py
-<<<<<<< HEAD
 	$(PYTHON) layout/tutis_bias.py
-=======
 	$(PYTHON) layout/tutis_excitation.py
->>>>>>> draw-excitation
 
 # the extracted core with its gate fingers merged, which the whole-converter benches simulate
 extracted: layout
