@@ -106,16 +106,25 @@ tables:
 signoff: rtl
 	$(SIGNOFF) run $(CONFIG)
 
-# the drawn blocks, rebuilt before their own sign-off
+# the drawn blocks, rebuilt before their own sign-off, then the macro that places them, its LEF
+# abstract, and its netlist for LVS, which leaves out the wire loads that stand for its own routes
 layout:
 	$(PYTHON) layout/tutis_core.py
 	$(PYTHON) layout/tutis_bias.py
 	$(PYTHON) layout/tutis_excitation.py
+	$(PYTHON) layout/tutis_analog.py
+	@mkdir -p $(BUILD)/lef $(BUILD)/lvs
+	cd $(BUILD)/gds && magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc \
+		$(CURDIR)/layout/tutis_analog_lef.tcl > $(CURDIR)/$(BUILD)/lef/magic.log 2>&1
+	test -s $(BUILD)/lef/tutis_analog.lef
+	sed -e '/^cw/d' -e 's|^\.include |.include ../../circuits/|' circuits/tutis_analog.spice > $(BUILD)/lvs/tutis_analog.spice
 
-# the extracted core with its gate fingers merged, which the whole-converter benches simulate
+# the extracted core and macro with their gate fingers merged, which the whole-converter benches simulate
 extracted: layout
 	$(SIGNOFF) extract signoff/core.toml tutis_core
 	$(PYTHON) layout/merge_fingers.py $(BUILD)/extracted/tutis_core.spice $(BUILD)/extracted/tutis_core_merged.spice
+	$(SIGNOFF) extract signoff/analog.toml tutis_analog
+	$(PYTHON) layout/merge_fingers.py $(BUILD)/extracted/tutis_analog.spice $(BUILD)/extracted/tutis_analog_merged.spice
 
 layout-plot: layout
 	$(PYTHON) layout/plot_core.py $(BUILD)/gds/tutis_core.gds doc/tutis_core_layout.png

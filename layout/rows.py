@@ -17,10 +17,10 @@ LAYER = {
     "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20),
     "licon": (66, 44), "polyres": (66, 13), "li": (67, 20), "mcon": (67, 44),
     "met1": (68, 20), "via1": (68, 44), "met2": (69, 20), "via2": (69, 44),
-    "met3": (70, 20), "via3": (70, 44), "met4": (71, 20), "nsdm": (93, 44),
+    "met3": (70, 20), "via3": (70, 44), "met4": (71, 20), "via4": (71, 44), "met5": (72, 20), "nsdm": (93, 44),
     "psdm": (94, 20), "npc": (95, 20), "lvtn": (125, 44), "rpm": (86, 20),
 }
-LABEL = {"met1": (68, 5), "met2": (69, 5), "met3": (70, 5), "met4": (71, 5)}
+LABEL = {"met1": (68, 5), "met2": (69, 5), "met3": (70, 5), "met4": (71, 5), "met5": (72, 5)}
 
 TRACK = 0.32
 TRACK_PITCH = 0.6
@@ -72,6 +72,11 @@ class Canvas:
         self.square("via3", x, y, 0.2)
         self.rect("met3", x - 0.2, y - 0.16, x + 0.2, y + 0.16)
         self.square("met4", x, y, 0.34)
+
+    def via4(self, x, y):
+        self.square("via4", x, y, 0.8)
+        self.square("met4", x, y, 1.2)
+        self.square("met5", x, y, 1.6)
 
 
 # devices

@@ -64,7 +64,9 @@ def main():
     diode.device("p", False, 0.42, 20, 1, "su2", "enb", "su1")
     diode.device("p", False, 0.42, 20, 1, "sense", "enb", "su2")
 
-    tracks, _ = stack(cv, [mirror, control, degeneration, multiplier, diode], trunks)
+    tracks, top_y = stack(cv, [mirror, control, degeneration, multiplier, diode], trunks)
+    # the comparator's bias leaves at the top edge, the amplifier's at the bottom
+    trunks.reach("icmp", top_y)
     trunks.assign()
     finish(cv, tracks, trunks, PORTS)
     write(lib, top, GDS)
