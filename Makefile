@@ -106,9 +106,10 @@ tables:
 signoff: rtl
 	$(SIGNOFF) run $(CONFIG)
 
-# the drawn core, rebuilt before its own sign-off
+# the drawn core and clock guard, rebuilt before their own sign-off
 layout:
 	$(PYTHON) layout/tutis_core.py
+	$(PYTHON) layout/tutis_clockguard.py
 
 # the extracted core with its gate fingers merged, which the whole-converter benches simulate
 extracted: layout

@@ -10,7 +10,6 @@ xmpa y a vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.244 as=0.244 pd=2.
 xmpb y b vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.244 as=0.244 pd=2.26 ps=2.26
 xmna y a mid vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, speed does not matter
 xmnb mid b vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-cw1 mid vssa 0.5f
 .ends tutis_guard_nand2
 
 .subckt tutis_guard_nand3 vdda vssa a b c y
@@ -20,8 +19,6 @@ xmpc y c vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.244 as=0.244 pd=2.
 xmna y a mid1 vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum
 xmnb mid1 b mid2 vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xmnc mid2 c vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-cw1 mid1 vssa 0.5f
-cw2 mid2 vssa 0.5f
 .ends tutis_guard_nand3
 
 * one timer, charged through the poly while a is low and held empty while a is high
@@ -33,16 +30,13 @@ xr1 feed r1 vssa sky130_fd_pr__res_high_po_0p35 l=200
 xr2 r1 r2 vssa sky130_fd_pr__res_high_po_0p35 l=200
 xr3 r2 r3 vssa sky130_fd_pr__res_high_po_0p35 l=200
 xr4 r3 ramp vssa sky130_fd_pr__res_high_po_0p35 l=200
-xcramp ramp vssa sky130_fd_pr__cap_mim_m3_1 w=12.3 l=12.3 $ 0.31 pf, with 800 kohm a trip 126 ns after the edge at tt, centred in 80 to 200 ns over the corners
+xcramp ramp vssa sky130_fd_pr__cap_mim_m3_1 w=11 l=11 $ 0.25 pf, with 800 kohm and the drawn wiring a trip 128 ns after the edge at tt, centred in 80 to 200 ns over the corners
 xmclear ramp a vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ empties the capacitor within the clock's edge, and from vdda within 2 ns
 
 * threshold, with a weak pull-up once tripped
 xmsense_p sensed ramp vdda vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ the weak long pfet sets the threshold near 0.35 vdda, where the trip spreads least over the corners
 xmsense_n sensed ramp vssa vssa sky130_fd_pr__nfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ lvt, so that both devices conduct at the threshold even at ss_cold and the output follows the ramp
 xmlatch ramp sensed vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ weak against the clearing device
-cw1 feed vssa 1f
-cw2 ramp vssa 3f
-cw3 sensed vssa 1f
 .ends tutis_guard_timer
 
 * one charge-path line, passed by a transmission gate and pulled low while tripped
@@ -77,13 +71,4 @@ xclear vdda vssa rst ok clear_b tutis_guard_nand2
 xflag vdda vssa ok held_b clk_lost tutis_guard_nand2
 xheld vdda vssa clk_lost clear_b en held_b tutis_guard_nand3
 
-* wire loads
-cw1 en_b vssa 2f
-cw2 clock_high_b vssa 2f
-cw3 clock_low_b vssa 2f
-cw4 ok vssa 4f
-cw5 lost vssa 4f
-cw6 clear_b vssa 1f
-cw7 held_b vssa 1f
-cw8 clk_lost vssa 2f
 .ends tutis_clockguard
