@@ -5,7 +5,7 @@ import sys
 import gdstk
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from rows import (BUILD, LAYER, TRACK, Canvas, Row, Trunks, capacitor, finish,  # noqa: E402
+from rows import (BUILD, LAYER, TRACK, Canvas, Row, Tracks, Trunks, capacitor, finish,  # noqa: E402
                   generate_capacitors, snap, stack, write)
 
 GDS = os.path.join(BUILD, "gds", "tutis_clockguard.gds")
@@ -106,7 +106,7 @@ def main():
     cv = Canvas(top)
 
     # logic rows at the bottom
-    # the sense outputs are weak, so their nand is last in the rows and their trunks first
+    # the sense outputs' trunks come first
     logic = Trunks("logic", 0, 1, first=["sensed_high", "vssa", "sensed_low", "vdda"])
     n_row = Row("n", "vssa", lambda net: logic)
     p_row = Row("p", "vdda", lambda net: logic)
@@ -118,9 +118,18 @@ def main():
     nand(n_row, p_row, ["clk_lost", "clear_b", "en"], "held_b")
     for line in ("cp", "cn", "fp", "fn"):
         gate(n_row, p_row, line)
-    inverter(n_row, p_row, "lost", "ok")
-    nand(n_row, p_row, ["sensed_high", "sensed_low"], "lost")
     logic_tracks, logic_top = stack(cv, [n_row, p_row], logic)
+
+    # the sense outputs are weak, so their nand and its inverter have short rows of their own
+    # above the logic, flush with its trunks
+    sense_n = Row("n", "vssa", lambda net: logic)
+    sense_p = Row("p", "vdda", lambda net: logic)
+    inverter(sense_n, sense_p, "lost", "ok")
+    nand(sense_n, sense_p, ["sensed_high", "sensed_low"], "lost")
+    for row in (sense_n, sense_p):
+        row.build(Canvas(gdstk.Cell("scratch")), Tracks(dry=True), 0.0, 0.0)
+        x0 = snap(logic.x0 - 2.0 - row.x1)
+        logic_top = snap(logic_top + 2.2 + row.build(cv, logic_tracks, x0, snap(logic_top + 2.2)))
 
     # bus above the logic, then the two timers side by side
     bus_y = {net: snap(logic_top + 1.5 + TRACK / 2 + k * BUS_PITCH) for k, net in enumerate(BUS)}
