@@ -1,4 +1,5 @@
 #!/usr/bin/env python3
+import math
 import os
 import sys
 
@@ -60,29 +61,42 @@ def gate(n_row, p_row, line):
     p_row.device("p", False, w, length, 1, line, "lost", out)
 
 
-def timer(level):
-    """One timer's rows and trunks; both timers come from here, so they are drawn alike."""
-    ramp, sensed, phase = "ramp_" + level, "sensed_" + level, "clock_" + level + "_b"
-    feed, links = level + "_feed", [f"{level}_r{k}" for k in (1, 2, 3)]
-    # the clock phase is farthest from the ramp, with vssa between them
-    trunks = Trunks(level, 0, 1, first=[phase, "en_b", "vdda", sensed, "vssa"], last=[ramp])
+def timer_cell(unit):
+    """One timer in a cell of its own, which the guard places twice, the second mirrored, so
+    that both are drawn alike; returns the cell, its trunks, the bus levels and its width."""
+    cell = gdstk.Cell("guard_timer")
+    cv = Canvas(cell)
+    # the clock phase's trunk lies at the far side from the ramp's
+    trunks = Trunks("timer", 0, 1, first=["vssa", "phase", "en_b", "vdda", "sensed"], last=["ramp"])
     p_row = Row("p", "vdda", lambda net: trunks)
     n_row = Row("n", "vssa", lambda net: trunks)
     res_row = Row("n", "vssa", lambda net: trunks)
     # the ramp takes the top channels alone, and the sense output and the clock phase the bottom ones
     up, down = dict(gate_side="top", sd_sides=("bottom", "bottom")), dict(gate_side="bottom", sd_sides=("top", "bottom"))
-    p_row.device("p", False, *FEED, 1, feed, "en_b", "vdda")
-    p_row.device("p", True, *SENSE_P, 1, sensed, ramp, "vdda", **up)
-    p_row.device("p", False, *LATCH, 1, ramp, sensed, "vdda", **down)
-    n_row.device("n", False, *CLEAR, 1, ramp, phase, "vssa", **down)
-    n_row.device("n", True, *SENSE_N, 1, sensed, ramp, "vssa", **up)
+    p_row.device("p", False, *FEED, 1, "feed", "en_b", "vdda")
+    p_row.device("p", True, *SENSE_P, 1, "sensed", "ramp", "vdda", **up)
+    p_row.device("p", False, *LATCH, 1, "ramp", "sensed", "vdda", **down)
+    n_row.device("n", False, *CLEAR, 1, "ramp", "phase", "vssa", **down)
+    n_row.device("n", True, *SENSE_N, 1, "sensed", "ramp", "vssa", **up)
 
     # series chain, ending at the ramp in the bottom channel next to the other rows
-    res_row.res(UNIT_L, links[0], feed)
-    res_row.res(UNIT_L, links[0], links[1])
-    res_row.res(UNIT_L, links[2], links[1])
-    res_row.res(UNIT_L, links[2], ramp)
-    return trunks, [p_row, n_row, res_row]
+    res_row.res(UNIT_L, "r1", "feed")
+    res_row.res(UNIT_L, "r1", "r2")
+    res_row.res(UNIT_L, "r3", "r2")
+    res_row.res(UNIT_L, "r3", "ramp")
+    tracks, _ = stack(cv, [p_row, n_row, res_row], trunks)
+
+    # the bus runs above the capacitor and the ramp's trunk, and the bus nets' trunks cross all of it
+    (ux0, uy0), (ux1, uy1) = unit.bounding_box()
+    below = max([ux1 - ux0] + [max(trunks.hits[net]) + 0.4 for net in ("ramp", "feed", "r2")])
+    bus_y = {net: snap(below + 1.5 + TRACK / 2 + k * BUS_PITCH) for k, net in enumerate(BUS)}
+    for net in ("vssa", "phase", "en_b", "vdda", "sensed"):
+        trunks.reach(net, max(bus_y.values()))
+    trunks.assign()
+    x_cap = snap(trunks.x0 + trunks.width + 4.0)
+    capacitor(cv, unit, x_cap, 0.0, "ramp", "vssa", trunks)
+    finish(cv, tracks, trunks, [])
+    return cell, trunks, bus_y, snap(x_cap + (uy1 - uy0))
 
 
 def lengthen_small_met1(cv, least=0.083):
@@ -100,70 +114,56 @@ def lengthen_small_met1(cv, least=0.083):
 
 
 def main():
-    caps = generate_capacitors([RAMP_SIDE])
+    unit = generate_capacitors([RAMP_SIDE])[RAMP_SIDE]
     lib = gdstk.Library("tutis_clockguard_lib", unit=1e-6, precision=1e-9)
     top = gdstk.Cell("tutis_clockguard")
     cv = Canvas(top)
+    timer, timer_trunks, bus_y, timer_width = timer_cell(unit)
 
-    # logic rows at the bottom
-    # the sense outputs' trunks come first
+    # logic between the timers, above the bus, with the weak sense outputs' nand next to the bus
     logic = Trunks("logic", 0, 1, first=["sensed_high", "vssa", "sensed_low", "vdda"])
-    n_row = Row("n", "vssa", lambda net: logic)
-    p_row = Row("p", "vdda", lambda net: logic)
-    inverter(n_row, p_row, "en", "en_b")
-    nand(n_row, p_row, ["clk", "en"], "clock_high_b")
-    nand(n_row, p_row, ["clock_high_b", "en"], "clock_low_b")
-    nand(n_row, p_row, ["rst", "ok"], "clear_b")
-    nand(n_row, p_row, ["ok", "held_b"], "clk_lost")
-    nand(n_row, p_row, ["clk_lost", "clear_b", "en"], "held_b")
+    rows = [Row(well, "vssa" if well == "n" else "vdda", lambda net: logic) for well in "npnpnp"]
+    inverter(rows[0], rows[1], "lost", "ok")
+    nand(rows[0], rows[1], ["sensed_high", "sensed_low"], "lost")
+    inverter(rows[2], rows[3], "en", "en_b")
+    nand(rows[2], rows[3], ["clk", "en"], "clock_high_b")
+    nand(rows[2], rows[3], ["clock_high_b", "en"], "clock_low_b")
+    nand(rows[2], rows[3], ["rst", "ok"], "clear_b")
+    nand(rows[4], rows[5], ["ok", "held_b"], "clk_lost")
+    nand(rows[4], rows[5], ["clk_lost", "clear_b", "en"], "held_b")
     for line in ("cp", "cn", "fp", "fn"):
-        gate(n_row, p_row, line)
-    logic_tracks, logic_top = stack(cv, [n_row, p_row], logic)
+        gate(rows[4], rows[5], line)
+    left = snap(timer_trunks.x("vssa") + 2.0)
+    bottom = snap(max(bus_y.values()) + 2.0)
+    sense, rows = rows[:2], rows[2:]
+    heights = [row.build(Canvas(gdstk.Cell("scratch")), Tracks(dry=True), 0.0, 0.0) for row in sense]
+    tracks, _ = stack(cv, rows, logic, x0=left, y0=snap(bottom + sum(heights) + 2 * 2.2))
+    # the nand's rows flush with the trunks, so that the sense outputs' tracks are short
+    for row, height in zip(sense, heights):
+        row.build(cv, tracks, snap(logic.x0 - 2.0 - row.x1), bottom)
+        bottom = snap(bottom + height + 2.2)
+    for net in BUS:
+        logic.reach(net, bus_y[net])
+    logic.assign()
 
-    # the sense outputs are weak, so their nand and its inverter have short rows of their own
-    # above the logic, flush with its trunks
-    sense_n = Row("n", "vssa", lambda net: logic)
-    sense_p = Row("p", "vdda", lambda net: logic)
-    inverter(sense_n, sense_p, "lost", "ok")
-    nand(sense_n, sense_p, ["sensed_high", "sensed_low"], "lost")
-    for row in (sense_n, sense_p):
-        row.build(Canvas(gdstk.Cell("scratch")), Tracks(dry=True), 0.0, 0.0)
-        x0 = snap(logic.x0 - 2.0 - row.x1)
-        logic_top = snap(logic_top + 2.2 + row.build(cv, logic_tracks, x0, snap(logic_top + 2.2)))
+    # the second timer mirrored, its vssa trunk as far from the logic as the first one's
+    right = logic.x0 + logic.width
+    width = snap(max(2 * timer_width + 3.0, right + left))
+    top.add(gdstk.Reference(timer, (0, 0)))
+    top.add(gdstk.Reference(timer, (width, 0), rotation=math.pi, x_reflection=True))
 
-    # bus above the logic, then the two timers side by side
-    bus_y = {net: snap(logic_top + 1.5 + TRACK / 2 + k * BUS_PITCH) for k, net in enumerate(BUS)}
-    timers_y = snap(max(bus_y.values()) + TRACK / 2 + 1.5)
-    unit = caps[RAMP_SIDE]
-    (ux0, uy0), (ux1, uy1) = unit.bounding_box()
-    joined = {}
-
-    def join(trunks):
-        for net in BUS:
-            if net in trunks.hits:
-                trunks.reach(net, bus_y[net])
-                joined.setdefault(net, []).append(trunks)
-        trunks.assign()
-
-    # each ramp capacitor right of its trunks, level with the transistor rows
-    x = 0.0
-    for level in ("high", "low"):
-        trunks, rows = timer(level)
-        tracks, _ = stack(cv, rows, trunks, x0=x, y0=timers_y)
-        join(trunks)
-        x_cap = snap(trunks.x0 + trunks.width + 4.0)
-        capacitor(cv, unit, x_cap, timers_y, "ramp_" + level, "vssa", trunks)
-        finish(cv, tracks, trunks, [])
-        x = snap(x_cap + (uy1 - uy0) + 4.0)
-    join(logic)
-
-    for net, sets in joined.items():
-        xs = [t.x(net) for t in sets]
+    for net in BUS:
+        xs = [logic.x(net)]
+        for level, mirror in (("high", False), ("low", True)):
+            local = {"clock_" + level + "_b": "phase", "sensed_" + level: "sensed"}.get(net, net)
+            if local in timer_trunks.slot:
+                x = timer_trunks.x(local)
+                xs.append(snap(width - x) if mirror else x)
         y = bus_y[net]
         cv.rect("met2", min(xs) - 0.2, y - TRACK / 2, max(xs) + 0.2, y + TRACK / 2)
-        for xt in xs:
-            cv.via2(xt, y)
-    finish(cv, logic_tracks, logic, PORTS)
+        for x in xs:
+            cv.via2(x, y)
+    finish(cv, tracks, logic, PORTS)
     lengthen_small_met1(cv)
     write(lib, top, GDS)
 
