@@ -30,7 +30,7 @@ xr1 feed r1 vssa sky130_fd_pr__res_high_po_0p35 l=200
 xr2 r1 r2 vssa sky130_fd_pr__res_high_po_0p35 l=200
 xr3 r2 r3 vssa sky130_fd_pr__res_high_po_0p35 l=200
 xr4 r3 ramp vssa sky130_fd_pr__res_high_po_0p35 l=200
-xcramp ramp vssa sky130_fd_pr__cap_mim_m3_1 w=11 l=11 $ 0.25 pf, with 800 kohm and the drawn wiring a trip 128 ns after the edge at tt, centred in 80 to 200 ns over the corners
+xcramp ramp vssa sky130_fd_pr__cap_mim_m3_1 w=11 l=11 $ 0.25 pf, with 800 kohm and the drawn wiring a trip 125 ns after the edge at tt, centred in 80 to 200 ns over the corners
 xmclear ramp a vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ empties the capacitor within the clock's edge, and from vdda within 2 ns
 
 * threshold, with a weak pull-up once tripped

@@ -181,4 +181,4 @@ The first cut of the linearity bench ran its three conversions side by side and 
 The model bench's first cut of its temperature runs held every ngspice run of the shared runner (benches/spice.py) to two at once, so that the tt bench would not take more cores than its own. The linearity bench goes through the same runner, so in the first clean-clone `.ci/run` of the ratio modes its three conversions ran two and then one, 21 min against about 10 min side by side, and the CI took 3396 s. The limit is removed. Each run keeps one thread, and the model bench now runs its noise, pair and block decks side by side as well, which brings one model bench at tt from about 4.3 min to 1 min 47 s and at ss_hot to 67 s with the same figures (`signoff sim signoff/tutis.toml model`).
 
 ## Clock guard trip moved out by its drawn wiring
-The first drawn guard tripped 118.3 ns (ff_hot) to 215.1 ns (ss_cold) after the last edge, and 156.9 ns at tt, against the 200 ns row (`signoff run signoff/clockguard.toml`, extracted layout). The extraction put about 32 fF on each ramp, 13 fF of it the overlap of the MIM unit's plates that Magic reports as wiring, and 41 to 47 fF on each sense output, which runs through the bus to the logic's NAND, against estimates of 3 and 1 fF. In copies of the tt deck with groups of wiring capacitors removed, the guard tripped at 124.5 ns with none, and the ramps' capacitors alone added 15.2 ns, the sense outputs' 12.7 ns and the rest 5.4 ns. The NAND of the sense outputs now sits at the end of the logic rows beside its trunks, the sense outputs run between supply lines on the bus, and every ramp track has a channel of its own, which left 30 fF on each ramp and sense output and 207.8 ns at ss_cold. The ramp capacitor is now 11 um square instead of 12.3 um, and the guard trips 95.6 ns (ff_hot) to 175.1 ns (ss_cold) and 127.6 ns at tt (`signoff sim signoff/tutis.toml clockguard --corner tt,ss_hot,ss_cold,ff_hot -j 2`) and 93.2 ns at ff, -40 C, 1.98 V with low passives (`make guard-fastest`), both on the extracted layout. The sense outputs' wiring also slows the release: the lines pass again 5.8 to 13.1 ns after the clock's first edge, against 1.9 to 3.9 ns on the schematic.
+The first drawn guard tripped 118.3 ns (ff_hot) to 215.1 ns (ss_cold) after the last edge, and 156.9 ns at tt, against the 200 ns row (`signoff run signoff/clockguard.toml`, extracted layout). The extraction put about 32 fF on each ramp, 13 fF of it the overlap of the MIM unit's plates that Magic reports as wiring, and 41 to 47 fF on each sense output, which ran through the bus to the NAND at the far end of the logic rows, against estimates of 3 and 1 fF. In copies of the tt deck with groups of wiring capacitors removed, the guard tripped at 124.5 ns with none, and the ramps' capacitors alone added 15.2 ns, the sense outputs' 12.7 ns and the rest 5.4 ns. With the NAND beside the logic's trunks, the sense outputs between supply lines on the bus and every ramp track in a channel of its own, each ramp and sense output still carried 30 fF and the guard tripped at 207.8 ns at ss_cold. The ramp capacitor is now 11 um square instead of 12.3 um, and the NAND and its inverter have short rows of their own next to the bus, which leaves 28 fF on each ramp and 22 to 23 fF on each sense output. The guard now trips 94.2 ns (ff_hot) to 170.5 ns (ss_cold) and 124.9 ns at tt (`signoff sim signoff/tutis.toml clockguard --corner tt,ss_hot,ss_cold,ff_hot -j 2`) and 91.9 ns at ff, -40 C, 1.98 V with low passives (`make guard-fastest`), both on the extracted layout. The sense outputs' wiring also slows the release, and the lines pass again 4.8 to 10.7 ns after the clock's first edge at the four corners, against 1.9 to 3.9 ns on the schematic.
