@@ -182,3 +182,6 @@ The model bench's first cut of its temperature runs held every ngspice run of th
 
 ## Guard ring corners too close in local interconnect
 The first drawing of the excitation block's guard ring failed li.3 at the ring's corners in KLayout's and Magic's DRC (`signoff run signoff/excitation.toml --only drc,lvs`). Each side's local interconnect was inset 0.04 um from its own tap, so the pieces of two sides met corner to corner 0.08 um apart. The sides now overlap at the corners in every layer, and only the top and bottom sides carry cuts there.
+
+## Clock guard trip moved out by its drawn wiring
+The first drawn guard tripped 118.3 ns (ff_hot) to 215.1 ns (ss_cold) after the last edge, and 156.9 ns at tt, against the 200 ns row (`signoff run signoff/clockguard.toml`, extracted layout). The extraction put about 32 fF on each ramp, 13 fF of it the overlap of the MIM unit's plates that Magic reports as wiring, and 41 to 47 fF on each sense output, which ran through the bus to the NAND at the far end of the logic rows, against estimates of 3 and 1 fF. In copies of the tt deck with groups of wiring capacitors removed, the guard tripped at 124.5 ns with none, and the ramps' capacitors alone added 15.2 ns, the sense outputs' 12.7 ns and the rest 5.4 ns. With the NAND beside the logic's trunks, the sense outputs between supply lines on the bus and every ramp track in a channel of its own, each ramp and sense output still carried 30 fF and the guard tripped at 207.8 ns at ss_cold. The ramp capacitor is now 11 um square instead of 12.3 um, and the NAND and its inverter have short rows of their own next to the bus, which leaves 28 fF on each ramp and 22 to 23 fF on each sense output. The guard now trips 94.2 ns (ff_hot) to 170.5 ns (ss_cold) and 124.9 ns at tt (`signoff sim signoff/tutis.toml clockguard --corner tt,ss_hot,ss_cold,ff_hot -j 2`) and 91.9 ns at ff, -40 C, 1.98 V with low passives (`make guard-fastest`), both on the extracted layout. The sense outputs' wiring also slows the release, and the lines pass again 4.8 to 10.7 ns after the clock's first edge at the four corners, against 1.9 to 3.9 ns on the schematic.
