@@ -8,7 +8,7 @@ CONFIG   := signoff/tutis.toml
 RTL := rtl/tutis_sequencer.sv rtl/tutis_counter.sv rtl/tutis_ratio.sv rtl/tutis_logic.sv
 LOGIC_BUILD := $(BUILD)/logic
 
-.PHONY: all rtl logic logic-plain flow test convert noise-check tables layout layout-plot extracted signoff signoff-core crossings guard-fastest stretch overrange second-conversion vdump-offset datasheet clean
+.PHONY: all rtl logic logic-plain flow test convert noise-check tables layout layout-plot extracted route-loads signoff signoff-core crossings guard-fastest stretch overrange second-conversion vdump-offset datasheet clean
 .DELETE_ON_ERROR:
 
 all: rtl
@@ -124,8 +124,19 @@ layout:
 extracted: layout
 	$(SIGNOFF) extract signoff/core.toml tutis_core
 	$(PYTHON) layout/merge_fingers.py $(BUILD)/extracted/tutis_core.spice $(BUILD)/extracted/tutis_core_merged.spice
-	$(SIGNOFF) extract signoff/analog.toml tutis_analog
+	$(SIGNOFF) extract signoff/analog.toml -D merged= tutis_analog
 	$(PYTHON) layout/merge_fingers.py $(BUILD)/extracted/tutis_analog.spice $(BUILD)/extracted/tutis_analog_merged.spice
+
+# what the macro's own routes add to its nets, from its extraction less its leaves' (make extracted first)
+ROUTES := sense,out,iamp,icmp,exc,exc_b,cp_g,cn_g,fp_g,fn_g
+route-loads:
+	$(SIGNOFF) extract signoff/bias.toml tutis_bias
+	$(SIGNOFF) extract signoff/excitation.toml tutis_excitation
+	$(SIGNOFF) extract signoff/clockguard.toml tutis_clockguard
+	$(SIGNOFF) extract signoff/comparator.toml tutis_comparator
+	$(PYTHON) layout/route_loads.py $(BUILD)/extracted/tutis_analog.spice circuits/tutis_analog.spice \
+		$(foreach cell,core bias excitation clockguard comparator,tutis_$(cell)=$(BUILD)/extracted/tutis_$(cell).spice) \
+		--nets $(ROUTES)
 
 layout-plot: layout
 	$(PYTHON) layout/plot_core.py $(BUILD)/gds/tutis_core.gds doc/tutis_core_layout.png

@@ -26,10 +26,14 @@ xmnc mid2 c vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd
 * hardly move at an edge, which costs whole conversions fewer time steps than switching the poly
 .subckt tutis_guard_timer vdda vssa en_b a ramp sensed
 xmfeed feed en_b vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ cuts the current in power-down, 1% of the resistor when on
-xr1 feed r1 vssa sky130_fd_pr__res_high_po_0p35 l=200
-xr2 r1 r2 vssa sky130_fd_pr__res_high_po_0p35 l=200
-xr3 r2 r3 vssa sky130_fd_pr__res_high_po_0p35 l=200
-xr4 r3 ramp vssa sky130_fd_pr__res_high_po_0p35 l=200
+xr1 feed r1 vssa sky130_fd_pr__res_high_po_0p35 l=100
+xr2 r1 r2 vssa sky130_fd_pr__res_high_po_0p35 l=100
+xr3 r2 r3 vssa sky130_fd_pr__res_high_po_0p35 l=100
+xr4 r3 r4 vssa sky130_fd_pr__res_high_po_0p35 l=100
+xr5 r4 r5 vssa sky130_fd_pr__res_high_po_0p35 l=100
+xr6 r5 r6 vssa sky130_fd_pr__res_high_po_0p35 l=100
+xr7 r6 r7 vssa sky130_fd_pr__res_high_po_0p35 l=100
+xr8 r7 ramp vssa sky130_fd_pr__res_high_po_0p35 l=100
 xcramp ramp vssa sky130_fd_pr__cap_mim_m3_1 w=11 l=11 $ 0.25 pf, with 800 kohm and the drawn wiring a trip 125 ns after the edge at tt, centred in 80 to 200 ns over the corners
 xmclear ramp a vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ empties the capacitor within the clock's edge, and from vdda within 2 ns
 

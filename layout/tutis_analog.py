@@ -15,7 +15,7 @@ LEAVES = ["tutis_core", "tutis_bias", "tutis_clockguard", "tutis_comparator", "t
 PLACE = {
     "tutis_core": ((0.0, 0.0), 0),
     "tutis_bias": ((113.0, 292.0), 0),
-    "tutis_clockguard": ((2.0, 219.0), 0),
+    "tutis_clockguard": ((2.5, 222.0), 0),
     "tutis_comparator": ((520.0, 215.0), 0),
     "tutis_excitation": ((522.0, 145.0), 0),
 }
@@ -32,6 +32,9 @@ CHANNEL = 410.8
 PITCH = 0.8
 WIRE = 0.4
 LINES = ["vexc", "vcm", "icmp", None, None, "rst", "en", "clk"]
+
+# the sense route's jog and its run down to the pin
+SENSE_JOG, SENSE_X = 60.0, 446.5
 
 # fourth-metal lines down the right side, innermost first
 SIDE = {"exc": 619.5, "exc_b": 621.0, "vcm": 622.5, "exc_hi": 623.5, "exc_b_hi": 624.5, "vexc": 625.5}
@@ -130,6 +133,12 @@ class Macro:
         if up:
             self.via4(net, px, py)
         return px, py
+
+    def own_at(self, leaf, net, metal, x, y):
+        """Claims a leaf's shapes of one metal under a point, where a route joins the leaf's own wiring."""
+        for owner, box in self.obstacles[metal]:
+            if owner == leaf and box[0] <= x <= box[2] and box[1] <= y <= box[3]:
+                self.claim(leaf, net, metal, box)
 
     def claim(self, leaf, net, metal, box):
         self.owned.add((leaf, metal, box))
@@ -263,9 +272,11 @@ def core(m):
     m.path("met4", "vexc", [(-4.0, 200.0), (-4.0, line("vexc"))])
     m.tap("vexc", -4.0)
 
-    # logic lines from the channel
+    # logic lines from the channel, and the pins of those that the channel carries
     drop(m, "en", "tutis_core", "en")
     drop(m, "rst", "tutis_core", "rst", y=0.0)
+    for net, x in (("rst", 300.0), ("en", 302.0), ("clk", 304.0)):
+        top_pin(m, net, x)
 
     # a vdda pin on the left, under the vssa ring, and vssa pins between and beside the sensor's
     y = 400.0
@@ -278,11 +289,13 @@ def core(m):
     supply(m, "vdda", "tutis_core", "left", 52.0)
     supply(m, "vssa", "tutis_core", "top", None, at=405.0)
 
-    # the summing node straight down to its pin, on the trunk's own axis
-    metal, (x0, y0, x1, y1) = m.port("tutis_core", "sum")
-    m.claim("tutis_core", "sense", metal, (x0, y0, x1, y1))
-    xs = snap((x0 + x1) / 2)
-    m.pin("sense", "met3", "bottom", xs, y0 + 0.5)
+    # the summing node down to its pin beside the capacitor array's dummies, away from the
+    # reset switch's gate lines at the switch rows' right end
+    x, y = m.land("sense", "tutis_core", "sum", y=0.0)
+    m.own_at("tutis_core", "sense", "met4", x, y)
+    m.path("met4", "sense", [(x, y), (x, SENSE_JOG), (SENSE_X, SENSE_JOG)])
+    m.via3("sense", SENSE_X, SENSE_JOG)
+    m.pin("sense", "met3", "bottom", SENSE_X, SENSE_JOG, WIRE)
 
 
 def line(net):
@@ -319,6 +332,34 @@ def bias(m):
     m.path("met4", "icmp", [(x, y), (x, line("icmp"))])
     m.tap("icmp", x)
     drop(m, "en", "tutis_bias", "en")
+
+
+def guard(m):
+    supply(m, "vssa", "tutis_clockguard", "left", 260.0)
+    supply(m, "vdda", "tutis_clockguard", "left", 270.0)
+
+    # logic pins straight down to their trunks, and the channel's lines beside the trunks they share
+    for net in ("cn", "clk_lost", "cp", "fp", "fn"):
+        x, y = m.land(net, "tutis_clockguard", net, y=1e3)
+        top_pin(m, net, x, y)
+    drop(m, "en", "tutis_clockguard", "en", y=1e3)
+    for net, beside, level in (("clk", 63.95, 295.0), ("rst", 60.95, 290.0)):
+        x, y = m.land(net, "tutis_clockguard", net, y=level)
+        m.tap(net, beside)
+        m.path("met4", net, [(beside, line(net)), (beside, y), (x, y)])
+
+    # gated lines to the core: third metal down beside the resistor array, under the bias's routes,
+    # then fourth metal across the core's static trunks and down onto its own
+    for k, net in enumerate(("cp", "cn", "fp", "fn")):
+        gated = net + "_g"
+        x, y = m.land(gated, "tutis_clockguard", gated, y=317.0 + 2.5 * k)
+        xd, yd = 229.3 + 0.7 * k, 186.0 + 0.8 * k
+        xc, yc = m.land(gated, "tutis_core", net, y=52.0)
+        m.path("met4", gated, [(x, y), (xd, y)])
+        m.via3(gated, xd, y)
+        m.path("met3", gated, [(xd, y), (xd, yd)], 0.3)
+        m.via3(gated, xd, yd)
+        m.path("met4", gated, [(xd, yd), (xc, yd), (xc, yc)])
 
 
 def comparator(m):
@@ -363,9 +404,7 @@ def excitation(m):
 
     for net in ("vdda", "vssa"):
         _, (x0, y0, x1, y1) = m.port("tutis_excitation", net)
-        m.claim("tutis_excitation", net, "met4", (x0, y0, x1, y1))
-        m.via4(net, x0 + 0.6, (y0 + y1) / 2)
-        strap(m, net, [(x0 + 0.6, (y0 + y1) / 2), (ring_x(net, "right") if net == "vdda" else x0 + 0.6, (y0 + y1) / 2)])
+        supply(m, net, "tutis_excitation", "right", None, at=x1 - 0.6)
 
 
 def draw(leaves):
@@ -376,6 +415,8 @@ def draw(leaves):
     core(m)
     if "tutis_bias" in leaves:
         bias(m)
+    if "tutis_clockguard" in leaves:
+        guard(m)
     if "tutis_comparator" in leaves:
         comparator(m)
     if "tutis_excitation" in leaves:

@@ -24,7 +24,8 @@ CLEAR = (2.0, 0.15)
 SENSE_N = (1.0, 1.0)
 SENSE_P = (0.42, 2.0)
 LATCH = (0.42, 2.0)
-UNIT_L = 200.0
+UNIT_L = 100.0
+UNITS = 8
 RAMP_SIDE = 11.0
 
 # nets that the bus joins between the logic's trunks and the timers', with each sense output between supplies
@@ -79,11 +80,12 @@ def timer_cell(unit):
     n_row.device("n", False, *CLEAR, 1, "ramp", "phase", "vssa", **down)
     n_row.device("n", True, *SENSE_N, 1, "sensed", "ramp", "vssa", **up)
 
-    # series chain, ending at the ramp in the bottom channel next to the other rows
-    res_row.res(UNIT_L, "r1", "feed")
-    res_row.res(UNIT_L, "r1", "r2")
-    res_row.res(UNIT_L, "r3", "r2")
-    res_row.res(UNIT_L, "r3", "ramp")
+    # series chain, ending at the ramp in the bottom channel next to the other rows; eight short
+    # units rather than four of 200 um keep the guard low enough for the macro's corner beside the core
+    links = ["feed"] + [f"r{k}" for k in range(1, UNITS)] + ["ramp"]
+    for k in range(UNITS):
+        first, second = links[k], links[k + 1]
+        res_row.res(UNIT_L, *((second, first) if k % 2 == 0 else (first, second)))
     tracks, _ = stack(cv, [p_row, n_row, res_row], trunks)
 
     # the bus runs above the capacitor and the ramp's trunk, and the bus nets' trunks cross all of it

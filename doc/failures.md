@@ -185,3 +185,12 @@ The first drawing of the excitation block's guard ring failed li.3 at the ring's
 
 ## Clock guard trip moved out by its drawn wiring
 The first drawn guard tripped 118.3 ns (ff_hot) to 215.1 ns (ss_cold) after the last edge, and 156.9 ns at tt, against the 200 ns row (`signoff run signoff/clockguard.toml`, extracted layout). The extraction put about 32 fF on each ramp, 13 fF of it the overlap of the MIM unit's plates that Magic reports as wiring, and 41 to 47 fF on each sense output, which ran through the bus to the NAND at the far end of the logic rows, against estimates of 3 and 1 fF. In copies of the tt deck with groups of wiring capacitors removed, the guard tripped at 124.5 ns with none, and the ramps' capacitors alone added 15.2 ns, the sense outputs' 12.7 ns and the rest 5.4 ns. With the NAND beside the logic's trunks, the sense outputs between supply lines on the bus and every ramp track in a channel of its own, each ramp and sense output still carried 30 fF and the guard tripped at 207.8 ns at ss_cold. The ramp capacitor is now 11 um square instead of 12.3 um, and the NAND and its inverter have short rows of their own next to the bus, which leaves 28 fF on each ramp and 22 to 23 fF on each sense output. The guard now trips 94.2 ns (ff_hot) to 170.5 ns (ss_cold) and 124.9 ns at tt (`signoff sim signoff/tutis.toml clockguard --corner tt,ss_hot,ss_cold,ff_hot -j 2`) and 91.9 ns at ff, -40 C, 1.98 V with low passives (`make guard-fastest`), both on the extracted layout. The sense outputs' wiring also slows the release, and the lines pass again 4.8 to 10.7 ns after the clock's first edge at the four corners, against 1.9 to 3.9 ns on the schematic.
+
+## Clock guard too tall for the macro's free corner
+The first drawn guard, with four 200 um poly units in each timer's chain, was 80.0 x 234.3 um, and the only free corner of the macro big enough for it, above the core's resistor array beside the bias, is 188 um tall. Each chain is now eight 100 um units in series, in the schematic as in the drawing, and the guard is 105.0 x 136.7 um. The trip moved from 170.5 to 175.9 ns at ss_cold and is 97.4 ns at ff_hot (`signoff run signoff/clockguard.toml`, extracted layout), within its rows.
+
+## Excitation supply joined only through the substrate
+The first macro drawing passed its own wiring check and KLayout's and Magic's DRC, but LVS found the excitation's NMOS switch reaching vssa only through the substrate (`signoff run signoff/analog.toml --only lvs`). The strap meant to join the excitation's vssa to the ring ran from the block's strap back to itself, and the leaf's own LVS had passed because its vssa label named the piece. The leaves are placed without their labels, so the macro now joins every leaf supply to its ring by the same strap function, and LVS matches.
+
+## Sense route beside the reset switch's gate lines
+The first sense route ran straight down from the core's sum trunk, 2 um from the right end of the switch rows, where the reset switch's gate lines end. The macro's extraction gave the route 9.6 fF and 0.24 fF to the reset switch's buffered gate, against 0.05 fF to any clocked line (`make route-loads`). The route now jogs on fourth metal below the core's summing-node run and goes down on third metal beside the capacitor array's dummies, with 7.3 fF and at most 0.020 fF to any net that is not a supply or a reference.
