@@ -139,7 +139,8 @@ route-loads:
 		--nets $(ROUTES)
 
 layout-plot: layout
-	$(PYTHON) layout/plot_core.py $(BUILD)/gds/tutis_core.gds doc/tutis_core_layout.png
+	$(PYTHON) layout/plot_layout.py $(BUILD)/gds/tutis_core.gds doc/tutis_core_layout.png
+	$(PYTHON) layout/plot_layout.py $(BUILD)/gds/tutis_analog.gds doc/tutis_analog_layout.png
 
 signoff-core: layout
 	$(SIGNOFF) run signoff/core.toml

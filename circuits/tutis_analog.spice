@@ -14,15 +14,15 @@ xbias vdda vssa en iamp icmp tutis_bias
 * the guard gates the paths ahead of the drawn core, which keeps its ports
 xguard vdda vssa en clk rst cp cn fp fn cp_g cn_g fp_g fn_g clk_lost tutis_clockguard
 
-* wire loads
-cw1 out vssa 25f
-cw2 iamp vssa 20f
-cw3 icmp vssa 20f
-cw4 sense vssa 30f
-cw5 exc vssa 30f
-cw6 exc_b vssa 30f
-cw7 cp_g vssa 5f
-cw8 cn_g vssa 5f
-cw9 fp_g vssa 5f
-cw10 fn_g vssa 5f
+* the macro's own routes, from its extraction less its leaves' (make route-loads)
+cw1 out vssa 10f
+cw2 iamp vssa 6f
+cw3 icmp vssa 73f
+cw4 sense vssa 7f
+cw5 exc vssa 51f
+cw6 exc_b vssa 45f
+cw7 cp_g vssa 54f
+cw8 cn_g vssa 69f
+cw9 fp_g vssa 70f
+cw10 fn_g vssa 61f
 .ends tutis_analog

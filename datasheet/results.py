@@ -330,20 +330,20 @@ def read_wave(path, vdd):
     return time, wave, start, stop
 
 
-def core_area(gds):
-    """Width, height and area of tutis_core's bounding box, in um and um2."""
+def cell_area(gds, name):
+    """Width, height and area of a top cell's bounding box, in um and um2."""
     import gdstk
 
     gds = Path(gds)
     if not gds.is_file():
         raise FileNotFoundError(f"{gds} is missing (make layout builds it)")
     library = gdstk.read_gds(str(gds))
-    cells = [cell for cell in library.top_level() if cell.name == "tutis_core"]
+    cells = [cell for cell in library.top_level() if cell.name == name]
     if not cells:
-        raise ValueError(f"{gds} has no top cell tutis_core")
+        raise ValueError(f"{gds} has no top cell {name}")
     box = cells[0].bounding_box()
     if box is None:
-        raise ValueError(f"{gds}: tutis_core is empty")
+        raise ValueError(f"{gds}: {name} is empty")
     scale = library.unit / 1e-6
     width = (box[1][0] - box[0][0]) * scale
     height = (box[1][1] - box[0][1]) * scale

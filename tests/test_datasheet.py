@@ -237,19 +237,19 @@ def write_gds(path, name="tutis_core"):
     library.write_gds(str(path))
 
 
-def test_core_area(tmp_path):
+def test_cell_area(tmp_path):
     write_gds(tmp_path / "core.gds")
-    width, height, area = results.core_area(tmp_path / "core.gds")
+    width, height, area = results.cell_area(tmp_path / "core.gds", "tutis_core")
     assert (width, height) == pytest.approx((20.0, 30.0))
     assert area == pytest.approx(600.0)
 
 
-def test_core_area_without_the_cell_fails(tmp_path):
+def test_cell_area_without_the_cell_fails(tmp_path):
     with pytest.raises(FileNotFoundError, match="make layout"):
-        results.core_area(tmp_path / "core.gds")
+        results.cell_area(tmp_path / "core.gds", "tutis_core")
     write_gds(tmp_path / "other.gds", "tutis_other")
     with pytest.raises(ValueError):
-        results.core_area(tmp_path / "other.gds")
+        results.cell_area(tmp_path / "other.gds", "tutis_core")
 
 
 def test_ports_of_the_readme():
@@ -289,7 +289,8 @@ def test_rendered_sheet(tmp_path):
     (root / "circuits").mkdir()
     shutil.copy(ROOT / "circuits" / "tutis_analog.spice", root / "circuits")
     (root / "build" / "gds").mkdir()
-    write_gds(root / "build" / "gds" / "tutis_core.gds")
+    for name in generate.DRAWN:
+        write_gds(root / "build" / "gds" / f"{name}.gds", name)
     (root / "doc").mkdir()
     for name in (plots.MODEL_ERROR, plots.MODEL_NOISE, plots.CONVERSION, generate.LAYOUT_PLOT):
         (root / "doc" / name).write_bytes(b"")

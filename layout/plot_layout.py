@@ -23,6 +23,7 @@ STYLE = [
     ((70, 20), "#30b0b0", "met3"),
     ((89, 44), "#a0a0a0", "capm"),
     ((71, 20), "#e09020", "met4"),
+    ((72, 20), "#808080", "met5"),
 ]
 
 
@@ -41,7 +42,7 @@ def main(gds, png, zoom=None):
     axes.set_ylim(y0, y1)
     axes.set_aspect("equal")
     axes.set_xlabel("um")
-    axes.set_title(f"tutis_core, {x1 - x0:.0f} x {y1 - y0:.0f} um")
+    axes.set_title(f"{top.name}, {x1 - x0:.0f} x {y1 - y0:.0f} um")
     axes.legend(loc="upper left", bbox_to_anchor=(1.0, 1.0), fontsize=7, frameon=False)
     figure.tight_layout()
     figure.savefig(png)

@@ -214,6 +214,43 @@ Magic reports the metal3 to metal4 overlap of each MIM unit as a wiring capacito
 
 The core's loop cannot be broken once drawn, so the core_loop bench drives the excitation electrode of two copies of the core that differ in sensor and output load, solves the admittances of the core at sum and out from their closed-loop responses, and takes the loop gain as the return ratio of the amplifier's transconductance. On the schematic it reads 1 to 1.5 deg above the stability bench's broken loop at every corner.
 
+## Drawn macro
+
+tutis_analog is drawn by layout/tutis_analog.py, which places the five drawn leaves and wires them to the macro's pins by coordinates, with no router. Every leaf has its own gdstk script in layout/ and its own configuration of kind analog, and all the scripts build their devices, rows, second-metal tracks and third-metal trunks with the functions of layout/rows.py. The core sits at the origin, and the other leaves fill the two corners that it leaves free. The clock guard and the bias lie above the resistor array, where the guard's gated lines reach the core's path inputs at the far end of its static trunks, and the comparator and the excitation lie above the feedback array, beside the core's output. The routes run on fourth metal, the long lines on third metal in a channel along the top, and a vdda ring inside a vssa ring on fifth metal feeds every leaf through its own straps. The script checks its own wiring for shapes of two nets closer than their spacing and for routes that touch a leaf's metal away from its ports, and fails if it finds any.
+
+| leaf | size | drawing | own row, at every corner |
+|---|---|---|---|
+| tutis_core | 618.7 x 409.6 um | see Drawn core | closed-loop phase margin |
+| tutis_comparator | COMPARATOR_SIZE | COMPARATOR_DRAWING | decisions at +-50 uV about its own threshold |
+| tutis_excitation | 93.0 x 57.1 um | one electrode drawn once and placed twice, mirrored, so exc and exc_b see the same switches; each vexc switch in its own n-well tied to vexc inside a p+ ring tied to vssa | settling of both electrodes on 24 pF to 10 uV, at most 291 ns (ss_cold) |
+| tutis_bias | 112.6 x 112.8 um | the output mirrors and the beta multiplier's NMOS pair as one diffusion of ten units on a common centroid, with dummies; the multiplier's PMOS in a well at its source beside its diode, with dummies; the start-up device beside them | start-up, at most 1.09 us (ss_cold) |
+| tutis_clockguard | 105.0 x 136.7 um | one timer drawn once and placed twice, mirrored, each with eight 100 um poly units and an 11 um MIM unit; the logic rows between them | trip time, 97.4 (ff_hot) to 175.9 ns (ss_cold) |
+
+The leaves' rows come from `signoff run` of signoff/comparator.toml, excitation.toml, bias.toml and clockguard.toml on the extracted leaves. signoff/tutis.toml simulates every leaf from its extraction, and the wire loads in circuits/tutis_analog.spice are the macro's own routes as its extraction gives them (`make route-loads`, which takes each net's capacitance in the extracted macro less that of the leaf ports it joins in the leaves' own extractions). The netlist for LVS is the same file without those loads, written by `make layout`.
+
+### Pin map
+
+| edge | pins, in order | layer |
+|---|---|---|
+| left | vtp, vtn, vdump, vcm (beside the resistor array, 60 to 130 um from the bottom), vexc (200 um), vdda (400 um) | met4 |
+| bottom | sense, vssa, exc, vssa, exc_b, vssa, with vssa also left of sense | met3 (sense), met4, met5 (vssa, on the ring) |
+| top | cn, clk_lost, cp, fp, fn (above the guard), rst, en, clk, cmp, exc_hi, exc_b_hi | met4 |
+
+The clocked pins lie on the top edge, away from the sensor's. The sense pin joins the core's summing node by a fourth-metal jog below the core's own summing-node run and a third-metal run beside the feedback array's dummy ring, away from the switch rows' gate lines. The LEF abstract, build/lef/tutis_analog.lef, is written by Magic from the drawn macro in `make layout` (layout/tutis_analog_lef.tcl), with every pin on its own metal and the rest of the metal as obstructions.
+
+| figure | result | run |
+|---|---|---|
+| outline | 656.5 x 442.5 um, 0.2905 mm2 (budget 0.30 mm2) | layout script, LVS area figure |
+| DRC, KLayout and Magic's full rules | 0 errors | `signoff run signoff/analog.toml` |
+| LVS, netgen | match | same |
+| LEF against the layout | 3 of 3 items pass | same |
+| sense route, pin to the core's summing node | 7.3 fF, at most 0.020 fF to any net but a supply or reference (budget 30 fF and 0.05 fF to a clocked line) | `make route-loads`, extracted macro |
+| out route, core to comparator | 10.2 fF (budget 50 fF) | same |
+| gated path lines, guard to core | 54 to 70 fF each, 31 fF between neighbours | same |
+| conversion of 2 pF on the whole extracted macro, tt | MACRO_CONVERSION | MACRO_RUN |
+
+signoff/analog.toml judges one conversion of 2 pF at tt on the whole extracted macro, with its fingers merged as for the core, because the macro's routes are capacitance that does not move with the corner. The other corners are judged in signoff/tutis.toml with every leaf extracted and the routes as their extracted loads. Its planted fault, tests/faults/out_to_inn.patch, lands the core's output on the comparator's inn trunk in the drawing script, and LVS must fail.
+
 ## Logic flow
 
 The sequencer, counter and ratio stage go through the stock OpenROAD-flow-scripts flow of the sky130hd platform (`$FLOW_HOME`), driven by flow/run.sh with the design's config.mk and SDC beside it. Every run starts from the RTL in build/flow/ and goes through synthesis in Yosys with its built-in read_slang frontend, floorplan, placement, clock tree, timing repair at the slow and fast corners, routing, and the final report with the platform's OpenRCX extraction. OpenSTA then times the routed netlist with those parasitics once for each corner, with only that corner's Liberty loaded and a 5% derate early and late on cells and nets. The recovery and removal checks of the asynchronous reset count with setup and hold. flow/figures.py reads the detailed router's violation count and DRC report, the last check_antennas result and the two timing reports, and prints violations, slack_slow_ns and slack_fast_ns. A missing or unreadable report, a warning from the timer or a failed step stops the bench with no figure.
@@ -269,14 +306,14 @@ Build the datasheet, doc/datasheet.md, and its plots from the last `signoff run`
 
     make datasheet
 
-`.ci/run` installs the Python packages, builds the logic, runs the tests, draws and extracts the core, runs `signoff run` on every configuration in `signoff/` side by side (each writes its own build/signoff/NAME/ and its log to build/ci/), prints the logs, and builds the datasheet from those runs. It prints `signoff/pending` and its own time at the end. The committed doc/datasheet.md and its plots come from such a run. The runs outside CI (`make crossings`, `make overrange`, `make second-conversion` and `make vdump-offset`) use sweeps/sweeps.toml, and `make noise-check` the model bench of signoff/tutis.toml. All of them need the extraction.
+`.ci/run` installs the Python packages, builds the logic, runs the tests, draws every block and the macro with its LEF abstract, extracts the core and the macro, runs `signoff run` on every configuration in `signoff/` side by side (each writes its own build/signoff/NAME/ and its log to build/ci/), prints the logs, and builds the datasheet from those runs. It prints `signoff/pending` and its own time at the end. The committed doc/datasheet.md and its plots come from such a run. The runs outside CI (`make crossings`, `make overrange`, `make second-conversion` and `make vdump-offset`) use sweeps/sweeps.toml, and `make noise-check` the model bench of signoff/tutis.toml. All of them need the extraction.
 
 ## Layout of the repository
 
 | folder | contents |
 |---|---|
 | circuits/ | one SPICE subcircuit a block |
-| layout/ | the drawing script of tutis_core, its plot, and the finger merge of its extraction |
+| layout/ | the drawing scripts of the leaves and the macro, their shared row module, the macro's LEF script, the layout plot, the finger merge of the extractions and the route loads |
 | rtl/ | sequencer, counter, ratio stage and their top, tutis_logic |
 | flow/ | the OpenROAD flow of the logic, its SDC, the timing script and the report reader |
 | benches/ | ngspice testbenches and the Python measurements that read their waveforms |
@@ -284,6 +321,6 @@ Build the datasheet, doc/datasheet.md, and its plots from the last `signoff run`
 | datasheet/ | the generator of doc/datasheet.md and its plots |
 | design/ | gm/ID table generator and the sizing scripts |
 | tests/ | pytest tests, the Icarus testbenches in tests/logic/, planted faults in tests/faults/ |
-| signoff/ | sign-off configuration, the locked limits and the pending list |
+| signoff/ | sign-off configurations (the converter, the core, each leaf and the macro), the locked limits and the pending list |
 | sweeps/ | the configuration of the runs kept outside CI |
 | doc/ | the generated datasheet and its plots, design review table, record of design failures, the model, the crossings and the noise check |
