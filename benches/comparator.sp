@@ -1,4 +1,7 @@
-tutis comparator decisions at 50 uV and supply currents
+tutis comparator threshold, decisions at 50 uV about it and supply currents
+
+.include $ROOT/circuits/tutis_comparator.spice
+.include $ROOT/circuits/tutis_bias.spice
 
 * supplies, the comparator on its own
 vddc vddc 0 {vdd}
@@ -15,7 +18,8 @@ rclk clkdrv clk 200
 cclk clk 0 5f
 
 * vcm and the integrator output through their source resistances
-* 50 uv decisions with alternating and repeated signs, then recovery from 100 mv of the other sign
+* 50 uv decisions with alternating and repeated signs, then recovery from 100 mv of the other sign,
+* all moved by vshift onto the threshold that the bisection finds
 vcm vcmsrc 0 0.6
 rcm vcmsrc inn 100
 ccm inn 0 1p
@@ -25,7 +29,8 @@ vin insrc 0 pwl(0 0.5972 2000n 0.5972 2001n 0.60005 2100n 0.60005
 + 2601n 0.70000 2700n 0.70000 2701n 0.59995 2800n 0.59995 2801n 0.50000
 + 2900n 0.50000 2901n 0.60005 3000n 0.60005 3001n 0.60005 3100n 0.60005
 + 3101n 0.59995 3200n 0.59995)
-rin insrc inp 1k
+vshift inshift insrc dc 0
+rin inshift inp 1k
 
 * bias block feeds icmp
 xbias vddb 0 en iamp icmp tutis_bias
@@ -40,6 +45,40 @@ cout out 0 10f
 .control
 set num_threads=1
 save v(out) v(clk) i(vddc) i(vddb)
+
+* threshold by bounded bisection, 16 steps from +-8 mV, with en high and the latch in reset at the
+* operating point and the decision of the falling edge at 150 ns read at 190 ns
+* the loop's vectors live in the constant plot, which every transient's plot can see
+setplot const
+let supply = @vddc[dc]
+let start = 0.6 - 2.8e-3
+alter @ven[pwl] = [ 0 $&supply 4.5e-6 $&supply ]
+alter @vclk[pulse] = [ $&supply 0 50e-9 1e-9 1e-9 49e-9 100e-9 ]
+let low = -8e-3
+let high = 8e-3
+let trial = 0
+while trial < 16
+  let middle = (low + high) / 2
+  let shift = 0.6 + middle - start
+  alter vshift dc = $&shift
+  tran 0.2n 200n 0 0.05n
+  meas tran decided_$&trial find v(out) at=190n
+  if decided_$&trial > supply / 2
+    let high = middle
+  else
+    let low = middle
+  end
+  let trial = trial + 1
+end
+setplot const
+let threshold = (low + high) / 2
+let offset_uv = threshold * 1e6
+echo "offset_uv = $&offset_uv"
+
+* the decisions, from power-up with the bench's own enable and clock
+alter @ven[pwl] = [ 0 0 100e-9 0 101e-9 $&supply 3300e-9 $&supply 3301e-9 0 ]
+alter @vclk[pulse] = [ 0 $&supply 0 1e-9 1e-9 49e-9 100e-9 ]
+alter vshift dc = $&threshold
 
 * the step is held to 50 ps, because a longer step across the regeneration can flip a decision of a few millivolts
 tran 0.2n 4.5u 0 0.05n uic

@@ -10,7 +10,6 @@ xmpa mid a vdda vdda sky130_fd_pr__pfet_01v8 w=2.52 l=0.25 ad=0.731 as=0.731 pd=
 xmpb y b mid vdda sky130_fd_pr__pfet_01v8 w=2.52 l=0.25 ad=0.731 as=0.731 pd=5.6 ps=5.6
 xmna y a vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum
 xmnb y b vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-cw1 mid vssa 0.5f
 .ends tutis_cmp_nor2
 
 .subckt tutis_cmp_sense vdda vssa a y
@@ -23,7 +22,6 @@ xmpa y a vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.244 as=0.244 pd=2.
 xmpb y b vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.244 as=0.244 pd=2.26 ps=2.26
 xmna y a mid vssa sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ stacked pair, twice n
 xmnb mid b vssa vssa sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-cw1 mid vssa 0.5f
 .ends tutis_cmp_nand2
 
 .subckt tutis_comparator vdda vssa inp inn clk en out icmp
@@ -98,34 +96,4 @@ xnandq vdda vssa l2b qb q tutis_cmp_nand2
 xnandqb vdda vssa l1b q qb tutis_cmp_nand2
 xinvo vdda vssa qb out tutis_cmp_inv
 xinvd vdda vssa q qd tutis_cmp_inv
-
-* wire loads
-cw0 vsw vssa 5f
-cw1 s1 vssa 5f
-cw2 s2 vssa 3f
-cw3 s3 vssa 3f
-cw4 o1a vssa 5f
-cw5 o1b vssa 5f
-cw6 o2a vssa 3f
-cw7 o2b vssa 3f
-cw8 o3a vssa 3f
-cw9 o3b vssa 3f
-cw10 enb vssa 2f
-cw11 clkg vssa 2f
-cw12 ctl vssa 5f
-cw13 te vssa 2f
-cw14 t vssa 2f
-cw15 d1 vssa 1f
-cw16 d2 vssa 1f
-cw17 l1 vssa 2f
-cw18 l2 vssa 2f
-cw19 q vssa 2f
-cw20 qb vssa 2f
-cw21 qd vssa 1f
-cw22 l1b vssa 1f
-cw23 l2b vssa 1f
-cw24 cd vssa 2f
-cw25 cdb vssa 1f
-cw26 eqb vssa 1f
-cw27 eq vssa 2f
 .ends tutis_comparator
