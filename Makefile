@@ -109,6 +109,7 @@ signoff: rtl
 # the drawn core, rebuilt before its own sign-off
 layout:
 	$(PYTHON) layout/tutis_core.py
+	$(PYTHON) layout/tutis_comparator.py
 
 # the extracted core with its gate fingers merged, which the whole-converter benches simulate
 extracted: layout
