@@ -71,13 +71,16 @@ GATE_SIZES = {
 # loads: length, ends
 RESISTORS = [(79.4, "o3a", "vssa"), (79.4, "o2a", "vssa"), (39.2, "o1a", "vssa"), (39.2, "o1b", "vssa"),
              (79.4, "o2b", "vssa"), (79.4, "o3b", "vssa"), (80.0, "cd", "ctl")]
+# the loads' tracks from the row down, each side the mirror of the other and a vssa shield between
+# them and the delay line's, which run on past them to the trunks
+LOAD_TRACKS = ["vssa", "o3a", "o2a", "o1a", "o1b", "o2b", "o3b", "shield", "cd", "ctl"]
 CAPACITORS = [(12.0, "o3a"), (12.0, "o3b"), (10.0, "cd")]
 
 
 class Loads:
     """The load resistors side by side, each folded into two units joined on first metal at the top,
     so that both of its ends come down to the tracks below the row. LVS wants the halves to add up
-    to the schematic's length, so the second pair of heads adds about 0.9% to each resistor."""
+    to the schematic's length, so the second pair of heads adds about 0.7 kohm to each resistor."""
 
     def __init__(self, trunks, items):
         self.trunks = trunks
@@ -85,10 +88,7 @@ class Loads:
 
     def build(self, cv, tracks, x0, y0):
         pitch = 0.83
-        ends = {net for _, first, second in self.items for net in (first, second)} - {"vssa"}
-        clocked = sorted(ends & {"cd", "ctl"})
-        sides = sorted(ends - set(clocked), key=lambda net: (net[-1], net[1] if net[-1] == "b" else -int(net[1])))
-        levels = ["vssa"] + sides + ["shield"] + clocked
+        levels = LOAD_TRACKS
         track_y = {net: snap(y0 + 0.8 + TRACK / 2 + TRACK_PITCH * (len(levels) - 1 - k)) for k, net in enumerate(levels)}
         y_res = snap(y0 + 0.8 + TRACK_PITCH * len(levels) + 0.6)
         halves = [snap(length / 2) for length, _, _ in self.items]
@@ -111,7 +111,6 @@ class Loads:
         for net, points in pins.items():
             tracks.add(self.trunks, net, track_y[net], points)
 
-        # the delay line's tracks run on past the preamplifier's, so vssa runs between them
         tracks.add(self.trunks, "vssa", track_y["shield"], [xs[0], xs[-1]])
         self.x1 = xs[-1] + 1.6
         return top + 0.2 - y0

@@ -179,3 +179,12 @@ The first cut of the linearity bench ran its three conversions side by side and 
 
 ## Linearity conversions held two at a time
 The model bench's first cut of its temperature runs held every ngspice run of the shared runner (benches/spice.py) to two at once, so that the tt bench would not take more cores than its own. The linearity bench goes through the same runner, so in the first clean-clone `.ci/run` of the ratio modes its three conversions ran two and then one, 21 min against about 10 min side by side, and the CI took 3396 s. The limit is removed. Each run keeps one thread, and the model bench now runs its noise, pair and block decks side by side as well, which brings one model bench at tt from about 4.3 min to 1 min 47 s and at ss_hot to 67 s with the same figures (`signoff sim signoff/tutis.toml model`).
+
+## Comparator threshold 2 mV off once drawn
+The first drawing of tutis_comparator took every net, the latch's among them, out to one set of third-metal trunks beside the widest row. The extracted latch nodes l1 and l2 then carried 53 and 56 fF of wiring against 2 fF estimated, the output resolved in 8.4 ns against 1.7 ns, and the threshold moved to -2.0 mV at tt (comparator bench of signoff/tutis.toml, extracted comparator). Reordering the tracks moved it to -1.0 and +0.8 mV without bringing it near zero. Capacitors of 0.5 fF added to a copy of the extracted netlist showed why: at tt the threshold moves by about 0.4 mV for each femtofarad on l1 or d1 alone, 0.5 mV for each femtofarad between d1 and ctl and 1.25 mV for each femtofarad between l1 and ctl, because the latch decides within half a nanosecond of ctl falling, while its inputs differ by only about 60 mV for each millivolt at the comparator's input. Stubs that balanced the total capacitance of l1 against l2 made it worse (+1.7 mV), because they added coupling to the nodes that rise with the latch. The latch now has short trunks of its own on each side, the right half of each latch row is the mirror image of the left, the reset gates and the sense inverters' outputs face away from the latch's tracks, and the tracks that run on to the main trunks start left of the left trunks, so that both sides are crossed alike. This left 0.38 mV at tt, 0.33 mV at ss_hot, 0.75 mV at ss_cold and 0.56 mV at ff_hot (`signoff run signoff/comparator.toml`, extracted comparator), still above the 0.5 mV aimed at for two corners. Centring the latch rows on one axis and moving the tail enable out of the latch row gave 0.24 mV at ss_cold and 0.50 mV at ff_hot but lost the decision after 100 mV of overdrive at ss_cold (11 of 12), so that drawing was not kept.
+
+## Hairpin loads refused by LVS when shortened
+The 80 and 40 kohm loads are drawn as two units joined at the top, and the halves were first shortened by 0.48 um each so that the second pair of heads would leave the kit model's resistance unchanged. LVS compares the summed length of series resistors and refused 78.43 against 79.4 um. The halves now add up to the schematic's length, and each load is about 0.7 kohm (0.9 to 1.8%) above its schematic value in the extraction.
+
+## Conversion code one step up with the extracted comparator
+With the drawn comparator the conversion of 2 pF at tt read 1027 against 1026.5 with the schematic comparator (0.061% FS against 0.036% FS of the ideal 1025.8), which misses the 0.05% FS margin rows error_margin and error_stretch at tt as well (`signoff sim signoff/tutis.toml convert --corner tt`, extracted core and comparator). The comparator's threshold of 0.38 mV leaves only about 0.002 code through the taps' offset, so the step more likely comes from the preamplifier's added lag (o1a and o1b carry 39 fF of wiring against 5 fF estimated) acting on the dwell's limit cycle. It has not been traced further.
