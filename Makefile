@@ -113,6 +113,7 @@ layout:
 	$(PYTHON) layout/tutis_bias.py
 	$(PYTHON) layout/tutis_excitation.py
 	$(PYTHON) layout/tutis_clockguard.py
+	$(PYTHON) layout/tutis_comparator.py
 	$(PYTHON) layout/tutis_analog.py
 	@mkdir -p $(BUILD)/lef $(BUILD)/lvs
 	cd $(BUILD)/gds && magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc \
