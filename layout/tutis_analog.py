@@ -291,7 +291,9 @@ def core(m):
 
     # the summing node down to its pin beside the capacitor array's dummies, away from the
     # reset switch's gate lines at the switch rows' right end
-    x, y = m.land("sense", "tutis_core", "sum", y=0.0)
+    # it leaves the core's fourth-metal run to the top plates clear of that run's own via
+    _, (x0, y0, x1, y1) = m.port("tutis_core", "sum")
+    x, y = snap(x1 + 1.0), snap(y0 + 0.4)
     m.own_at("tutis_core", "sense", "met4", x, y)
     m.path("met4", "sense", [(x, y), (x, SENSE_JOG), (SENSE_X, SENSE_JOG)])
     m.via3("sense", SENSE_X, SENSE_JOG)
