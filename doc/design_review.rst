@@ -220,18 +220,19 @@ and stands in ``signoff/pending``.
      - serious
      - A fault in a drawn block patches its drawing script, and its netlist
        where LVS must still match, and is built with ``make layout extracted``.
-     - Not run yet. The bias is still a schematic, so both faults still reach
-       the ``startup`` and ``model`` rows through its netlist.
+     - The faults check of signoff/tutis.toml with the bias drawn:
+       ``startup_device_open`` moves xmst's drain to an unused net in
+       layout/tutis_bias.py and in the netlist, and ``amp_bias_one_unit``
+       opens the drains of three of the four amplifier units there, and
+       both are caught (U1_RESULT)
    * - U2
      - Run one after another, the macro's conversions and the leaves' checks
        push CI past 30 minutes.
      - serious
      - The macro is judged by one conversion at tt, and the configurations run
        side by side.
-     - Not run yet, because the leaves and the macro are not drawn.
-       ``.ci/run`` already runs signoff/core.toml and signoff/tutis.toml side
-       by side, the differential and clock-stop conversions run beside the
-       linearity run, and ``.ci/run`` prints its time.
+     - ``.ci/run`` builds every layout and extraction once and runs the seven
+       configurations side by side, and prints its time (U2_RESULT)
    * - U3
      - A change of diff inside a conversion mixes the modes and gives a wrong
        code flagged valid.
@@ -260,8 +261,8 @@ and stands in ``signoff/pending``.
      - moderate
      - Find the threshold by bisection and decide at +-50 uV about it, and
        print the systematic offset.
-     - Not run yet. The comparator is still a schematic, and its row still
-       decides about vcm.
+     - ``comparator`` bench in signoff/comparator.toml and signoff/tutis.toml,
+       on the extracted comparator at every corner (U5_RESULT)
    * - U6
      - A clock that stops inside a conversion leaves the steered path
        integrating, and the code is wrong but flagged valid.

@@ -6,7 +6,7 @@ import gdstk
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from rows import (BUILD, TRACK, TRACK_PITCH, TRUNK, Canvas, Row, Tracks, Trunks,  # noqa: E402
-                  capacitor_variants, fold, generate_capacitors, interdigitated, resistor, snap)
+                  capacitor, capacitor_variants, fold, generate_capacitors, interdigitated, resistor, snap)
 
 GDS = os.path.join(BUILD, "gds", "tutis_core.gds")
 
@@ -435,26 +435,8 @@ def place_capacitors(lib, cv, caps, left, right, rows_top):
     # miller capacitors, turned so that their plate straps face down
     y_next = snap(y_start + rows * pitch_y)
     for name, side, top_net, bottom_net in AMP_CAP:
-        unit = caps[side]
-        _, g = capacitor_variants(unit)
-        ux0, uy0, ux1, uy1 = g["box"]
-        qx0, qy0, qx1, qy1 = g["plate"]
-        tx0, ty0, tx1, ty1 = g["strap"]
-        # a clockwise turn maps (x, y) to (y, -x)
-        x = snap(right.x0 + right.width + 4.0 + uy1)
-        y = snap(y_next + ux1)
-        cv.cell.add(gdstk.Reference(unit, (x, y), rotation=-1.5707963267948966))
-        plate_y = snap(y - (qx0 + qx1) / 2)
-        strap_y = snap(y - (tx0 + tx1) / 2)
-        xt = right.x(top_net)
-        cv.rect("met4", xt - 0.3, plate_y - 0.5, x + qy0 + 1.0, plate_y + 0.5)
-        cv.via3(xt, plate_y)
-        right.reach(top_net, plate_y)
-        xb = right.x(bottom_net)
-        cv.rect("met4", xb - 0.3, strap_y - 0.2, x + ty0 + 1.0, strap_y + 0.2)
-        cv.via3(xb, strap_y)
-        right.reach(bottom_net, strap_y)
-        y_next = snap(y_next + (ux1 - ux0) + gap)
+        top = capacitor(cv, caps[side], snap(right.x0 + right.width + 4.0), y_next, top_net, bottom_net, right)
+        y_next = snap(top + gap)
     return x_start + columns * pitch_x
 
 

@@ -221,7 +221,7 @@ tutis_analog is drawn by layout/tutis_analog.py, which places the five drawn lea
 | leaf | size | drawing | own row, at every corner |
 |---|---|---|---|
 | tutis_core | 618.7 x 409.6 um | see Drawn core | closed-loop phase margin |
-| tutis_comparator | COMPARATOR_SIZE | COMPARATOR_DRAWING | decisions at +-50 uV about its own threshold |
+| tutis_comparator | 80.2 x 187.2 um | the stages from the input pair upward, with the inputs' trunks next to the rows and the clocked nets' at the far end beside the MIM units; the input pair as a common-centroid quad (ABBA over BAAB) with dummies; the latch with its own trunks on each side and mirrored halves | decisions at +-50 uV about its own threshold, which the bench finds first by bisection; the drawing moves the threshold by 0.33 to 0.75 mV (ss_cold) |
 | tutis_excitation | 93.0 x 57.1 um | one electrode drawn once and placed twice, mirrored, so exc and exc_b see the same switches; each vexc switch in its own n-well tied to vexc inside a p+ ring tied to vssa | settling of both electrodes on 24 pF to 10 uV, at most 291 ns (ss_cold) |
 | tutis_bias | 112.6 x 112.8 um | the output mirrors and the beta multiplier's NMOS pair as one diffusion of ten units on a common centroid, with dummies; the multiplier's PMOS in a well at its source beside its diode, with dummies; the start-up device beside them | start-up, at most 1.09 us (ss_cold) |
 | tutis_clockguard | 105.0 x 136.7 um | one timer drawn once and placed twice, mirrored, each with eight 100 um poly units and an 11 um MIM unit; the logic rows between them | trip time, 97.4 (ff_hot) to 175.9 ns (ss_cold) |
