@@ -163,12 +163,12 @@ The kit's MIM model has no temperature coefficient, so the sensors, the referenc
 
 ### Runs outside CI
 
-The first three rows below were run on the present design. The others were made on the drawn core and drivers before the make-before-break switch rows, the clock guard and the second electrode, and have not been repeated.
+The first two rows below were run on the present design, with every leaf drawn. The third was run with only the core drawn and the other leaves as schematics, and the others on the drawn core and drivers before the make-before-break switch rows, the clock guard and the second electrode. None of these has been repeated since.
 
 | run | result | source | command |
 |---|---|---|---|
-| clock guard at the fastest crossing, ff, -40 C, 1.98 V, resistors and capacitors low | trip 92.7 ns stopped high and 93.3 ns stopped low, no false trip at 40% and 60% duty | schematic | `make guard-fastest` |
-| clock guard at the five crossings of the runs above | trip 102 to 176 ns (ff_cold_1v62 the slowest), no false trip | schematic | `signoff sim sweeps/sweeps.toml clockguard --corner ss_cold_plow,ss_hot_plow,ff_hot_1v62,ff_cold_1v62,ff_hot_phigh` |
+| clock guard at the fastest crossing, ff, -40 C, 1.98 V, resistors and capacitors low | trip 94.9 ns stopped high and 95.2 ns stopped low, release 4.3 ns, no false trip at 40% and 60% duty | extracted layout | `make guard-fastest` |
+| clock guard at the five crossings of the runs above | trip 109.6 to 175.0 ns (ff_cold_1v62 the slowest), no false trip | extracted layout | `signoff sim sweeps/sweeps.toml clockguard --corner ss_cold_plow,ss_hot_plow,ff_hot_1v62,ff_cold_1v62,ff_hot_phigh` |
 | one high phase in the coarse phase at tt stretched to 300 ns, and one stretched by 20 ns to 70 ns | 300 ns: err 1 on that conversion (code 1021), the next 1026.5 with err 0 (0.036% FS). 20 ns: 1025 with err 0 (0.037% FS against 1025.8), the next 1026.5, so -0.075 code a nanosecond of stretch | extracted layout | `make stretch` |
 | crossings of the operating ranges, each block's shortest benches | every row that holds there met, see doc/crossings.md | schematic, core_loop extracted | `make crossings` |
 | 4 pF at ss_hot | code 2403.5 against 2401.4, 0.089% FS, ovr low | extracted layout | `make overrange` |
