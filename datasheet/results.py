@@ -32,14 +32,19 @@ SOURCES = {
     "stability": "schematic",
     "slew": "schematic",
     "supply": "schematic",
-    "startup": "schematic",
-    "switches": "schematic",
-    "comparator": "schematic",
-    "clockguard": "schematic",
+    "startup": "extracted layout",
+    "switches": "extracted layout for the excitation, schematic for the steering switch",
+    "comparator": "extracted layout",
+    "clockguard": "extracted layout",
+    "excitation": "extracted layout",
 }
 
+# the drawn leaf that a bench's run must hold extracted, where it is not the core (alone or in the macro)
+LEAF_OF = {"startup": "tutis_bias", "comparator": "tutis_comparator", "clockguard": "tutis_clockguard", "switches": "tutis_excitation",
+           "excitation": "tutis_excitation"}
+
 # signoff names the extracted core in the cells it hands a run, by the project's netlist or by Magic's
-EXTRACTED_MARK = re.compile(r"^\* tutis_core, extracted by (the project|Magic)\s*$", re.MULTILINE)
+EXTRACTED_MARK = re.compile(r"^\* (tutis_core|tutis_analog), extracted by (the project|Magic)\s*$", re.MULTILINE)
 
 VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
 TABLE_HEADER = ["Row", "Limit", "Worst", "Unit", "Where", "Least", "Greatest", "Status"]
@@ -225,13 +230,18 @@ def source(figure):
 
 
 def check_extracted(spec_folder, bench, wheres):
-    """Each run of a bench that is listed as extracted must have had the extracted core."""
+    """Each run of a bench that is listed as extracted must have had the extracted core, alone or in the macro."""
     for where in wheres:
         cells = Path(spec_folder) / bench / where.replace(" ", "_") / "cells.spice"
         if not cells.is_file():
             raise FileNotFoundError(f"{cells} is missing, so the netlist of {bench} at {where} is unknown")
-        if not EXTRACTED_MARK.search(cells.read_text()):
-            raise ValueError(f"{cells} does not hold the extracted tutis_core, but {bench} is listed as extracted")
+        text = cells.read_text()
+        if bench in LEAF_OF:
+            mark = re.compile(rf"^\* {LEAF_OF[bench]}, extracted by (the project|Magic)\s*$", re.MULTILINE)
+            if not mark.search(text):
+                raise ValueError(f"{cells} does not hold the extracted {LEAF_OF[bench]}, but {bench} is listed as extracted")
+        elif not EXTRACTED_MARK.search(text):
+            raise ValueError(f"{cells} holds neither the extracted tutis_core nor the extracted macro, but {bench} is listed as extracted")
 
 
 def judged(spec, wheres, corners, once):
