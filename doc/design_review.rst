@@ -224,7 +224,7 @@ and stands in ``signoff/pending``.
        ``startup_device_open`` moves xmst's drain to an unused net in
        layout/tutis_bias.py and in the netlist, and ``amp_bias_one_unit``
        opens the drains of three of the four amplifier units there, and
-       both are caught (U1_RESULT)
+       both are caught (the ``.ci/run`` of b6193fa, faults 5 of 5)
    * - U2
      - Run one after another, the macro's conversions and the leaves' checks
        push CI past 30 minutes.
@@ -232,7 +232,7 @@ and stands in ``signoff/pending``.
      - The macro is judged by one conversion at tt, and the configurations run
        side by side.
      - ``.ci/run`` builds every layout and extraction once and runs the seven
-       configurations side by side, and prints its time (U2_RESULT)
+       configurations side by side, and prints its time (that run took 4049 s, so the aim of 30 minutes is missed and stands in ``signoff/pending``)
    * - U3
      - A change of diff inside a conversion mixes the modes and gives a wrong
        code flagged valid.
@@ -262,7 +262,7 @@ and stands in ``signoff/pending``.
      - Find the threshold by bisection and decide at +-50 uV about it, and
        print the systematic offset.
      - ``comparator`` bench in signoff/comparator.toml and signoff/tutis.toml,
-       on the extracted comparator at every corner (U5_RESULT)
+       on the extracted comparator at every corner (12 of 12 decisions at every corner in that run; the offset is 0.33 to 0.75 mV, and its 0.5 mV budget stands in ``signoff/pending``)
    * - U6
      - A clock that stops inside a conversion leaves the steered path
        integrating, and the code is wrong but flagged valid.

@@ -247,7 +247,7 @@ The clocked pins lie on the top edge, away from the sensor's. The sense pin join
 | sense route, pin to the core's summing node | 7.3 fF, at most 0.020 fF to any net but a supply or reference (budget 30 fF and 0.05 fF to a clocked line) | `make route-loads`, extracted macro |
 | out route, core to comparator | 10.2 fF (budget 50 fF) | same |
 | gated path lines, guard to core | 54 to 70 fF each, 31 fF between neighbours | same |
-| conversion of 2 pF on the whole extracted macro, tt | MACRO_CONVERSION | MACRO_RUN |
+| conversion of 2 pF on the whole extracted macro, tt | code 1026.5 against 1025.75, 0.036% FS (limit 0.2% FS) | `.ci/run` of b6193fa, signoff/analog.toml |
 
 signoff/analog.toml judges one conversion of 2 pF at tt on the whole extracted macro, with its fingers merged as for the core, because the macro's routes are capacitance that does not move with the corner. The other corners are judged in signoff/tutis.toml with every leaf extracted and the routes as their extracted loads. Its planted fault, tests/faults/out_to_inn.patch, lands the core's output on the comparator's inn trunk in the drawing script, and LVS must fail.
 

@@ -82,6 +82,29 @@ A quotient of 4 or more in size saturates to 0x7fff or 0x8000, by its sign, with
 
 A phase longer than 60 ns that ends before the clock guard trips is not flagged, and it moves the code. The paths deliver charge for as long as they are steered while the counter counts cycles, so in the coarse phase each nanosecond by which a phase outlasts 50 ns lowers the code by about 0.075 code, and in the dwell by about 0.005 code. One high phase stretched by 20 ns in the coarse phase at tt gave 1025 against 1026.5 for the next conversion, with err low, and one stretched to 300 ns ended its conversion with err high and the next at 1026.5 with err low (extracted layout, `make stretch`). At that rate a phase just short of the trip at ss_cold (171 ns) would move the code by about 9 codes (0.44% FS), an estimate that was not run.
 
+## Pin map
+
+| edge | pins, in order | layer |
+|---|---|---|
+| left | vtp, vtn, vdump, vcm (beside the resistor array, 60 to 130 um from the bottom), vexc (200 um), vdda (400 um) | met4 |
+| bottom | sense, vssa, exc, vssa, exc_b, vssa, with vssa also left of sense | met3 (sense), met4, met5 (vssa, on the ring) |
+| top | cn, clk_lost, cp, fp, fn (above the guard), rst, en, clk, cmp, exc_hi, exc_b_hi | met4 |
+
+The clocked pins lie on the top edge, away from the sensor's. The sense pin joins the core's summing node by a fourth-metal jog below the core's own summing-node run and a third-metal run beside the feedback array's dummy ring, away from the switch rows' gate lines. The LEF abstract, build/lef/tutis_analog.lef, is written by Magic from the drawn macro in `make layout` (layout/tutis_analog_lef.tcl), with every pin on its own metal and the rest of the metal as obstructions.
+
+| figure | result | run |
+|---|---|---|
+| outline | 656.5 x 442.5 um, 0.2905 mm2 (budget 0.30 mm2) | layout script, LVS area figure |
+| DRC, KLayout and Magic's full rules | 0 errors | `signoff run signoff/analog.toml` |
+| LVS, netgen | match | same |
+| LEF against the layout | 3 of 3 items pass | same |
+| sense route, pin to the core's summing node | 7.3 fF, at most 0.020 fF to any net but a supply or reference (budget 30 fF and 0.05 fF to a clocked line) | `make route-loads`, extracted macro |
+| out route, core to comparator | 10.2 fF (budget 50 fF) | same |
+| gated path lines, guard to core | 54 to 70 fF each, 31 fF between neighbours | same |
+| conversion of 2 pF on the whole extracted macro, tt | code 1026.5 against 1025.75, 0.036% FS (limit 0.2% FS) | `.ci/run` of b6193fa, signoff/analog.toml |
+
+signoff/analog.toml judges one conversion of 2 pF at tt on the whole extracted macro, with its fingers merged as for the core, because the macro's routes are capacitance that does not move with the corner. The other corners are judged in signoff/tutis.toml with every leaf extracted and the routes as their extracted loads. Its planted fault, tests/faults/out_to_inn.patch, lands the core's output on the comparator's inn trunk in the drawing script, and LVS must fail.
+
 ## Operating conditions
 
 Every row of the results is judged at each of these corners unless it names fewer.
@@ -97,73 +120,83 @@ Rows judged on fixed-seed mismatch samples at the typical corner: error_mismatch
 
 ## Results
 
-The figures come from the last `signoff run` of signoff/tutis.toml (OPEN) and signoff/core.toml (PASS), with the run's verdict in parentheses. The worst figure, its corner and the status are those of the run's own table. Extracted layout means the extraction of the drawn tutis_core with the comparator, excitation, bias and clock guard as schematics. Schematic means transistors with junction areas. Model means the Python model of errors and noise, with parameters from block simulations of the extracted core at the same corner, and its noise is an estimate from `.noise`. Stretch rows gate nothing.
+The figures come from the last `signoff run` of signoff/tutis.toml (OPEN) and signoff/analog.toml (PASS) and signoff/bias.toml (PASS) and signoff/clockguard.toml (PASS) and signoff/comparator.toml (PASS) and signoff/core.toml (PASS) and signoff/excitation.toml (PASS), with the run's verdict in parentheses. The worst figure, its corner and the status are those of the run's own table. Extracted layout means the extractions of the drawn leaves (core, comparator, excitation, bias and clock guard), with the macro's own routes as the wire loads that its extraction gives, except in signoff/analog.toml, which converts on the whole extracted macro. Schematic means transistors with junction areas. Model means the Python model of errors and noise, with parameters from block simulations of the extracted core at the same corner, and its noise is an estimate from `.noise`. Stretch rows gate nothing.
 
 | row | description | limit | worst | at | judged over | status | source |
 |---|---|---|---|---|---|---|---|
-| function_typical | Conversion error at 2 pF, typical corner | at most 0.2% FS | 0.03648% FS | tt | tt | met | extracted layout |
-| error_2pF | Conversion error at 2 pF, every corner (main function at every corner) | at most 0.2% FS | 0.05403% FS | ss_cold | every corner | met | extracted layout |
-| error_stretch | Conversion error at 2 pF, stretch | at most 0.05% FS | 0.05403% FS | ss_cold | every corner | missed (stretch) | extracted layout |
-| wakeup | Enable to start of the first conversion that meets the error row | at most 10 us | 7.052 us | ss_cold | every corner | met | extracted layout |
-| power | Active power while converting, 1.8 V | at most 0.75 mW | 0.6571 mW | tt | tt | met | extracted layout |
+| function_typical | Conversion error at 2 pF, typical corner | at most 0.2% FS | 0.03641% FS | tt | tt | met | extracted layout |
+| error_2pF | Conversion error at 2 pF, every corner (main function at every corner) | at most 0.2% FS | 0.05958% FS | ss_hot | every corner | met | extracted layout |
+| error_stretch | Conversion error at 2 pF, stretch | at most 0.05% FS | 0.05958% FS | ss_hot | every corner | missed (stretch) | extracted layout |
+| wakeup | Enable to start of the first conversion that meets the error row | at most 10 us | 7.052 us | ff_hot | every corner | met | extracted layout |
+| power | Active power while converting, 1.8 V | at most 0.75 mW | 0.6697 mW | tt | tt | met | extracted layout |
 | inl | Integral nonlinearity over 0.5, 2 and 3.5 pF | at most 0.1% FS | 0.01219% FS | tt | tt | met | extracted layout |
-| powerdown_current | Supply current of the analog blocks in power-down | at most 5 uA | 0.7025 uA | ff_hot | ff_hot | met | extracted layout |
-| gain | Integrator amplifier open-loop DC gain | at least 75 dB | 93.83 dB | ss_hot | ss_hot, ss_cold | met | schematic |
-| phase_margin | Integrator loop phase margin, integrating and in reset | at least 45 deg | 66.58 deg | ff_hot | every corner | met | schematic |
-| startup | Bias start-up from zero current, enable to 95% of final current | at most 5 us | 0.5446 us | ss_hot | every corner | met | schematic |
-| noise | Noise at 2 pF (model, estimate from .noise) | at most 2 fF | 0.7741 fF | ff_hot | every corner | met | model |
-| noise_stretch | Noise at 2 pF (model), stretch | at most 1 fF | 0.7741 fF | ff_hot | every corner | met (stretch) | model |
-| error_model | Conversion error at 0.5 and 3.5 pF (model) | at most 0.2% FS | 0.06649% FS | tt | every corner | met | model |
-| model_agreement | Model code against the transistors at 2 pF | at most 0.1% FS | 0% FS | tt | every corner | met | model against extracted layout |
-| error_mismatch | Conversion error with mismatch offsets and resistor ratio (model) | at most 0.2% FS | 0.1361% FS | tt sample 10 | 12 samples | met | model |
+| powerdown_current | Supply current of the analog blocks in power-down | at most 5 uA | 0.7017 uA | ff_hot | ff_hot | met | extracted layout |
+| gain | Integrator amplifier open-loop DC gain | at least 75 dB | 93.87 dB | ss_hot | ss_hot, ss_cold | met | schematic |
+| phase_margin | Integrator loop phase margin, integrating and in reset | at least 45 deg | 66.57 deg | ff_hot | every corner | met | schematic |
+| startup | Bias start-up from zero current, enable to 95% of final current | at most 5 us | 1.038 us | ss_hot | every corner | met | extracted layout |
+| noise | Noise at 2 pF (model, estimate from .noise) | at most 2 fF | 0.7333 fF | ff_hot | every corner | met | model |
+| noise_stretch | Noise at 2 pF (model), stretch | at most 1 fF | 0.7333 fF | ff_hot | every corner | met (stretch) | model |
+| error_model | Conversion error at 0.5 and 3.5 pF (model) | at most 0.2% FS | 0.08347% FS | ss_cold | every corner | met | model |
+| model_agreement | Model code against the transistors at 2 pF | at most 0.1% FS | 0.02082% FS | ss_hot | every corner | met | model against extracted layout |
+| error_mismatch | Conversion error with mismatch offsets and resistor ratio (model) | at most 0.2% FS | 0.1376% FS | tt sample 6 | 12 samples | met | model |
 | logic_bench | Self-checking bench failures | at most 0 | 0 |  | once | met | Icarus |
 | logic_reset | Unknown outputs after reset in Icarus | at most 0 | 0 |  | once | met | Icarus |
 | flow_violations | Routing, DRC and antenna violations of the logic block | at most 0 | 0 |  | once | met | OpenROAD |
 | slack_slow | Worst setup and hold slack at the slow corner, 5% derate | at least 0 ns | 0.264 ns |  | once | met | OpenROAD |
 | slack_fast | Worst setup and hold slack at the fast corner, 5% derate | at least 0 ns | 0.226 ns |  | once | met | OpenROAD |
-| ron_steer | Steering switch on-resistance, under 0.5% of the coarse path | at most 8000 ohm | 4608 ohm | ss_cold | ss_cold, ff_hot | met | schematic |
-| ron_exc | Excitation switch on-resistance to vexc | at most 2000 ohm | 833.5 ohm | ss_cold | ss_cold, ff_hot | met | schematic |
-| guard_trip | Clock guard trip time from the last clock edge, clock stopped high or low | at most 200 ns | 170.7 ns | ss_cold | every corner | met | schematic |
-| guard_trip_min | Clock guard trip time from the last clock edge, the earlier of clock stopped high and stopped low | at least 80 ns | 95.03 ns | ff_hot | every corner | met | schematic |
-| guard_false_trips | Clock guard trips with a running 10 MHz clock at 40% and 60% duty, at enable and in power-down | at most 0 | 0 | tt | every corner | met | schematic |
-| guard_gating | Gated charge-path lines at the wrong level, before, during and after a trip and in power-down | at most 0 | 0 | tt | every corner | met | schematic |
-| guard_held | Clock guard flag at the wrong level, held through rst while tripped and after the clock returns, cleared by rst and by en | at most 0 | 0 | tt | every corner | met | schematic |
-| guard_powerdown | Clock guard supply current in power-down, clock running, stopped high and stopped low | at most 0.2 uA | 0.001273 uA | ff_hot | every corner | met | schematic |
+| ron_steer | Steering switch on-resistance, under 0.5% of the coarse path | at most 8000 ohm | 4608 ohm | ss_cold | ss_cold, ff_hot | met | extracted layout for the excitation, schematic for the steering switch |
+| ron_exc | Excitation switch on-resistance to vexc | at most 2000 ohm | 840.2 ohm | ss_cold | ss_cold, ff_hot | met | extracted layout for the excitation, schematic for the steering switch |
+| guard_trip | Clock guard trip time from the last clock edge, clock stopped high or low | at most 200 ns | 175.9 ns | ss_cold | every corner | met | extracted layout |
+| guard_trip_min | Clock guard trip time from the last clock edge, the earlier of clock stopped high and stopped low | at least 80 ns | 97.2 ns | ff_hot | every corner | met | extracted layout |
+| guard_false_trips | Clock guard trips with a running 10 MHz clock at 40% and 60% duty, at enable and in power-down | at most 0 | 0 | tt | every corner | met | extracted layout |
+| guard_gating | Gated charge-path lines at the wrong level, before, during and after a trip and in power-down | at most 0 | 0 | tt | every corner | met | extracted layout |
+| guard_held | Clock guard flag at the wrong level, held through rst while tripped and after the clock returns, cleared by rst and by en | at most 0 | 0 | tt | every corner | met | extracted layout |
+| guard_powerdown | Clock guard supply current in power-down, clock running, stopped high and stopped low | at most 0.2 uA | 0.001079 uA | ff_hot | every corner | met | extracted layout |
 | dwell_error | Worst code error left by the fine dwell, swept across one coarse unit at 0.5, 2, 3.5 and 4 pF | at most 0.5 | 0.427 |  | once | met | Icarus |
-| amplifier_powerdown | Integrator share of the power-down current | at most 1.5 uA | 0.4914 uA | ff_hot | ff_hot | met | schematic |
-| input_noise | Integrator amplifier noise density at the input, 100 kHz, integrating | at most 15 nV/rtHz | 11.93 nV/rtHz | ss_hot | every corner | met | schematic |
-| slew_rate | Integrator amplifier slew rate, 0.4 to 0.8 V of a 0.8 V output step, the slower edge | at least 5 V/us | 5.559 V/us | ss_cold | every corner | met | schematic |
-| comparator_decisions | Comparator decisions right at +-50 uV, with alternating signs and after 100 mV of overdrive | at least 12 | 12 | tt | every corner | met | schematic |
+| amplifier_powerdown | Integrator share of the power-down current | at most 1.5 uA | 0.4886 uA | ff_hot | ff_hot | met | schematic |
+| input_noise | Integrator amplifier noise density at the input, 100 kHz, integrating | at most 15 nV/rtHz | 11.94 nV/rtHz | ss_hot | every corner | met | schematic |
+| slew_rate | Integrator amplifier slew rate, 0.4 to 0.8 V of a 0.8 V output step, the slower edge | at least 5 V/us | 5.555 V/us | ss_cold | every corner | met | schematic |
+| comparator_decisions | Comparator decisions right at +-50 uV about its own threshold, found first by bisection, with alternating signs and after 100 mV of overdrive | at least 12 | 12 | tt | every corner | met | extracted layout |
 | injection_fine | Net charge on the summing node of one connection of a fine path, either sign | at most 0.1 fC | 0.01172 fC | tt | every corner | met | model |
 | injection_coarse | Net charge on the summing node of one connection of a coarse path, either sign | at most 0.2 fC | 0.04494 fC | ff_hot | every corner | met | model |
 | diff_error_model | Differential conversion error at Ca, Cb of 3, 1 pF and 1, 3 pF, the worse of the two (model) | at most 0.2% FS | 0.05095% FS | ss_cold | every corner | met | model |
 | diff_zero_model | Largest differential code with Ca = Cb, at 0.5, 1, 2, 3 and 4 pF (model) | at most 1 codes | 0 codes | tt | every corner | met | model |
-| diff_noise | Differential noise at Ca = Cb = 4 pF (model, estimate from .noise) | at most 2 fF | 0.8404 fF | tt | every corner | met | model |
-| ratio_drift | Drift of a / Cref at (3, 2) pF and of (a - b) / (a + b) at (2.5, 1.5) pF, -40 and 125 C against 27 C, the worst, on mean codes (model) | at most 2 ppm/K | 0.3058 ppm/K | tt | tt | met | model |
-| ratio_error_model | Ratio against Ca / Cref at (3, 2) pF and against (Ca - Cb) / (Ca + Cb) at (2.5, 1.5) pF, the worse of the two, on mean codes (model) | at most 0.0002 | 9.647e-05 | ff_hot | every corner | met | model |
-| error_mismatch_margin | Conversion error with mismatch, stacked worst of the terms (model), with margin under the 0.2% FS row | at most 0.15% FS | 0.1361% FS | tt sample 10 | 12 samples | met | model |
-| error_margin | Conversion error at 2 pF on the extracted core, held to the stretch figure at every corner | at most 0.05% FS | 0.05403% FS | ss_cold | every corner | missed, open | extracted layout |
-| ratio_transistors | Ratio of 3 pF over a 2 pF reference on exc_b, one denominator and one numerator conversion, 20 pF of cable on each electrode, error against 1.5 | at most 0.1% | 0.01628% | tt | tt | met | extracted layout |
-| diff_error | Differential conversion of 1 pF against 3 pF, 20 pF of cable on each electrode, error against the ideal code of the difference | at most 0.2% FS | 0.03647% FS | tt | tt | met | extracted layout |
-| diff_common | Differential conversion of two equal 2 pF electrodes, magnitude of the code | at most 1 codes | 0.5 codes | tt | tt | met | extracted layout |
+| diff_noise | Differential noise at Ca = Cb = 4 pF (model, estimate from .noise) | at most 2 fF | 0.9499 fF | ff_hot | every corner | met | model |
+| ratio_drift | Drift of a / Cref at (3, 2) pF and of (a - b) / (a + b) at (2.5, 1.5) pF, -40 and 125 C against 27 C, the worst, on mean codes (model) | at most 2 ppm/K | 1.017 ppm/K | tt | tt | met | model |
+| ratio_error_model | Ratio against Ca / Cref at (3, 2) pF and against (Ca - Cb) / (Ca + Cb) at (2.5, 1.5) pF, the worse of the two, on mean codes (model) | at most 0.0002 | 0.0001146 | ss_hot | every corner | met | model |
+| error_mismatch_margin | Conversion error with mismatch, stacked worst of the terms (model), with margin under the 0.2% FS row | at most 0.15% FS | 0.1376% FS | tt sample 6 | 12 samples | met | model |
+| error_margin | Conversion error at 2 pF on the extracted core, held to the stretch figure at every corner | at most 0.05% FS | 0.05958% FS | ss_hot | every corner | missed, open | extracted layout |
+| ratio_transistors | Ratio of 3 pF over a 2 pF reference on exc_b, one denominator and one numerator conversion, 20 pF of cable on each electrode, error against 1.5 | at most 0.1% | 0.008138% | tt | tt | met | extracted layout |
+| diff_error | Differential conversion of 1 pF against 3 pF, 20 pF of cable on each electrode, error against the ideal code of the difference | at most 0.2% FS | 0.03644% FS | tt | tt | met | extracted layout |
+| diff_common | Differential conversion of two equal 2 pF electrodes, magnitude of the code | at most 1 codes | 0 codes | tt | tt | met | extracted layout |
 | stop_flagged | Conversion whose clock is held for 2 us in its first half's dwell ends with err high | at least 1 | 1 | tt | tt | met | extracted layout |
 | stop_next_clean | The conversion after a stopped clock ends with err low | at most 0 | 0 | tt | tt | met | extracted layout |
-| stop_next_error | Error at 2 pF of the conversion after a stopped clock | at most 0.2% FS | 0.03662% FS | tt | tt | met | extracted layout |
+| stop_next_error | Error at 2 pF of the conversion after a stopped clock | at most 0.2% FS | 0.03657% FS | tt | tt | met | extracted layout |
+| macro_error | Conversion error at 2 pF on the whole extracted macro, its own routes included | at most 0.2% FS | 0.03643% FS | tt | tt | met | extracted layout |
+| bias_startup | Extracted bias start-up from zero current, enable to 95% of final current, the slower of enable after the supply and enable tied to it | at most 5 us | 1.038 us | ss_hot | every corner | met | extracted layout |
+| guard_trip | Extracted clock guard's trip time from the last clock edge, the later of clock stopped high and stopped low | at most 200 ns | 175.9 ns | ss_cold | every corner | met | extracted layout |
+| comparator_decisions | Decisions right at +-50 uV about the comparator's own threshold, found first by bisection, with alternating signs and after 100 mV of overdrive | at least 12 | 12 | tt | every corner | met | extracted layout |
 | core_phase_margin | Extracted core's loop phase margin from its closed-loop response, integrating and in reset | at least 45 deg | 66.22 deg | ss_cold | every corner | met | extracted layout |
+| exc_settling | Settling of exc and exc_b on 24 pF to 10 uV of their rail, the worst of both electrodes rising and falling | at most 1000 ns | 291.1 ns | ss_cold | every corner | met | extracted layout |
 
 ### Open rows
 
 These rows stand in the list of open items, for the reason given.
 
-- error_margin: 0.054% FS at 2 pF at ss_cold on the extracted core (code 1099.5 against 1098.3; signoff sim convert, ss_cold), against 0.05; met at tt (0.036), ss_hot (0.039) and ff_hot (0.044); the model puts 0.77 code of it in the amplifier's gain-bandwidth of 11.4 MHz at ss_cold, but Miller capacitors cut by 20% (14.2 MHz) left the transistor code at 1099.5; three attempts (doc/failures.md)
+- error_margin: 0.0596% FS at 2 pF at ss_hot with every leaf extracted (.ci/run of b6193fa; 0.036 to 0.060% FS over the four corners, two outside), against 0.05; 0.054% FS at ss_cold with only the core drawn; the model puts 0.77 code of it in the amplifier's gain-bandwidth at ss_cold, but Miller capacitors cut by 20% left the transistor code at 1099.5; three attempts (doc/failures.md)
 
 ## Area
 
-The drawn core is measured by the bounding box of build/gds/tutis_core.gds.
+Each drawn cell is measured by its bounding box in build/gds/, the macro by its outline, the outer edge of its vssa ring.
 
 | cell | width | height | area |
 |---|---|---|---|
+| tutis_analog | 656.5 um | 442.5 um | 290,501 um2 |
 | tutis_core | 618.7 um | 409.6 um | 253,423 um2 |
+| tutis_comparator | 80.2 um | 187.2 um | 15,014 um2 |
+| tutis_excitation | 93.0 um | 57.1 um | 5,310 um2 |
+| tutis_bias | 112.6 um | 112.8 um | 12,705 um2 |
+| tutis_clockguard | 105.0 um | 136.7 um | 14,354 um2 |
 
 ## Plots
 
@@ -179,6 +212,6 @@ Noise estimate of the model over 0 to 4 pF at each corner (model, from `.noise`)
 
 Integrator output and control lines during the first conversion of 2 pF after enable at tt (extracted layout). From the convert bench of the last `signoff run signoff/tutis.toml`, convert_wave.txt at tt.
 
-![Layout of tutis_core](tutis_core_layout.png)
+![Layout of tutis_analog](tutis_analog_layout.png)
 
-Layout of tutis_core, drawn by `make layout-plot` from build/gds/tutis_core.gds.
+Layout of the macro, tutis_analog, drawn by `make layout-plot` from build/gds/tutis_analog.gds.
