@@ -61,8 +61,10 @@ class Macro:
         source = gdstk.read_gds(os.path.join(BUILD, "gds", name + ".gds"))
         leaf = next(c for c in source.top_level() if c.name == name)
         for cell in leaf.dependencies(True):
-            if cell.name not in self.cells:
-                self.cells[cell.name] = cell
+            known = self.cells.setdefault(cell.name, cell)
+            # two leaves share only the generator's MIM units, which are alike wherever their names are
+            if len(known.polygons) != len(cell.polygons) or known.bounding_box() != cell.bounding_box():
+                sys.exit(f"{name}: its cell {cell.name} differs from another leaf's cell of that name")
         # the leaf's own labels would name its nets in the macro, so the copy keeps none
         bare = leaf.copy(name)
         bare.remove(*bare.labels)
@@ -75,7 +77,6 @@ class Macro:
                 self.obstacles[key].append((name, self.box(polygon.bounding_box(), origin, turns)))
         for label in flat.labels:
             metal = next(k for k, v in LABEL.items() if v == (label.layer, label.texttype))
-            x, y = label.origin
             hits = [p.bounding_box() for p in flat.get_polygons(layer=LAYER[metal][0], datatype=LAYER[metal][1])
                     if p.contain(label.origin)]
             if not hits:
@@ -409,35 +410,33 @@ def excitation(m):
         supply(m, net, "tutis_excitation", "right", None, at=x1 - 0.6)
 
 
-def draw(leaves):
+def draw():
     m = Macro()
-    for name in leaves:
+    for name in LEAVES:
         m.place(name)
     rings(m)
     core(m)
-    if "tutis_bias" in leaves:
-        bias(m)
-    if "tutis_clockguard" in leaves:
-        guard(m)
-    if "tutis_comparator" in leaves:
-        comparator(m)
-    if "tutis_excitation" in leaves:
-        excitation(m)
+    bias(m)
+    guard(m)
+    comparator(m)
+    excitation(m)
     m.channel()
     return m
 
 
 def main():
-    leaves = [name for name in LEAVES if os.path.exists(os.path.join(BUILD, "gds", name + ".gds"))]
-    m = draw(leaves)
+    missing = [name for name in LEAVES if not os.path.exists(os.path.join(BUILD, "gds", name + ".gds"))]
+    if missing:
+        sys.exit(f"no GDS of {', '.join(missing)}: make layout draws the leaves first")
+    m = draw()
     faults = m.check()
     for fault in faults[:40]:
         print(fault)
+    if faults:
+        sys.exit(f"{len(faults)} wiring faults, no GDS written")
     m.write()
     x0, y0, x1, y1 = OUTLINE
     print(f"tutis_analog {x1 - x0:.1f} x {y1 - y0:.1f} um, {(x1 - x0) * (y1 - y0) / 1e6:.4f} mm2, {GDS}")
-    if faults:
-        sys.exit(f"{len(faults)} wiring faults")
 
 
 if __name__ == "__main__":

@@ -143,24 +143,18 @@ def test_magic_extraction_counts(tmp_path):
     results.check_extracted(tmp_path, "core_loop", ["tt"])
 
 
-def test_extracted_macro_counts_and_its_schematic_does_not(tmp_path):
-    folder = tmp_path / "convert" / "tt"
+@pytest.mark.parametrize("bench, good, bad", [
+    ("convert", "* tutis_analog, extracted by the project\n", "* tutis_analog\n"),
+    ("startup", "* tutis_bias, extracted by Magic\n", EXTRACTED),
+])
+def test_extracted_cell_of_each_bench(tmp_path, bench, good, bad):
+    folder = tmp_path / bench / "tt"
     folder.mkdir(parents=True)
-    (folder / "cells.spice").write_text("* The cells of bench convert\n* tutis_analog, extracted by the project\n")
-    results.check_extracted(tmp_path, "convert", ["tt"])
-    (folder / "cells.spice").write_text("* The cells of bench convert\n* tutis_analog\n")
+    (folder / "cells.spice").write_text(f"* The cells of bench {bench}\n" + good)
+    results.check_extracted(tmp_path, bench, ["tt"])
+    (folder / "cells.spice").write_text(bad)
     with pytest.raises(ValueError):
-        results.check_extracted(tmp_path, "convert", ["tt"])
-
-
-def test_leaf_bench_needs_its_own_leaf_extracted(tmp_path):
-    folder = tmp_path / "startup" / "tt"
-    folder.mkdir(parents=True)
-    (folder / "cells.spice").write_text("* The cells of bench startup\n* tutis_bias, extracted by Magic\n")
-    results.check_extracted(tmp_path, "startup", ["tt"])
-    (folder / "cells.spice").write_text(EXTRACTED)
-    with pytest.raises(ValueError):
-        results.check_extracted(tmp_path, "startup", ["tt"])
+        results.check_extracted(tmp_path, bench, ["tt"])
 
 
 def test_sample_folders(tmp_path):
