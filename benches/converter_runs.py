@@ -7,7 +7,9 @@ import spice
 
 BENCHES = Path(__file__).resolve().parent
 ROOT = BENCHES.parent
-RUN_LIMIT_S = 1800
+# the benches that run whole conversions have 60 minutes in signoff/tutis.toml; a run that
+# outlasts them has hung
+RUN_LIMIT_S = 3600
 
 
 def macro_without_cells(source, path):
