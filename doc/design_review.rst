@@ -270,9 +270,8 @@ and stands in ``signoff/pending``.
      - A clock guard (tutis_clockguard) steers every path to the dump node
        while no edge has come for about 300 ns, and holds clk_lost until the
        next reset, and the logic ends that conversion with err high.
-     - ``clockguard`` bench at every corner; ``convert_stop`` at tt on the
-       whole extracted macro (signoff/analog.toml); the clock-stop cases of
-       the ``logic`` bench
+     - ``clockguard`` bench at every corner; ``convert_stop`` at tt; the
+       clock-stop cases of the ``logic`` bench
    * - V1
      - A high phase stretched from 50 to about 170 ns in the coarse phase ends
        the conversion 0.35% FS off at tt and 0.37% at ff_hot, with err low,
@@ -331,6 +330,5 @@ and stands in ``signoff/pending``.
      - serious
      - The transistor ratio runs at tt only and the model judges the other
        corners. The linearity bench runs its three conversions side by side.
-     - ``convert_ratio`` at tt on the whole extracted macro
-       (``ratio_transistors``, signoff/analog.toml); ``ci elapsed`` printed
-       by .ci/run
+     - ``convert_ratio`` at tt (``ratio_transistors``); ``ci elapsed``
+       printed by .ci/run
