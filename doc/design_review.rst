@@ -231,8 +231,11 @@ and stands in ``signoff/pending``.
      - serious
      - The macro is judged by one conversion at tt, and the configurations run
        side by side.
-     - ``.ci/run`` builds every layout and extraction once and runs the seven
-       configurations side by side, and prints its time (that run took 4049 s, so the aim of 30 minutes is missed and stands in ``signoff/pending``)
+     - ``.ci/run`` builds every layout and extraction once, runs the seven
+       configurations side by side with all but signoff/tutis.toml at a lower
+       priority, and prints its time and processor time: 3837 s and 394
+       minutes in the run of d7164a7, more than eight cores can do in 30
+       minutes, so the aim is missed and stands in ``signoff/pending``
    * - U3
      - A change of diff inside a conversion mixes the modes and gives a wrong
        code flagged valid.

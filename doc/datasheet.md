@@ -80,7 +80,7 @@ A quotient of 4 or more in size saturates to 0x7fff or 0x8000, by its sign, with
 | each phase | 40 to 60 ns |
 | edges | 1 ns, none missing |
 
-A phase longer than 60 ns that ends before the clock guard trips is not flagged, and it moves the code. The paths deliver charge for as long as they are steered while the counter counts cycles, so in the coarse phase each nanosecond by which a phase outlasts 50 ns lowers the code by about 0.075 code, and in the dwell by about 0.005 code. One high phase stretched by 20 ns in the coarse phase at tt gave 1025 against 1026.5 for the next conversion, with err low, and one stretched to 300 ns ended its conversion with err high and the next at 1026.5 with err low (extracted layout, `make stretch`). At that rate a phase just short of the trip at ss_cold (171 ns) would move the code by about 9 codes (0.44% FS), an estimate that was not run.
+A phase longer than 60 ns that ends before the clock guard trips is not flagged, and it moves the code. The paths deliver charge for as long as they are steered while the counter counts cycles, so in the coarse phase each nanosecond by which a phase outlasts 50 ns lowers the code by about 0.075 code, and in the dwell by about 0.005 code. One high phase stretched by 20 ns in the coarse phase at tt gave 1025 against 1026.5 for the next conversion, with err low, and one stretched to 300 ns ended its conversion with err high and the next at 1026.5 with err low (extracted layout, `make stretch`). At that rate a phase just short of the trip at ss_cold (176 ns with the guard extracted) would move the code by about 9.5 codes (0.46% FS), an estimate that was not run.
 
 ## Pin map
 
@@ -101,7 +101,7 @@ The clocked pins lie on the top edge, away from the sensor's. The sense pin join
 | sense route, pin to the core's summing node | 7.3 fF, at most 0.020 fF to any net but a supply or reference (budget 30 fF and 0.05 fF to a clocked line) | `make route-loads`, extracted macro |
 | out route, core to comparator | 10.2 fF (budget 50 fF) | same |
 | gated path lines, guard to core | 54 to 70 fF each, 31 fF between neighbours | same |
-| conversion of 2 pF on the whole extracted macro, tt | code 1026.5 against 1025.75, 0.036% FS (limit 0.2% FS) | `.ci/run` of b6193fa, signoff/analog.toml |
+| conversion of 2 pF on the whole extracted macro, tt | code 1026.5 against 1025.75, 0.036% FS (limit 0.2% FS) | `.ci/run` of d7164a7, signoff/analog.toml |
 
 signoff/analog.toml judges one conversion of 2 pF at tt on the whole extracted macro, with its fingers merged as for the core, because the macro's routes are capacitance that does not move with the corner. The other corners are judged in signoff/tutis.toml with every leaf extracted and the routes as their extracted loads. Its planted fault, tests/faults/out_to_inn.patch, lands the core's output on the comparator's inn trunk in the drawing script, and LVS must fail.
 
@@ -183,7 +183,7 @@ The figures come from the last `signoff run` of signoff/tutis.toml (OPEN) and si
 
 These rows stand in the list of open items, for the reason given.
 
-- error_margin: 0.0596% FS at 2 pF at ss_hot with every leaf extracted (.ci/run of b6193fa; 0.036 to 0.060% FS over the four corners, two outside), against 0.05; 0.054% FS at ss_cold with only the core drawn; the model puts 0.77 code of it in the amplifier's gain-bandwidth at ss_cold, but Miller capacitors cut by 20% left the transistor code at 1099.5; three attempts (doc/failures.md)
+- error_margin: 0.0596% FS at 2 pF at ss_hot and 0.054% FS at ss_cold with every leaf extracted (.ci/run of d7164a7; codes 1202 and 1099.5, one output step above the 1201.5 and 1099 that would meet it), against 0.05; ss_hot read 1201.5 with only the core drawn; the model puts 0.77 code of the ss_cold error in the amplifier's gain-bandwidth, but Miller capacitors cut by 20% left the transistor code at 1099.5; three attempts (doc/failures.md)
 
 ## Area
 

@@ -202,4 +202,7 @@ The first drawing of tutis_comparator took every net, the latch's among them, ou
 The 80 and 40 kohm loads are drawn as two units joined at the top, and the halves were first shortened by 0.48 um each so that the second pair of heads would leave the kit model's resistance unchanged. LVS compares the summed length of series resistors and refused 78.43 against 79.4 um. The halves now add up to the schematic's length, and each load is about 0.7 kohm (0.9 to 1.8%) above its schematic value in the extraction.
 
 ## Conversion code one step up with the extracted comparator
-With the drawn comparator the conversion of 2 pF at tt read 1027 against 1026.5 with the schematic comparator (0.061% FS against 0.036% FS of the ideal 1025.8), which misses the 0.05% FS margin rows error_margin and error_stretch at tt as well (`signoff sim signoff/tutis.toml convert --corner tt`, extracted core and comparator). The comparator's threshold of 0.38 mV leaves only about 0.002 code through the taps' offset, so the step more likely comes from the preamplifier's added lag (o1a and o1b carry 39 fF of wiring against 5 fF estimated) acting on the dwell's limit cycle. It has not been traced further.
+With the drawn comparator the conversion of 2 pF at tt read 1027 against 1026.5 with the schematic comparator (0.061% FS against 0.036% FS of the ideal 1025.8), which misses the 0.05% FS margin rows error_margin and error_stretch at tt as well (`signoff sim signoff/tutis.toml convert --corner tt`, extracted core and comparator). The comparator's threshold of 0.38 mV leaves only about 0.002 code through the taps' offset, so the step more likely comes from the preamplifier's added lag (o1a and o1b carry 39 fF of wiring against 5 fF estimated) acting on the dwell's limit cycle. It has not been traced further. With the comparator as drawn now (its latch on trunks of its own) and every leaf extracted, the `.ci/run` of d7164a7 reads 1026.5 at tt again, and the step shows at ss_hot instead: 1202 against 1201.5 with only the core drawn and 1201.5 from the model, which puts the preamplifier's lag at 32.1 ns there against 22.4 ns with the schematic comparator.
+
+## Conversion at ss_cold cut off by its time-out
+The CI run of commit cd7e26d failed: the conversion of 2 pF at ss_cold in signoff/tutis.toml had not finished when signoff ended it at the bench's 30 minutes, so error_2pF, wakeup and error_margin had no value there. In the `.ci/run` of b6193fa on this machine the same bench took 28 minutes, with seven configurations side by side and about 20 ngspice processes on the 8 cores, against 9.1 minutes for one conversion at tt alone (545 s of analysis, 79,031 accepted and 29,222 rejected time steps). The benches that run whole conversions now have 60 minutes, and the inner limit of the command benches' own conversions is 3600 s. Every configuration but signoff/tutis.toml runs at a lower priority (nice 5), so that its conversions go first: in the `.ci/run` of d7164a7 they took 19 to 26 minutes, the niced macro conversion 42 minutes, and CI 3837 s. A trial that moved the modes' conversions into signoff/analog.toml, so that they would start at once instead of after tutis's locked rows, put fifteen conversions on the 8 cores together: each took 34 to 53 minutes, convert_ratio and convert_stop came within 7 minutes of their time-out, the processes used 450 minutes of processor time against 394, and CI took 3844 s (`.ci/run` of 456a2d9). The conversions went back to signoff/tutis.toml.

@@ -53,24 +53,24 @@ The half's result is the mean of the running count over the last 12 dwell cycles
 
 ## Noise results
 
-Model figures from the `model` bench at each corner in the last `.ci/run`, with the extracted core and schematic comparator and bias.
+Model figures from the `model` bench at each corner in the `.ci/run` of commit d7164a7, with block simulations of every leaf extracted.
 
 | figure | tt | ss_hot | ss_cold | ff_hot |
 |---|---|---|---|---|
-| noise, fF rms (row `noise`, at most 2) | 0.65 | 0.71 | 0.72 | 0.77 |
-| reset release | 0.29 | 0.31 | 0.25 | 0.37 |
-| flicker | 0.12 | 0.13 | 0.12 | 0.11 |
-| decisions | 0.35 | 0.35 | 0.33 | 0.44 |
-| comparator | 0.24 | 0.26 | 0.24 | 0.27 |
+| noise, fF rms (row `noise`, at most 2) | 0.73 | 0.70 | 0.71 | 0.73 |
+| reset release | 0.29 | 0.31 | 0.25 | 0.36 |
+| flicker | 0.11 | 0.13 | 0.12 | 0.11 |
+| decisions | 0.34 | 0.35 | 0.32 | 0.40 |
+| comparator | 0.22 | 0.24 | 0.22 | 0.23 |
 | resistor currents | 0.15 | 0.17 | 0.13 | 0.17 |
-| quantisation | 0.35 | 0.42 | 0.51 | 0.39 |
-| noise with the midpoint estimator | 0.80 | 0.91 | 0.86 | 0.99 |
+| quantisation | 0.49 | 0.42 | 0.51 | 0.39 |
+| noise with the midpoint estimator | 0.84 | 0.89 | 0.84 | 0.91 |
 | reset resistor's kT Cf, inside the reset term | 0.16 | 0.20 | 0.15 | 0.18 |
-| amplifier input-referred white floor, nV/rtHz | 8.97 | 10.9 | 8.35 | 10.8 |
-| Cf, pF | 10.35 | 11.56 | 11.56 | 9.20 |
+| amplifier input-referred white floor, nV/rtHz | 8.97 | 10.9 | 8.34 | 10.7 |
+| Cf, pF | 10.35 | 11.56 | 11.56 | 9.21 |
 | Csum, pF | 22.1 | 22.1 | 22.1 | 22.1 |
-| loop lag and preamplifier lag, ns | 33.3, 17.7 | 37.6, 22.4 | 40.7, 24.0 | 29.9, 12.4 |
-| averaging gain | 1.83 | 2.17 | 1.64 | 2.05 |
+| loop lag and preamplifier lag, ns | 33.3, 26.4 | 37.7, 32.1 | 40.8, 34.6 | 29.9, 18.7 |
+| averaging gain | 1.67 | 1.95 | 1.53 | 2.03 |
 
 The stretch row of 1 fF is met at every corner. Cf includes the 0.45 pF that Magic reports between the plates of the feedback units (README, Drawn core). With the amplifier's input noise at 9 to 11 nV/rtHz, quantisation and the decisions now set most of the total. The estimate was checked against whole conversions at tt with a seeded source at the amplifier input (doc/noise_check.md).
 
@@ -102,49 +102,48 @@ The mismatch bench evaluates the same terms with `converter.error_terms` over 64
 
 ## Code results
 
-Model figures from the `model` and `agreement` benches at each corner in the last `.ci/run`, with the extracted core and schematic comparator, excitation, bias and clock guard. Terms are in codes at 2 pF, positive where the code reads high.
+Model figures from the `model` and `agreement` benches at each corner in the `.ci/run` of commit d7164a7, with block simulations of every leaf extracted. Terms are in codes at 2 pF, positive where the code reads high.
 
 | figure | tt | ss_hot | ss_cold | ff_hot |
 |---|---|---|---|---|
-| error at 0.5 and 3.5 pF, % FS (row `error_model`, at most 0.2) | 0.003, 0.066 | 0.013, 0.052 | 0.004, 0.061 | 0.024, 0.061 |
-| model code at 0.5 and 3.5 pF | 256.5, 1796.5 | 300.5, 2102.5 | 274.5, 1923.5 | 240.5, 1681.5 |
+| error at 0.5 and 3.5 pF, % FS (row `error_model`, at most 0.2) | 0.003, 0.066 | 0.013, 0.073 | 0.018, 0.083 | 0.002, 0.035 |
+| model code at 0.5 and 3.5 pF | 256.5, 1796.5 | 300.5, 2103 | 275, 1924 | 240, 1681 |
 | model code at 2 pF | 1026.5 | 1201.5 | 1099.5 | 961 |
-| transistor code at 2 pF, extracted core (ideal) | 1026.5 (1025.75) | 1201.5 (1200.57) | 1099.5 (1098.31) | 961 (960.15) |
-| agreement, % FS (row `model_agreement`, at most 0.1) | 0 | 0 | 0 | 0 |
-| finite gain-bandwidth | 0.66 | 0.71 | 0.77 | 0.61 |
-| coarse to fine ratio | 0.09 | 0.15 | 0.09 | 0.06 |
+| transistor code at 2 pF, every leaf extracted (ideal) | 1026.5 (1025.75) | 1202 (1200.57) | 1099.5 (1098.31) | 961 (960.15) |
+| agreement, % FS (row `model_agreement`, at most 0.1) | 0 | 0.021 | 0 | 0 |
+| finite gain-bandwidth | 0.66 | 0.72 | 0.77 | 0.61 |
+| coarse to fine ratio | 0.09 | 0.15 | 0.12 | 0.07 |
 | charge injection | 0 | 0 | 0 | 0 |
-| fine paths' capacitance | 0 | 0 | 0 | 0.11 |
+| fine paths' capacitance | 0 | -0.001 | 0.002 | -0.053 |
 | finite gain over the swing | -0.001 | -0.004 | -0.002 | -0.039 |
 | leakage | 0 | 0 | 0 | 0 |
-| estimator's residue | -0.03 | -0.08 | 0.25 | 0.07 |
-| offsets through the taps and the threshold | below 0.001 | below 0.001 | below 0.001 | below 0.001 |
-| overrange at 4 pF, last coarse cycle | no, 144 | no, 166 | no, 153 | no, 135 |
+| estimator's residue | -0.03 | -0.08 | 0.23 | 0.22 |
+| offsets through the taps and the threshold | below 0.001 | below 0.001 | below 0.001 | 0.001 |
+| overrange at 4 pF, last coarse cycle | no, 144 | no, 166 | no, 153 | no, 136 |
 | loop gain-bandwidth, MHz | 15.0 | 12.3 | 11.4 | 18.1 |
 | worst net charge of a fine and of a coarse connection, fC (rows `injection_fine`, `injection_coarse`) | 0.012, 0.034 | 0.006, 0.030 | 0.009, 0.020 | 0.011, 0.045 |
-| fine path's exchange, pF per volt | 0.40 | 0.32 | 0.34 | 0.41 |
 
 The switch deck gives at most 0.012 fC for a fine connection and 0.045 fC for a coarse one at the four corners, against 0.8 to 0.9 fC with the drive that broke before it made at connect. Those charges no longer change a connection of the behavioural dwell at 2 pF, so the injection term is 0 at every corner. The finite gain-bandwidth term is the largest: Cx's code over 2 pi GBW Rc Cf, 0.07% of the code at every corner. The leakage at the summing node is the same at every output voltage to the ten digits that ngspice prints, because the reset switch's open middle node is held at vcm, so it cancels between the halves. Coarse ends by cycle 166 at 4 pF at ss_hot, 20 cycles before it is cut at cycle 186.
 
 ## Mismatch results
 
-Model figures from the `mismatch` bench, 12 fixed-seed samples at tt in the last `.ci/run` (rows `error_mismatch`, at most 0.2% FS, and `error_mismatch_margin`, at most 0.15% FS), with the extracted core and schematic comparator and bias.
+Model figures from the `mismatch` bench, 12 fixed-seed samples at tt in the `.ci/run` of commit d7164a7 (rows `error_mismatch`, at most 0.2% FS, and `error_mismatch_margin`, at most 0.15% FS), with block simulations of every leaf extracted.
 
 | figure | range over the 12 samples | sigma |
 |---|---|---|
-| conversion error at 2 pF, % FS | 0.054 to 0.136 | 0.022 |
-| conversion error at 2 pF, codes | 1.12 to 2.79 | 0.46 |
-| amplifier offset at the summing node, mV | -1.52 to 1.48 | 0.71 |
-| comparator offset, mV | -4.84 to 3.75 | 2.6 |
-| coarse to fine ratio error, % | 0.10 to 0.28 | 0.05 |
-| connection charge C_x, fF | 388 to 418 | 11 |
-| difference of connections between halves | -9 to 11 | |
-| charge injection term, codes | -0.25 to 0.25 | |
-| finite gain-bandwidth term, codes | 0.61 to 0.68 | |
-| estimator residue, codes | -0.47 to 0.42 | |
-| fine paths' capacitance term, codes | -0.55 to 1.35 | |
+| conversion error at 2 pF, % FS | 0.060 to 0.138 | 0.023 |
+| conversion error at 2 pF, codes | 1.23 to 2.82 | 0.47 |
+| amplifier offset at the summing node, mV | -0.69 to 2.20 | 0.94 |
+| comparator offset, mV | -5.79 to 5.39 | 3.7 |
+| coarse to fine ratio error, % | 0.07 to 0.24 | 0.05 |
+| connection charge C_x, fF | 388 to 418 | 12 |
+| difference of connections between halves | -6 to 6 | |
+| charge injection term, codes | -0.42 to 0.42 | |
+| finite gain-bandwidth term, codes | 0.62 to 0.73 | |
+| estimator residue, codes | -0.45 to 0.44 | |
+| fine paths' capacitance term, codes | -0.25 to 1.50 | |
 
-Each term is taken at its worst over the 64 charges and the terms are stacked, so the figure is larger than the error of any one charge. With the injection repair the fine paths' capacitance is the largest term: the drawn fine path takes about 400 fF a volt from the summing node at each connection, and the halves' fine connections differ by up to 11 at some charges. The worst sample, 10, leaves 0.136% FS.
+Each term is taken at its worst over the 64 charges and the terms are stacked, so the figure is larger than the error of any one charge. With the injection repair the fine paths' capacitance is the largest term: the drawn fine path takes about 400 fF a volt from the summing node at each connection, and the halves' fine connections differ by up to 6 at some charges. The worst sample, 6, leaves 0.138% FS, with the largest amplifier offset (2.2 mV) and fine paths' term (1.50 codes) of the twelve.
 
 
 ## Ratio
@@ -166,19 +165,19 @@ The kit's MIM model has no temperature coefficient, so the sensors and Cref hold
 
 ### Ratio results
 
-Model figures, with block simulations of the extracted core and the schematic comparator and bias, from `signoff sim signoff/tutis.toml model --corner tt,ss_hot,ss_cold,ff_hot -j 3 --out build/signoff/model-dithered`.
+Model figures from the model bench of the `.ci/run` of commit d7164a7, with block simulations of every leaf extracted (the core with its fingers merged, the comparator, the excitation, the bias and the clock guard).
 
 | figure | tt | ss_hot | ss_cold | ff_hot |
 |---|---|---|---|---|
-| a / Cref at (3, 2) pF | 1.49996 | 1.49991 | 1.49998 | 1.49990 |
-| its error | -4.5e-5 | -8.6e-5 | -2.1e-5 | -9.6e-5 |
-| (a - b) / (a + b) at (2.5, 1.5) pF | 0.24998 | 0.249954 | 0.249974 | 0.249946 |
-| its error | -2.0e-5 | -4.6e-5 | -2.6e-5 | -5.4e-5 |
-| larger error's size (row `ratio_error_model`, at most 2e-4) | 4.5e-5 | 8.6e-5 | 2.6e-5 | 9.6e-5 |
-| mean codes of 3 pF and of Cref = 2 pF | 1539.77, 1026.54 | 1802.27, 1201.58 | 1648.86, 1099.26 | 1441.29, 960.92 |
-| mean codes of 2.5 pF and of 1.5 pF | 1283.17, 769.94 | 1501.91, 901.23 | 1374.04, 824.47 | 1201.11, 720.75 |
-| larger error without the injection terms | 4.5e-5 | 8.8e-5 | 2.7e-5 | 1.18e-4 |
-| larger error with the injection terms undithered | 1.30e-4 | 8.8e-5 | 2.7e-5 | 5.3e-4 |
+| a / Cref at (3, 2) pF | 1.49994 | 1.49989 | 1.49996 | 1.49994 |
+| its error | -6.0e-5 | -1.15e-4 | -4.1e-5 | -6.1e-5 |
+| (a - b) / (a + b) at (2.5, 1.5) pF | 0.249973 | 0.249965 | 0.249963 | 0.249982 |
+| its error | -2.7e-5 | -3.5e-5 | -3.7e-5 | -1.8e-5 |
+| larger error's size (row `ratio_error_model`, at most 2e-4) | 6.0e-5 | 1.15e-4 | 4.1e-5 | 6.1e-5 |
+| mean codes of 3 pF and of Cref = 2 pF | 1539.78, 1026.56 | 1802.27, 1201.61 | 1648.86, 1099.27 | 1441.14, 960.80 |
+| mean codes of 2.5 pF and of 1.5 pF | 1283.16, 769.94 | 1501.94, 901.23 | 1374.07, 824.51 | 1200.97, 720.61 |
+| larger error without the injection terms | 4.5e-5 | 9.0e-5 | 6.2e-5 | 4.3e-5 |
+| larger error with the injection terms undithered | 4.5e-5 | 9.0e-5 | 6.2e-5 | 4.3e-5 |
 
 Drift at tt, from the same run:
 
@@ -186,14 +185,14 @@ Drift at tt, from the same run:
 |---|---|---|---|
 | Rc, Mohm | 1.5567 | 1.6028 | 1.7016 |
 | one res_high_po_0p35 unit of 200 um, kohm | 194.3 | 200.0 | 212.2 |
-| mean code of Ca = 3 pF beside Cref = 2 pF | 1495.5 | 1539.77 | 1634.65 |
+| mean code of Ca = 3 pF beside Cref = 2 pF | 1495.51 | 1539.78 | 1634.66 |
 | its drift from 27 C, ppm/K (`code_drift_ppm_k` the larger) | 429.1 | | 628.8 |
-| a / Cref at (3, 2) pF | 1.49994 | 1.49996 | 1.49994 |
-| its drift, ppm/K | 0.14 | | -0.13 |
-| (a - b) / (a + b) at (2.5, 1.5) pF | 0.249984 | 0.24998 | 0.249973 |
-| its drift, ppm/K | -0.24 | | -0.31 |
-| worst drift (row `ratio_drift`, at most 2) | 0.31 | | |
-| worst drift without the injection terms | 0.39 | | |
-| worst drift with the injection terms undithered | 8.69 | | |
+| a / Cref at (3, 2) pF | 1.49994 | 1.49994 | 1.49994 |
+| its drift, ppm/K | -0.01 | | -0.03 |
+| (a - b) / (a + b) at (2.5, 1.5) pF | 0.249983 | 0.249973 | 0.249998 |
+| its drift, ppm/K | -0.55 | | 1.02 |
+| worst drift (row `ratio_drift`, at most 2) | 1.02 | | |
+| worst drift without the injection terms | 0.47 | | |
+| worst drift with the injection terms undithered | 12.61 | | |
 
-The code's drift is 547 ppm/K from -40 to 125 C, and the ratios' stays under 0.4 ppm/K. With the injection terms undithered, (a - b) / (a + b) drifts 8.69 ppm/K at tt, because the 1.5 pF conversion beside 2.5 pF takes one decision (-0.25 code) at 27 C and none at -40 or 125 C, and a / Cref at ff_hot reads 1.50053, because its two conversions take +0.25 and -0.25 code (doc/failures.md, Ratio figures on single decisions of the injection term).
+The code's drift is 549 ppm/K from -40 to 125 C on the transistors (README, Scale over temperature), and the ratios' stays under 1.1 ppm/K. The same table from `signoff sim signoff/tutis.toml model --corner tt,ss_hot,ss_cold,ff_hot`, with block simulations of the extracted core and the schematic comparator and bias, gave a worst drift of 0.31 ppm/K, 0.39 ppm/K without the injection terms and 8.69 ppm/K with them undithered, where they turn into whole decisions at one temperature and none at another (doc/failures.md, Ratio figures on single decisions of the injection term). With every leaf extracted the worst drift is that of (a - b) / (a + b) at 125 C, 1.02 ppm/K, and without the injection terms the worst is 0.47 ppm/K.
