@@ -7,8 +7,8 @@ import spice
 
 BENCHES = Path(__file__).resolve().parent
 ROOT = BENCHES.parent
-# the benches that run whole conversions have 60 minutes in signoff/tutis.toml; a run that
-# outlasts them has hung
+# signoff ends the command benches that run whole conversions at their 60 minutes in
+# signoff/tutis.toml; this ends a hung ngspice no later, also in a run of a bench by hand
 RUN_LIMIT_S = 3600
 
 
