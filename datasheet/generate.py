@@ -14,6 +14,13 @@ DRAWN = ("tutis_analog", "tutis_core", "tutis_comparator", "tutis_excitation", "
 # subsections of the README's Ports section that the datasheet carries whole
 SUBSECTIONS = ("Ratio modes", "Clock", "Pin map")
 PROCESSES = {"tt": "typical", "ss": "slow", "ff": "fast", "sf": "slow NMOS, fast PMOS", "fs": "fast NMOS, slow PMOS"}
+# conditions that a row's locked text leaves out, printed in its description
+CONDITIONS = {
+    ("tutis", "wakeup"): "with vcm, vdump, vtp, vtn and vexc applied through power-down (references that rise with en "
+                         "leave the first conversion at small capacitance outside the error row)",
+    ("tutis", "power"): "of tutis_analog's vdda pin over one conversion (the reference pins and the logic's own "
+                        "supply are not included, and the logic's supply was not measured)",
+}
 
 
 def number(value, unit=""):
@@ -40,13 +47,19 @@ def sample_sentence(configs):
     return [f"Rows judged on fixed-seed mismatch samples at the typical corner: {listed}.", ""]
 
 
-def results_table(rows):
+def results_table(rows, conditions):
+    absent = set(conditions) - {(row.config, row.name) for row in rows}
+    if absent:
+        raise ValueError(f"conditions for rows that the run does not have: {sorted(absent)}")
     lines = ["| row | description | limit | worst | at | judged over | status | source |",
              "|---|---|---|---|---|---|---|---|"]
     for row in rows:
         worst = "" if row.worst is None else number(row.worst, row.unit)
         where = "" if row.where is None or row.once else row.where
-        lines.append(f"| {row.name} | {row.about} | {row.limit} | {worst} | {where} | {row.judged} | {row.status} "
+        about = row.about
+        if (row.config, row.name) in conditions:
+            about = f"{about}, {conditions[row.config, row.name]}"
+        lines.append(f"| {row.name} | {about} | {row.limit} | {worst} | {where} | {row.judged} | {row.status} "
                      f"| {row.source} |")
     return lines
 
@@ -90,7 +103,7 @@ def render(root, build, out):
               "Schematic means transistors with junction areas. "
               "Model means the Python model of errors and noise, with parameters from block simulations of the extracted core at the same "
               "corner, and its noise is an estimate from `.noise`. Stretch rows gate nothing.", ""]
-    lines += results_table(rows) + [""]
+    lines += results_table(rows, CONDITIONS) + [""]
 
     not_run = [row for row in rows if row.met is None]
     if not_run:

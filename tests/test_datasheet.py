@@ -297,7 +297,19 @@ def test_subsections_of_the_readme():
         results.read_subsection(text, "### Modes")
 
 
-def test_rendered_sheet(tmp_path):
+def test_conditions_beside_their_rows(tmp_path):
+    rows = list(summary(project(tmp_path)).values())
+    lines = generate.results_table(rows, {("tutis", "gain"): "with the loop open"})
+    assert any(line.startswith("| gain | Open-loop DC gain, with the loop open | at least 75 dB |") for line in lines)
+    assert any(line.startswith("| error | Conversion error at 2 pF | at most 0.2% FS |") for line in lines)
+    with pytest.raises(ValueError, match="wakeup"):
+        generate.results_table(rows, {("tutis", "wakeup"): "with the references applied"})
+    with pytest.raises(ValueError, match="gain"):
+        generate.results_table(rows, {("core", "gain"): "with the loop open"})
+
+
+def test_rendered_sheet(tmp_path, monkeypatch):
+    monkeypatch.setattr(generate, "CONDITIONS", {("tutis", "gain"): "with the loop open"})
     root = project(tmp_path)
     shutil.copy(ROOT / "README.md", root)
     (root / "circuits").mkdir()
@@ -314,7 +326,8 @@ def test_rendered_sheet(tmp_path):
     assert lines[0] == generate.FIRST_LINE
     assert ("| error | Conversion error at 2 pF | at most 0.2% FS | 0.12% FS | ss_hot | every corner | met "
             "| extracted layout |") in lines
-    assert "| gain | Open-loop DC gain | at least 75 dB | 77.25 dB | ss_cold | ss_hot, ss_cold | met | schematic |" in lines
+    assert ("| gain | Open-loop DC gain, with the loop open | at least 75 dB | 77.25 dB | ss_cold | ss_hot, ss_cold "
+            "| met | schematic |") in lines
     assert "| tutis_core | 20.0 um | 30.0 um | 600 um2 |" in lines
     assert "- agreement: Model code against the transistors" in lines
     assert "signoff/tutis.toml (OPEN)" in text

@@ -54,7 +54,7 @@ It converts by multi-slope charge balancing with chopped excitation. Each conver
 | err | digital out | | clock guard tripped during that conversion, or during its partner in the (a - b) / (a + b) mode |
 | den | digital out | | the word is a denominator of a / Cref, or b in the (a - b) / (a + b) mode |
 
-After en rises the sequencer waits 70 cycles for the bias and the amplifier, so the first conversion starts 7 us after enable, and then converts continuously. A sensor near 0 pF can give a small negative code, which must be read as signed.
+After en rises the sequencer waits 70 cycles for the bias and the amplifier, so the first conversion starts 7 us after enable, and then converts continuously. The wake-up time and the first conversion's figures hold with vcm, vdump, vtp, vtn and vexc applied through power-down, because in power-down the closed dump switches keep the charge paths' resistors settled from the taps. References that rise together with en leave the first conversion at small capacitance outside the error row. A sensor near 0 pF can give a small negative code, which must be read as signed.
 
 With diff high a conversion is differential. exc_b_hi is then the complement of exc_hi, registered on the same edge, so exc_b steps opposite to exc and the code is 16 (Ca - Cb) Vexc Rc / (Vtap Tclk) for a sensor Ca on exc and Cb on exc_b, with ovr as in single-ended mode. diff is read only in the first cycle of a conversion, while the integrator is in reset, and holds for the whole conversion. With diff low exc_b_hi stays low.
 
@@ -98,7 +98,7 @@ The figures below come from one `.ci/run` on a clean clone of commit d7164a7, wh
 | conversion error at 2 pF | at most 0.2% FS | 0.036% FS at tt, 0.036 to 0.060% FS over the four corners | every corner | extracted layout | convert |
 | code at 2 pF (ideal) | | 1026.5 (1025.75) at tt, 1202 (1200.57) at ss_hot, 1099.5 (1098.31) at ss_cold, 961 (960.15) at ff_hot | every corner | extracted layout | convert |
 | wake-up, enable to the first good conversion | at most 10 us | 7.05 us | every corner | extracted layout | convert |
-| active power at 1.8 V | at most 0.75 mW | 0.670 mW | tt | extracted layout | convert |
+| active power at 1.8 V, tutis_analog's vdda pin over one conversion | at most 0.75 mW | 0.670 mW, without the reference pins or the logic's own supply, which was not measured | tt | extracted layout | convert |
 | integral nonlinearity over 0.5, 2 and 3.5 pF | at most 0.1% FS | 0.012% FS (codes 257, 1026.5, 1796.5) | tt | extracted layout | linearity |
 | power-down current, clock running | at most 5 uA | 0.70 uA, plus 0.32 uA between the reference taps | ff_hot | extracted layout | powerdown |
 | noise at 2 pF, estimate | at most 2 fF rms | 0.73 fF at tt, 0.70 to 0.73 fF over the corners | every corner | model | model |
