@@ -127,8 +127,8 @@ The figures come from the last `signoff run` of signoff/tutis.toml (OPEN) and si
 | function_typical | Conversion error at 2 pF, typical corner | at most 0.2% FS | 0.03641% FS | tt | tt | met | extracted layout |
 | error_2pF | Conversion error at 2 pF, every corner (main function at every corner) | at most 0.2% FS | 0.05958% FS | ss_hot | every corner | met | extracted layout |
 | error_stretch | Conversion error at 2 pF, stretch | at most 0.05% FS | 0.05958% FS | ss_hot | every corner | missed (stretch) | extracted layout |
-| wakeup | Enable to start of the first conversion that meets the error row | at most 10 us | 7.052 us | ff_hot | every corner | met | extracted layout |
-| power | Active power while converting, 1.8 V | at most 0.75 mW | 0.6697 mW | tt | tt | met | extracted layout |
+| wakeup | Enable to start of the first conversion that meets the error row, with vcm, vdump, vtp, vtn and vexc applied through power-down (references that rise with en leave the first conversion at small capacitance outside the error row) | at most 10 us | 7.052 us | ff_hot | every corner | met | extracted layout |
+| power | Active power while converting, 1.8 V, of tutis_analog's vdda pin over one conversion (the reference pins and the logic's own supply are not included, and the logic's supply was not measured) | at most 0.75 mW | 0.6697 mW | tt | tt | met | extracted layout |
 | inl | Integral nonlinearity over 0.5, 2 and 3.5 pF | at most 0.1% FS | 0.01219% FS | tt | tt | met | extracted layout |
 | powerdown_current | Supply current of the analog blocks in power-down | at most 5 uA | 0.7017 uA | ff_hot | ff_hot | met | extracted layout |
 | gain | Integrator amplifier open-loop DC gain | at least 75 dB | 93.87 dB | ss_hot | ss_hot, ss_cold | met | schematic |
