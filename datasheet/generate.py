@@ -56,9 +56,8 @@ def results_table(rows, conditions):
     for row in rows:
         worst = "" if row.worst is None else number(row.worst, row.unit)
         where = "" if row.where is None or row.once else row.where
-        about = row.about
-        if (row.config, row.name) in conditions:
-            about = f"{about}, {conditions[row.config, row.name]}"
+        condition = conditions.get((row.config, row.name))
+        about = f"{row.about}, {condition}" if condition else row.about
         lines.append(f"| {row.name} | {about} | {row.limit} | {worst} | {where} | {row.judged} | {row.status} "
                      f"| {row.source} |")
     return lines

@@ -54,7 +54,7 @@ It converts by multi-slope charge balancing with chopped excitation. Each conver
 | err | digital out | | clock guard tripped during that conversion, or during its partner in the (a - b) / (a + b) mode |
 | den | digital out | | the word is a denominator of a / Cref, or b in the (a - b) / (a + b) mode |
 
-After en rises the sequencer waits 70 cycles for the bias and the amplifier, so the first conversion starts 7 us after enable, and then converts continuously. The wake-up time and the first conversion's figures hold with vcm, vdump, vtp, vtn and vexc applied through power-down, because in power-down the closed dump switches keep the charge paths' resistors settled from the taps. References that rise together with en leave the first conversion at small capacitance outside the error row. A sensor near 0 pF can give a small negative code, which must be read as signed.
+After en rises the sequencer waits 70 cycles for the bias and the amplifier, so the first conversion starts 7 us after enable, and then converts continuously. The wake-up time and the first conversion's figures hold only while vcm, vdump, vtp, vtn and vexc stay applied through power-down, where the closed dump switches keep the charge paths' resistors settled from the taps. References that rise together with en leave the first conversion at small capacitance outside the error row. A sensor near 0 pF can give a small negative code, which must be read as signed.
 
 With diff high a conversion is differential. exc_b_hi is then the complement of exc_hi, registered on the same edge, so exc_b steps opposite to exc and the code is 16 (Ca - Cb) Vexc Rc / (Vtap Tclk) for a sensor Ca on exc and Cb on exc_b, with ovr as in single-ended mode. diff is read only in the first cycle of a conversion, while the integrator is in reset, and holds for the whole conversion. With diff low exc_b_hi stays low.
 
@@ -144,7 +144,7 @@ The rows below belong to the differential mode, the ratio modes, the clock guard
 
 The margin row of 0.05% FS at 2 pF (error_margin, with the stretch row error_stretch on the same figure) is missed at ss_hot and ss_cold, each by one output step: 1202 against the 1201.5 that would meet it at ss_hot, and 1099.5 against 1099 at ss_cold. With only the core drawn, ss_hot read 1201.5 (`.ci/run` of a023d89); the model reads 1201.5 there with the extracted leaves' parameters. At ss_cold the model gives 0.051% FS, 0.77 code of it from the amplifier's finite gain-bandwidth, but a trial with 20% less Miller capacitance cut that term to 0.62 code and left the transistor code at 1099.5 (doc/failures.md, Stretch error at 2 pF still missed at ss_cold). The row stays in `signoff/pending` after three attempts. The stretch noise row of 1 fF is met at every corner. doc/model.md gives the model's terms at each corner.
 
-The run took 3837 s on this 8-core machine, and its processes used 394 minutes of processor time (as `.ci/run` prints it), which eight cores cannot do in less than 49 minutes. Eighteen of its simulations are whole conversions with every leaf extracted: four in the convert bench, four in agreement, three in linearity, six in the modes' rows and one on the whole extracted macro. Each takes about 9 minutes on one thread alone (545 s of analysis for the convert bench at tt) and 19 to 26 minutes beside the others. signoff starts the project's own rows only once every bench of the locked rows has started, so the modes' conversions started after 33 minutes and ran to the end (convert_ratio 24 minutes), and the configurations of the leaves, the core and the macro run at a lower priority (nice 5), so that this chain goes first. Moving the modes' conversions to signoff/analog.toml, where they start at once, left CI at 3844 s (`.ci/run` of 456a2d9, 450 minutes of processor time) and stretched every conversion to 34 to 53 minutes, two of them within 7 minutes of their time-out, so they stayed in signoff/tutis.toml. The `.ci/run` of bb29663 took 3612 s and 373 minutes of processor time, with `make stretch` running beside its last 15 minutes. That of 2f949c6 took 3236 s and 334 minutes. CI therefore misses its aim of 30 minutes, and the figure stays in `signoff/pending` (convert_runtime).
+The run took 3837 s on this 8-core machine, and its processes used 394 minutes of processor time (as `.ci/run` prints it), which eight cores cannot do in less than 49 minutes. Eighteen of its simulations are whole conversions with every leaf extracted: four in the convert bench, four in agreement, three in linearity, six in the modes' rows and one on the whole extracted macro. Each takes about 9 minutes on one thread alone (545 s of analysis for the convert bench at tt) and 19 to 26 minutes beside the others. signoff starts the project's own rows only once every bench of the locked rows has started, so the modes' conversions started after 33 minutes and ran to the end (convert_ratio 24 minutes), and the configurations of the leaves, the core and the macro run at a lower priority (nice 5), so that this chain goes first. Moving the modes' conversions to signoff/analog.toml, where they start at once, left CI at 3844 s (`.ci/run` of 456a2d9, 450 minutes of processor time) and stretched every conversion to 34 to 53 minutes, two of them within 7 minutes of their time-out, so they stayed in signoff/tutis.toml. The `.ci/run` of bb29663 took 3612 s and 373 minutes of processor time, with `make stretch` running beside its last 15 minutes. That of 2f949c6 took 3236 s and 334 minutes, and that of 7ec1de4 3100 s and 314 minutes. CI therefore misses its aim of 30 minutes, and the figure stays in `signoff/pending` (convert_runtime).
 
 ### Scale over temperature
 
